@@ -1,0 +1,33 @@
+# benilo
+
+CONFIG := signoff/benilo.toml
+PYTHON ?= python3
+
+.PHONY: test unit signoff lane plots ring deskew routes clean
+
+# Project tests, then the whole sign-off run
+test: unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+# Long-route lane at the typical corner, with its eye plot
+lane:
+	signoff sim $(CONFIG) lane_long --corner tt
+	$(PYTHON) scripts/plot_eye.py build/signoff/benilo.sim.lane_long/spec/lane_long/tt doc/eye_long_tt.png
+
+plots: lane
+	$(PYTHON) scripts/plot_routes.py
+
+# Block benches at one corner (CORNER=tt, ss_hot or ff_cold)
+CORNER ?= tt
+ring deskew routes:
+	$(if $(filter routes,$@),signoff sim $(CONFIG) route_long --corner $(CORNER) && signoff sim $(CONFIG) route_short --corner $(CORNER),signoff sim $(CONFIG) $@ --corner $(CORNER))
+
+clean:
+	rm -rf build

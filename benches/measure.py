@@ -1,0 +1,375 @@
+"""Lane bench measurements."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    """A waveform or bit stream that cannot give a valid figure."""
+
+
+def _waveform(time, *columns):
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or time.size < 2:
+        raise MeasureError("time must be a 1-D array of at least 2 points")
+    if not np.all(np.isfinite(time)) or np.any(np.diff(time) <= 0):
+        raise MeasureError("time must be finite and strictly increasing")
+    arrays = []
+    for column in columns:
+        column = np.asarray(column, dtype=float)
+        if column.shape != time.shape:
+            raise MeasureError("waveform length differs from time")
+        if not np.all(np.isfinite(column)):
+            raise MeasureError("waveform holds a non-finite value")
+        arrays.append(column)
+    return time, arrays
+
+
+def _number(value, name):
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{name} is not a number") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} is not finite")
+    return value
+
+
+def _bit_array(bits, name):
+    bits = np.asarray(bits)
+    if bits.ndim != 1:
+        raise MeasureError(f"{name} must be a 1-D bit array")
+    if bits.size and not np.all((bits == 0) | (bits == 1)):
+        raise MeasureError(f"{name} holds a value other than 0 or 1")
+    return bits.astype(np.uint8)
+
+
+def _crossings(time, v, threshold, rising=True, falling=True):
+    above = v >= threshold
+    step = above[1:] != above[:-1]
+    if not rising:
+        step &= ~above[1:]
+    if not falling:
+        step &= above[1:]
+    index = np.nonzero(step)[0]
+    fraction = (threshold - v[index]) / (v[index + 1] - v[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def read_wrdata(path, names):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    Rows that repeat the previous time exactly are dropped (ngspice writes
+    them at breakpoints); the first of them is kept.
+    """
+    names = list(names)
+    if not names or not all(isinstance(name, str) and name for name in names):
+        raise MeasureError("names must be a non-empty list of vector names")
+    if len({name.lower() for name in names}) != len(names) or "time" in (
+        name.lower() for name in names
+    ):
+        raise MeasureError("vector names must be unique and differ from time")
+
+    # read the header
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    lines = [line for line in text.splitlines() if line.strip()]
+    if not lines:
+        raise MeasureError(f"{path} is empty")
+    header = [field.lower() for field in lines[0].split()]
+    expected = ["time"] + [name.lower() for name in names]
+    if header != expected:
+        raise MeasureError(f"{path}: header {lines[0].split()} does not match {expected}")
+
+    # parse the rows
+    width = len(expected)
+    rows = lines[1:]
+    if len(rows) < 2:
+        raise MeasureError(f"{path} holds fewer than 2 rows")
+    fields = []
+    for number, line in enumerate(rows, start=2):
+        row = line.split()
+        if len(row) != width:
+            raise MeasureError(f"{path} line {number}: {len(row)} fields, expected {width}")
+        fields.extend(row)
+    try:
+        table = np.array(fields, dtype=float).reshape(-1, width)
+    except ValueError:
+        bad = next(field for field in fields if not _is_float(field))
+        raise MeasureError(f"{path}: {bad!r} is not a number") from None
+    if not np.all(np.isfinite(table)):
+        row = int(np.nonzero(~np.all(np.isfinite(table), axis=1))[0][0]) + 2
+        raise MeasureError(f"{path} line {row}: non-finite value")
+
+    # drop repeated time points
+    step = np.diff(table[:, 0])
+    if np.any(step < 0):
+        row = int(np.nonzero(step < 0)[0][0]) + 3
+        raise MeasureError(f"{path} line {row}: time goes backwards")
+    table = table[np.concatenate(([True], step > 0))]
+    if len(table) < 2:
+        raise MeasureError(f"{path} holds fewer than 2 distinct time points")
+
+    result = {"time": table[:, 0].copy()}
+    for column, name in enumerate(names, start=1):
+        result[name] = table[:, column].copy()
+    return result
+
+
+def _is_float(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+def prbs7(count, state=0x7F):
+    """PRBS7 (x^7 + x^6 + 1) from a Fibonacci LFSR, one new bit a step."""
+    if isinstance(count, bool) or not isinstance(count, (int, np.integer)) or count < 1:
+        raise MeasureError("count must be a positive integer")
+    if isinstance(state, bool) or not isinstance(state, (int, np.integer)):
+        raise MeasureError("state must be an integer")
+    if not 0 < state <= 0x7F:
+        raise MeasureError("state must be a nonzero 7-bit value")
+
+    bits = np.empty(int(count), dtype=np.uint8)
+    state = int(state)
+    for index in range(int(count)):
+        bit = ((state >> 6) ^ (state >> 5)) & 1
+        state = ((state << 1) | bit) & 0x7F
+        bits[index] = bit
+    return bits
+
+
+def sample_slicer(time, clk, outp, outn, vdd, delay):
+    """Read a slicer's decisions at every rising clk edge through vdd/2.
+
+    Edges whose edge + delay falls past the end of the waveform are dropped.
+    """
+    time, (clk, outp, outn) = _waveform(time, clk, outp, outn)
+    vdd = _number(vdd, "vdd")
+    delay = _number(delay, "delay")
+    if vdd <= 0:
+        raise MeasureError("vdd must be positive")
+    if delay < 0:
+        raise MeasureError("delay must not be negative")
+
+    # find rising clock edges
+    edges = _crossings(time, clk, vdd / 2, falling=False)
+    edges = edges[edges + delay <= time[-1]]
+    if edges.size == 0:
+        raise MeasureError("no rising clk edge with a decision inside the waveform")
+
+    # read the decisions
+    difference = np.interp(edges + delay, time, outp - outn)
+    unresolved = np.abs(difference) < 0.1 * vdd
+    if np.any(unresolved):
+        first = edges[np.argmax(unresolved)]
+        raise MeasureError(f"unresolved decision for the clk edge at {first:.4e} s")
+    return edges, (difference > 0).astype(np.uint8)
+
+
+def merge_streams(times_a, bits_a, times_b, bits_b):
+    """Interleave the decisions of two half-rate slicers into one stream.
+
+    One decision at either end without a neighbour from the other slicer
+    is dropped, because its place in the serial stream is unknown.
+    """
+    streams = []
+    for times, bits, name in ((times_a, bits_a, "a"), (times_b, bits_b, "b")):
+        times = np.asarray(times, dtype=float)
+        bits = _bit_array(bits, f"bits_{name}")
+        if times.ndim != 1 or times.shape != bits.shape or times.size == 0:
+            raise MeasureError(f"times_{name} and bits_{name} must be 1-D, equal and non-empty")
+        if not np.all(np.isfinite(times)) or np.any(np.diff(times) <= 0):
+            raise MeasureError(f"times_{name} must be finite and strictly increasing")
+        streams.append((times, bits))
+
+    # sort by time
+    times = np.concatenate((streams[0][0], streams[1][0]))
+    bits = np.concatenate((streams[0][1], streams[1][1]))
+    source = np.concatenate((np.zeros(streams[0][0].size, int), np.ones(streams[1][0].size, int)))
+    order = np.argsort(times, kind="stable")
+    times, bits, source = times[order], bits[order], source[order]
+    if np.any(np.diff(times) == 0):
+        raise MeasureError("both slicers decided at the same time")
+
+    # trim one unpaired decision at each end
+    if source.size >= 2 and source[0] == source[1]:
+        times, bits, source = times[1:], bits[1:], source[1:]
+    if source.size >= 2 and source[-1] == source[-2]:
+        times, bits, source = times[:-1], bits[:-1], source[:-1]
+    repeated = np.nonzero(source[1:] == source[:-1])[0]
+    if repeated.size:
+        raise MeasureError(f"slicers do not alternate at {times[repeated[0] + 1]:.4e} s")
+    if times.size < 2:
+        raise MeasureError("fewer than 2 decisions after merging")
+    return times, bits
+
+
+def align_and_count(received, sent, max_shift):
+    """Count bit errors of received against sent at the best shift.
+
+    received[k] is compared with sent[k + s] for s in 0..max_shift. The
+    shift is chosen on the span that every shift can compare (the first
+    min(len(received), len(sent) - max_shift) received bits), so a shift is
+    never favoured for comparing fewer bits. Ties go to the smallest shift,
+    which matters for PRBS7 once max_shift reaches its period of 127.
+    Errors and checked bits are then counted over the whole overlap at that
+    shift. Returns (errors, checked, shift).
+    """
+    received = _bit_array(received, "received")
+    sent = _bit_array(sent, "sent")
+    if isinstance(max_shift, bool) or not isinstance(max_shift, (int, np.integer)) or max_shift < 0:
+        raise MeasureError("max_shift must be a non-negative integer")
+    max_shift = int(max_shift)
+    span = min(received.size, sent.size - max_shift)
+    if span < 8:
+        raise MeasureError(f"only {max(span, 0)} bits can be compared at every shift, need 8")
+
+    # pick the shift
+    errors = [
+        int(np.count_nonzero(received[:span] != sent[shift:shift + span]))
+        for shift in range(max_shift + 1)
+    ]
+    shift = int(np.argmin(errors))
+
+    # count over the whole overlap
+    checked = min(received.size, sent.size - shift)
+    wrong = int(np.count_nonzero(received[:checked] != sent[shift:shift + checked]))
+    return wrong, checked, shift
+
+
+def count_edges(time, v, threshold, t_start, t_stop):
+    """Count crossings of threshold in both directions within [t_start, t_stop].
+
+    There is no hysteresis, so ringing through the threshold counts.
+    """
+    time, (v,) = _waveform(time, v)
+    threshold = _number(threshold, "threshold")
+    t_start = _number(t_start, "t_start")
+    t_stop = _number(t_stop, "t_stop")
+    if not time[0] <= t_start < t_stop <= time[-1]:
+        raise MeasureError("window must be non-empty and inside the waveform")
+    crossings = _crossings(time, v, threshold)
+    return int(np.count_nonzero((crossings >= t_start) & (crossings <= t_stop)))
+
+
+def eye_scan(time, v, bits, t_first, ui, delays, threshold=0.12):
+    """Eye opening of a waveform against the sampling delay.
+
+    Bit m is sampled at t_first + m*ui + delay for each delay. The opening at
+    a delay is the lowest sample of the ones less the highest of the zeros,
+    taken only where at least 16 ones and 16 zeros fall inside the waveform.
+    Returns a dict: delays, opening (NaN where not judged), width_ui (widest
+    run of consecutive delays whose opening exceeds threshold, delays being
+    evenly spaced), centre (the middle of that run, or the delay of the
+    largest opening when no delay opens) and ref (the level halfway between
+    the ones and the zeros at the centre). Raises for invalid input.
+    """
+    time, (v,) = _waveform(time, v)
+    bits = _bit_array(bits, "bits")
+    t_first = _number(t_first, "t_first")
+    ui = _number(ui, "ui")
+    threshold = _number(threshold, "threshold")
+    delays = np.asarray(delays, dtype=float)
+    if ui <= 0 or threshold <= 0:
+        raise MeasureError("ui and threshold must be positive")
+    if delays.ndim != 1 or delays.size < 2 or not np.all(np.diff(delays) > 0):
+        raise MeasureError("delays must be at least two increasing values")
+    if np.count_nonzero(bits) < 16 or np.count_nonzero(bits == 0) < 16:
+        raise MeasureError("fewer than 16 ones or 16 zeros")
+
+    # sample every bit at every delay
+    grid = t_first + np.arange(bits.size)[:, None] * ui + delays[None, :]
+    inside = (grid >= time[0]) & (grid <= time[-1])
+    samples = np.interp(grid, time, v)
+    ones = inside & (bits == 1)[:, None]
+    zeros = inside & (bits == 0)[:, None]
+    enough = (ones.sum(axis=0) >= 16) & (zeros.sum(axis=0) >= 16)
+    if not np.any(enough):
+        raise MeasureError("fewer than 16 ones or 16 zeros fall inside the waveform")
+    low_one = np.where(ones, samples, np.inf).min(axis=0)
+    high_zero = np.where(zeros, samples, -np.inf).max(axis=0)
+    opening = np.where(enough, low_one - high_zero, np.nan)
+
+    # widest open run and its centre
+    open_flags = enough & (opening > threshold)
+    length, first = _longest_run(open_flags)
+    if length:
+        middle = first + (length - 1) / 2
+    else:
+        middle = float(np.nanargmax(opening))
+    centre = float(np.interp(middle, np.arange(delays.size), delays))
+    index = int(round(middle))
+    ref = 0.5 * (low_one[index] + high_zero[index])
+    step = float(np.mean(np.diff(delays)))
+    return {"delays": delays, "opening": opening, "width_ui": length * step / ui,
+            "centre": centre, "ref": float(ref)}
+
+
+def eye_width_ui(time, v, bits, t_first, ui, threshold=0.12, points=64):
+    """Eye width in UI at the opening threshold, from a waveform and its bits.
+
+    Bit n is taken to reach the node between 4 UI before and 7 UI after
+    t_first + n*ui. Returns 0.0 for a valid but closed eye and raises for
+    invalid input. A delay takes part only where at least 16 ones and 16
+    zeros were sampled.
+    """
+    if isinstance(points, bool) or not isinstance(points, (int, np.integer)) or points < 2:
+        raise MeasureError("points must be an integer of at least 2")
+    ui_value = _number(ui, "ui")
+    if ui_value <= 0:
+        raise MeasureError("ui and threshold must be positive")
+    delays = np.arange(-4 * points, 7 * points) * (ui_value / points)
+    return eye_scan(time, v, bits, t_first, ui_value, delays, threshold)["width_ui"]
+
+
+def _longest_run(flags):
+    """Length and first index of the longest run of true flags."""
+    longest, first, run = 0, 0, 0
+    for index, flag in enumerate(flags):
+        run = run + 1 if flag else 0
+        if run > longest:
+            longest, first = run, index - run + 1
+    return longest, first
+
+
+def energy_pj_per_bit(time, current, volts, t_start, t_stop, bits):
+    """Supply energy per bit in pJ over [t_start, t_stop].
+
+    current is drawn from the supply, positive when the supply delivers.
+    ngspice reports a source's current as negative when it delivers, so
+    pass -i(Vdd). volts is a number or a waveform. A window whose net
+    energy is zero or negative raises, since it points to a reversed sign
+    or the wrong source.
+    """
+    time, (current,) = _waveform(time, current)
+    if np.ndim(volts) == 0:
+        volts = np.full(time.shape, _number(volts, "volts"))
+    else:
+        _, (volts,) = _waveform(time, volts)
+    t_start = _number(t_start, "t_start")
+    t_stop = _number(t_stop, "t_stop")
+    bits = _number(bits, "bits")
+    if bits <= 0:
+        raise MeasureError("bits must be positive")
+    if not time[0] <= t_start < t_stop <= time[-1]:
+        raise MeasureError("window must be non-empty and inside the waveform")
+
+    # integrate the power
+    power = volts * current
+    inner = (time > t_start) & (time < t_stop)
+    grid = np.concatenate(([t_start], time[inner], [t_stop]))
+    values = np.concatenate(([np.interp(t_start, time, power)], power[inner],
+                             [np.interp(t_stop, time, power)]))
+    joules = float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid)))
+    if joules <= 0:
+        raise MeasureError(f"supply energy {joules:.3e} J is not positive")
+    return joules / bits * 1e12
