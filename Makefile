@@ -3,21 +3,24 @@
 CONFIG := signoff/benilo.toml
 PYTHON ?= python3
 
-.PHONY: test unit signoff lane plots ring deskew routes clean
+.PHONY: deps test unit signoff lane plots ring deskew routes clean
 
 # Project tests, then the whole sign-off run
 test: unit signoff
 
-unit:
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib
+
+unit: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: deps
 	signoff run $(CONFIG)
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
 # Long-route lane at the typical corner, with its eye plot
-lane:
+lane: deps
 	signoff sim $(CONFIG) lane_long --corner tt
 	$(PYTHON) scripts/plot_eye.py build/signoff/benilo.sim.lane_long/spec/lane_long/tt doc/eye_long_tt.png
 

@@ -23,6 +23,7 @@ SOURCE_OHMS = 100
 CONTROL_OHMS = 1000
 LANES_SHARING_CLOCK = 16
 EYE_THRESHOLD = 0.12
+LANE_NAMES = ("v", "n1", "n2", "cp", "cn")
 
 MODES = {
     "long": {
@@ -167,7 +168,8 @@ def deck_prologue(corner, title, mode):
         f".include {corner.header}",
         f".include {corner.netlist}",
         f".include {route}",
-        ".option method=gear",
+        # KLU: Sparse 1.3 needed about twelve Newton iterations a time point on the clock path
+        ".option method=gear klu",
         f"Vctl ctl_hi 0 {corner.vdd}",
         "Ren ctl_hi_en ctl_hi 100",
     ]
@@ -203,32 +205,6 @@ def run_ngspice(corner, stem, lines, wavefile, names):
 
 # Receive chain shared by every deck that has the clock path
 
-def ring_block(dac_code, supply):
-    nodes, lines = control_bits("dac", dac_code, 8)
-    lines.append(f"Xdac {' '.join(nodes)} ibias {supply} 0 ring_dac")
-    return lines
-
-
-def clock_path(corner, mode, dac_code, phase, deskew_code, lane_load_farads):
-    term = MODES[mode]["term_en"]
-    lines = ["Rterm term " + ("ctl_hi" if term else "0") + f" {CONTROL_OHMS}"]
-    lines += [
-        "Xpad_cp rx_cp term cp_rx vdd_clk 0 rx_pad",
-        "Xpad_cn rx_cn term cn_rx vdd_clk 0 rx_pad",
-        "Xclkrx cp_rx cn_rx injp injn vdd_clk 0 clk_rx",
-    ]
-    lines += ring_block(dac_code, "vdd_clk")
-    lines.append("Xring injp injn ibias p0 p1 p2 p3 p4 p5 p6 p7 vdd_clk 0 ilo_ring")
-    select, select_lines = control_bits("sel", phase, 3)
-    lines += select_lines
-    lines.append(f"Xpmux p0 p1 p2 p3 p4 p5 p6 p7 {' '.join(select)} lclk lclkb vdd_clk 0 phase_mux")
-    lines += lane_clock_load(lane_load_farads)
-    code, code_lines = control_bits("dsk", deskew_code, 7)
-    lines += code_lines
-    lines.append(f"Xdsk lclk lclkb {' '.join(code)} sclk sclkb vdd_lane 0 deskew")
-    return lines
-
-
 def lane_clock_load(farads):
     """The deskew inputs of sixteen more lanes, as kit MIM capacitors."""
     side = math.sqrt(max(farads, 1e-15) / 2.0e-15)
@@ -262,20 +238,28 @@ def route_line(mode):
             f"{MODES[mode]['subckt']}")
 
 
-def transmit_all(vdd, victim, neighbours, segments, clock_running=True):
-    """Victim, both neighbours and the clock pair, each through tx_mux and tx_driver."""
+def transmit_all(vdd, victim, neighbours, segments, clock_running=True, driven=LANE_NAMES):
+    """Victim, both neighbours and the clock pair, each through tx_mux and tx_driver.
+
+    A lane left out of driven is idle, and its near end sees 50 ohm to ground in place of its
+    quiet driver, to keep characterisation runs short.
+    """
     lines = tx_clock_sources(vdd)
-    lines += data_sources("v", victim, vdd) if victim is not None else constant_sources("v", 0, 0, vdd)
-    for index, stream in enumerate(neighbours, start=1):
-        name = f"n{index}"
-        lines += data_sources(name, stream, vdd) if stream is not None else constant_sources(name, 0, 0, vdd)
-    if clock_running:
-        lines += constant_sources("cp", 1, 0, vdd) + constant_sources("cn", 0, 1, vdd)
-    else:
-        lines += constant_sources("cp", 0, 0, vdd) + constant_sources("cn", 0, 0, vdd)
-    lines += transmitter("v", "vdd_lane", segments)
-    lines += transmitter("n1", "vdd_agg", segments) + transmitter("n2", "vdd_agg", segments)
-    lines += transmitter("cp", "vdd_clk", segments) + transmitter("cn", "vdd_clk", segments)
+    streams = {"v": victim, "n1": neighbours[0], "n2": neighbours[1]}
+    supply = {"v": "vdd_lane", "n1": "vdd_agg", "n2": "vdd_agg", "cp": "vdd_clk", "cn": "vdd_clk"}
+    for name in LANE_NAMES:
+        if name not in driven:
+            lines.append(f"Ridle_{name} tx_{name} 0 50")
+            continue
+        if name in streams:
+            stream = streams[name]
+            lines += data_sources(name, stream, vdd) if stream is not None \
+                else constant_sources(name, 0, 0, vdd)
+        elif clock_running:
+            lines += constant_sources(name, 1, 0, vdd) if name == "cp" else constant_sources(name, 0, 1, vdd)
+        else:
+            lines += constant_sources(name, 0, 0, vdd)
+        lines += transmitter(name, supply[name], segments)
     return lines
 
 
@@ -311,9 +295,10 @@ def ring_with_mux(dac_code, phase, lane_load_farads):
     return lines
 
 
-def lane_deck(corner, mode, title, victim, neighbours, codes, stop, save, wavefile):
+def lane_deck(corner, mode, title, victim, neighbours, codes, stop, save, wavefile,
+              driven=LANE_NAMES):
     lines = deck_prologue(corner, title, mode) + supplies(corner.vdd)
-    lines += transmit_all(corner.vdd, victim, neighbours, MODES[mode]["segments"])
+    lines += transmit_all(corner.vdd, victim, neighbours, MODES[mode]["segments"], driven=driven)
     lines.append(route_line(mode))
     lines += far_end(mode)
     lines += receive_clock(codes["dac"], codes["phase"], codes["deskew"], codes["load"])
@@ -331,77 +316,124 @@ def rising_times(time, v, level):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def ring_frequency(corner, code, load, stop=25e-9):
-    stem = f"ring_{code}"
-    lines = deck_prologue(corner, f"ring free-running at code {code}", "long")
-    lines += supplies(corner.vdd)
-    lines += ["Vinjp injp 0 0", "Vinjn injn 0 0"]
-    lines += ring_with_mux(code, 0, load)
-    lines += deck_epilogue(stop, ["v(p0)"], f"{stem}.txt", step=10e-12)
-    wave = run_ngspice(corner, stem, lines, f"{stem}.txt", ["v(p0)"])
-    edges = rising_times(wave["time"], wave["v(p0)"], corner.vdd / 2)
-    edges = edges[edges > stop / 3]
-    if len(edges) < 4:
-        raise SystemExit(f"lane: ring does not oscillate at code {code}")
-    return 1.0 / np.mean(np.diff(edges))
+def code_sources(prefix, value, width, vdd):
+    """Code pins from their own sources, so a control loop can alter them between runs."""
+    nodes, lines = [], []
+    for bit in range(width):
+        node = f"{prefix}{bit}"
+        level = vdd if (value >> bit) & 1 else 0.0
+        lines += [f"V{node} {node}_s 0 DC {level}", f"R{node} {node}_s {node} {CONTROL_OHMS}"]
+        nodes.append(node)
+    return nodes, lines
 
 
-def choose_dac_code(corner, load):
-    """Binary search for the code whose free-running frequency is nearest 600 MHz."""
-    target = 1.0 / PERIOD
+def alter_code(prefix, width, vector, vdd):
+    """Control lines that set code pins from the value of a control vector."""
+    lines = []
+    for bit in range(width):
+        lines.append(f"let level = {vdd} * (floor({vector} / {2 ** bit}) - 2 * floor({vector} / {2 ** (bit + 1)}))")
+        lines.append(f"alter V{prefix}{bit} dc = $&level")
+    return lines
+
+
+def run_control(corner, stem, lines):
+    """Run a deck whose control block echoes result lines, and return those lines."""
+    deck = corner.workdir / f"{stem}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.workdir,
+                            capture_output=True, text=True)
+    (corner.workdir / f"{stem}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise SystemExit(f"lane: ngspice failed on {deck} (exit {result.returncode})")
+    return [line.split() for line in result.stdout.splitlines() if line.startswith("result ")]
+
+
+def search_dac_code(corner, load):
+    """Binary search, in one ngspice session, for the code whose ring runs nearest 600 MHz."""
+    half = corner.vdd / 2
+    lines = deck_prologue(corner, "ring free-running frequency against DAC code", "long")
+    lines += supplies(corner.vdd) + ["Vinjp injp 0 0", "Vinjn injn 0 0"]
+    dac, dac_lines = code_sources("dac", 0, 8, corner.vdd)
+    lines += dac_lines
+    lines.append(f"Xdac {' '.join(dac)} ibias vdd_clk 0 ring_dac")
+    lines.append("Xring injp injn ibias p0 p1 p2 p3 p4 p5 p6 p7 vdd_clk 0 ilo_ring")
+    select, select_lines = control_bits("sel", 0, 3)
+    lines += select_lines
+    lines.append(f"Xpmux p0 p1 p2 p3 p4 p5 p6 p7 {' '.join(select)} lclk lclkb vdd_clk 0 phase_mux")
+    lines += lane_clock_load(load)
+
+    def measure_code(vector):
+        return alter_code("dac", 8, vector, corner.vdd) + [
+            "tran 5p 36n 0 10p",
+            "let tper = -1",
+            f"meas tran tper trig v(p0) val={half} rise=5 targ v(p0) val={half} rise=13",
+            f"echo result $&{vector} $&tper",
+        ]
+
+    control = [".control", "set num_threads=1", "let code = 0", "let step = 128",
+               "while step >= 1", "let trial = code + step"]
+    control += measure_code("trial")
+    # eight periods per measure, so compare against eight periods of 600 MHz
+    control += ["if tper > 0", f"if tper >= {8 * PERIOD}", "let code = trial", "end", "end",
+                "let step = floor(step / 2)", "end", "let trial = code + 1",
+                "if trial > 255", "let trial = 255", "end"]
+    control += measure_code("trial") + ["let trial = code"] + measure_code("trial")
+    control += [".endc", ".end"]
+    results = run_control(corner, "ring_search", lines + control)
     measured = {}
-
-    def frequency(code):
-        if code not in measured:
-            measured[code] = ring_frequency(corner, code, load)
-            log(f"lane: ring code {code} free-runs at {measured[code] / 1e6:.1f} MHz")
-        return measured[code]
-
-    code = 0
-    for bit in reversed(range(8)):
-        trial = code | (1 << bit)
-        if frequency(trial) <= target:
-            code = trial
-    candidates = sorted({code, min(code + 1, 255)})
-    best = min(candidates, key=lambda c: abs(frequency(c) - target))
+    for _, code, period in results:
+        if float(period) <= 0:
+            raise SystemExit(f"lane: the ring does not oscillate at DAC code {int(float(code))}")
+        measured[int(float(code))] = 8.0 / float(period)
+    for code in sorted(measured):
+        log(f"lane: ring code {code} free-runs at {measured[code] / 1e6:.1f} MHz")
+    candidates = [c for c in measured if c <= 255]
+    best = min(candidates, key=lambda c: abs(measured[c] - 1.0 / PERIOD))
     return best, measured[best]
 
 
 def deskew_delays(corner, codes, load):
-    """Delay of deskew against code, with its input through phase_mux as in the lane."""
-    stem = "deskew_char"
+    """Delay of deskew against code, its input through phase_mux, in one ngspice session."""
+    half = corner.vdd / 2
     lines = deck_prologue(corner, "deskew delay against code", "long") + supplies(corner.vdd)
-    high = PERIOD / 2 - 60e-12
+    # tap 0 falls once and then rises once, its complement the other way, so the timed edge
+    # follows a settled one and a delay longer than a period is not ambiguous
+    vdd = corner.vdd
     for tap in range(8):
-        delay = 1e-9 + tap * PERIOD / 8
-        lines.append(f"Vtap{tap} tap{tap}_s 0 PULSE(0 {corner.vdd} {delay:.5e} 60p 60p {high:.5e} {PERIOD:.6e})")
+        if tap == 0:
+            source = f"PWL(0 {vdd} 0.3n {vdd} 0.36n 0 1.3n 0 1.36n {vdd})"
+        elif tap == 4:
+            source = f"PWL(0 0 0.3n 0 0.36n {vdd} 1.3n {vdd} 1.36n 0)"
+        else:
+            source = f"DC {0 if tap < 4 else vdd}"
+        lines.append(f"Vtap{tap} tap{tap}_s 0 {source}")
         lines.append(f"Rtap{tap} tap{tap}_s p{tap} 200")
     select, select_lines = control_bits("sel", 0, 3)
     lines += select_lines
     lines.append(f"Xpmux p0 p1 p2 p3 p4 p5 p6 p7 {' '.join(select)} lclk lclkb vdd_clk 0 phase_mux")
-    extra = len(codes) - 1
-    lines += lane_clock_load(load * (LANES_SHARING_CLOCK - extra) / LANES_SHARING_CLOCK)
-    lines += ["Vdin din 0 0.4", "Vdref dref 0 0.37"]
-    save = ["v(lclk)"]
-    for index, code in enumerate(codes):
-        bits, bit_lines = control_bits(f"d{index}_", code, 7)
-        lines += bit_lines
-        lines.append(f"Xdsk{index} lclk lclkb {' '.join(bits)} o{index} ob{index} vdd_lane 0 deskew")
-        lines.append(f"Xsa{index} din dref o{index} sa{index}p sa{index}n vdd_lane 0 slicer")
-        lines.append(f"Xsb{index} din dref ob{index} sb{index}p sb{index}n vdd_lane 0 slicer")
-        save.append(f"v(o{index})")
-    stop = 1e-9 + 4 * PERIOD
-    lines += deck_epilogue(stop, save, f"{stem}.txt", step=5e-12)
-    wave = run_ngspice(corner, stem, lines, f"{stem}.txt", save)
-    reference = rising_times(wave["time"], wave["v(lclk)"], corner.vdd / 2)
-    reference = reference[reference > 1e-9 + 2 * PERIOD][0]
+    lines += lane_clock_load(load)
+    bits, bit_lines = code_sources("dsk", 0, 7, corner.vdd)
+    lines += bit_lines
+    lines += ["Vdin din 0 0.4", "Vdref dref 0 0.37",
+              f"Xdsk lclk lclkb {' '.join(bits)} sclk sclkb vdd_lane 0 deskew",
+              "Xse din dref sclk se_p se_n vdd_lane 0 slicer",
+              "Xso din dref sclkb so_p so_n vdd_lane 0 slicer"]
+    control = [".control", "set num_threads=1"]
+    for code in codes:
+        control += [f"let code = {code}"] + alter_code("dsk", 7, "code", corner.vdd) + [
+            "tran 5p 8n 0 10p",
+            "let delay = -1",
+            f"meas tran delay trig v(lclk) val={half} rise=1 targ v(sclk) val={half} rise=1",
+            "echo result $&code $&delay",
+        ]
+    control += [".endc", ".end"]
     delays = {}
-    for index, code in enumerate(codes):
-        edges = rising_times(wave["time"], wave[f"v(o{index})"], corner.vdd / 2)
-        edges = edges[edges > reference]
-        if not len(edges):
+    for _, code, delay in run_control(corner, "deskew_char", lines + control):
+        if float(delay) <= 0:
             raise SystemExit(f"lane: deskew code {code} gives no output edge")
-        delays[code] = edges[0] - reference
+        delays[int(float(code))] = float(delay)
+    if sorted(delays) != sorted(codes):
+        raise SystemExit("lane: deskew characterisation returned codes " + str(sorted(delays)))
     return delays
 
 
@@ -416,68 +448,53 @@ def circular_mean(values, period):
     return float((mean / (2 * np.pi) * period) % period)
 
 
-def clock_latency(corner, mode, dac_code, load):
-    """Offset of the slicer clock and of every ring tap from the TX clock, phase 0 and deskew 0."""
-    stem = "clock_char"
-    stop = 60e-9
-    save = ["v(sclk)"] + [f"v(p{k})" for k in range(8)]
+def characterise_paths(corner, mode, dac_code, load):
+    """Clock path at phase 0 and deskew 0 against the TX clock, and the data pulse response.
+
+    The victim sends isolated ones and zeros while the clock pair runs, the neighbours idle.
+    """
+    stem = "path_char"
+    run = 12
+    pattern = [0] * run + [1] + [0] * run + [1] * run + [0] + [1] * run + [0] * 4
+    pattern = np.array(pattern, dtype=np.uint8)
+    stop = T0 + PERIOD + (len(pattern) + 2) * UI
+    save = ["v(rxin)", "v(sclk)"] + [f"v(p{k})" for k in range(8)]
     codes = {"dac": dac_code, "phase": 0, "deskew": 0, "load": load, "ref": 0.37}
-    lines = lane_deck(corner, mode, "clock path latency", None, (None, None), codes, stop, save,
-                      f"{stem}.txt")
+    lines = lane_deck(corner, mode, "clock path latency and data pulse response", pattern,
+                      (None, None), codes, stop, save, f"{stem}.txt", driven=("v", "cp", "cn"))
     wave = run_ngspice(corner, stem, lines, f"{stem}.txt", save)
-    settle = stop / 2
+    time = wave["time"]
+
+    # slicer clock and taps against the TX clock, once locked
+    settle = 0.5 * stop
     tx_edge = T0 + EDGE / 2
-    sclk = rising_times(wave["time"], wave["v(sclk)"], corner.vdd / 2)
+    sclk = rising_times(time, wave["v(sclk)"], corner.vdd / 2)
     sclk = sclk[sclk > settle]
     periods = np.diff(sclk)
     if len(periods) < 8:
-        raise SystemExit(f"lane: the slicer clock has {len(sclk)} edges in the last {settle * 1e9:.0f} ns")
+        raise SystemExit(f"lane: the slicer clock has {len(sclk)} edges after {settle * 1e9:.0f} ns")
     if np.max(np.abs(periods / PERIOD - 1)) > 0.02:
         raise SystemExit("lane: the ring does not lock to the forwarded clock (slicer clock "
                          f"periods {periods.min() * 1e12:.0f} to {periods.max() * 1e12:.0f} ps)")
     offset = circular_mean(sclk - tx_edge, PERIOD)
     taps = []
     for k in range(8):
-        edges = rising_times(wave["time"], wave[f"v(p{k})"], corner.vdd / 2)
-        edges = edges[edges > settle]
-        taps.append(circular_mean(edges - tx_edge, PERIOD))
-    spacing = [((taps[k] - taps[0]) % PERIOD) for k in range(8)]
-    return offset, spacing
+        edges = rising_times(time, wave[f"v(p{k})"], corner.vdd / 2)
+        taps.append(circular_mean(edges[edges > settle] - tx_edge, PERIOD))
+    spacing = [(taps[k] - taps[0]) % PERIOD for k in range(8)]
 
-
-def data_eye(corner, mode, load):
-    """Data path alone: isolated pulses give the pulse response, its PRBS7 eye and centre."""
-    stem = "pulse_char"
-    pattern = [0] * 24 + [1] + [0] * 24 + [1] * 24 + [0] + [1] * 24 + [0] * 12
-    pattern = np.array(pattern + [0] * (len(pattern) % 2), dtype=np.uint8)
-    stop = T0 + PERIOD + (len(pattern) + 4) * UI
-    save = ["v(rxin)"]
-    lines = deck_prologue(corner, "data path pulse response", mode) + supplies(corner.vdd)
-    lines += transmit_all(corner.vdd, pattern, (None, None), MODES[mode]["segments"],
-                          clock_running=False)
-    lines.append(route_line(mode))
-    lines += far_end(mode)
-    high = PERIOD / 2 - EDGE
-    lines += [
-        f"Vsclk sclk_s 0 PULSE(0 {corner.vdd} 0 {EDGE:.3e} {EDGE:.3e} {high:.6e} {PERIOD:.6e})",
-        "Rsclk sclk_s sclk 100",
-        f"Vsclkb sclkb_s 0 PULSE({corner.vdd} 0 0 {EDGE:.3e} {EDGE:.3e} {high:.6e} {PERIOD:.6e})",
-        "Rsclkb sclkb_s sclkb 100",
-    ]
-    lines += slicers(0.37)
-    lines += deck_epilogue(stop, save, f"{stem}.txt")
-    wave = run_ngspice(corner, stem, lines, f"{stem}.txt", save)
-    time, v = wave["time"], wave["v(rxin)"]
-
+    # pulse response, averaged over the isolated one and the isolated zero
     def at(seconds):
-        return np.interp(seconds, time, v)
+        return np.interp(seconds, time, wave["v(rxin)"])
 
     start = T0 + PERIOD
-    one, zero = 24, 24 + 1 + 24 + 24
+    one, zero = run, 3 * run + 1
     low = at(start + (one - 2) * UI)
-    high_level = at(start + (zero - 2) * UI)
-    span = np.arange(0, 12 * UI, UI / 64)
-    pulse = ((at(start + one * UI + span) - low) + (high_level - at(start + zero * UI + span))) / 2
+    high = at(start + (zero - 2) * UI)
+    span = np.arange(0, (run - 1) * UI, UI / 64)
+    pulse = ((at(start + one * UI + span) - low) + (high - at(start + zero * UI + span))) / 2
+
+    # PRBS7 eye by superposition of the pulse response
     bits = measure.prbs7(254)
     grid = np.arange(0, (len(bits) + 12) * UI, UI / 64)
     superposed = np.full(grid.shape, low)
@@ -485,7 +502,7 @@ def data_eye(corner, mode, load):
         superposed += np.interp(grid - index * UI, span, pulse, left=0.0, right=0.0)
     scan = measure.eye_scan(grid, superposed, bits, 0.0, UI, np.arange(0, 4 * UI, UI / 64),
                             EYE_THRESHOLD)
-    return scan, low, high_level
+    return offset, spacing, scan, low, high
 
 
 def choose_timing(corner, sample_delay, clock_offset, spacing, delays):
@@ -505,14 +522,14 @@ def choose_timing(corner, sample_delay, clock_offset, spacing, delays):
 
 # Whole lane
 
-SETTLE_BITS = 72
-COMPARED_BITS = 150
-# Input capacitance of the deskew in (or inb) pin times sixteen more lanes, plus their wire
-LANE_LOAD_FARADS = 16 * 10e-15 + 200e-15
+SETTLE_BITS = 48
+COMPARED_BITS = 134
+# Deskew in (or inb) pins of sixteen more lanes, 1.63 fF each at tt; phase_mux holds their wire
+LANE_LOAD_FARADS = 16 * 1.63e-15
 
 
 def run_lane(corner, mode, codes):
-    total = SETTLE_BITS + COMPARED_BITS + 8
+    total = SETTLE_BITS + COMPARED_BITS + 6
     total += total % 2
     victim = measure.prbs7(total, VICTIM_STATE)
     neighbours = tuple(measure.prbs7(total, state) for state in NEIGHBOUR_STATES)
@@ -571,14 +588,13 @@ def main():
     if "ilo_ring" in corner.stand_ins:
         dac_code, free_running = 128, 1.0 / PERIOD
     else:
-        dac_code, free_running = choose_dac_code(corner, LANE_LOAD_FARADS)
+        dac_code, free_running = search_dac_code(corner, LANE_LOAD_FARADS)
     log(f"lane: DAC code {dac_code}, free-running {free_running / 1e6:.1f} MHz")
     delays = deskew_delays(corner, [0, 32, 64, 96, 127], LANE_LOAD_FARADS)
     log("lane: deskew delays " + ", ".join(f"{c}: {d * 1e12:.0f} ps" for c, d in delays.items()))
-    offset, spacing = clock_latency(corner, mode, dac_code, LANE_LOAD_FARADS)
+    offset, spacing, scan, low, high = characterise_paths(corner, mode, dac_code, LANE_LOAD_FARADS)
     log(f"lane: slicer clock {offset * 1e12:.0f} ps after the TX clock, taps "
         + " ".join(f"{s * 1e12:.0f}" for s in spacing) + " ps")
-    scan, low, high = data_eye(corner, mode, LANE_LOAD_FARADS)
     log(f"lane: pulse levels {low:.3f} and {high:.3f} V, eye centre {scan['centre'] * 1e12:.0f} ps "
         f"after launch, width {scan['width_ui']:.2f} UI by superposition")
     phase, code, error = choose_timing(corner, scan["centre"], offset, spacing, delays)

@@ -1,0 +1,24 @@
+* rx_pad
+.subckt rx_pad pad term_en out vdd vss
+
+* bond pad and its route to the clamps
+Cwpad pad vss 40f $ wire estimate, 60 um pad on met5 plus route
+
+* ESD clamps, about 200 fF together at 0.4 V
+* Keep Rwesd. The kit's pd2nw model has a series resistance of a few picoohms, and with its
+* cathode straight on the vdd source ngspice stops on "timestep too small" once an unterminated
+* pad swings above about 1 V.
+Xesdn vss pad sky130_fd_pr__diode_pw2nd_05v5 area=85.5 perim=37 $ 9 x 9.5 um, about 97 fF at 0.4 V
+Xesdp pad esdw sky130_fd_pr__diode_pd2nw_05v5 area=196 perim=56 $ 14 x 14 um, about 102 fF at 1.4 V reverse
+Rwesd esdw vdd 2 $ wire estimate, n-well tap and strap to the vdd rail
+
+* termination to vss, 50 ohm at tt with the pad near 0.4 V
+Xrterm pad term sky130_fd_pr__res_generic_po w=12 l=10.1 r=4.5 $ 12 um wide for 15 mA, body 40.8 ohm, r is the two heads of 2 x 34 licons
+XMterm term term_en vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=32 ad=23.2 as=24.65 pd=169.28 ps=179.86 $ 4.9 ohm at tt, so the poly sets most of the value; 32 fingers share drains to keep the unterminated pad light
+Cwterm term vss 5f $ wire estimate
+
+* series resistor to the slicers
+Xrout pad out sky130_fd_pr__res_generic_po w=4 l=1.8 r=28 $ about 50 ohm with its single-row heads, isolates the gates from the pad and adds about 1 ps
+Cwout out vss 10f $ wire estimate, route to two slicers
+
+.ends rx_pad

@@ -1,0 +1,213 @@
+Design failures
+===============
+
+Each note gives a version that did not work, its cause and its fix, grouped by block. The
+figures are from ngspice on the schematic at the corner named.
+
+Transmitter (tx_mux, tx_driver)
+-------------------------------
+
+Shared poly resistor per segment
+  The first segment put one res_generic_po after the joined PMOS and NMOS drains. The NMOS carried half of the 400 ohm and saturated early, so the segment pull-down rose from 367 to 459 ohm (25%) between 0.05 and 0.85 V across it. Each device now has its own poly, and the NMOS leg gives the poly 520 of its 800 ohm, which holds the pull-down within 8% over 0.05 to 0.9 V.
+
+Slow pre-driver for the pad edge
+  A single output stage per segment with slow NAND/NOR pre-drivers gave 80 to 150 ps pad edges, but the duty-cycle distortion moved from 35 ps at tt to 83 ps at ss_hot and -9 ps at ff_cold. The pull-up only conducts once pg is well below mid-rail, so a slow pg edge turns that offset into delay, and the offset follows the PMOS threshold. Each segment is now two half legs with fast pre-drivers, and the pad edge is set by the lag between the legs (spread 25 ps between ss_hot and ff_cold).
+
+Crowbar setting the falling edge
+  With a weak NAND pull-up the pull-up turned off slowly while the pull-down came on, and the falling edge looked right only because both were fighting. Into a line terminated to ground the falling edge is the pull-up turning off, not the pull-down turning on. The NAND pull-up is now sized to match the NMOS stack, and the pull-down turns on after it.
+
+Two-inverter stagger
+  Leg b was first driven from a delayed copy of the leg-a buffer output through two more inverters. The lag came out at 115 ps, longer than each leg's own edge, and the pad showed a shelf at mid-level where the crossing is taken. Leg b now has its own half-strength buffer driven from the same input stage, which lags by about 60 ps and gives a smooth edge.
+
+Clocked-inverter mux
+  The first 2:1 mux used two clocked inverters with the clock devices next to the output. The clock-to-out delay moved by 10 ps with the bit sent two UI earlier, from charge left on the inner stack nodes. The mux is now a pair of transmission gates driven by static inverters from each latch, with no data-dependent delay left in the simulation.
+
+Late pull-down on the short route
+  On the unterminated short route the pad falls only through the NMOS, and the NOR pull-up (1.0 um stack) turned it on about 250 ps after the pull-up turned off. The eye at the 0.5 V reference was 0.57 UI wide at tt. The NOR pull-up is now 2.0 um (0.64 UI at tt, 0.50 UI at ss_hot) and the input stage was re-trimmed for long-route duty cycle.
+
+Receiver blocks
+---------------
+
+Slicer input pair at 0.2 um length
+   The first slicer used 8/0.2 um input devices for matching. At ss, 1.71 V, -40 C with ref at 0.55 V it never resolved a 10 mV input within the half period, because the kit's pfet threshold rises with length (0.92 V at 0.15 um, 1.03 V at 0.2 um at that corner) and left about 0.1 V of overdrive. The input pair and the tail were moved to 0.15 um, which brought resolution there to about 390 ps.
+
+Slicer ref without local decoupling
+   With 16 um input devices each slicer kicked about 11 fC into in and ref at every clock edge. Fed from a 1 kohm source, ref jumped by up to 86 mV during the decision while the low-impedance in did not, so the slicer read wrong by more than 30 mV. The input devices were halved to 8 um (kick about 5.5 fC) and each slicer got a 0.5 pF MIM capacitor on ref, which holds ref within 3 mV and leaves about 1 mV of offset behind rx_pad.
+
+NOR latch straight on the StrongARM outputs
+   sn and sp rise together to about 0.7 V before they split, so both NOR pull-downs conducted at once and the set output came about 180 ps after the decision (tt). Inverters with a 0.84 V trip point now sit between the StrongARM and a NAND latch, so only the winning side reaches the latch.
+
+Wide cross-coupled pfets in the slicer
+   Widening the cross-coupled pfets from 4 to 8 um, and tying the pfet bodies to their sources, both slowed resolution at ss, 1.71 V, -40 C (from about 450 ps to 510 to 550 ps), because the extra capacitance on xn and xp outweighed the extra drive. The pfets were reduced to 3 um and keep their bodies on vdd.
+
+clk_rx duty cycle from the slower PMOS mirror path
+   The first clk_rx copied each branch current to its output once through an NMOS mirror and once through an NMOS-to-PMOS mirror. The second path is slower, so outp rose up to 89 ps after outn fell and the duty cycle was 44.7% at ss_hot, 0.9 V common mode and +/-0.4 V. A weak cross-coupled inverter pair between the two buffer chains, minimum-length mirrors and a PMOS output copy trimmed to 0.9:1 bring it to 49.0 to 51.1% at every corner and both common modes.
+
+clk_rx tail source in triode
+   The first bias device (2/0.5 um at 22 uA) needed 1.35 V of gate drive, so its 4x tail copy wanted about 0.55 V of drain-source voltage and had only 0.49 V at a 0.37 V common mode. The bias and tail devices were widened 2x, which brings the tail's saturation voltage down to 0.25 V. At a 0.9 V common mode the tail still runs out of headroom (0.11 V), which only lowers its current to about 48 uA.
+
+Termination switch drawn as single fingers
+   The 160 um termination switch as 32 separate single-finger devices loaded the pad with about 127 fF of drain capacitance when the termination is off, which the short route sees. Drawing it as one device of 32 fingers with shared drains cuts this to about 95 fF at the same 4.9 ohm.
+
+ESD diode to vdd stops the simulator
+   With the pd2nw_05v5 clamp tied straight to vdd, every transient with an unterminated pad swinging above about 1 V stopped on "timestep too small" (clk_rx at a 0.9 V common mode behind two pads, at all three corners). The kit model gives the diode a series resistance of 600 picoohm um2 over its area, about 3e11 S for 196 um2, and splitting the diode into 2, 4 or 8 parts did not help. A 2 ohm wire estimate between the clamp's n-well and the vdd rail keeps that conductance off the supply source's branch, and every such run now completes. A solver residual of about 12 uA at 0.5 V (30 uA at 1.2 V) still appears at the pad in DC and transient, which moves an unterminated pad by 3 to 7 mV behind 250 ohm.
+
+Ring and ring DAC
+-----------------
+
+Long pfet starvers
+   The first ring used pfet starvers of w=1, l=0.5. In this kit the pfet threshold
+   rises to about 1.0 V at l=0.5 (about 0.65 V at l=0.15), so 100 uA needed 1.54 V
+   of source-gate voltage and the ring barely ran at tt. Every pfet in the ring is now
+   l=0.15, with a starving unit of w=2.
+
+Ring too slow at ss_hot, code 255
+   With main switches of 2/1 um, f(255) at ss_hot was 685 MHz, only 3.8% above the
+   660 MHz limit with nothing left for the drawn ring. The switch resistance, not the
+   starving current, set the delay at the top codes. The switches were widened and the
+   DAC full scale trimmed so that f(255) at ff_cold stays under 1.33 GHz.
+
+Unlimited injection devices
+   A plain nfet (w=0.42, l=0.3) pulling each stage-0 tap to ground gave a lock range of
+   -9/+10.5% at ss_hot but -16.5/+24% at ff_cold, because its strength followed process
+   and temperature while the ring current at 600 MHz did not. The injection switch now
+   sits on a starver of the ring's own nfet bias, so the lock range follows the ring.
+
+Common-mode latch-up of the even ring
+   Four pseudo-differential stages of inverters form one loop of eight inversions,
+   which has a stable static state with both outputs of every stage equal. With a
+   latch of a quarter of the main current per half, the ring rested there at every
+   corner when started from that state, and fell into it when the injected clock was
+   12% below the lock range. Both halves of a stage now share one tail (7 units), each
+   half has its own latch starver (6 units), and two latch starvers outpull the tail,
+   so that state cannot hold. With latch starvers of 3 units the ring still stuck at
+   ss_hot, code 0, and with 4 units it escaped at every corner.
+
+Lock range lost to the stronger latch
+   The stronger latch and the wider tail cut the lock range with 3 injection units to
+   -8/+8% at ss_hot (pulse injection), below the +/-8% target with no margin. The
+   injection starver was raised to 6 units.
+
+Supply value lost in the bench's code loop
+   The code sources were first set with `alter vc0 dc = vs`, where `vs` was a vector
+   made in the operating-point plot. The next analysis made a new plot, `vs` was no
+   longer found and every code ran as code 0. The supply is now held in a shell
+   variable, and the bench's results live in the constants plot.
+
+Phase wander read as lost lock
+   Through clk_rx with a sine source and a 20 ps time step, the phase of p0 against
+   injp wandered by 2 to 4 ps over 170 cycles near the lock edge, and a bisection read
+   this as slipping. With a 5 ps step the phase is constant to 0.1 ps. The lock runs
+   through clk_rx now use a 10 ps step and call a run locked when the phase moves
+   less than 2 ps over the last 40 cycles.
+
+Deskew and phase mux
+--------------------
+
+Deskew netlist too large to sweep
+   The first deskew had 32 loaded stages per path and units built from an nfet switch to ground in
+   series with an nfet and a pfet capacitor, each with its own local driver: about 1,300 kit
+   transistors. ngspice spent about 40 s expanding the kit subcircuits and about 50 s on each
+   transient, so a 128-code sweep could not run. The units were rebuilt as single nfet capacitors
+   whose channel is driven by a shared code line, on 16 stages per path (254 transistor instances).
+
+Switched unit loaded its node even when off
+   With the switch between the capacitor's channel and ground, the channel floated when the bit was
+   clear and still coupled the node through its junctions: the off capacitance was about 60% of the
+   on capacitance, which raised the delay at code 0 and the energy without adding range. Tying the
+   channel to the code line (low for on, high for off, so the channel cannot invert) brought the off
+   capacitance down to about a third of the on value.
+
+Bit 0 step larger than the others
+   With bit 0 as one capacitor on one node, its step depended on whether that node rose or fell with
+   the measured edge: steps alternated between 12.9 and 10.2 ps at tt. Each unit is now two half
+   capacitors on the two nodes of a pair, one rising and one falling, so every unit loads both edge
+   directions alike.
+
+Soft code lines made the major carries uneven
+   A code line driven by a 1 um inverter moved with the channel charge of its units, so a unit of a
+   lightly loaded line weighed less than a unit of bit 6. At ss_hot the steps at codes 16, 32 and 64
+   came out 10 to 18% above the others. Every line driver is now at least 8 um (16 um for bit 6),
+   which holds those steps within 4% of the rest.
+
+End pairs lighter than the inner pairs
+   The first pair was driven by a sharp input edge and the last pair fed a lightly loaded output
+   stage, so at high codes a unit on either end pair added about 6% less delay than one inside. With
+   bit 2 on both end pairs the step at code 124 fell to 8.04 ps at ff_cold, against the 8 ps limit.
+   A guard stage with a fixed load near that of a high code now sits before the first pair and after
+   the last, and the smallest step at ff_cold is 8.75 ps.
+
+Phase mux duty cycle
+   The first transmission-gate tree with 2:1 buffers passed falling tap edges about 80 ps faster than
+   rising ones, so clk came out with a 45% duty cycle. The tap inverters are now 3:1 and the middle
+   buffer stage 3:1, which brings the difference down to about 30 ps at tt.
+
+Deskew bench stalled in gmin stepping at ff_cold
+   With the code applied as DC levels, every run after a bit was set needed gmin stepping for its
+   operating point at ff_cold, about 1.7 s of 3 s a run, so the cold corner took half again as long
+   as tt. The code pins are now PWL sources that step to the code 20 ps into each run, so every
+   operating point has all bits clear, and node guesses start the solver near the answer.
+
+Node guesses broke the bench on other cells
+   The guesses were first written with {vdd} as the value. ngspice drops a guess on a node that does
+   not exist, but with an expression as the value it then reports a syntax error and voids the run,
+   which the stand-in cells of the bench's own test showed. The guesses are now plain numbers.
+
+First edge after the operating point is not steady state
+   To save half a period a run, outb was first timed on the first rising edge of inb after the
+   operating point. At ss_hot and code 127 that edge came out 15 ps later than in steady state (the
+   fourth edge), while an edge that follows one falling edge was within 0.8 ps of it, so the outb
+   steps at high codes read up to 0.5 ps long. All taps now start high, so both inputs fall once
+   before the edges that are timed.
+
+Package routes
+--------------
+
+Short route at 50 ohm could not reach its crosstalk
+   With a 50 ohm lossless impedance (er_eff 4), the 5 mm route stayed at -30.2 dB far-end crosstalk at 600 MHz even with kc = 0.49, and kc cannot reach 0.5 without a negative ground capacitance on the victim. Over 5 mm the route is nearly lumped, so the target needs about 0.36 pF of coupling capacitance to each neighbour, more than half the self capacitance of a 50 ohm line. The short route was moved to 35 ohm (0.19 pF/mm) with kc = 0.41 and kl = 0.10, which gives -29.51 dB.
+
+Equal capacitive and inductive coupling gave too little crosstalk
+   A first long route with kl = kc (homogeneous, stripline-like) gave only -24.9 dB at kc = 0.3, and reaching -19.5 dB would have needed kc above 0.5. The loss target makes the line resistive at 600 MHz (R about 4 ohm/mm against an external reactance of 1.3 ohm/mm), where inductive coupling cancels part of the capacitive far-end coupling. kl was set to a quarter of kc, and kc = 0.368 gives -19.50 dB.
+
+Parameter expressions with pi
+   The first netlists used pi inside parameter expressions for the skin-cell inductances and the dielectric resistance, and ngspice stopped with "Undefined parameter [pi]" and a fatal Formula() error. ngspice's numparam has no pi constant. A twopi parameter is now defined in each section subcircuit.
+
+Duplicate element name in the clock pair
+   The generated coupling capacitor of the clock pair was named Ccp, the same as the ground capacitor of the clock true line. It was caught before simulation and renamed Cpair (with Kpair for the mutual inductance).
+
+Neighbour capacitance in the design calculation
+   The numpy transmission-line calculation used to pick the per-unit-length values gave the neighbours a self capacitance of C11 - Cm instead of C11. It agreed with the ladder at 600 MHz within 0.01 dB but predicted a 45 dB notch at 3 GHz that the ladder did not show, because the mismatched lines had different velocities. The calculation was corrected, and the ngspice ladder, which was right, stays the reference for every figure.
+
+Lane bench
+----------
+
+Stand-in slicer that never sampled
+   The first behavioural slicer tracked its input through a switch controlled by vss minus clk,
+   which is never positive, so both slicers held 0 and the lane read 73 errors in 155 bits at
+   the best alignment. The stand-in now tracks on an inverted copy of clk, and the lane closed on
+   stand-ins for every block with no error in 155 bits at tt.
+
+Ring search compared eight periods with one
+   The DAC search measured the time of ten ring periods and kept a code when that time exceeded
+   one period of 600 MHz, which every code does, so the search ran to code 255. The measure now
+   spans eight periods and is compared with eight periods of 600 MHz.
+
+Ring search window too short for slow codes
+   A 24 ns window held the 18 rising edges that the measure needed only above 750 MHz, so every
+   code below 128 failed its measure and the search stopped. The window is 36 ns and the measure
+   starts at the fifth edge.
+
+Deskew delay longer than a clock period
+   The deskew delay from the lane clock to the slicer clock is 1.7 ns at code 0 and 3.2 ns at
+   code 127 (tt), more than one 1.67 ns period, so matching the third input edge with the third
+   output edge read a delay one period short, and a window of 4 ns lost the edge at code 96. The
+   characterisation now sends one falling and one rising edge, times the rising one, and runs
+   8 ns.
+
+Setup time of the kit's transistors
+   ngspice spends about 32 ms expanding each kit transistor before a run starts (1,000
+   transistors took 32 s with a 0.2 ns transient), so five characterisation runs of the whole
+   lane cost more than the lane. The ring search and the deskew delays now run as loops inside
+   one ngspice session each, the clock path and the pulse response share one run, and idle
+   neighbours in that run are 50 ohm to ground in place of their quiet drivers.
+

@@ -1,0 +1,147 @@
+# benilo
+
+benilo is one slice of a die-to-die PHY in the style of UCIe, on SKY130 at 1.8 V. Sixteen data
+lanes and a spare carry single-ended NRZ at 1.2 Gb/s from a switch core die to its port chiplet
+over an organic package, beside a forwarded 600 MHz differential clock. At the receiver the
+forwarded clock injection-locks a four-stage current-starved ring, a mux picks one of its eight
+phases for all lanes, and each lane trims its own timing with a switched-load deskew before two
+half-rate StrongARM slicers. The transistor slice is one data lane plus the whole clock path,
+with both neighbours switching through the same transmitter cells.
+
+This release carries the long-route lane in first-cut transistors. The training logic, the
+real-number model, the short-route lane and the ring layout are not built yet, and
+`signoff/pending` lists them with every row of the specification that is not met.
+
+```
+ core die (TX)                      package route                 chiplet (RX)
+ even/odd 600 Mb/s                   25 mm or 5 mm                      ref (bench)
+ --> tx_mux --> tx_driver ========= data lane ========== rx_pad --+--> slicer (clk)  --> even bit
+     (2:1)      (8 segments)         + 2 neighbours               +--> slicer (clkb) --> odd bit
+                                                                            ^
+ 1010 --> tx_mux --> tx_driver ==== clock pair ======= rx_pad x2 --> clk_rx      deskew (per lane)
+ 0101 --> tx_mux --> tx_driver ====                                   |             ^
+                                                 ring_dac --> ilo_ring (8 phases) --> phase_mux
+```
+
+## Results
+
+Every figure below is from ngspice on the schematic (transistors with junction areas and
+estimated wire loads), not from an extracted layout, unless it says otherwise. Nothing here
+comes from the model, which is not built yet. The runs are named in the last column.
+
+RESULTS_TABLE
+
+A short transient proves no low error rate: the PRBS7 row counts the bits simulated and no
+error rate is claimed from it. ngspice's devices are silent in transient, so the eye has no
+random jitter or noise in it.
+
+## Tools
+
+You need ngspice 45, Python 3 with numpy, pytest and matplotlib, GNU make, the SKY130 PDK under
+`$PDK_ROOT`, and `signoff`, the project's sign-off tool. Only a `signoff run` whose last line is
+`SIGNOFF PASS` is signed off. While rows stand in `signoff/pending` the verdict is
+`SIGNOFF OPEN`, which is not a sign-off.
+
+## Quick start
+
+Run the long-route lane at the typical corner and draw its eye (about 15 minutes):
+
+    make lane
+
+Run the project's tests and the whole sign-off (about 30 minutes on 8 cores):
+
+    make test
+
+Both targets install the Python packages they import first. `.ci/run` installs everything
+else that CI uses and calls `make test`.
+
+## Theory of operation
+
+### Data path
+
+tx_mux retimes the even and odd half-rate bits in two latches and sends the even bit while the
+TX clock is high and the odd bit while it is low. tx_driver has eight identical segments of
+about 400 ohm, each with a series poly resistor for linearity and two half legs whose
+stagger sets the pad edge. With all eight on it is a 50 ohm source into the 50 ohm route,
+and the terminated far end sits near 0.75 V high at tt. rx_pad carries about 200 fF of ESD
+diodes and a switchable 50 ohm poly termination, and feeds both slicers. Each slicer is a
+PMOS-input StrongARM latch with a NAND latch behind it, and samples on the rising edge of its
+own clock.
+
+### Clock path
+
+The forwarded clock is a lane that sends 1010 (and 0101 on its complement), so its launch
+matches the data exactly. clk_rx turns the ground-referenced pair into a full-swing clock that
+injects into stage 0 of ilo_ring. The ring's current comes from ring_dac, an eight-bit binary
+DAC plus a base current whose reference is a poly resistor inside the cell. phase_mux selects
+one of the eight taps for all 17 lanes, with clkb taken from the tap 180 degrees away, and
+drives the lane clock wire. deskew delays the clock pair by code in steps of about 12 ps at tt.
+
+### Code choice in this release
+
+The lane bench chooses its codes itself, from block simulations at the same corner, because
+the logic that trains the link on the model is not built yet. The logic's training on the
+model will replace this choice. The bench:
+
+1. searches the DAC code whose free-running ring frequency is nearest 600 MHz (a binary search
+   in one ngspice session, injection off),
+2. measures the deskew delay at codes 0, 32, 64, 96 and 127,
+3. runs the clock pair and the victim together (neighbours idle, their drivers replaced by
+   50 ohm to ground) to measure the slicer clock against the TX clock at phase 0 and deskew 0,
+   the spacing of the eight taps, and the victim's pulse response,
+4. builds the PRBS7 eye from that pulse response by superposition, and takes its centre and
+   the reference midway between ones and zeros there,
+5. picks the phase and deskew code that put a slicer clock edge on that centre.
+
+The whole lane then runs with those codes: all five lanes through tx_mux and tx_driver, the
+long route with both neighbours sending their own PRBS7 streams, five rx_pads, clk_rx, the
+ring and its DAC, the phase mux with the deskew inputs of 16 more lanes as MIM capacitors,
+the deskew and both slicers. The bench compares every decided bit after 48 settling bits.
+
+## Hardware interfaces
+
+Every block is a leaf subcircuit in `circuits/`, one a file. Ports are scalars, in this order.
+
+| Cell | Ports | Notes |
+|---|---|---|
+| tx_mux | d_even d_odd clk clkb out vdd vss | Data launched after the clk fall; out sends d_even while clk is high |
+| tx_driver | in en0 .. en7 pad vdd vss | pad follows in; en high enables a segment, a disabled one is off in both halves |
+| rx_pad | pad term_en out vdd vss | term_en high terminates; out goes to the slicers through about 50 ohm of poly |
+| slicer | in ref clk outp outn vdd vss | Decides on the clk rising edge; outp high when in > ref; 0.5 pF MIM on ref inside |
+| clk_rx | inp inn outp outn vdd vss | outp follows inp, full swing |
+| ilo_ring | injp injn ibias p0 .. p7 vdd vss | p(k+1) lags p(k) by 45 degrees, p(k+4) is the complement of p(k); injection off with both inputs low |
+| ring_dac | c0 .. c7 ibias vdd vss | Sinks base plus code times unit from ibias; c0 is the LSB |
+| phase_mux | p0 .. p7 s0 s1 s2 clk clkb vdd vss | clk follows p(s), clkb follows p((s+4) mod 8), s = 4 s2 + 2 s1 + s0; holds 300 fF of lane clock wire |
+| deskew | in inb c0 .. c6 out outb vdd vss | Non-inverting, delay rises by one unit a code |
+
+The package routes in `package/` are models of the package, not IP: coupled RLGC ladders of
+0.5 mm sections (victim between two neighbours, and a clock pair) with a skin branch and a
+dielectric branch in every section.
+
+| Mode | term_en | Segments | ref |
+|---|---|---|---|
+| Long route | 1 | 8 | chosen by the lane bench, about half the high level |
+| Short route | 0 | 2 | about 0.5 V, at most 0.55 V |
+
+## Benches
+
+| Bench | Kind | What it prints |
+|---|---|---|
+| route_long, route_short | deck | loss_db, fext_db from each neighbour, at 600 MHz with 50 ohm ports |
+| ring | deck | fmin_mhz, fmax_mhz, step_max_pct over all 256 DAC codes |
+| deskew | deck | step_min_ps, step_max_ps, range_ps over all 128 codes |
+| lane_long | command | bit_errors, bits_checked, aggressor_edges, eye_width_ui, energy_pj_per_bit and the codes used |
+
+`make ring`, `make deskew` and `make routes` run one bench at one corner (`CORNER=ss_hot`).
+For bring-up, `BENILO_STAND_IN=cell,cell` makes the lane bench use behavioural stand-ins from
+`benches/standin/` for the named cells. It prints how many it used as `behavioural_blocks`;
+sign-off runs set none.
+
+BENCH_TIMES
+
+## Documents
+
+- `doc/design_review.rst` holds the review of the plan and the test or run for each fault.
+- `doc/failures.rst` notes each design failure met so far, with its cause and fix.
+- `doc/route_loss.png` (from `scripts/plot_routes.py`) and `doc/eye_long_tt.png` (from
+  `scripts/plot_eye.py`) are generated plots.
