@@ -24,6 +24,9 @@ CONTROL_OHMS = 1000
 LANES_SHARING_CLOCK = 16
 EYE_THRESHOLD = 0.12
 LANE_NAMES = ("v", "n1", "n2", "cp", "cn")
+# Sparse 1.3 needed about twelve Newton iterations a time point on the clock path, KLU five
+KLU_OPTION = ".option method=gear klu"
+SPARSE_OPTION = ".option method=gear"
 
 MODES = {
     "long": {
@@ -168,8 +171,7 @@ def deck_prologue(corner, title, mode):
         f".include {corner.header}",
         f".include {corner.netlist}",
         f".include {route}",
-        # KLU: Sparse 1.3 needed about twelve Newton iterations a time point on the clock path
-        ".option method=gear klu",
+        KLU_OPTION,
         f"Vctl ctl_hi 0 {corner.vdd}",
         "Ren ctl_hi_en ctl_hi 100",
     ]
@@ -191,19 +193,32 @@ def deck_epilogue(stop, save, wavefile, step=20e-12):
     ]
 
 
-def run_ngspice(corner, stem, lines, wavefile, names):
+def ngspice(corner, stem, lines):
+    """Run a deck under KLU, and once more under Sparse 1.3 if KLU gives up.
+
+    KLU is about three times faster on the lane, but at ff_cold it stopped on a time step too
+    small where Sparse 1.3 runs through.
+    """
     deck = corner.workdir / f"{stem}.sp"
-    deck.write_text("\n".join(lines) + "\n")
     logfile = corner.workdir / f"{stem}.log"
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.workdir,
-                            capture_output=True, text=True)
-    logfile.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise SystemExit(f"lane: ngspice failed on {deck} (exit {result.returncode}), see {logfile}")
+    for solver in ("klu", "sparse"):
+        text = "\n".join(lines) + "\n"
+        if solver == "sparse":
+            text = text.replace(KLU_OPTION, SPARSE_OPTION)
+        deck.write_text(text)
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.workdir,
+                                capture_output=True, text=True)
+        logfile.write_text(result.stdout + result.stderr)
+        if result.returncode == 0:
+            return result.stdout
+        log(f"lane: ngspice gave up on {stem} under {solver} (exit {result.returncode})")
+    raise SystemExit(f"lane: ngspice failed on {deck}, see {logfile}")
+
+
+def run_ngspice(corner, stem, lines, wavefile, names):
+    ngspice(corner, stem, lines)
     return measure.read_wrdata(corner.workdir / wavefile, names)
 
-
-# Receive chain shared by every deck that has the clock path
 
 def lane_clock_load(farads):
     """The deskew inputs of sixteen more lanes, as kit MIM capacitors."""
@@ -338,14 +353,8 @@ def alter_code(prefix, width, vector, vdd):
 
 def run_control(corner, stem, lines):
     """Run a deck whose control block echoes result lines, and return those lines."""
-    deck = corner.workdir / f"{stem}.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.workdir,
-                            capture_output=True, text=True)
-    (corner.workdir / f"{stem}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise SystemExit(f"lane: ngspice failed on {deck} (exit {result.returncode})")
-    return [line.split() for line in result.stdout.splitlines() if line.startswith("result ")]
+    stdout = ngspice(corner, stem, lines)
+    return [line.split() for line in stdout.splitlines() if line.startswith("result ")]
 
 
 def search_dac_code(corner, load):

@@ -78,7 +78,7 @@ Common-mode latch-up of the even ring
    which has a stable static state with both outputs of every stage equal. With a
    latch of a quarter of the main current per half, the ring rested there at every
    corner when started from that state, and fell into it when the injected clock was
-   12% below the lock range. Both halves of a stage now share one tail (7 units), each
+   12% below its free-running frequency, just outside the lock range. Both halves of a stage now share one tail (7 units), each
    half has its own latch starver (6 units), and two latch starvers outpull the tail,
    so that state cannot hold. With latch starvers of 3 units the ring still stuck at
    ss_hot, code 0, and with 4 units it escaped at every corner.
@@ -100,6 +100,28 @@ Phase wander read as lost lock
    this as slipping. With a 5 ps step the phase is constant to 0.1 ps. The lock runs
    through clk_rx now use a 10 ps step and call a run locked when the phase moves
    less than 2 ps over the last 40 cycles.
+
+Phase mux lighter than the tap estimate
+   The ring was first sized with 10 fF on every tap. The phase mux presents one small
+   inverter per tap, and with it as the load f(255) at ff_cold rose to 1466 MHz, above
+   the 1.33 GHz limit. The ring's pfet diode went from 4 to 6 units, so the tails carry
+   7/6 of the DAC current instead of 7/4, which gives 737 MHz at ss_hot and 1149 MHz
+   at ff_cold.
+
+Bench too slow with the phase mux
+   With the phase mux as the load the bench took 179 s at ss_hot. Every code's
+   transient starts with an operating point, and with the .ic on two taps ngspice spent
+   about 1,200 iterations in gmin stepping on it. With gmin stepping off, source stepping
+   converges in about 250, and the second pass now starts from an interpolated estimate
+   of the 540 MHz code instead of the whole 32-code bracket, which gives 93 s.
+
+Code steps inside one transient
+   Stepping the code with stop, alter and resume inside one transient, to save the
+   operating points, read 676 MHz for code 80 at ff_cold where a fresh run gives
+   602 MHz. Switching a bit on moves its sinks' drains from 0 V, which kicks the DAC
+   reference gate (about 12 pF of sink gates) up by 20 mV, and the frequency comes back
+   with a time constant of about 20 ns (696 MHz just after the step from code 0 to 80).
+   Every code keeps its own run from an operating point.
 
 Deskew and phase mux
 --------------------
@@ -211,3 +233,8 @@ Setup time of the kit's transistors
    one ngspice session each, the clock path and the pulse response share one run, and idle
    neighbours in that run are 50 ohm to ground in place of their quiet drivers.
 
+KLU stopped at the fast corner
+   The characterisation run of the clock path and pulse response stopped at ff_cold on a time
+   step too small at 13.3 ns under KLU, while Sparse 1.3 ran the same deck through. KLU stays the
+   first choice, since it needed about five Newton iterations a time point against twelve, and
+   the bench reruns a deck under Sparse 1.3 when KLU gives up, saying so in its log.

@@ -66,7 +66,7 @@ def run_bench(tmp_path, law, with_ring=True):
 
 
 def test_known_answer_large_step_early_in_band(tmp_path):
-    # 2 MHz a code, a 3 MHz jump at 120 (540 -> 545 MHz) and a 10 MHz jump at 50, below the band
+    # 2 MHz a code, a 3 MHz jump at 120 (550 -> 555 MHz) and a 10 MHz jump at 50, below the band
     law = f"300 + 2*V(ibias) + {code_step(120, 3)} + {code_step(50, 10)}"
     figures, _ = run_bench(tmp_path, law)
     assert figures["fmin_mhz"] == pytest.approx(300.0, rel=1e-3)
