@@ -146,7 +146,13 @@ Second review
        40 ps apart, and the code moves only when both signs agree. Sampling
        phase is measured in data mode as well as after training.
      - Model case in data mode with the lock point between two codes. Not
-       yet built, and listed in signoff/pending.
+       yet built, and listed in signoff/pending. A block testbench of the
+       ring schematic through clk_rx at tt moved p0 by 53 to 112 ps against
+       the injection over +/-8%, about 0.6 ps a MHz near the centre, so one
+       DAC step (2.9 MHz) moves the sampling point by about 2 ps on this
+       ring, whose lock range is wider than the plan assumed. The dead band
+       is kept in the plan because the ring's gain is not yet known on the
+       extracted layout.
    * - 4
      - A constant framing word cannot show a whole-word skew. With 0x00FF
        in every word, a lane sampled one UI away reads 0x00FF at word delays

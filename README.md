@@ -29,7 +29,44 @@ Every figure below is from ngspice on the schematic (transistors with junction a
 estimated wire loads), not from an extracted layout, unless it says otherwise. Nothing here
 comes from the model, which is not built yet. The runs are named in the last column.
 
-RESULTS_TABLE
+Block rows come from their deck benches through `signoff sim` at each corner; lane rows from
+the `lane_long` command bench in the whole `signoff run` of CI.
+
+| Row | Limit | tt | ss_hot | ff_cold | Source, run |
+|---|---|---|---|---|---|
+| Long route loss at 600 MHz | 6.0 to 6.5 dB | 6.25 | 6.25 | 6.25 | route model, `route_long` |
+| Long route FEXT, each neighbour | -20 to -19 dB | -19.50 | -19.50 | -19.50 | route model, `route_long` |
+| Short route loss at 600 MHz | 1.2 to 1.4 dB | 1.30 | 1.30 | 1.30 | route model, `route_short` |
+| Short route FEXT, each neighbour | -30 to -29 dB | -29.51 | -29.51 | -29.51 | route model, `route_short` |
+| Ring at DAC code 0 | at most 540 MHz | 254.8 | 194.4 | 340.0 | schematic, `ring` |
+| Ring at DAC code 255 | at least 660 MHz | 930.6 | 737.1 | 1148.9 | schematic, `ring` |
+| Largest DAC step in 540 to 660 MHz | at most 1.0% | 0.49 | 0.36 | 0.57 | schematic, `ring` |
+| Smallest deskew step | at least 8 ps | 11.2 | 14.0 | 8.76 | schematic, `deskew` |
+| Largest deskew step | at most 25 ps | 13.6 | 17.0 | 11.2 | schematic, `deskew` |
+| Deskew range | at least 260 ps (1.05 ns at ff_cold) | 1475 | 1874 | 1189 | schematic, `deskew` |
+| Lane rows (PRBS7 errors, bits, aggressor edges, eye width, energy) | see below | | | | schematic, `lane_long` |
+
+The lane's figures are printed by `make lane` and by CI's `signoff run`; the first whole run
+of the transistor lane in a clean clone had not finished when this page was written, so no
+lane figure is quoted here yet.
+
+The ring rows and the eye row are specified on the extracted ring. The ring is not drawn yet,
+so these figures are from its schematic, and `signoff/pending` keeps the layout open.
+
+Block figures from block testbenches that are not part of the sign-off (schematic, tt unless
+noted):
+
+| Figure | Value |
+|---|---|
+| Driver output resistance, all segments on | 52.6 ohm high, 49.6 ohm low (63 to 68 at ss_hot, 38 to 45 at ff_cold) |
+| Termination, rx_pad | 50.1 ohm (62.4 at ss_hot, 40.6 at ff_cold) |
+| ESD capacitance at 0.4 V | 198.5 fF |
+| Slicer resolution of +/-10 mV, ref 0.3 to 0.55 V | within 205 ps at tt, 393 ps at ss, 1.71 V, -40 C |
+| Slicer offset sigma, 30 mismatch samples (not the sign-off bench) | 10.2 mV |
+| clk_rx duty cycle, both common modes, three corners | 49.0 to 51.1% |
+| Ring lock range through clk_rx | -18/+14% (ss_hot -16/+14%, ff_cold -22/+16%) |
+| Ring tap spacing when locked | 192 to 224 ps against 208 ps |
+
 
 A short transient proves no low error rate: the PRBS7 row counts the bits simulated and no
 error rate is claimed from it. ngspice's devices are silent in transient, so the eye has no
@@ -44,11 +81,11 @@ You need ngspice 45, Python 3 with numpy, pytest and matplotlib, GNU make, the S
 
 ## Quick start
 
-Run the long-route lane at the typical corner and draw its eye (about 15 minutes):
+Run the long-route lane at the typical corner and draw its eye (about 30 minutes):
 
     make lane
 
-Run the project's tests and the whole sign-off (about 30 minutes on 8 cores):
+Run the project's tests and the whole sign-off (about 75 minutes on 8 cores):
 
     make test
 
@@ -137,7 +174,20 @@ For bring-up, `BENILO_STAND_IN=cell,cell` makes the lane bench use behavioural s
 `benches/standin/` for the named cells. It prints how many it used as `behavioural_blocks`;
 sign-off runs set none.
 
-BENCH_TIMES
+Wall time of each bench in the whole `signoff run` of a clean clone on 8 cores, every bench and
+corner in parallel, from the start and end of its run log (minutes):
+
+| Bench | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| ring | 1.7 | 2.3 | 1.7 |
+| deskew | 11.0 | 12.0 | 9.3 |
+| lane_long, characterisation (DAC search, deskew delay, clock path and pulse) | 11 | 12 | 27 |
+| lane_long, whole | over 27 | over 27 | over 27 |
+
+The characterisation inside lane_long misses the 2-minute aim of the design review: the clock
+path and pulse run alone takes 6 to 10 minutes, most of it in the transient of about 1,500 kit
+transistors. At ff_cold KLU gave up on both the characterisation and the lane, and the reruns
+under Sparse 1.3 take most of that corner's time.
 
 ## Documents
 
