@@ -113,7 +113,7 @@ def split_even_odd(serial):
     return serial[0::2], serial[1::2]
 
 
-def data_sources(name, serial, vdd, supply_node="0"):
+def data_sources(name, serial, vdd):
     """Bench sources for one tx_mux: even and odd halves, launched after each clk fall."""
     even, odd = split_even_odd(serial)
     changes = [T0 + m * PERIOD + PERIOD / 2 + DATA_LAG for m in range(len(even))]
