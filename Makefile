@@ -27,10 +27,15 @@ lane: deps
 plots: lane
 	$(PYTHON) scripts/plot_routes.py
 
-# Block benches at one corner (CORNER=tt, ss_hot or ff_cold)
+# Block benches at one corner (CORNER=tt, ss_hot or ff_cold); the routes run once, as no
+# corner bears on them
 CORNER ?= tt
-ring deskew routes:
-	$(if $(filter routes,$@),signoff sim $(CONFIG) route_long --corner $(CORNER) && signoff sim $(CONFIG) route_short --corner $(CORNER),signoff sim $(CONFIG) $@ --corner $(CORNER))
+ring deskew:
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+routes:
+	signoff sim $(CONFIG) route_long
+	signoff sim $(CONFIG) route_short
 
 clean:
 	rm -rf build

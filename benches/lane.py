@@ -23,10 +23,22 @@ SOURCE_OHMS = 100
 CONTROL_OHMS = 1000
 LANES_SHARING_CLOCK = 16
 EYE_THRESHOLD = 0.12
+# ring search: run length and the two codes that set the slope
+RING_RUN = 18e-9
+RING_FIRST_CODES = (96, 160)
+# deskew delays: the timed edge leaves the phase mux at 1.3 ns, and code 127 adds up to 4 ns
+DESKEW_RUN = 7e-9
+# pulse response: the tail kept after the isolated one
+PULSE_TAIL_UI = 12
+# clock path: the lane clock settled within 10 ns of the operating point at tt and ss_hot
+CLOCK_RUN = 19e-9
+CLOCK_SETTLE = 10e-9
 LANE_NAMES = ("v", "n1", "n2", "cp", "cn")
-# Sparse 1.3 needed about twelve Newton iterations a time point on the clock path, KLU five
 KLU_OPTION = ".option method=gear klu"
 SPARSE_OPTION = ".option method=gear"
+# largest time step of the lane decks, and of their second attempt
+TRAN_STEP_TEXT = " 0 2.000e-11"
+TRAN_STEP_RETRY_TEXT = " 0 1.000e-11"
 
 MODES = {
     "long": {
@@ -123,7 +135,7 @@ def data_sources(name, serial, vdd):
         f"Vdo_{name} do_{name}_s 0 " + pwl_from_levels(changes, odd, int(odd[0]), vdd),
         f"Rdo_{name} do_{name}_s do_{name} {SOURCE_OHMS}",
     ]
-    return lines
+    return lines + latch_state(name, int(even[0]), int(odd[0]), vdd)
 
 
 def constant_sources(name, even_level, odd_level, vdd):
@@ -132,7 +144,20 @@ def constant_sources(name, even_level, odd_level, vdd):
         f"Rde_{name} de_{name}_s de_{name} {SOURCE_OHMS}",
         f"Vdo_{name} do_{name}_s 0 {odd_level * vdd}",
         f"Rdo_{name} do_{name}_s do_{name} {SOURCE_OHMS}",
-    ]
+    ] + latch_state(name, even_level, odd_level, vdd)
+
+
+def latch_state(name, even_level, odd_level, vdd):
+    """Initial state of the latches of a tx_mux, holding its first even and odd bits.
+
+    With the TX clock low at time 0 the odd latch is closed, and its state at the operating point
+    is whatever the solver finds: at ff_cold it held a one even with a .nodeset, and the victim
+    sat at a high level whose skin-effect tail took more than ten bits to fade. An .ic holds the
+    node during the operating point only. The latch's inner node xe or xo holds the complement
+    of its bit.
+    """
+    return [f".ic v(xmux_{name}.xe)={(1 - even_level) * vdd:.4f} "
+            f"v(xmux_{name}.xo)={(1 - odd_level) * vdd:.4f}"]
 
 
 def tx_clock_sources(vdd):
@@ -177,9 +202,9 @@ def deck_prologue(corner, title, mode):
     ]
 
 
-def deck_epilogue(stop, save, wavefile, step=20e-12):
+def deck_epilogue(stop, save, wavefile):
     return [
-        f".tran 2p {stop:.6e} 0 {step:.3e}",
+        f".tran 2p {stop:.6e}{TRAN_STEP_TEXT}",
         ".save " + " ".join(save),
         ".control",
         "set num_threads=1",
@@ -194,24 +219,29 @@ def deck_epilogue(stop, save, wavefile, step=20e-12):
 
 
 def ngspice(corner, stem, lines):
-    """Run a deck under KLU, and once more under Sparse 1.3 if KLU gives up.
+    """Run a deck under KLU; where KLU gives up, again with half the largest time step, and last
+    under Sparse 1.3.
 
-    KLU is about three times faster on the lane, but at ff_cold it stopped on a time step too
-    small where Sparse 1.3 runs through.
+    KLU is about twice as fast as Sparse 1.3 on the lane, but at ff_cold it stopped on a time step
+    too small at one point of a run, where the same deck with a 10 ps largest step runs through.
     """
     deck = corner.workdir / f"{stem}.sp"
     logfile = corner.workdir / f"{stem}.log"
-    for solver in ("klu", "sparse"):
-        text = "\n".join(lines) + "\n"
-        if solver == "sparse":
-            text = text.replace(KLU_OPTION, SPARSE_OPTION)
-        deck.write_text(text)
+    text = "\n".join(lines) + "\n"
+    attempts = [("klu", text)]
+    if TRAN_STEP_TEXT in text:
+        attempts.append(("klu, 10 ps step", text.replace(TRAN_STEP_TEXT, TRAN_STEP_RETRY_TEXT)))
+    attempts.append(("sparse", text.replace(KLU_OPTION, SPARSE_OPTION)))
+    for number, (solver, body) in enumerate(attempts, 1):
+        deck.write_text(body)
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.workdir,
                                 capture_output=True, text=True)
         logfile.write_text(result.stdout + result.stderr)
         if result.returncode == 0:
             return result.stdout
-        log(f"lane: ngspice gave up on {stem} under {solver} (exit {result.returncode})")
+        logfile.rename(corner.workdir / f"{stem}.attempt{number}.log")
+        log(f"lane: ngspice gave up on {stem} under {solver} (exit {result.returncode}), "
+            f"its log kept as {stem}.attempt{number}.log")
     raise SystemExit(f"lane: ngspice failed on {deck}, see {logfile}")
 
 
@@ -358,7 +388,12 @@ def run_control(corner, stem, lines):
 
 
 def search_dac_code(corner, load):
-    """Binary search, in one ngspice session, for the code whose ring runs nearest 600 MHz."""
+    """Secant search, in one ngspice session, for the code whose ring runs nearest 600 MHz.
+
+    Two codes give the slope of frequency against code, two secant steps from there land
+    within a code of 600 MHz on this near-linear DAC, and one more run measures the code on
+    the far side of 600 MHz, so the choice is bracketed.
+    """
     half = corner.vdd / 2
     lines = deck_prologue(corner, "ring free-running frequency against DAC code", "long")
     lines += supplies(corner.vdd) + ["Vinjp injp 0 0", "Vinjn injn 0 0"]
@@ -370,34 +405,61 @@ def search_dac_code(corner, load):
     lines += select_lines
     lines.append(f"Xpmux p0 p1 p2 p3 p4 p5 p6 p7 {' '.join(select)} lclk lclkb vdd_clk 0 phase_mux")
     lines += lane_clock_load(load)
+    target = 1.0 / PERIOD
 
-    def measure_code(vector):
+    def measure_code(vector, frequency):
+        # four periods after two to settle; the seventh edge came by 14.5 ns at ss_hot, 440 MHz
         return alter_code("dac", 8, vector, corner.vdd) + [
-            "tran 5p 36n 0 10p",
+            f"tran 5p {RING_RUN:.3e} 0 10p",
             "let tper = -1",
-            f"meas tran tper trig v(p0) val={half} rise=5 targ v(p0) val={half} rise=13",
+            f"meas tran tper trig v(p0) val={half} rise=3 targ v(p0) val={half} rise=7",
             f"echo result $&{vector} $&tper",
+            f"let {frequency} = 4 / tper",
         ]
 
-    control = [".control", "set num_threads=1", "let code = 0", "let step = 128",
-               "while step >= 1", "let trial = code + step"]
-    control += measure_code("trial")
-    # eight periods per measure, so compare against eight periods of 600 MHz
-    control += ["if tper > 0", f"if tper >= {8 * PERIOD}", "let code = trial", "end", "end",
-                "let step = floor(step / 2)", "end", "let trial = code + 1",
-                "if trial > 255", "let trial = 255", "end"]
-    control += measure_code("trial") + ["let trial = code"] + measure_code("trial")
+    def clamp(vector):
+        return [f"if {vector} < 0", f"let {vector} = 0", "end",
+                f"if {vector} > 255", f"let {vector} = 255", "end"]
+
+    # every vector is made before the first run, in the constant plot that each run still sees
+    control = [".control", "set num_threads=1",
+               "let ca = 0", "let cb = 0", "let cc = 0", "let cd = 0", "let ce = 0",
+               "let fa = 0", "let fb = 0", "let fc = 0", "let fd = 0", "let fe = 0",
+               "let slope = 0", f"let ca = {RING_FIRST_CODES[0]}"]
+    control += measure_code("ca", "fa")
+    control += [f"let cb = {RING_FIRST_CODES[1]}"] + measure_code("cb", "fb")
+    control += ["let slope = (fb - fa) / (cb - ca)",
+                f"let cc = floor(cb + ({target} - fb) / slope + 0.5)"] + clamp("cc")
+    control += measure_code("cc", "fc")
+    control += [f"let cd = floor(cc + ({target} - fc) / slope + 0.5)"] + clamp("cd")
+    control += ["if cd = cc", f"if fc < {target}", "let cd = cc + 1", "else", "let cd = cc - 1",
+                "end", "end"] + clamp("cd")
+    control += measure_code("cd", "fd")
+    control += ["let ce = cd + 1", f"if fd > {target}", "let ce = cd - 1", "end"] + clamp("ce")
+    control += measure_code("ce", "fe")
     control += [".endc", ".end"]
     results = run_control(corner, "ring_search", lines + control)
     measured = {}
     for _, code, period in results:
         if float(period) <= 0:
             raise SystemExit(f"lane: the ring does not oscillate at DAC code {int(float(code))}")
-        measured[int(float(code))] = 8.0 / float(period)
+        measured[int(float(code))] = 4.0 / float(period)
     for code in sorted(measured):
         log(f"lane: ring code {code} free-runs at {measured[code] / 1e6:.1f} MHz")
-    candidates = [c for c in measured if c <= 255]
-    best = min(candidates, key=lambda c: abs(measured[c] - 1.0 / PERIOD))
+    return choose_dac_code(measured, target)
+
+
+def choose_dac_code(measured, target):
+    """The measured code nearest the target frequency, which a neighbouring code must bracket."""
+    if not measured:
+        raise SystemExit("lane: the ring search measured no code")
+    best = min(measured, key=lambda c: abs(measured[c] - target))
+    below = [c for c in measured if measured[c] <= target]
+    above = [c for c in measured if measured[c] >= target]
+    bracketed = any(abs(c - best) <= 1 for c in (below if measured[best] > target else above))
+    if not bracketed and best not in (0, 255):
+        raise SystemExit(f"lane: the ring search did not bracket {target / 1e6:.0f} MHz "
+                         f"(codes {sorted(measured)})")
     return best, measured[best]
 
 
@@ -430,7 +492,7 @@ def deskew_delays(corner, codes, load):
     control = [".control", "set num_threads=1"]
     for code in codes:
         control += [f"let code = {code}"] + alter_code("dsk", 7, "code", corner.vdd) + [
-            "tran 5p 8n 0 10p",
+            f"tran 5p {DESKEW_RUN:.3e} 0 10p",
             "let delay = -1",
             f"meas tran delay trig v(lclk) val={half} rise=1 targ v(sclk) val={half} rise=1",
             "echo result $&code $&delay",
@@ -457,84 +519,133 @@ def circular_mean(values, period):
     return float((mean / (2 * np.pi) * period) % period)
 
 
-def characterise_paths(corner, mode, dac_code, load):
-    """Clock path at phase 0 and deskew 0 against the TX clock, and the data pulse response.
+def bench_slicer_clocks(vdd):
+    """Slicer clocks from the bench, for the pulse response run only."""
+    high = PERIOD / 2 - EDGE
+    delay = T0 + PERIOD / 4
+    return [
+        f"Vsclk sclk_s 0 PULSE(0 {vdd} {delay:.4e} {EDGE:.3e} {EDGE:.3e} {high:.6e} {PERIOD:.6e})",
+        "Rsclk sclk_s sclk 50",
+        f"Vsclkb sclkb_s 0 PULSE({vdd} 0 {delay:.4e} {EDGE:.3e} {EDGE:.3e} {high:.6e} {PERIOD:.6e})",
+        "Rsclkb sclkb_s sclkb 50",
+    ]
 
-    The victim sends isolated ones and zeros while the clock pair runs, the neighbours idle.
+
+def pulse_response(corner, mode):
+    """The victim's pulse response at the slicer input, and the PRBS7 eye it gives by superposition.
+
+    The victim sends one isolated one after zeros held since the operating point, so its baseline
+    has settled; a pulse after a run of ones would carry the slow tail of the route's skin cells.
+    The other lines idle, and both slicers load rxin, clocked from the bench.
     """
-    stem = "path_char"
-    run = 12
-    pattern = [0] * run + [1] + [0] * run + [1] * run + [0] + [1] * run + [0] * 4
-    pattern = np.array(pattern, dtype=np.uint8)
-    stop = T0 + PERIOD + (len(pattern) + 2) * UI
-    save = ["v(rxin)", "v(sclk)"] + [f"v(p{k})" for k in range(8)]
-    codes = {"dac": dac_code, "phase": 0, "deskew": 0, "load": load, "ref": 0.37}
-    lines = lane_deck(corner, mode, "clock path latency and data pulse response", pattern,
-                      (None, None), codes, stop, save, f"{stem}.txt", driven=("v", "cp", "cn"))
+    stem = "pulse_char"
+    lead = 4
+    pattern = np.array([0] * lead + [1] + [0] * (PULSE_TAIL_UI + 1), dtype=np.uint8)
+    stop = T0 + PERIOD + (len(pattern) - 1) * UI
+    save = ["v(rxin)"]
+    lines = deck_prologue(corner, "data pulse response", mode) + supplies(corner.vdd)
+    lines += transmit_all(corner.vdd, pattern, (None, None), MODES[mode]["segments"],
+                          driven=("v",))
+    lines.append(route_line(mode))
+    lines += far_end(mode)
+    lines += bench_slicer_clocks(corner.vdd) + slicers(0.37)
+    lines += deck_epilogue(stop, save, f"{stem}.txt")
     wave = run_ngspice(corner, stem, lines, f"{stem}.txt", save)
     time = wave["time"]
 
-    # slicer clock and taps against the TX clock, once locked
-    settle = 0.5 * stop
-    tx_edge = T0 + EDGE / 2
-    sclk = rising_times(time, wave["v(sclk)"], corner.vdd / 2)
-    sclk = sclk[sclk > settle]
-    periods = np.diff(sclk)
-    if len(periods) < 8:
-        raise SystemExit(f"lane: the slicer clock has {len(sclk)} edges after {settle * 1e9:.0f} ns")
-    if np.max(np.abs(periods / PERIOD - 1)) > 0.02:
-        raise SystemExit("lane: the ring does not lock to the forwarded clock (slicer clock "
-                         f"periods {periods.min() * 1e12:.0f} to {periods.max() * 1e12:.0f} ps)")
-    offset = circular_mean(sclk - tx_edge, PERIOD)
-    taps = []
-    for k in range(8):
-        edges = rising_times(time, wave[f"v(p{k})"], corner.vdd / 2)
-        taps.append(circular_mean(edges[edges > settle] - tx_edge, PERIOD))
-    spacing = [(taps[k] - taps[0]) % PERIOD for k in range(8)]
-
-    # pulse response, averaged over the isolated one and the isolated zero
     def at(seconds):
         return np.interp(seconds, time, wave["v(rxin)"])
 
     start = T0 + PERIOD
-    one, zero = run, 3 * run + 1
-    low = at(start + (one - 2) * UI)
-    high = at(start + (zero - 2) * UI)
-    span = np.arange(0, (run - 1) * UI, UI / 64)
-    pulse = ((at(start + one * UI + span) - low) + (high - at(start + zero * UI + span))) / 2
+    low = at(start + (lead - 2) * UI)
+    span = np.arange(0, PULSE_TAIL_UI * UI, UI / 64)
+    pulse = at(start + lead * UI + span) - low
+    return superposed_eye(span, pulse, low)
 
-    # PRBS7 eye by superposition of the pulse response
+
+def superposed_eye(span, pulse, low):
+    """PRBS7 eye at the slicer input, built from a pulse response launched at time 0."""
     bits = measure.prbs7(254)
     grid = np.arange(0, (len(bits) + 12) * UI, UI / 64)
     superposed = np.full(grid.shape, low)
     for index in np.nonzero(bits)[0]:
         superposed += np.interp(grid - index * UI, span, pulse, left=0.0, right=0.0)
-    scan = measure.eye_scan(grid, superposed, bits, 0.0, UI, np.arange(0, 4 * UI, UI / 64),
+    return measure.eye_scan(grid, superposed, bits, 0.0, UI, np.arange(0, 4 * UI, UI / 64),
                             EYE_THRESHOLD)
-    return offset, spacing, scan, low, high
 
 
-def choose_timing(corner, sample_delay, clock_offset, spacing, delays):
-    """Phase and deskew code that put a slicer clock edge on the data eye centre."""
+def clock_path(corner, mode, dac_code, load):
+    """Lane clock at phase 0, and the ring taps, against the TX clock once the ring has locked.
+
+    The clock pair runs through its transmitters, the route, rx_pad, clk_rx, the ring and the
+    phase mux. The deskew is left out and its input stands as one more lane's clock load, since
+    its delay against code comes from deskew_delays.
+    """
+    stem = "clock_char"
+    stop = T0 + CLOCK_RUN
+    save = ["v(lclk)"] + [f"v(p{k})" for k in range(8)]
+    lines = deck_prologue(corner, "clock path latency", mode) + supplies(corner.vdd)
+    lines += transmit_all(corner.vdd, None, (None, None), MODES[mode]["segments"],
+                          driven=("cp", "cn"))
+    lines.append(route_line(mode))
+    lines += far_end(mode)
+    lines.append("Xclkrx cp_rx cn_rx injp injn vdd_clk 0 clk_rx")
+    lines += ring_with_mux(dac_code, 0, load + DESKEW_INPUT_FARADS)
+    lines += deck_epilogue(stop, save, f"{stem}.txt")
+    wave = run_ngspice(corner, stem, lines, f"{stem}.txt", save)
+    time = wave["time"]
+
+    settle = T0 + CLOCK_SETTLE
+    tx_edge = T0 + EDGE / 2
+    lclk = rising_times(time, wave["v(lclk)"], corner.vdd / 2)
+    lclk = lclk[lclk > settle]
+    periods = np.diff(lclk)
+    if len(periods) < 4:
+        raise SystemExit(f"lane: the lane clock has {len(lclk)} edges after {settle * 1e9:.0f} ns")
+    if np.max(np.abs(periods / PERIOD - 1)) > 0.02:
+        raise SystemExit("lane: the ring does not lock to the forwarded clock (lane clock "
+                         f"periods {periods.min() * 1e12:.0f} to {periods.max() * 1e12:.0f} ps)")
+    offset = circular_mean(lclk - tx_edge, PERIOD)
+    taps = []
+    for k in range(8):
+        edges = rising_times(time, wave[f"v(p{k})"], corner.vdd / 2)
+        taps.append(circular_mean(edges[edges > settle] - tx_edge, PERIOD))
+    spacing = [(taps[k] - taps[0]) % PERIOD for k in range(8)]
+    return offset, spacing
+
+
+def choose_timing(sample_delay, clock_offset, spacing, delays):
+    """Phase and deskew code that put a slicer clock edge on the data eye centre.
+
+    clock_offset is the lane clock at phase 0 after the TX clock edge, spacing holds the later
+    taps against tap 0, and delays the deskew's lane clock to slicer clock delay against code.
+    Of the settings within half a deskew step of the centre, the code nearest mid-range wins,
+    which leaves the deskew room either way; with none that close, the smallest error wins.
+    """
     tx_edge = EDGE / 2
-    best = None
+    half_step = (interpolate_delay(delays, 127) - interpolate_delay(delays, 0)) / 127 / 2
+    settings = []
     for phase in range(8):
         for code in range(128):
-            arrival = tx_edge + clock_offset + spacing[phase] + interpolate_delay(delays, code) \
-                - interpolate_delay(delays, 0)
+            arrival = tx_edge + clock_offset + spacing[phase] + interpolate_delay(delays, code)
             error = (arrival - sample_delay + UI / 2) % UI - UI / 2
-            key = (round(abs(error) * 1e12), abs(code - 64))
-            if best is None or key < best[0]:
-                best = (key, phase, code, error)
-    return best[1], best[2], best[3]
+            settings.append((abs(error), abs(code - 64), phase, code, error))
+    close = [s for s in settings if s[0] < half_step]
+    if close:
+        best = min(close, key=lambda s: (s[1], round(s[0] * 1e14), s[2]))
+    else:
+        best = min(settings)
+    return best[2], best[3], best[4]
 
 
 # Whole lane
 
-SETTLE_BITS = 48
+# The lane clock settles within 10 ns of the operating point; 24 bits are 20 ns
+SETTLE_BITS = 24
 COMPARED_BITS = 134
-# Deskew in (or inb) pins of sixteen more lanes, 1.63 fF each at tt; phase_mux holds their wire
-LANE_LOAD_FARADS = 16 * 1.63e-15
+# Deskew in (or inb) pin of a lane, 1.63 fF at tt; phase_mux holds the wire to sixteen more
+DESKEW_INPUT_FARADS = 1.63e-15
+LANE_LOAD_FARADS = 16 * DESKEW_INPUT_FARADS
 
 
 def run_lane(corner, mode, codes):
@@ -601,12 +712,13 @@ def main():
     log(f"lane: DAC code {dac_code}, free-running {free_running / 1e6:.1f} MHz")
     delays = deskew_delays(corner, [0, 32, 64, 96, 127], LANE_LOAD_FARADS)
     log("lane: deskew delays " + ", ".join(f"{c}: {d * 1e12:.0f} ps" for c, d in delays.items()))
-    offset, spacing, scan, low, high = characterise_paths(corner, mode, dac_code, LANE_LOAD_FARADS)
-    log(f"lane: slicer clock {offset * 1e12:.0f} ps after the TX clock, taps "
+    scan = pulse_response(corner, mode)
+    log(f"lane: eye centre {scan['centre'] * 1e12:.0f} ps after launch, width "
+        f"{scan['width_ui']:.2f} UI by superposition of the pulse response")
+    offset, spacing = clock_path(corner, mode, dac_code, LANE_LOAD_FARADS)
+    log(f"lane: lane clock {offset * 1e12:.0f} ps after the TX clock, taps "
         + " ".join(f"{s * 1e12:.0f}" for s in spacing) + " ps")
-    log(f"lane: pulse levels {low:.3f} and {high:.3f} V, eye centre {scan['centre'] * 1e12:.0f} ps "
-        f"after launch, width {scan['width_ui']:.2f} UI by superposition")
-    phase, code, error = choose_timing(corner, scan["centre"], offset, spacing, delays)
+    phase, code, error = choose_timing(scan["centre"], offset, spacing, delays)
     codes = {"dac": dac_code, "phase": phase, "deskew": code, "load": LANE_LOAD_FARADS,
              "ref": scan["ref"]}
     log(f"lane: phase {phase}, deskew code {code}, placement error {error * 1e12:.1f} ps, "

@@ -5,12 +5,12 @@
 Cwpad pad vss 40f $ wire estimate, 60 um pad on met5 plus route
 
 * ESD clamps, about 200 fF together at 0.4 V
-* Keep Rwesd. The kit's pd2nw model has a series resistance of a few picoohms, and with its
-* cathode straight on the vdd source ngspice stops on "timestep too small" once an unterminated
-* pad swings above about 1 V.
-Xesdn vss pad sky130_fd_pr__diode_pw2nd_05v5 area=85.5 perim=37 $ 9 x 9.5 um, about 97 fF at 0.4 V
-Xesdp pad esdw sky130_fd_pr__diode_pd2nw_05v5 area=196 perim=56 $ 14 x 14 um, about 102 fF at 1.4 V reverse
-Rwesd esdw vdd 2 $ wire estimate, n-well tap and strap to the vdd rail
+* The kit's ESD diode cells: each holds a 1.1 ohm series resistor and a junction with no inner
+* series resistance, and multiplies its area by 1.54, so the areas below are the drawn junction
+* over 1.54. The plain pw2nd/pd2nw diodes carry picoohm series resistance, which cost the lane
+* twelve Newton iterations a time point and stopped unterminated pads on "timestep too small".
+Xesdn vss pad sky130_fd_pr__diode_pw2nd_05v5_esd area=55.5 perim=37 $ 85.5 um2 junction (9 x 9.5 um), about 97 fF at 0.4 V
+Xesdp pad vdd sky130_fd_pr__diode_pd2nw_05v5_esd area=127 perim=56 $ 196 um2 junction (14 x 14 um), about 102 fF at 1.4 V reverse
 
 * termination to vss, 50 ohm at tt with the pad near 0.4 V
 Xrterm pad term sky130_fd_pr__res_generic_po w=12 l=10.1 r=4.5 $ 12 um wide for 15 mA, body 40.8 ohm, r is the two heads of 2 x 34 licons

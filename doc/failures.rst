@@ -52,6 +52,9 @@ Termination switch drawn as single fingers
 ESD diode to vdd stops the simulator
    With the pd2nw_05v5 clamp tied straight to vdd, every transient with an unterminated pad swinging above about 1 V stopped on "timestep too small" (clk_rx at a 0.9 V common mode behind two pads, at all three corners). The kit model gives the diode a series resistance of 600 picoohm um2 over its area, about 3e11 S for 196 um2, and splitting the diode into 2, 4 or 8 parts did not help. A 2 ohm wire estimate between the clamp's n-well and the vdd rail keeps that conductance off the supply source's branch, and every such run now completes. A solver residual of about 12 uA at 0.5 V (30 uA at 1.2 V) still appears at the pad in DC and transient, which moves an unterminated pad by 3 to 7 mV behind 250 ohm.
 
+ESD diodes cost the lane twelve Newton iterations a time point
+   The 2 ohm strap kept runs alive, but the picoohm series resistance of the plain pw2nd and pd2nw models stayed inside each diode as a node tied by about 3e11 S. A 2 ns run of the whole lane needed 4,159 Newton iterations for 271 time points; the same run with the route's far ends on 50 ohm in place of the pads needed two a time point. The clamps are now the kit's ESD diode cells (pw2nd_05v5_esd, pd2nw_05v5_esd), which hold a 1.1 ohm series resistor and a junction with no inner resistance, at the same drawn junction area (the cell multiplies the given area by 1.54). The same 2 ns run needed 552 iterations for 154 time points, and the strap is gone.
+
 Ring and ring DAC
 -----------------
 
@@ -235,6 +238,38 @@ Setup time of the kit's transistors
 
 KLU stopped at the fast corner
    The characterisation run of the clock path and pulse response stopped at ff_cold on a time
-   step too small at 13.3 ns under KLU, while Sparse 1.3 ran the same deck through. KLU stays the
-   first choice, since it needed about five Newton iterations a time point against twelve, and
-   the bench reruns a deck under Sparse 1.3 when KLU gives up, saying so in its log.
+   step too small at 13.3 ns under KLU, while Sparse 1.3 ran the same deck through. With the
+   kit's ESD diode cells in rx_pad both solvers need about 3.6 Newton iterations a time point,
+   and KLU runs a 2 ns piece of the lane in 7.7 s of transient against 17.5 s. The pulse run at
+   ff_cold still stopped under KLU, at 6.67 ns on the branch of the bench's slicer clock source,
+   with the same result for a gmin of 1e-10; the same deck with a largest time step of 10 ps
+   instead of 20 ps ran through under KLU, as did trapezoidal integration. Sparse 1.3 stopped
+   at the same point, and so did KLU with itl4=40, abstol=1e-11 or rshunt=1e12, which points at
+   a step in a device model rather than a tolerance; the odd slicer's NAND latch was switching
+   there. The whole lane at ss_hot stopped under KLU the same way at 156 ns of 157, on the inner
+   node of the victim pad's ESD diode to vss. The bench now tries
+   KLU, then KLU with the 10 ps step, then Sparse 1.3, keeps the log of each attempt that gave up
+   and says so on its standard error.
+
+Characterisation took five minutes a corner
+   The ring search measured ten codes of 36 ns each, and one 48 ns run held the victim and the
+   clock pair with three transmitters, the whole clock path, the deskew and both slicers, for the
+   pulse response and the clock latency together: 1.5 and 3 minutes at tt, against an aim of two
+   minutes for the whole characterisation. The pulse response was also averaged with an isolated
+   zero after ten ones, whose level was still rising on the skin cells' slow tail, which pulled
+   the pulse response 15 mV negative ten bits on. Now the ring search is a secant search of five
+   24 ns runs, the pulse response comes from one isolated one after zeros held since the
+   operating point (victim transmitter, route, pads and bench-clocked slicers only), and the
+   clock latency from the clock pair through the clock path to the phase mux, with the deskew
+   input as a load and its delay taken from the deskew run. At tt these take 30, 13 and 51 s, and
+   the deskew delays 23 s.
+
+Transmitter latch held a one at the operating point
+   At ff_cold the first pulse response gave a superposed eye of 0.05 UI and a reference of
+   234 mV. The bench starts with the TX clock low, so the odd latch of tx_mux is closed at the
+   operating point, and the solver left it holding a one with zeros on its input: the victim
+   sat high in DC, dropped at the first clock edge, and the route's skin-effect tail was still
+   fading 16 bits later, under the isolated one. A .nodeset did not move the solution; an .ic on
+   each latch's inner node, which holds only during the operating point, sets both latches to
+   the first bits, and the pulse at ff_cold now settles from a flat baseline (superposed eye
+   0.70 UI, reference 365 mV).

@@ -18,6 +18,9 @@ def linear_delays(step=10e-12, base=30e-12):
     return {code: base + step * code for code in (0, 32, 64, 96, 127)}
 
 
+DELAYS = linear_delays(base=32e-12)
+
+
 def ideal_spacing():
     return [k * PERIOD / 8 for k in range(8)]
 
@@ -36,28 +39,47 @@ def test_circular_mean_plain():
 
 
 def test_choose_timing_known_answer():
-    # edge/2 + 100 ps + tap + 10 ps * code must equal 700 ps modulo one UI
-    phase, code, error = lane.choose_timing(None, 700e-12, 100e-12, ideal_spacing(),
-                                            linear_delays())
+    # edge/2 + 100 ps + tap + 32 ps + 10 ps * code must equal 700 ps modulo one UI, within half
+    # a step (5 ps), with the code nearest 64
+    phase, code, error = lane.choose_timing(700e-12, 100e-12, ideal_spacing(), DELAYS)
     print(f"choose_timing: phase {phase}, code {code}, error {error * 1e12:.2f} ps")
-    # tap 1 (208.3 ps) and code 120 give 25 + 100 + 208.3 + 1230 - 30 = 1533.3 = 700 + 833.3
-    assert (phase, code) == (1, 120)
-    assert abs(error) < 0.1e-12
+    # tap 0 and code 54 give 25 + 100 + 0 + 32 + 540 = 697, 3 ps early, and tap 4 ties with it
+    # one UI later; tap 2 and code 96 (0.3 ps late) and tap 3 and code 75 (1.3 ps early) are
+    # nearer the centre but further from mid-range
+    assert (phase, code) == (0, 54)
+    assert abs(error + 3e-12) < 0.01e-12
+
+
+def test_choose_timing_smallest_error_when_none_is_close():
+    # a 30 ps step: half a step is 15 ps, and every tap lands within it of some code
+    delays = {code: 30e-12 + 30e-12 * code for code in (0, 127)}
+    phase, code, error = lane.choose_timing(700e-12, 100e-12, ideal_spacing(), delays)
+    print(f"choose_timing: phase {phase}, code {code}, error {error * 1e12:.2f} ps")
+    assert abs(error) < 15e-12
+    # with a single usable code the error decides: every code gives the same delay
+    flat = {0: 30e-12, 127: 30e-12}
+    phase, code, error = lane.choose_timing(700e-12, 100e-12, ideal_spacing(), flat)
+    print(f"choose_timing flat: phase {phase}, code {code}, error {error * 1e12:.2f} ps")
+    errors = [abs((25e-12 + 100e-12 + s + 30e-12 - 700e-12 + lane.UI / 2) % lane.UI - lane.UI / 2)
+              for s in ideal_spacing()]
+    assert abs(abs(error) - min(errors)) < 0.01e-12
+    assert phase == int(np.argmin(errors))
 
 
 def test_choose_timing_follows_the_eye():
-    first = lane.choose_timing(None, 700e-12, 100e-12, ideal_spacing(), linear_delays())
-    later = lane.choose_timing(None, 730e-12, 100e-12, ideal_spacing(), linear_delays())
+    first = lane.choose_timing(700e-12, 100e-12, ideal_spacing(), DELAYS)
+    later = lane.choose_timing(730e-12, 100e-12, ideal_spacing(), DELAYS)
     print(f"choose_timing: codes {first[1]} then {later[1]} for an eye 30 ps later")
     assert later[0] == first[0]
     assert later[1] == first[1] + 3
 
 
-def test_choose_timing_clock_later_needs_less_delay():
-    first = lane.choose_timing(None, 700e-12, 100e-12, ideal_spacing(), linear_delays())
-    later = lane.choose_timing(None, 700e-12, 120e-12, ideal_spacing(), linear_delays())
-    print(f"choose_timing: codes {first[1]} then {later[1]} for a clock 20 ps later")
-    assert later[1] == first[1] - 2
+def test_choose_timing_clock_earlier_needs_more_delay():
+    first = lane.choose_timing(700e-12, 100e-12, ideal_spacing(), DELAYS)
+    earlier = lane.choose_timing(700e-12, 80e-12, ideal_spacing(), DELAYS)
+    print(f"choose_timing: codes {first[1]} then {earlier[1]} for a clock 20 ps earlier")
+    assert earlier[0] == first[0]
+    assert earlier[1] == first[1] + 2
 
 
 def test_interpolate_delay():
@@ -83,3 +105,22 @@ def test_corner_needs_signoff_environment(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(SystemExit):
         lane.Corner()
+
+
+def test_choose_dac_code_nearest_bracketed():
+    measured = {96: 532.4e6, 160: 700.1e6, 118: 596.8e6, 119: 599.7e6, 120: 602.6e6}
+    code, frequency = lane.choose_dac_code(measured, 600e6)
+    print(f"choose_dac_code: {code} at {frequency / 1e6:.1f} MHz")
+    assert code == 119
+    # the nearer code above wins when it is nearer
+    measured[120] = 600.2e6
+    assert lane.choose_dac_code(measured, 600e6)[0] == 120
+
+
+def test_choose_dac_code_needs_a_bracket():
+    with pytest.raises(SystemExit):
+        lane.choose_dac_code({96: 532.4e6, 160: 700.1e6, 119: 599.7e6}, 600e6)
+    with pytest.raises(SystemExit):
+        lane.choose_dac_code({}, 600e6)
+    # the end of the code range needs none
+    assert lane.choose_dac_code({200: 560e6, 255: 590e6}, 600e6)[0] == 255

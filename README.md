@@ -34,10 +34,10 @@ the `lane_long` command bench in the whole `signoff run` of CI.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source, run |
 |---|---|---|---|---|---|
-| Long route loss at 600 MHz | 6.0 to 6.5 dB | 6.25 | 6.25 | 6.25 | route model, `route_long` |
-| Long route FEXT, each neighbour | -20 to -19 dB | -19.50 | -19.50 | -19.50 | route model, `route_long` |
-| Short route loss at 600 MHz | 1.2 to 1.4 dB | 1.30 | 1.30 | 1.30 | route model, `route_short` |
-| Short route FEXT, each neighbour | -30 to -29 dB | -29.51 | -29.51 | -29.51 | route model, `route_short` |
+| Long route loss at 600 MHz | 6.0 to 6.5 dB | 6.25 | same | same | route model, `route_long` (once) |
+| Long route FEXT, each neighbour | -20 to -19 dB | -19.50 | same | same | route model, `route_long` (once) |
+| Short route loss at 600 MHz | 1.2 to 1.4 dB | 1.30 | same | same | route model, `route_short` (once) |
+| Short route FEXT, each neighbour | -30 to -29 dB | -29.51 | same | same | route model, `route_short` (once) |
 | Ring at DAC code 0 | at most 540 MHz | 254.8 | 194.4 | 340.0 | schematic, `ring` |
 | Ring at DAC code 255 | at least 660 MHz | 930.6 | 737.1 | 1148.9 | schematic, `ring` |
 | Largest DAC step in 540 to 660 MHz | at most 1.0% | 0.49 | 0.36 | 0.57 | schematic, `ring` |
@@ -60,7 +60,7 @@ noted):
 |---|---|
 | Driver output resistance, all segments on | 52.6 ohm high, 49.6 ohm low (63 to 68 at ss_hot, 38 to 45 at ff_cold) |
 | Termination, rx_pad | 50.1 ohm (62.4 at ss_hot, 40.6 at ff_cold) |
-| ESD capacitance at 0.4 V | 198.5 fF |
+| ESD capacitance at 0.4 V, the two kit ESD diode cells | 198.2 fF |
 | Slicer resolution of +/-10 mV, ref 0.3 to 0.55 V | within 205 ps at tt, 393 ps at ss, 1.71 V, -40 C |
 | Slicer offset sigma, 30 mismatch samples (not the sign-off bench) | 10.2 mV |
 | clk_rx duty cycle, both common modes, three corners | 49.0 to 51.1% |
@@ -120,20 +120,25 @@ The lane bench chooses its codes itself, from block simulations at the same corn
 the logic that trains the link on the model is not built yet. The logic's training on the
 model will replace this choice. The bench:
 
-1. searches the DAC code whose free-running ring frequency is nearest 600 MHz (a binary search
-   in one ngspice session, injection off),
-2. measures the deskew delay at codes 0, 32, 64, 96 and 127,
-3. runs the clock pair and the victim together (neighbours idle, their drivers replaced by
-   50 ohm to ground) to measure the slicer clock against the TX clock at phase 0 and deskew 0,
-   the spacing of the eight taps, and the victim's pulse response,
+1. searches the DAC code whose free-running ring frequency is nearest 600 MHz (a secant search
+   in one ngspice session, injection off, ending on a pair of codes either side of 600 MHz),
+2. measures the deskew delay from the lane clock to the slicer clock at codes 0, 32, 64, 96
+   and 127,
+3. sends one isolated one on the victim, after zeros held since the operating point, with the
+   other lines idle (their drivers replaced by 50 ohm to ground) and the slicers clocked from
+   the bench, for the pulse response at the slicer input,
 4. builds the PRBS7 eye from that pulse response by superposition, and takes its centre and
    the reference midway between ones and zeros there,
-5. picks the phase and deskew code that put a slicer clock edge on that centre.
+5. runs the clock pair alone through the clock path to the phase mux, for the lane clock at
+   phase 0 against the TX clock and the spacing of the eight taps once the ring has locked,
+6. picks the phase and deskew code that put a slicer clock edge within half a deskew step of
+   that centre, taking the code nearest mid-range among those.
 
 The whole lane then runs with those codes: all five lanes through tx_mux and tx_driver, the
 long route with both neighbours sending their own PRBS7 streams, five rx_pads, clk_rx, the
 ring and its DAC, the phase mux with the deskew inputs of 16 more lanes as MIM capacitors,
-the deskew and both slicers. The bench compares every decided bit after 48 settling bits.
+the deskew and both slicers. The bench compares every decided bit after 24 settling bits (20 ns; the lane clock settles
+within 10 ns of the operating point).
 
 ## Hardware interfaces
 
@@ -164,12 +169,13 @@ dielectric branch in every section.
 
 | Bench | Kind | What it prints |
 |---|---|---|
-| route_long, route_short | deck | loss_db, fext_db from each neighbour, at 600 MHz with 50 ohm ports |
+| route_long, route_short | command, once (`benches/route.py` runs the route's deck) | loss_db, fext_db from each neighbour, at 600 MHz with 50 ohm ports; no corner bears on a passive route, so it runs once |
 | ring | deck | fmin_mhz, fmax_mhz, step_max_pct over all 256 DAC codes |
 | deskew | deck | step_min_ps, step_max_ps, range_ps over all 128 codes |
 | lane_long | command | bit_errors, bits_checked, aggressor_edges, eye_width_ui, energy_pj_per_bit and the codes used |
 
-`make ring`, `make deskew` and `make routes` run one bench at one corner (`CORNER=ss_hot`).
+`make ring` and `make deskew` run one bench at one corner (`CORNER=ss_hot`), `make routes` both
+route benches.
 For bring-up, `BENILO_STAND_IN=cell,cell` makes the lane bench use behavioural stand-ins from
 `benches/standin/` for the named cells. It prints how many it used as `behavioural_blocks`;
 sign-off runs set none.
