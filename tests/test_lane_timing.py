@@ -66,20 +66,17 @@ def test_choose_timing_smallest_error_when_none_is_close():
     assert phase == int(np.argmin(errors))
 
 
-def test_choose_timing_follows_the_eye():
+@pytest.mark.parametrize("eye, clock, shift", [
+    (730e-12, 100e-12, 3),   # an eye 30 ps later needs three more steps
+    (700e-12, 80e-12, 2),    # a clock 20 ps earlier needs two more
+])
+def test_choose_timing_follows_eye_and_clock(eye, clock, shift):
     first = lane.choose_timing(700e-12, 100e-12, ideal_spacing(), DELAYS)
-    later = lane.choose_timing(730e-12, 100e-12, ideal_spacing(), DELAYS)
-    print(f"choose_timing: codes {first[1]} then {later[1]} for an eye 30 ps later")
-    assert later[0] == first[0]
-    assert later[1] == first[1] + 3
-
-
-def test_choose_timing_clock_earlier_needs_more_delay():
-    first = lane.choose_timing(700e-12, 100e-12, ideal_spacing(), DELAYS)
-    earlier = lane.choose_timing(700e-12, 80e-12, ideal_spacing(), DELAYS)
-    print(f"choose_timing: codes {first[1]} then {earlier[1]} for a clock 20 ps earlier")
-    assert earlier[0] == first[0]
-    assert earlier[1] == first[1] + 2
+    moved = lane.choose_timing(eye, clock, ideal_spacing(), DELAYS)
+    print(f"choose_timing: codes {first[1]} then {moved[1]} for eye {eye * 1e12:.0f} ps, "
+          f"clock {clock * 1e12:.0f} ps")
+    assert moved[0] == first[0]
+    assert moved[1] == first[1] + shift
 
 
 def test_interpolate_delay():
