@@ -26,13 +26,16 @@ EYE_THRESHOLD = 0.12
 # ring search: run length and the two codes that set the slope
 RING_RUN = 18e-9
 RING_FIRST_CODES = (96, 160)
-# deskew delays: the timed edge leaves the phase mux at 1.3 ns, and code 127 adds up to 4 ns
-DESKEW_RUN = 7e-9
+# deskew delays: the timed edge leaves the phase mux at 1.3 ns, and code 127 adds up to 4.1 ns;
+# interpolating between codes 0, 64 and 127 misses codes 32 and 96 by about 2 ps at each corner
+DESKEW_RUN = 6.5e-9
+DESKEW_CODES = (0, 64, 127)
 # pulse response: the tail kept after the isolated one
 PULSE_TAIL_UI = 12
 # clock path: the lane clock settled within 10 ns of the operating point at tt and ss_hot
-CLOCK_RUN = 19e-9
+CLOCK_RUN = 17e-9
 CLOCK_SETTLE = 10e-9
+CLOCK_PERIODS = 3
 LANE_NAMES = ("v", "n1", "n2", "cp", "cn")
 KLU_OPTION = ".option method=gear klu"
 SPARSE_OPTION = ".option method=gear"
@@ -436,7 +439,8 @@ def search_dac_code(corner, load):
                 "end", "end"] + clamp("cd")
     control += measure_code("cd", "fd")
     control += ["let ce = cd + 1", f"if fd > {target}", "let ce = cd - 1", "end"] + clamp("ce")
-    control += measure_code("ce", "fe")
+    # the code on the far side is often the third one measured already
+    control += ["if ce <> cc"] + measure_code("ce", "fe") + ["end"]
     control += [".endc", ".end"]
     results = run_control(corner, "ring_search", lines + control)
     measured = {}
@@ -600,7 +604,7 @@ def clock_path(corner, mode, dac_code, load):
     lclk = rising_times(time, wave["v(lclk)"], corner.vdd / 2)
     lclk = lclk[lclk > settle]
     periods = np.diff(lclk)
-    if len(periods) < 4:
+    if len(periods) < CLOCK_PERIODS:
         raise SystemExit(f"lane: the lane clock has {len(lclk)} edges after {settle * 1e9:.0f} ns")
     if np.max(np.abs(periods / PERIOD - 1)) > 0.02:
         raise SystemExit("lane: the ring does not lock to the forwarded clock (lane clock "
@@ -710,7 +714,7 @@ def main():
     else:
         dac_code, free_running = search_dac_code(corner, LANE_LOAD_FARADS)
     log(f"lane: DAC code {dac_code}, free-running {free_running / 1e6:.1f} MHz")
-    delays = deskew_delays(corner, [0, 32, 64, 96, 127], LANE_LOAD_FARADS)
+    delays = deskew_delays(corner, DESKEW_CODES, LANE_LOAD_FARADS)
     log("lane: deskew delays " + ", ".join(f"{c}: {d * 1e12:.0f} ps" for c, d in delays.items()))
     scan = pulse_response(corner, mode)
     log(f"lane: eye centre {scan['centre'] * 1e12:.0f} ps after launch, width "

@@ -122,8 +122,8 @@ model will replace this choice. The bench:
 
 1. searches the DAC code whose free-running ring frequency is nearest 600 MHz (a secant search
    in one ngspice session, injection off, ending on a pair of codes either side of 600 MHz),
-2. measures the deskew delay from the lane clock to the slicer clock at codes 0, 32, 64, 96
-   and 127,
+2. measures the deskew delay from the lane clock to the slicer clock at codes 0, 64 and 127
+   (linear interpolation between them misses codes 32 and 96 by about 2 ps),
 3. sends one isolated one on the victim, after zeros held since the operating point, with the
    other lines idle (their drivers replaced by 50 ohm to ground) and the slicers clocked from
    the bench, for the pulse response at the slicer input,
