@@ -27,8 +27,7 @@ lane: deps
 plots: lane
 	$(PYTHON) scripts/plot_routes.py
 
-# Block benches at one corner (CORNER=tt, ss_hot or ff_cold); the routes run once, as no
-# corner bears on them
+# Block benches at one corner (CORNER=tt, ss_hot or ff_cold); no corner bears on the routes
 CORNER ?= tt
 ring deskew:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)

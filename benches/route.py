@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Package route bench: runs the route's deck once and prints its figures.
 
-The route is a passive RLGC model with no supply, process or temperature in it, so it runs
-once and not at each corner. usage: route.py long|short
+The route is a passive RLGC model with no supply, process or temperature in it, so no corner
+bears on it, and the bench's configuration says so. usage: route.py long|short
 """
 
 import os

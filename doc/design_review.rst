@@ -90,7 +90,10 @@ First review
      - Characterisation at most 2 minutes inside each bench, faults aimed at
        short benches only.
      - Each bench's wall time is taken from the CI run log and recorded in
-       the datasheet. Faults are not yet built.
+       the datasheet. In the whole run of a clean clone on 8 cores, .ci/run
+       took 17 minutes; the lane's characterisation took 2.0, 1.9 and
+       2.5 minutes at tt, ss_hot and ff_cold, so ff_cold is still over its
+       aim. Faults are not yet built. Open.
    * - 8
      - The slow-corner timing table did not close (111 ps against the
        125 ps stretch margin) and left out the DAC dither.

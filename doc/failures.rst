@@ -194,6 +194,13 @@ Short route at 50 ohm could not reach its crosstalk
 Equal capacitive and inductive coupling gave too little crosstalk
    A first long route with kl = kc (homogeneous, stripline-like) gave only -24.9 dB at kc = 0.3, and reaching -19.5 dB would have needed kc above 0.5. The loss target makes the line resistive at 600 MHz (R about 4 ohm/mm against an external reactance of 1.3 ohm/mm), where inductive coupling cancels part of the capacitive far-end coupling. kl was set to a quarter of kc, and kc = 0.368 gives -19.50 dB.
 
+Route rows errored in the whole sign-off run
+   As deck benches, route_long and route_short ran at each corner, and the whole sign-off run
+   stopped the four route rows with an error because the decks never use the corner's supply.
+   The route is a passive RLGC model with no supply, process or temperature in it, so the route
+   benches are now commands (benches/route.py runs the same deck) that say no corner bears
+   on them.
+
 Parameter expressions with pi
    The first netlists used pi inside parameter expressions for the skin-cell inductances and the dielectric resistance, and ngspice stopped with "Undefined parameter [pi]" and a fatal Formula() error. ngspice's numparam has no pi constant. A twopi parameter is now defined in each section subcircuit.
 
@@ -257,12 +264,13 @@ Characterisation took five minutes a corner
    pulse response and the clock latency together: 1.5 and 3 minutes at tt, against an aim of two
    minutes for the whole characterisation. The pulse response was also averaged with an isolated
    zero after ten ones, whose level was still rising on the skin cells' slow tail, which pulled
-   the pulse response 15 mV negative ten bits on. Now the ring search is a secant search of five
-   24 ns runs, the pulse response comes from one isolated one after zeros held since the
-   operating point (victim transmitter, route, pads and bench-clocked slicers only), and the
-   clock latency from the clock pair through the clock path to the phase mux, with the deskew
-   input as a load and its delay taken from the deskew run. At tt these take 30, 13 and 51 s, and
-   the deskew delays 23 s.
+   the pulse response 15 mV negative ten bits on. Now the ring search is a secant search of four
+   or five 18 ns runs, the deskew delay is measured at codes 0, 64 and 127, the pulse response
+   comes from one isolated one after zeros held since the operating point (victim transmitter,
+   route, pads and bench-clocked slicers only), and the clock latency from the clock pair
+   through the clock path to the phase mux in 17 ns, with the deskew input as a load and its
+   delay taken from the deskew run. On an otherwise idle machine at tt these take 15, 13, 13 and
+   37 s.
 
 Transmitter latch held a one at the operating point
    At ff_cold the first pulse response gave a superposed eye of 0.05 UI and a reference of

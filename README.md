@@ -29,26 +29,48 @@ Every figure below is from ngspice on the schematic (transistors with junction a
 estimated wire loads), not from an extracted layout, unless it says otherwise. Nothing here
 comes from the model, which is not built yet. The runs are named in the last column.
 
-Block rows come from their deck benches through `signoff sim` at each corner; lane rows from
-the `lane_long` command bench in the whole `signoff run` of CI.
+Every row comes from the whole `signoff run` of a clean clone on 2026-12-20 (started 09:09 UTC,
+8 cores); `signoff sim` prints the same figures for one bench at one corner.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source, run |
 |---|---|---|---|---|---|
-| Long route loss at 600 MHz | 6.0 to 6.5 dB | 6.25 | same | same | route model, `route_long` (once) |
-| Long route FEXT, each neighbour | -20 to -19 dB | -19.50 | same | same | route model, `route_long` (once) |
-| Short route loss at 600 MHz | 1.2 to 1.4 dB | 1.30 | same | same | route model, `route_short` (once) |
-| Short route FEXT, each neighbour | -30 to -29 dB | -29.51 | same | same | route model, `route_short` (once) |
+| Long route loss at 600 MHz | 6.0 to 6.5 dB | 6.25 | same | same | route model, `route_long` |
+| Long route FEXT, each neighbour | -20 to -19 dB | -19.50 | same | same | route model, `route_long` |
+| Short route loss at 600 MHz | 1.2 to 1.4 dB | 1.30 | same | same | route model, `route_short` |
+| Short route FEXT, each neighbour | -30 to -29 dB | -29.51 | same | same | route model, `route_short` |
 | Ring at DAC code 0 | at most 540 MHz | 254.8 | 194.4 | 340.0 | schematic, `ring` |
 | Ring at DAC code 255 | at least 660 MHz | 930.6 | 737.1 | 1148.9 | schematic, `ring` |
 | Largest DAC step in 540 to 660 MHz | at most 1.0% | 0.49 | 0.36 | 0.57 | schematic, `ring` |
 | Smallest deskew step | at least 8 ps | 11.2 | 14.0 | 8.76 | schematic, `deskew` |
 | Largest deskew step | at most 25 ps | 13.6 | 17.0 | 11.2 | schematic, `deskew` |
 | Deskew range | at least 260 ps (1.05 ns at ff_cold) | 1475 | 1874 | 1189 | schematic, `deskew` |
-| Lane rows (PRBS7 errors, bits, aggressor edges, eye width, energy) | see below | | | | schematic, `lane_long` |
+| PRBS7 errors, long route, both neighbours switching | 0 (tt alone, and every corner) | 0 | 0 | 0 | schematic, `lane_long` |
+| Bits compared after lock | at least 127 | 137 | 137 | 137 | schematic, `lane_long` |
+| Neighbour edges in the compared window | at least 100 | 141 | 141 | 141 | schematic, `lane_long` |
+| Eye width at the slicer input, opening over 120 mV | at least 0.55 UI, at ss_hot | 0.64 | 0.64 | 0.64 | schematic, `lane_long` |
+| Energy, lane supply plus the clock path's over 16 | at most 40 pJ/bit, at tt | 13.9 | 11.4 | 16.9 | schematic, `lane_long` |
 
-The lane's figures are printed by `make lane` and by CI's `signoff run`; the first whole run
-of the transistor lane in a clean clone had not finished when this page was written, so no
-lane figure is quoted here yet.
+The lane rows come from a transient of 164 bits (about 137 ns) after the operating point, of
+which 137 bits are compared after 24 settling bits; no error rate is claimed from it. The eye
+width counts every bit of the victim's waveform at rxin, the first bits after the operating
+point too, which take up to 0.03 UI off it (0.67, 0.66 and 0.67 UI after the 24 settling
+bits). Figures outside the limit's corner
+(eye width at tt and ff_cold, energy at ss_hot and ff_cold) are printed for reference only.
+
+Codes the lane bench chose in that run, and what it saw on the way:
+
+| | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| DAC code (free-running frequency, MHz) | 119 (599.7) | 169 (600.4) | 79 (599.1) |
+| Phase, deskew code | 6, 64 | 1, 68 | 5, 73 |
+| ref (mV) | 367 | 374 | 368 |
+| Eye width by superposition of the pulse response (UI) | 0.77 | 0.78 | 0.70 |
+| Lane supply, clock path supply (pJ/bit) | 12.2, 27.2 | 10.0, 22.5 | 14.9, 32.6 |
+
+![Eye at the slicer input, long route, tt](doc/eye_long_tt.png)
+
+The eye plot is from the tt run of `lane_long` in that sign-off run (schematic), drawn by
+`scripts/plot_eye.py`; `make lane` draws the same from `signoff sim`.
 
 The ring rows and the eye row are specified on the extracted ring. The ring is not drawn yet,
 so these figures are from its schematic, and `signoff/pending` keeps the layout open.
@@ -81,11 +103,11 @@ You need ngspice 45, Python 3 with numpy, pytest and matplotlib, GNU make, the S
 
 ## Quick start
 
-Run the long-route lane at the typical corner and draw its eye (about 30 minutes):
+Run the long-route lane at the typical corner and draw its eye (about 12 minutes):
 
     make lane
 
-Run the project's tests and the whole sign-off (about 75 minutes on 8 cores):
+Run the project's tests and the whole sign-off (about 17 minutes on 8 cores):
 
     make test
 
@@ -137,8 +159,10 @@ model will replace this choice. The bench:
 The whole lane then runs with those codes: all five lanes through tx_mux and tx_driver, the
 long route with both neighbours sending their own PRBS7 streams, five rx_pads, clk_rx, the
 ring and its DAC, the phase mux with the deskew inputs of 16 more lanes as MIM capacitors,
-the deskew and both slicers. The bench compares every decided bit after 24 settling bits (20 ns; the lane clock settles
-within 10 ns of the operating point).
+the deskew and both slicers. The bench compares every decided bit after 24 settling bits
+(20 ns; the lane clock settles within 10 ns of the operating point). The first even and odd
+bits are set into the tx_mux latches during the operating point, which otherwise may hold
+either state while the TX clock is low.
 
 ## Hardware interfaces
 
@@ -169,7 +193,7 @@ dielectric branch in every section.
 
 | Bench | Kind | What it prints |
 |---|---|---|
-| route_long, route_short | command, once (`benches/route.py` runs the route's deck) | loss_db, fext_db from each neighbour, at 600 MHz with 50 ohm ports; no corner bears on a passive route, so it runs once |
+| route_long, route_short | command (`benches/route.py` runs the route's deck) | loss_db, fext_db from each neighbour, at 600 MHz with 50 ohm ports; the bench says that no corner bears on a passive route |
 | ring | deck | fmin_mhz, fmax_mhz, step_max_pct over all 256 DAC codes |
 | deskew | deck | step_min_ps, step_max_ps, range_ps over all 128 codes |
 | lane_long | command | bit_errors, bits_checked, aggressor_edges, eye_width_ui, energy_pj_per_bit and the codes used |
@@ -180,20 +204,24 @@ For bring-up, `BENILO_STAND_IN=cell,cell` makes the lane bench use behavioural s
 `benches/standin/` for the named cells. It prints how many it used as `behavioural_blocks`;
 sign-off runs set none.
 
-Wall time of each bench in the whole `signoff run` of a clean clone on 8 cores, every bench and
-corner in parallel, from the start and end of its run log (minutes):
+Wall time of each bench in that whole `signoff run` of a clean clone (8 cores, every bench and
+corner in parallel), from the start and end of its run log, in minutes. The whole of `.ci/run`
+took 17.0 minutes.
 
 | Bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| ring | 1.7 | 2.3 | 1.7 |
-| deskew | 11.0 | 12.0 | 9.3 |
-| lane_long, characterisation (DAC search, deskew delay, clock path and pulse) | 11 | 12 | 27 |
-| lane_long, whole | over 27 | over 27 | over 27 |
+| route_long, route_short | under 0.1 | | |
+| ring | 1.7 | 2.2 | 1.8 |
+| deskew | 10.1 | 11.2 | 8.6 |
+| lane_long, characterisation (DAC search, deskew delay, pulse response, clock path) | 2.0 | 1.9 | 2.5 |
+| lane_long, whole | 13.6 | 12.2 | 16.1 |
 
-The characterisation inside lane_long misses the 2-minute aim of the design review: the clock
-path and pulse run alone takes 6 to 10 minutes, most of it in the transient of about 1,500 kit
-transistors. At ff_cold KLU gave up on both the characterisation and the lane, and the reruns
-under Sparse 1.3 take most of that corner's time.
+The characterisation inside lane_long is at the 2-minute aim of the design review at tt and
+ss_hot in that run, and over it at ff_cold (147 s), with about nine benches sharing the eight
+cores; on an otherwise idle machine it takes 76 s at tt. The clock path run is the largest part
+(53 to 61 s in CI): the clock pair's two transmitters hold 424 kit transistors. ngspice runs
+each lane deck under KLU and, where it stops on a time step too small, once more with a 10 ps
+largest step and last under Sparse 1.3; no deck of that run needed a second attempt.
 
 ## Documents
 
