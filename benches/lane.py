@@ -6,6 +6,7 @@ import math
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -36,6 +37,8 @@ PULSE_TAIL_UI = 12
 CLOCK_RUN = 17e-9
 CLOCK_SETTLE = 10e-9
 CLOCK_PERIODS = 3
+# characterisation runs side by side, each one ngspice process of one thread
+CHARACTERISATION_WORKERS = 3
 LANE_NAMES = ("v", "n1", "n2", "cp", "cn")
 KLU_OPTION = ".option method=gear klu"
 SPARSE_OPTION = ".option method=gear"
@@ -642,6 +645,33 @@ def choose_timing(sample_delay, clock_offset, spacing, delays):
     return best[2], best[3], best[4]
 
 
+def characterise(corner, mode):
+    """The four characterisation runs, each its own ngspice process.
+
+    The DAC search, the deskew delays and the pulse response do not depend on each other and run
+    side by side; the clock path needs the DAC code and starts when the search ends, beside the
+    other two.
+    """
+    with ThreadPoolExecutor(max_workers=CHARACTERISATION_WORKERS) as pool:
+        if "ilo_ring" in corner.stand_ins:
+            search = None
+        else:
+            search = pool.submit(search_dac_code, corner, LANE_LOAD_FARADS)
+        deskew = pool.submit(deskew_delays, corner, DESKEW_CODES, LANE_LOAD_FARADS)
+        pulse = pool.submit(pulse_response, corner, mode)
+        dac_code, free_running = search.result() if search else (128, 1.0 / PERIOD)
+        clock = pool.submit(clock_path, corner, mode, dac_code, LANE_LOAD_FARADS)
+        delays, scan = deskew.result(), pulse.result()
+        offset, spacing = clock.result()
+    log(f"lane: DAC code {dac_code}, free-running {free_running / 1e6:.1f} MHz")
+    log("lane: deskew delays " + ", ".join(f"{c}: {d * 1e12:.0f} ps" for c, d in delays.items()))
+    log(f"lane: eye centre {scan['centre'] * 1e12:.0f} ps after launch, width "
+        f"{scan['width_ui']:.2f} UI by superposition of the pulse response")
+    log(f"lane: lane clock {offset * 1e12:.0f} ps after the TX clock, taps "
+        + " ".join(f"{s * 1e12:.0f}" for s in spacing) + " ps")
+    return dac_code, free_running, delays, scan, offset, spacing
+
+
 # Whole lane
 
 # The lane clock settles within 10 ns of the operating point; 24 bits are 20 ns
@@ -709,19 +739,7 @@ def main():
     if corner.stand_ins:
         log("lane: behavioural stand-ins for " + ", ".join(corner.stand_ins))
 
-    if "ilo_ring" in corner.stand_ins:
-        dac_code, free_running = 128, 1.0 / PERIOD
-    else:
-        dac_code, free_running = search_dac_code(corner, LANE_LOAD_FARADS)
-    log(f"lane: DAC code {dac_code}, free-running {free_running / 1e6:.1f} MHz")
-    delays = deskew_delays(corner, DESKEW_CODES, LANE_LOAD_FARADS)
-    log("lane: deskew delays " + ", ".join(f"{c}: {d * 1e12:.0f} ps" for c, d in delays.items()))
-    scan = pulse_response(corner, mode)
-    log(f"lane: eye centre {scan['centre'] * 1e12:.0f} ps after launch, width "
-        f"{scan['width_ui']:.2f} UI by superposition of the pulse response")
-    offset, spacing = clock_path(corner, mode, dac_code, LANE_LOAD_FARADS)
-    log(f"lane: lane clock {offset * 1e12:.0f} ps after the TX clock, taps "
-        + " ".join(f"{s * 1e12:.0f}" for s in spacing) + " ps")
+    dac_code, free_running, delays, scan, offset, spacing = characterise(corner, mode)
     phase, code, error = choose_timing(scan["centre"], offset, spacing, delays)
     codes = {"dac": dac_code, "phase": phase, "deskew": code, "load": LANE_LOAD_FARADS,
              "ref": scan["ref"]}

@@ -140,7 +140,8 @@ drives the lane clock wire. deskew delays the clock pair by code in steps of abo
 
 The lane bench chooses its codes itself, from block simulations at the same corner, because
 the logic that trains the link on the model is not built yet. The logic's training on the
-model will replace this choice. The bench:
+model will replace this choice. The bench runs steps 1 to 3 side by side, each one
+single-threaded ngspice process, and step 5 once step 1 has ended:
 
 1. searches the DAC code whose free-running ring frequency is nearest 600 MHz (a secant search
    in one ngspice session, injection off, ending on a pair of codes either side of 600 MHz),
