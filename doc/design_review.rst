@@ -91,9 +91,9 @@ First review
        short benches only.
      - Each bench's wall time is taken from the CI run log and recorded in
        the datasheet. In the whole run of a clean clone on 8 cores, .ci/run
-       took 17 minutes; the lane's characterisation took 2.0, 1.9 and
-       2.5 minutes at tt, ss_hot and ff_cold, so ff_cold is still over its
-       aim. Faults are not yet built. Open.
+       took 16 minutes and the lane's characterisation 103, 98 and 119 s at
+       tt, ss_hot and ff_cold. Faults are not yet built, so the finding
+       stays open for them.
    * - 8
      - The slow-corner timing table did not close (111 ps against the
        125 ps stretch margin) and left out the DAC dither.

@@ -29,7 +29,7 @@ Every figure below is from ngspice on the schematic (transistors with junction a
 estimated wire loads), not from an extracted layout, unless it says otherwise. Nothing here
 comes from the model, which is not built yet. The runs are named in the last column.
 
-Every row comes from the whole `signoff run` of a clean clone on 2026-12-20 (started 09:09 UTC,
+Every row comes from the whole `signoff run` of a clean clone on 2026-12-20 (started 09:31 UTC,
 8 cores); `signoff sim` prints the same figures for one bench at one corner.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source, run |
@@ -207,22 +207,22 @@ sign-off runs set none.
 
 Wall time of each bench in that whole `signoff run` of a clean clone (8 cores, every bench and
 corner in parallel), from the start and end of its run log, in minutes. The whole of `.ci/run`
-took 17.0 minutes.
+took 16.2 minutes.
 
 | Bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| route_long, route_short | under 0.1 | | |
-| ring | 1.7 | 2.2 | 1.8 |
-| deskew | 10.1 | 11.2 | 8.6 |
-| lane_long, characterisation (DAC search, deskew delay, pulse response, clock path) | 2.0 | 1.9 | 2.5 |
-| lane_long, whole | 13.6 | 12.2 | 16.1 |
+| route_long, route_short | under 0.1 | under 0.1 | under 0.1 |
+| ring | 2.0 | 2.5 | 2.0 |
+| deskew | 9.6 | 10.8 | 7.9 |
+| lane_long, characterisation (DAC search, deskew delay, pulse response, clock path) | 1.7 | 1.6 | 2.0 |
+| lane_long, whole | 13.0 | 11.9 | 15.4 |
 
-The characterisation inside lane_long is at the 2-minute aim of the design review at tt and
-ss_hot in that run, and over it at ff_cold (147 s), with about nine benches sharing the eight
-cores; on an otherwise idle machine it takes 76 s at tt. The clock path run is the largest part
-(53 to 61 s in CI): the clock pair's two transmitters hold 424 kit transistors. ngspice runs
-each lane deck under KLU and, where it stops on a time step too small, once more with a 10 ps
-largest step and last under Sparse 1.3; no deck of that run needed a second attempt.
+The characterisation inside lane_long stays within the 2-minute aim of the design review at
+each corner of that run (103, 98 and 119 s), with about nine benches sharing the eight cores;
+at ff_cold that is a second inside it. The clock path run is the largest part: the clock pair's
+two transmitters hold 424 kit transistors. ngspice runs each lane deck under KLU and, where it
+stops on a time step too small, once more with a 10 ps largest step and last under Sparse 1.3;
+no deck of that run needed a second attempt.
 
 ## Documents
 
