@@ -256,7 +256,10 @@ KLU stopped at the fast corner
    there. The whole lane at ss_hot stopped under KLU the same way at 156 ns of 157, on the inner
    node of the victim pad's ESD diode to vss. The bench now tries
    KLU, then KLU with the 10 ps step, then Sparse 1.3, keeps the log of each attempt that gave up
-   and says so on its standard error.
+   and says so on its standard error. The ladder is no guarantee: the older ss_hot lane deck with
+   a 10 ps step stopped under KLU at 50 ns, on the victim's pad, whether the pad's clamps were the
+   ESD cells or plain diodes with no series resistance, so the clamps are not the cause. The
+   shorter lane of 24 settling bits ran through at every corner on the first attempt.
 
 Characterisation took five minutes a corner
    The ring search measured ten codes of 36 ns each, and one 48 ns run held the victim and the
