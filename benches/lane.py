@@ -289,7 +289,7 @@ def route_line(mode):
             f"{MODES[mode]['subckt']}")
 
 
-def transmit_all(vdd, victim, neighbours, segments, clock_running=True, driven=LANE_NAMES):
+def transmit_all(vdd, victim, neighbours, segments, driven=LANE_NAMES):
     """Victim, both neighbours and the clock pair, each through tx_mux and tx_driver.
 
     A lane left out of driven is idle, and its near end sees 50 ohm to ground in place of its
@@ -306,10 +306,8 @@ def transmit_all(vdd, victim, neighbours, segments, clock_running=True, driven=L
             stream = streams[name]
             lines += data_sources(name, stream, vdd) if stream is not None \
                 else constant_sources(name, 0, 0, vdd)
-        elif clock_running:
-            lines += constant_sources(name, 1, 0, vdd) if name == "cp" else constant_sources(name, 0, 1, vdd)
         else:
-            lines += constant_sources(name, 0, 0, vdd)
+            lines += constant_sources(name, 1, 0, vdd) if name == "cp" else constant_sources(name, 0, 1, vdd)
         lines += transmitter(name, supply[name], segments)
     return lines
 
@@ -326,8 +324,11 @@ def far_end(mode):
     ]
 
 
+CLOCK_RECEIVER = "Xclkrx cp_rx cn_rx injp injn vdd_clk 0 clk_rx"
+
+
 def receive_clock(dac_code, phase, deskew_code, lane_load_farads):
-    lines = ["Xclkrx cp_rx cn_rx injp injn vdd_clk 0 clk_rx"]
+    lines = [CLOCK_RECEIVER]
     lines += ring_with_mux(dac_code, phase, lane_load_farads)
     code, code_lines = control_bits("dsk", deskew_code, 7)
     lines += code_lines
@@ -346,12 +347,16 @@ def ring_with_mux(dac_code, phase, lane_load_farads):
     return lines
 
 
-def lane_deck(corner, mode, title, victim, neighbours, codes, stop, save, wavefile,
-              driven=LANE_NAMES):
+def link_deck(corner, mode, title, victim, neighbours, driven=LANE_NAMES):
+    """Deck lines from the title to the far-end pads: transmitters, route and five rx_pads."""
     lines = deck_prologue(corner, title, mode) + supplies(corner.vdd)
     lines += transmit_all(corner.vdd, victim, neighbours, MODES[mode]["segments"], driven=driven)
     lines.append(route_line(mode))
-    lines += far_end(mode)
+    return lines + far_end(mode)
+
+
+def lane_deck(corner, mode, title, victim, neighbours, codes, stop, save, wavefile):
+    lines = link_deck(corner, mode, title, victim, neighbours)
     lines += receive_clock(codes["dac"], codes["phase"], codes["deskew"], codes["load"])
     lines += slicers(codes["ref"])
     lines += deck_epilogue(stop, save, wavefile)
@@ -550,11 +555,7 @@ def pulse_response(corner, mode):
     pattern = np.array([0] * lead + [1] + [0] * (PULSE_TAIL_UI + 1), dtype=np.uint8)
     stop = T0 + PERIOD + (len(pattern) - 1) * UI
     save = ["v(rxin)"]
-    lines = deck_prologue(corner, "data pulse response", mode) + supplies(corner.vdd)
-    lines += transmit_all(corner.vdd, pattern, (None, None), MODES[mode]["segments"],
-                          driven=("v",))
-    lines.append(route_line(mode))
-    lines += far_end(mode)
+    lines = link_deck(corner, mode, "data pulse response", pattern, (None, None), driven=("v",))
     lines += bench_slicer_clocks(corner.vdd) + slicers(0.37)
     lines += deck_epilogue(stop, save, f"{stem}.txt")
     wave = run_ngspice(corner, stem, lines, f"{stem}.txt", save)
@@ -591,12 +592,9 @@ def clock_path(corner, mode, dac_code, load):
     stem = "clock_char"
     stop = T0 + CLOCK_RUN
     save = ["v(lclk)"] + [f"v(p{k})" for k in range(8)]
-    lines = deck_prologue(corner, "clock path latency", mode) + supplies(corner.vdd)
-    lines += transmit_all(corner.vdd, None, (None, None), MODES[mode]["segments"],
-                          driven=("cp", "cn"))
-    lines.append(route_line(mode))
-    lines += far_end(mode)
-    lines.append("Xclkrx cp_rx cn_rx injp injn vdd_clk 0 clk_rx")
+    lines = link_deck(corner, mode, "clock path latency", None, (None, None),
+                      driven=("cp", "cn"))
+    lines.append(CLOCK_RECEIVER)
     lines += ring_with_mux(dac_code, 0, load + DESKEW_INPUT_FARADS)
     lines += deck_epilogue(stop, save, f"{stem}.txt")
     wave = run_ngspice(corner, stem, lines, f"{stem}.txt", save)
