@@ -1,11 +1,12 @@
 # benilo
 
 CONFIG := signoff/benilo.toml
+RING_CONFIG := signoff/ilo_ring.toml
 PYTHON ?= python3
 
-.PHONY: deps test unit signoff lane plots ring deskew routes clean
+.PHONY: deps test unit signoff lane params crossed drift ring deskew spd slicer model logic routes clean
 
-# Project tests, then the whole sign-off run
+# Project tests, then the whole sign-off run of every configuration
 test: unit signoff
 
 deps:
@@ -16,21 +17,36 @@ unit: deps
 
 signoff: deps
 	signoff run $(CONFIG)
+	signoff run $(RING_CONFIG)
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-# Long-route lane at the typical corner, with its eye plot
+# Long-route lane at the typical corner on the logic's codes, with its eye and training plots
 lane: deps
-	signoff sim $(CONFIG) lane_long --corner tt
-	$(PYTHON) scripts/plot_eye.py build/signoff/benilo.sim.lane_long/spec/lane_long/tt doc/eye_long_tt.png
+	$(PYTHON) scripts/lane_job.py
 
-plots: lane
-	$(PYTHON) scripts/plot_routes.py
+# Typical model parameters for the logic bench, from the characterisation at tt
+params: deps
+	signoff sim $(CONFIG) model --corner tt
+	$(PYTHON) benches/characterise.py --commit build/signoff/benilo.sim.model/spec/model/tt/params.txt model/params_tt.txt
 
-# Block benches at one corner (CORNER=tt, ss_hot or ff_cold); no corner bears on the routes
+# Recorded runs outside the sign-off
+crossed:
+	$(PYTHON) benches/crossed.py
+
+drift:
+	$(PYTHON) benches/drift.py
+
+# One bench at one corner (CORNER=tt, ss_hot or ff_cold)
 CORNER ?= tt
-ring deskew:
+ring deskew spd model:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+slicer:
+	signoff sim $(CONFIG) slicer --samples 30
+
+logic:
+	signoff sim $(CONFIG) logic
 
 routes:
 	signoff sim $(CONFIG) route_long

@@ -373,3 +373,73 @@ def energy_pj_per_bit(time, current, volts, t_start, t_stop, bits):
     if joules <= 0:
         raise MeasureError(f"supply energy {joules:.3e} J is not positive")
     return joules / bits * 1e12
+
+
+def eye_centre(time, v, bits, t_first, ui, threshold=0.12, points=64):
+    """Delay after t_first + n*ui of the centre of the eye that eye_width_ui measures."""
+    if isinstance(points, bool) or not isinstance(points, (int, np.integer)) or points < 2:
+        raise MeasureError("points must be an integer of at least 2")
+    ui_value = _number(ui, "ui")
+    if ui_value <= 0:
+        raise MeasureError("ui must be positive")
+    delays = np.arange(-4 * points, 7 * points) * (ui_value / points)
+    return eye_scan(time, v, bits, t_first, ui_value, delays, threshold)["centre"]
+
+
+def _wrapped_mean(values, period):
+    """Circular mean of values modulo period, in [-period/2, period/2)."""
+    angle = 2 * np.pi * np.asarray(values, dtype=float) / period
+    mean = np.angle(np.mean(np.exp(1j * angle))) / (2 * np.pi) * period
+    return float((mean + period / 2) % period - period / 2)
+
+
+def sampling_offset_ui(decisions, t_first, centre, ui):
+    """Decision instants against the eye centre, in UI, wrapped to [-0.5, 0.5).
+
+    decisions are the slicers' decision instants (clock crossing plus the decision delay) and
+    centre the eye centre's delay after t_first + n*ui. A positive result decides late.
+    """
+    decisions = np.asarray(decisions, dtype=float)
+    if decisions.ndim != 1 or decisions.size == 0 or not np.all(np.isfinite(decisions)):
+        raise MeasureError("decisions must be a non-empty 1-D array of finite times")
+    t_first = _number(t_first, "t_first")
+    centre = _number(centre, "centre")
+    ui = _number(ui, "ui")
+    if ui <= 0:
+        raise MeasureError("ui must be positive")
+    return _wrapped_mean(decisions - t_first - centre, ui) / ui
+
+
+def clock_phase_step(edges, period, t_at, final_edges=8):
+    """Phase of a clock at time t_at against its final phase, in seconds.
+
+    The phase of an edge is its time modulo period. The edge nearest t_at is compared with the
+    circular mean of the last final_edges edges; a positive result means the clock was late
+    at t_at. The result is wrapped to [-period/2, period/2).
+    """
+    edges = np.asarray(edges, dtype=float)
+    period = _number(period, "period")
+    t_at = _number(t_at, "t_at")
+    if period <= 0:
+        raise MeasureError("period must be positive")
+    if isinstance(final_edges, bool) or not isinstance(final_edges, (int, np.integer)) \
+            or final_edges < 1:
+        raise MeasureError("final_edges must be a positive integer")
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise MeasureError("edges must be finite and strictly increasing")
+    if edges.size < final_edges + 1:
+        raise MeasureError(f"need more than {final_edges} edges, got {edges.size}")
+    if not edges[0] <= t_at <= edges[-final_edges]:
+        raise MeasureError("t_at must lie before the final edges")
+    first = edges[np.argmin(np.abs(edges - t_at))]
+    final = _wrapped_mean(edges[-final_edges:], period)
+    return float((first - final + period / 2) % period - period / 2)
+
+
+def relative_error_pct(value, reference):
+    """Error of value against a positive reference, in percent of the reference."""
+    value = _number(value, "value")
+    reference = _number(reference, "reference")
+    if reference <= 0:
+        raise MeasureError("reference must be positive")
+    return abs(value - reference) / reference * 100.0

@@ -37,6 +37,16 @@ Rsel1 sel_drive s1 1k
 Rsel2 sel_drive s2 1k
 Xmux p0 p1 p2 p3 p4 p5 p6 p7 s0 s1 s2 clk clkb vdd 0 phase_mux
 
+* load every tap with the SPD's input devices, as the SPD and its dummies do in the lane
+Xtapload0 p0 vdd 0 spd_dummy
+Xtapload1 p1 vdd 0 spd_dummy
+Xtapload2 p2 vdd 0 spd_dummy
+Xtapload3 p3 vdd 0 spd_dummy
+Xtapload4 p4 vdd 0 spd_dummy
+Xtapload5 p5 vdd 0 spd_dummy
+Xtapload6 p6 vdd 0 spd_dummy
+Xtapload7 p7 vdd 0 spd_dummy
+
 * Start every run away from the ring's symmetric operating point, which is a valid DC solution.
 .ic v(p0)=0 v(p4)={vdd}
 

@@ -9,7 +9,10 @@ Cwpad pad vss 40f $ wire estimate, 60 um pad on met5 plus route
 * series resistance, and multiplies its area by 1.54, so the areas below are the drawn junction
 * over 1.54. The plain pw2nd/pd2nw diodes carry picoohm series resistance, which cost the lane
 * twelve Newton iterations a time point and stopped unterminated pads on "timestep too small".
-Xesdn vss pad sky130_fd_pr__diode_pw2nd_05v5_esd area=55.5 perim=37 $ 85.5 um2 junction (9 x 9.5 um), about 97 fF at 0.4 V
+* ngspice cannot take the pw2nd sidewall junction (php 0.2 V) through 0.1 V of forward bias, where
+* its depletion charge changes form, so a pad undershoot to -0.1 V stopped the lane on "timestep too
+* small". Its 1.3 fF of sidewall is folded into the area instead, with the perimeter set to zero.
+Xesdn vss pad sky130_fd_pr__diode_pw2nd_05v5_esd area=56.1 perim=0 $ 85.5 um2 junction (9 x 9.5 um) plus 0.9 um2 for its 37 um sidewall, about 98 fF at 0.4 V
 Xesdp pad vdd sky130_fd_pr__diode_pd2nw_05v5_esd area=127 perim=56 $ 196 um2 junction (14 x 14 um), about 102 fF at 1.4 V reverse
 
 * termination to vss, 50 ohm at tt with the pad near 0.4 V

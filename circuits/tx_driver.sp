@@ -270,5 +270,9 @@ XRN7b xn7b pad sky130_fd_pr__res_generic_po w=1.5 l=13.3 r=76
 CwP7b pg7b vss 2f $ wire estimate
 CwN7b ng7b vss 2f $ wire estimate
 
-CwPad pad vss 80f $ wire estimate
+* pad and ESD clamps, the pair of rx_pad
+* The vss clamp's sidewall is folded into its area, as in rx_pad, since ngspice stops on it at 0.1 V of forward bias.
+CwPad pad vss 80f $ wire estimate, 60 um pad on met5 plus the route from the eight segments
+Xesdn vss pad sky130_fd_pr__diode_pw2nd_05v5_esd area=56.1 perim=0 $ 85.5 um2 junction (9 x 9.5 um) plus 0.9 um2 for its sidewall, about 98 fF at 0.4 V
+Xesdp pad vdd sky130_fd_pr__diode_pd2nw_05v5_esd area=127 perim=56 $ 196 um2 junction (14 x 14 um), about 102 fF at 1.4 V reverse
 .ends tx_driver

@@ -1,12 +1,11 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, by reading it against the
-specification and working concrete cases through it by hand. Nothing was
-simulated in either review. Every fault below changed the plan, and each has
-the test or run that must show it closed. Where that test belongs to a part
-that is not built yet (logic, model, short mode), the row says so, and the
-part stands in ``signoff/pending``.
+The plan was reviewed before design work by reading it against the specification and working
+concrete cases through it by hand, three times, and the built long-route lane was reviewed once
+from its netlists, benches and waveforms. Each finding below has the test or run that shows it
+closed, and its present state. Where that test belongs to a part that is not built yet, the row
+says so, and the part stands in ``signoff/pending``.
 
 First review
 ------------
@@ -21,86 +20,90 @@ First review
      - Fix
      - Test or run, and its state
    * - 1
-     - Ring tuning from outside the lock range. At ff the ring can start
-       84 to 300 MHz away from 600 MHz, the SPD then samples a beat whose
-       sign alternates, and "lock when the sign alternates" fires on an
-       unlocked ring. A forwarded clock outside the DAC range looks the same,
-       so no time-out is flagged.
+     - Ring tuning from outside the lock range. At ff the ring can start 84
+       to 300 MHz away from 600 MHz, the SPD then samples a beat whose sign
+       alternates, and "lock when the sign alternates" fires on an unlocked
+       ring. A forwarded clock outside the DAC range looks the same, so no
+       time-out is flagged.
      - Blocks every training row and every PRBS row
-     - Frequency acquisition first (count clk_word over eight periods of
-       fclk/64, binary search, lock only at 64 +/-1), then SPD centring. A
-       search that ends without that count times out with its flag.
-     - Logic bench cases (ring held at 505 and 738 MHz, clock at 0.8 x f(0)
-       and 1.2 x f(255)) and model bench from reset codes 0, 128, 255 at
-       ss_hot and ff_cold. Not yet run: the logic and the model are not
-       built. The DAC range it relies on is measured by the ring bench.
+     - Frequency acquisition by counting clk_word over periods of fclk/64 and
+       a binary search of the DAC, lock only at the count of the injected
+       frequency, then the SPD only tracks (finding 9).
+     - Logic bench cases ring_hold_505, ring_hold_738 (never declared
+       locked), fwd_slow and fwd_fast (0.8 x f(0) and 1.2 x f(255), tuning
+       flag): pass in CI. The model bench trains from reset (DAC code 0) at
+       all three corners in CI. Training from reset codes 128 and 255 is not
+       run.
    * - 2
      - Clock detect sampled fclk/8 with clk_word. Once the ring locks both
        are 75 MHz, the sampled bit is constant and the clock is reported
        absent.
      - Blocks bring-up at its first step
-     - Divide the received clock by 64 on clk_fwd, synchronise into
-       clk_word, count edges in a 64-word window.
-     - Logic bench cases locked at 600 MHz, free-running at 540, 606, 660
-       MHz and at f(0) of ss_hot, clock absent and clock stopping. Not yet
-       run: the logic is not built.
+     - Divide the received clock by 64 on clk_fwd, synchronise into clk_word,
+       count edges in a 64-word window.
+     - Logic bench cases detect_540, detect_606, detect_660 and detect_194
+       (free-running ring), nominal (locked), clock_absent and clock_stop:
+       pass in CI.
    * - 3
-     - A 6-bit deskew of 504 ps at ff cannot reach the right edge of a
-       458 ps eye whose left edge falls late in a 208 ps phase step; the
-       centre is then 0.088 UI off.
+     - A 6-bit deskew of 504 ps at ff cannot reach the right edge of a 458 ps
+       eye whose left edge falls late in a 208 ps phase step, and the centre
+       is then 0.088 UI off.
      - Blocks sampling_phase at ff_cold
      - Deskew of 7 bits, at least 1.05 ns at ff_cold, phase scan, coarse
        sweep and fine search at both edges.
-     - Deskew bench at all three corners records the range (run in CI).
-       Model bench with lane skews over +/-80 ps and latency swept over one
-       UI: not yet run, the model is not built.
+     - Deskew bench range at all three corners (CI). Model bench at all three
+       corners with lane skews over +/-80 ps (sampling_phase, CI). Logic
+       bench cases latency_low, latency_mid and latency_high and the latency
+       sweep of one UI in 50 ps steps inside them: pass in CI on the typical
+       parameters; the sweep is not run at ss_hot or ff_cold.
    * - 4
      - Bit slip on PRBS7. Any shift of PRBS7 is PRBS7, so a free-running
        checker passes at every slip and words stay rotated.
      - Blocks repair_time or leaves words misframed
-     - Framing word 0x00FF during bit slip, word delay 0 to 2 searched, then
-       PRBS7. Amended by case 4 of the second review.
-     - Logic bench with latencies of 16D-1, 16D and 16D+5 bits and lanes
-       offset by 0, 1 and 2 UI. Not yet run: the logic is not built.
+     - Framing word 0x00FF in one word of every eight during bit slip, word
+       delay 0 to 3 searched, then PRBS7.
+     - Logic bench cases latency_low, latency_mid, latency_high (16D-1, 16D,
+       16D+5 bits) and word_latency (one lane a word late), every received
+       word equal to its sent word: pass in CI.
    * - 5
-     - DAC dither under lock. With the lock point between two codes the
-       code steps back and forth every 128 words, moving every sampling
-       point by about 33 ps.
+     - DAC dither under lock. With the lock point between two codes the code
+       steps back and forth every 128 words, moving every sampling point by
+       about 33 ps.
      - Costs margin on sampling_phase and margin_1e12
-     - Freeze dac_code from the end of centring through training. Amended by
-       case 3 of the second review for data mode.
-     - Model case with the lock point midway between two codes. Not yet
-       run: the model is not built.
+     - Freeze dac_code from the lock band through training. In data mode step
+       only after both samplers agree through two runs of 64 words, with a
+       dead band of 35 to 50 ps (finding 9).
+     - Logic bench case spd_track (constant dac_code through 10,000 words,
+       sampling phase checked in data mode) and spd_step: pass in CI.
    * - 6
      - Short-mode slicer with ref 0.9 V at ss, 1.71 V, -40 C. The ref-side
-       PMOS has less gate drive than its threshold and a 1 after a 0 does
-       not resolve within a UI.
+       PMOS has less gate drive than its threshold and a 1 after a 0 does not
+       resolve within a UI.
      - Blocks prbs_short inside the specified range
-     - Short-mode ref about 0.5 V and at most 0.55 V. The slicer is
-       specified for ref 0.3 to 0.55 V at every corner and at ss, 1.71 V,
-       -40 C.
-     - The slicer was simulated at that condition with ref 0.3 and 0.55 V
-       (block testbench, see the datasheet). The make target with the
-       common-mode sweep and the short lane at ss, 1.71 V, -40 C is not yet
-       built, since the short lane is not.
+     - Short-mode ref about 0.5 V and at most 0.55 V. The slicer is specified
+       for ref 0.3 to 0.55 V at every corner and at ss, 1.71 V, -40 C.
+     - Crossed-corner run (benches/crossed.py, schematic): no wrong decision
+       of +/-10 mV at ref 0.3 and 0.55 V at ss, 1.71 V, -40 C, slowest 602
+       ps. The make target with the common-mode sweep and the short lane
+       there is not built, since the short lane is not (signoff/pending).
    * - 7
      - CI time. Three benches each characterise, and faults rerun rows at
        every corner, so a stream takes 29 to 34 minutes.
      - Costs margin on the 30-minute aim
      - Characterisation at most 2 minutes inside each bench, faults aimed at
        short benches only.
-     - Each bench's wall time is taken from the CI run log and recorded in
-       the datasheet. In the whole run of a clean clone on 8 cores, .ci/run
-       took 16 minutes and the lane's characterisation 103, 98 and 119 s at
-       tt, ss_hot and ff_cold. Faults are not yet built, so the finding
-       stays open for them.
+     - Each bench's wall time is recorded in the datasheet from the whole CI
+       run of a clean clone. The characterisation misses its 2-minute aim
+       (@@CHARTIME@@), and so does the whole run (@@CITIME@@). Both faults
+       are aimed at the model and logic benches, never at a lane.
    * - 8
-     - The slow-corner timing table did not close (111 ps against the
-       125 ps stretch margin) and left out the DAC dither.
+     - The slow-corner timing table did not close (111 ps against the 125 ps
+       stretch margin) and left out the DAC dither.
      - Minor (stretch row)
      - Corrected table with a 0.05 UI centring target and no dither.
-     - model/budget.py bathtub at ss_hot with the trained point. Not yet
-       run: the model is not built.
+     - model/budget.py at every corner in the model bench, with the trained
+       sampling error and a supply-drift term (margin_1e12, printed). The
+       bathtub at ss_hot is doc/bathtub_ss_hot.png. @@MARGINS@@
 
 Second review
 -------------
@@ -118,51 +121,203 @@ Second review
      - One controller owns both dies. The transmitter is on the core die and
        the receiver on the chiplet, and no path carries a pattern request or
        a broken-lane number between them. A single-instance bench joins both
-       ends inside and hides it. With one controller per die, bit slip times
-       out, or only the receiver remaps and lanes 5 to 15 carry the wrong
-       data.
+       ends inside and hides it.
      - Blocks training and repair in a real link
-     - Split the controller into a TX top on the core die's word clock and
-       an RX top on the chiplet ring's clk_word, joined only by a sideband
-       that carries pattern request, acknowledge and the broken-lane number.
-     - Logic bench and repair_time through the sideband. Not yet built, and
-       listed in signoff/pending.
+     - A TX top on the core die's word clock and an RX top on the chiplet
+       ring's clk_word, joined only by a four-phase sideband that carries
+       PRBS, FRAME, REMAP and the broken-lane number.
+     - benilo_tx and benilo_rx in rtl/; every logic bench case runs both tops
+       on their own clocks through the sideband; sideband_reset case (request
+       while benilo_tx is held in reset): pass in CI.
    * - 2
      - Frequency acquisition can end at the edge of the lock range and accept
-       an unlocked ring. A code 48.5 MHz high with a 48 MHz lock range is
-       pulled, not locked, and its mean count of 64.7 passes the 64 +/-1
-       test. The SPD then sees a beat and centring freezes a slipping code.
+       an unlocked ring, since a pulled ring can pass the count.
      - Blocks training on a good link
-     - Search for both ends of the band of codes that count 64, and start
-       SPD centring from its midpoint. The ring model includes the pulled
-       beat frequency.
-     - Logic and model cases with the last code just outside the lock range.
-       Not yet built, and listed in signoff/pending.
+     - Find both ends of the band of locked codes and set dac_code to its
+       midpoint. The model carries the pulled beat frequency.
+     - Logic bench case band_edge (edge code just outside the lock range,
+       pulled and counting 32; trained code within one of the true midpoint)
+       and band_cut: pass in CI.
    * - 3
-     - The data-mode tuning loop dithers by a full DAC step. With adjacent
-       codes 3 MHz either side of 600 MHz, nearly every SPD sign is equal at
-       either code, so after two runs of 64 the code steps, and steps back.
-       Each step moves every lane by about 33 ps, taking 0.05 UI to 0.09 UI
-       against the 0.08 UI limit.
+     - The data-mode tuning loop dithers by a full DAC step when adjacent
+       codes sit either side of the lock point.
      - Costs sampling_phase in data mode
-     - A dead band wider than one DAC step: two SPD sampling points about
-       40 ps apart, and the code moves only when both signs agree. Sampling
-       phase is measured in data mode as well as after training.
-     - Model case in data mode with the lock point between two codes. Not
-       yet built, and listed in signoff/pending. A block testbench of the
-       ring schematic through clk_rx at tt moved p0 by 53 to 112 ps against
-       the injection over +/-8%, about 0.6 ps a MHz near the centre, so one
-       DAC step (2.9 MHz) moves the sampling point by about 2 ps on this
-       ring, whose lock range is wider than the plan assumed. The dead band
-       is kept in the plan because the ring's gain is not yet known on the
-       extracted layout.
+     - A dead band wider than one DAC step: two SPD samplers about 40 ps
+       apart, and the code moves only when both agree. Sampling phase is
+       checked in data mode as well.
+     - spd cell with its bench (spd_dead_band at three corners, CI) and logic
+       bench case spd_track: pass in CI.
    * - 4
-     - A constant framing word cannot show a whole-word skew. With 0x00FF
-       in every word, a lane sampled one UI away reads 0x00FF at word delays
-       0, 1 and 2 alike, so the delay search takes its first value, and
-       PRBS7 checks pass on misaligned words.
+     - A constant framing word cannot show a whole-word skew.
      - Leaves lanes a word apart in data
      - Send 0x00FF in one word of every eight and zeros in the others, and
        align the lanes on its arrival.
-     - Logic bench case with one word of skew that compares data across
-       lanes. Not yet built, and listed in signoff/pending.
+     - Logic bench case word_latency (one lane a whole word late): pass in
+       CI.
+
+Third review: two-die logic, tuning and model
+---------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 26 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its state
+   * - 9
+     - The SPD decided lock and lost lock. With 6 ps rms on its sampling
+       instant and the crossing 4 ps from a sampler, a 64-word run is almost
+       never constant, so every locked code reads as unlocked. A 10 to 20 ps
+       dead band is also narrower than one deskew step at ss_hot.
+     - Blocks every training row and every PRBS row
+     - Lock and lost lock by the count alone. The SPD only tracks, with a
+       sampler agreeing at 56 of 64, two runs before a step, and a dead band
+       of 35 to 50 ps with the crossing put in its middle.
+     - Logic bench case spd_track (6 ps rms on the SPD, crossing 0 to 2 ps
+       inside the band, 10,000 words): no lost-lock flag and no code step,
+       pass in CI. spd bench: dead band @@SPDBAND@@. The logic fault (a lock
+       test that trusts the SPD) is caught by the logic bench.
+   * - 10
+     - The transistor lane compares from bit 24 (20 ns) while nothing shows
+       that the lane clock's phase has settled by then.
+     - Costs margin on the eye-centre check
+     - The model waits 8 words after each code change, and the lane bench
+       reports the lane clock's phase at the first compared bit against its
+       final value.
+     - lane_long prints clock_phase_step_ps at every corner (CI):
+       @@PHASESTEP@@.
+   * - 11
+     - An open or stuck-low lane reads all zeros, which the PRBS7 recurrence
+       accepts, so the lane is never called broken and bit slip times out
+       before REMAP.
+     - Blocks repair_time for the commonest defect
+     - The checker counts any run of more than seven equal bits as an error.
+       A lane with no failing code, or without the framing word, is broken
+       and repaired.
+     - Logic bench cases open_lane and stuck_lane, each repaired onto the
+       spare within 3,000 clocks: pass in CI. The model bench trains with
+       lane 3 open at every corner (repair_time).
+   * - 12
+     - A 1 us gap of the forwarded clock in data mode slips clk_word 12 bits
+       against the data with no flag, and a restart while benilo_tx sends
+       framing words finds no eye.
+     - Silent failure in the field
+     - The count keeps running in data mode as a watchdog, and every training
+       begins with a sideband PRBS command and a lane-map reset.
+     - Logic bench cases clock_gap (flag, retrain, data correct after),
+       restart_frame and mode_change (long to short, full training): pass in
+       CI.
+   * - 13
+     - At ff_cold a forwarded clock at 0.8 x f(0) lies inside the lock range
+       of code 0, so the search locks at code 2 and trains at 544 Mb/s with
+       no flag.
+     - Minor
+     - A lock band whose midpoint lies within 16 codes of code 0 or 255 flags
+       the clock as out of range and stops. A band cut at an end is kept.
+     - out_of_range_flag in the model bench at all three corners (CI):
+       @@OOR@@. Logic bench cases fwd_slow, fwd_fast and band_cut: pass in
+       CI.
+
+Review of the long-route lane on the schematic
+----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 26 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its state
+   * - 14
+     - The slicer decides about 95 ps after its clock crosses mid-rail, so a
+       code choice that puts the clock crossing on the eye centre samples
+       0.12 to 0.15 UI right of it.
+     - Costs margin; blocks sampling_phase in a model without it
+     - The characterisation measures the decision instant by an input step
+       swept in time through the deskew's own clock edge, and the model
+       samples there.
+     - slicer_decision in every parameter file (93.8, 121.1 and 71.9 ps at
+       tt, ss_hot and ff_cold in the characterisation runs). lane_long prints
+       sampling_offset_ui, held to 0.08 UI by the project row sampling_offset
+       at every corner: @@SAMPLINGOFFSET@@.
+   * - 15
+     - With every supply 20 mV down the lane clock moves about 75 ps against
+       the incoming clock while the data path barely moves.
+     - Costs margin in silicon
+     - Measure the clock path's delay against a common supply step at each
+       corner, and carry it in the budget. A lower-delay deskew or a
+       regulated clock-path supply is later work.
+     - Recorded run benches/drift.py (schematic, make drift): slicer clock
+       against data +67.9/-64.7 ps at tt, +93.2/-84.1 ps at ss_hot and
+       +47.9/-52.1 ps at ff_cold for -20/+20 mV, of which the deskew carries
+       28 to 62 ps. model/budget.py takes 5 mV of wander after training at
+       that sensitivity (17, 23 and 13 ps). The SPD loop does not correct it,
+       because the SPD's own deskew drifts too. Open as a design concern.
+   * - 16
+     - The ring's f(255) at ss, 1.71 V, -40 C is only 6% above 660 MHz before
+       extraction, and the locked corners miss the ring's slowest case.
+     - Costs margin; ring_fmax at risk once extracted
+     - A locked row of the ring's own configuration holds f(255) at both ends
+       of the temperature range at every corner.
+     - signoff/ilo_ring.toml with bench ring_top in CI: lowest 700.5 MHz at
+       ss, 1.71 V, -40 C on the schematic. The row stands pending until the
+       ring is drawn.
+   * - 17
+     - The PRBS rows passed on codes that the bench chose from its own
+       knowledge of the TX clock.
+     - Bookkeeping
+     - The lane benches take every code from the logic's training on the
+       model.
+     - lane_long takes dac_code, phase_sel, spd_code and lane 8's deskew_code
+       from the train case of the logic bench on the model at its corner, and
+       no code any other way. Closed.
+   * - 18
+     - clk_rx holds its last state with no forwarded clock, so one injection
+       device stays on, and at ff_cold its outputs can rest at 0.75 V drawing
+       570 uA.
+     - Minor
+     - Characterise the ring's free-running frequency in the idle state that
+       the chip really has. A defined idle state of clk_rx is not yet
+       designed.
+     - Recorded run (benches/crossed.py, clk_idle): after the clock stops one
+       output stays at the supply and the ring runs 1.6 to 9.8% slow; with no
+       clock ever both outputs rest at a middle level (0.73 V and 570 uA at
+       ff_cold). The characterisation measures f(code) in that idle state. At
+       ss, 1.71 V, -40 C the idle state takes f(255) to 647.2 MHz, below 660
+       MHz (listed in signoff/pending).
+   * - 19
+     - The TX pad had no ESD, and the TX serialiser clock is an ideal pulse
+       of exact duty cycle.
+     - Minor
+     - The TX pad gets the same kit ESD pair as rx_pad, and a lane run with
+       the TX clock at 45/55 duty cycle is recorded.
+     - tx_driver carries the pair, and lane_long runs with it at all three
+       corners (CI). The 45/55 duty-cycle run is not yet made
+       (signoff/pending).
+   * - 20
+     - make lane in a fresh clone ended in make's error 2 after 13 minutes
+       and never drew the eye plot, because signoff sim failed on a row with
+       no value.
+     - Blocks the main job for every new user
+     - The main job finishes and draws its plots whenever the lane ran, says
+       which rows are open, and fails on a failed simulation or a bit error
+       only.
+     - scripts/lane_job.py behind make lane. Both README commands were run in
+       a fresh clone with an empty HOME: @@MAINJOB@@.
+   * - 21
+     - At ss_hot the whole lane with its deskew code at 38, 77 or 83 stopped
+       on "timestep too small" at 50.2 ns on the inner node of the victim
+       pad's clamp to vss.
+     - Blocks every lane row at random
+     - The clamp's sidewall junction changes its depletion-charge formula at
+       0.1 V of forward bias. Its 1.3 fF is folded into the area (perim 0) at
+       both pads.
+     - Recorded runs of the whole lane at ss_hot (DAC 169, phase 1) at deskew
+       codes 38, 77 and 83: each ran through on the first KLU attempt (1121,
+       1286 and 995 s). The lanes run on the logic's codes at every corner in
+       CI.

@@ -55,6 +55,9 @@ ESD diode to vdd stops the simulator
 ESD diodes cost the lane twelve Newton iterations a time point
    The 2 ohm strap kept runs alive, but the picoohm series resistance of the plain pw2nd and pd2nw models stayed inside each diode as a node tied by about 3e11 S. A 2 ns run of the whole lane needed 4,159 Newton iterations for 271 time points; the same run with the route's far ends on 50 ohm in place of the pads needed two a time point. The clamps are now the kit's ESD diode cells (pw2nd_05v5_esd, pd2nw_05v5_esd), which hold a 1.1 ohm series resistor and a junction with no inner resistance, at the same drawn junction area (the cell multiplies the given area by 1.54). The same 2 ns run needed 552 iterations for 154 time points, and the strap is gone.
 
+Receive pad clamp stopped the simulator in forward bias
+   At ss_hot the whole lane stopped on "timestep too small" at 50.2 ns on the inner node of the victim pad's clamp to vss whenever the deskew code was 38, 77 or 83, under KLU, KLU with a 10 ps step and Sparse alike. The pad fell to exactly -0.100 V there, and a single clamp ramped through 50 ohm stopped at the same voltage at every corner. The kit cell's sidewall junction (php 0.2 V with the default fc of 0.5) changes its depletion-charge formula at 0.1 V of forward bias, and ngspice cannot step across it. The undershoot and the disabled high-injection term were not the cause. The sidewall's 1.3 fF is now folded into the area (area 56.1, perim 0), which keeps the clamp capacitance, and the same holds for the TX pad's clamp. The three lanes at ss_hot ran through on the first KLU attempt, with the pad down to -0.189 V.
+
 Ring and ring DAC
 -----------------
 
@@ -258,8 +261,8 @@ KLU stopped at the fast corner
    KLU, then KLU with the 10 ps step, then Sparse 1.3, keeps the log of each attempt that gave up
    and says so on its standard error. The ladder is no guarantee: the older ss_hot lane deck with
    a 10 ps step stopped under KLU at 50 ns, on the victim's pad, whether the pad's clamps were the
-   ESD cells or plain diodes with no series resistance, so the clamps are not the cause. The
-   shorter lane of 24 settling bits ran through at every corner on the first attempt.
+   ESD cells or plain diodes with no series resistance. The cause was later found in the
+   clamp's sidewall junction (see the receive pad clamp above). The shorter lane of 24 settling bits ran through at every corner on the first attempt.
 
 Characterisation took five minutes a corner
    The ring search measured ten codes of 36 ns each, and one 48 ns run held the victim and the
@@ -284,3 +287,87 @@ Transmitter latch held a one at the operating point
    each latch's inner node, which holds only during the operating point, sets both latches to
    the first bits, and the pulse at ff_cold now settles from a flat baseline (superposed eye
    0.70 UI, reference 365 mV).
+
+Sampling phase detector (spd)
+-----------------------------
+
+A plain delay could not hold the dead band
+   The late sampler's clock first passed a single delay element. From ff_cold to ss_hot a poly RC into a gate load spread by a factor of 1.62 and a gate-loaded node read by a skewed inverter by 1.44 (32.8, 38.1 and 47.1 ps), because poly sheet resistance, its temperature coefficient and the MIM all move with the transistors. The early clock now passes a poly and MIM RC whose delay spreads about twice as much in proportion, and the difference stays at 40.7, 40.5 and 40.0 ps at tt, ss_hot and ff_cold.
+
+Tail clock did not reset at ss_hot
+   The tail clock was pulled up only by a weak skewed inverter into its gate load and never returned high within the low half of the period at ss_hot, so the decision came about 600 ps late and changed within the period. A pfet gated by clk on each tail clock now resets the sampler while clk is low.
+
+Tuned on an ideal clock edge
+   Timing the tail clocks from an ideal source missed the ss_hot dead band by 8 ps (38 predicted against 30 measured). The cell is now tuned on its bench with the clock through a deskew, as in the lane.
+
+Logic
+-----
+
+State timer carried into the next state
+   The sequencer's timer kept its old value for the first clock of a new state, so the verify checked errors before the checkers had mapped words, and every repair ended in the verify flag. The timer is now cleared on every transition.
+
+Tuned reported through a restart
+   On a restart ring_tune still reported tuned for one clock, and the eye search ran while acquisition moved the DAC code from 138 to 175. Tuned now drops with the start.
+
+Verify pattern in the first data words
+   The first words of data mode still carried the verify PRBS (one word in 200 wrong). A flush of 16 words now separates the verify from data mode.
+
+Closed region narrower than the coarse step
+   On a short route whose eye was closed for less than 47 ps (four codes), the coarse deskew sweep stepped over the closed region, found no failing code, called good lanes broken and set the repair flag. A lane that never fails in the coarse sweep now gets a second sweep two codes on.
+
+Sampling errors after a phase change
+   With an earlier model, code 0 failed right after the phase change and gave false left edges and sampling errors of 0.33 UI. The eye search now waits one settle dwell after the phase change, and every dwell drops its first four words.
+
+Testbench build of four minutes
+   Verilator inlined the bench's tasks into one coroutine of 12 MB and took four minutes to build. Checkers now run as background processes with single call sites, and the build takes about 1.5 minutes.
+
+Real-number model
+-----------------
+
+Model too slow
+   The first model moved every lane through events and handshakes and ran at 2 us of simulated time a second, because Verilator spent its time checking triggers. Ring edges are now time-stamped and the slicers decide in batches at the word clock, at 13 to 58 us a second.
+
+Clock edges swallowed by a long delay
+   In Verilator a nonblocking delayed assignment keeps only the last pending edge, so a deskew longer than half a period removed clock edges. A queued transport delay (delay_line) carries every edge.
+
+Fifteen or seventeen bits in a word
+   Deciding every instant up to the present at each word clock gave 15 or 17 bits whenever an instant fell within jitter of the word clock edge, and lane 8 read 24 to 93 errors in 880 bits at deskew code 0. Each word now takes exactly 16 half periods with a fixed lag.
+
+Model builds of 90 seconds
+   Verilator copied the parameter reader and the eye scan into every call site, giving C++ files of 1 MB. Both moved into classes and the step tables into fixed arrays, and a build takes 31 to 46 s.
+
+Characterisation
+----------------
+
+Ring table too slow
+   One ring code took 61 s, because the SPD deskew (254 devices) hung on clk_rx and the largest time step was 10 ps. With the deskew input as its capacitance and a 25 ps step the same code takes 11 s.
+
+Clock-path latency still drifting
+   clk_rx's output latency still moved about 2 ps a period at 13 ns, because the clock pair started with cp low and cn high and that differential offset decays along the route's skin tail. Both lines now start low, cn misses its first one, and the latency settles within a 24 ns run.
+
+Injection load taken as 20 fF
+   A 20 fF stand-in for the ring's injection gate made clk_rx's output 32 ps late. The gate is about 3 fF, and the real ring now loads clk_rx.
+
+DAC settling fitted to the kick
+   A single exponential from the code step fitted the 3 ns kick (1043 MHz at tt) instead of the 20 ns tail. The fit now starts 10 ns after the step, and the frequency before it is taken from whole periods only.
+
+Lock judged too strictly at ff_cold
+   A 3 ps spread limit and a 0.1% period check called codes 96 and 104 unlocked at ff_cold, whose edges wander by 4 ps on a 25 ps time step, and left an unlocked code inside the locked ones. The limits are now 8 ps of spread, 3 ps of drift and a 2% period check.
+
+SPD bracket too narrow
+   The bisection of the SPD's sampling instant searched 200 ps after its clock, but the samplers take the tap 200 to 350 ps after it. The window is now 600 ps, and each sampler's output polarity is learnt from a step well before the clock.
+
+Benches
+-------
+
+Ring bench measured twice
+   The first ring_top deck held .meas lines and a run in its control block, so batch mode ran the transient twice and the second measure failed. The measures now live in the control block alone, and the supply is read from v(vdd), since {vdd} is not replaced inside .control.
+
+Silent pass on a failed differential measure
+   In the crossed-corner slicer deck, v(a,b) is not supported inside .control, so every measure failed while the error count stayed at 0. The deck now measures a difference vector and counts a failed measure as a wrong decision.
+
+Idle ring without its load
+   The first clk_rx idle deck left the ring taps without the phase mux, and f(255) at ss, 1.71 V, -40 C read 830 MHz instead of 700 MHz. The taps are now loaded as in the ring bench.
+
+Supply-drift deck stopped at a neighbour's clamp
+   The first drift deck held the victim's data and the whole clock path, and at tt it stopped on "timestep too small" at an idle neighbour pad's clamp under all three solver attempts, before the clamp's sidewall was folded into its area. The clock and data paths now run as separate decks.

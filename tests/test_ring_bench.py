@@ -35,6 +35,9 @@ Rp7 p7 vss 1k
 Rclk clk vss 1k
 Rclkb clkb vss 1k
 .ends phase_mux
+.subckt spd_dummy tap vdd vss
+Cload tap vss 3f
+.ends spd_dummy
 """
 
 FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$")

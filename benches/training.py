@@ -1,0 +1,131 @@
+"""Training of the logic on the real-number model"""
+
+import re
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import characterise  # noqa: E402
+import measure  # noqa: E402
+
+BENCH_TOP = "benilo_tb"
+BENCH_SOURCE = ROOT / "benches" / "logic" / "benilo_tb.sv"
+# second top of the model, built on its own
+EYE_TOP = "model_eye"
+EYE_TOP_SOURCE = ROOT / "model" / "model_eye.sv"
+BUILD_JOBS = 2
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+def log(message):
+    print(message, file=sys.stderr, flush=True)
+
+
+def sources(folder, first):
+    """SystemVerilog files of a folder, with the package that the rest import first."""
+    files = sorted(p for p in folder.glob("*.sv") if p.name != first)
+    return [folder / first] + files
+
+
+def model_sources():
+    return [p for p in sources(ROOT / "model", "model_pkg.sv") if p != EYE_TOP_SOURCE]
+
+
+def rtl_sources():
+    return sources(ROOT / "rtl", "benilo_pkg.sv")
+
+
+def build(workdir, top=BENCH_TOP):
+    """Verilate the testbench with both controllers and the model, or the model eye alone."""
+    workdir = Path(workdir)
+    if top == BENCH_TOP:
+        files = model_sources() + rtl_sources() + [BENCH_SOURCE]
+    else:
+        files = model_sources() + [EYE_TOP_SOURCE]
+    folder = f"obj_{top}"
+    command = ["verilator", "--binary", "--timing", "-j", str(BUILD_JOBS), "--timescale",
+               "1ps/1fs", "-Wno-fatal", "-Wno-lint", "-Wno-style", "--top-module", top,
+               "-Mdir", folder, "-o", top] + [str(p) for p in files]
+    log(f"training: building {top} under Verilator")
+    result = subprocess.run(command, cwd=workdir, capture_output=True, text=True)
+    logfile = workdir / f"build_{top}.log"
+    logfile.write_text(result.stdout + result.stderr)
+    binary = workdir / folder / top
+    if result.returncode != 0 or not binary.is_file():
+        raise SystemExit(f"training: Verilator build of {top} failed, see {logfile}")
+    return binary
+
+
+def run_case(binary, workdir, case, params, extra=()):
+    """Run one case of the bench and return its printed figures."""
+    command = [str(binary), f"+case={case}", f"+params={params}"] + list(extra)
+    log(f"training: case {case} on {Path(params).name}")
+    result = subprocess.run(command, cwd=workdir, capture_output=True, text=True)
+    logfile = Path(workdir) / f"case_{case}.log"
+    logfile.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise SystemExit(f"training: case {case} ended with exit {result.returncode}, "
+                         f"see {logfile}")
+    return parse_figures(result.stdout, f"case {case}")
+
+
+def parse_figures(text, source):
+    """Figures printed as 'name = number'; a repeated name or a non-number fails."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        name, value = match.groups()
+        try:
+            number = float(value)
+        except ValueError:
+            raise SystemExit(f"training: {source} printed {name} = {value!r}") from None
+        if name in figures:
+            raise SystemExit(f"training: {source} printed {name} twice")
+        figures[name] = number
+    return figures
+
+
+def require(figures, names, source):
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise SystemExit(f"training: {source} printed no " + ", ".join(missing))
+    return figures
+
+
+def prepare(corner):
+    """Characterise at the corner and build the bench side by side; return the parameter file
+    and the binary.
+
+    The build needs no parameter, since the model reads its file when it starts.
+    """
+    started = time.monotonic()
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        building = pool.submit(build, corner.workdir)
+        try:
+            params = characterise.characterise(corner)
+            path = corner.workdir / "params.txt"
+            characterise.write_params(path, params, corner.name)
+            characterise.check_complete(params)
+        except (characterise.CharacterisationError, measure.MeasureError) as error:
+            raise SystemExit(f"training: characterisation failed: {error}") from None
+        seconds = time.monotonic() - started
+        log(f"training: characterisation took {seconds:.0f} s, parameters in {path}")
+        binary = building.result()
+    return path, binary, seconds
+
+
+def train(binary, workdir, params, trace="trace.txt"):
+    """Train 17 lanes with one broken on the model; the figures, or a stop when the logic found
+    no codes."""
+    figures = run_case(binary, workdir, "train", params, [f"+trace={trace}"])
+    require(figures, ("dac_code", "phase_sel", "spd_code", "deskew_code_8", "broken_lane"),
+            "case train")
+    if "repair_word_clocks" not in figures:
+        log("training: the logic did not train within its budget of clocks")
+    return figures

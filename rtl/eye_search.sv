@@ -1,0 +1,373 @@
+// Eye search over phase and deskew
+
+module eye_search (
+  input  logic             clk_i,
+  input  logic             rst_ni,
+  input  logic             start_i,
+  input  logic [16:0]      error_i,
+  output logic [2:0]       phase_sel_o,
+  output logic [16:0][6:0] deskew_code_o,
+  output logic             done_o,
+  output logic [16:0]      broken_o
+);
+
+  // Four words pass before a new code reaches the checker results, the other eight are checked
+  localparam logic [3:0] SettleWords = 4'd4;
+  localparam logic [3:0] DwellWords  = 4'd12;
+
+  typedef enum logic [2:0] {
+    StIdle,
+    StPhase,
+    StSettle,
+    StCoarse,
+    StFineLeft,
+    StFineRight,
+    StWidth,
+    StCentre
+  } state_e;
+
+  state_e             state_q;
+  logic [3:0]         dwell_q;
+  logic [16:0]        fail_q;
+  logic [16:0]        pass;
+  logic               last_word;
+  logic [4:0]         step_q;
+  logic [7:0][16:0]   phase_pass_q;
+
+  // Per-lane edges of the coarse sweep, in steps of four codes
+  logic [16:0]        start_pass_q, prev_pass_q, any_pass_q, any_fail_q;
+  logic [16:0]        left_valid_q, right_valid_q, first_fail_valid_q;
+  logic [16:0][4:0]   left_step_q, right_step_q, first_fail_step_q;
+  logic [16:0]        left_found_q, right_stop_q;
+  logic [16:0][6:0]   fine_left_q, fine_right_q;
+
+  // Second coarse sweep, two codes on, for lanes that never failed in the first
+  logic               second_q;
+  logic [16:0]        rescan_q, offset_q;
+  logic [16:0]        any_pass_next, any_fail_next;
+  logic [16:0][6:0]   offset;
+
+  assign any_pass_next = any_pass_q | pass;
+  assign any_fail_next = any_fail_q | ~pass;
+
+  always_comb begin
+    for (int lane = 0; lane < 17; lane++) begin
+      offset[lane] = offset_q[lane] ? 7'd2 : 7'd0;
+    end
+  end
+
+  assign last_word = (dwell_q == DwellWords - 4'd1);
+  assign pass      = ~(fail_q | error_i);
+
+  // Pick the first phase at which some lane fails after one at which every lane passes
+  logic [16:0] active;
+  logic [7:0]  fail_any;
+  logic [2:0]  chosen_phase;
+
+  always_comb begin
+    active = '0;
+    for (int q = 0; q < 8; q++) begin
+      active |= phase_pass_q[q];
+    end
+    for (int q = 0; q < 8; q++) begin
+      fail_any[q] = |(~phase_pass_q[q] & active);
+    end
+
+    chosen_phase = 3'd0;
+    for (int q = 7; q >= 0; q--) begin
+      if (fail_any[q]) begin
+        chosen_phase = 3'(q);
+      end
+    end
+    for (int q = 7; q >= 0; q--) begin
+      if (fail_any[q] && !fail_any[(q + 7) % 8]) begin
+        chosen_phase = 3'(q);
+      end
+    end
+  end
+
+  // Right edge window: the eye after the left edge, or the eye the sweep started in
+  logic [16:0][4:0] right_window;
+
+  always_comb begin
+    for (int lane = 0; lane < 17; lane++) begin
+      right_window[lane] = right_valid_q[lane] ? right_step_q[lane] : first_fail_step_q[lane];
+    end
+  end
+
+  // Centre each lane, taking the width of the first whole eye for a lane with one edge
+  logic [16:0]      complete, partial, left_only;
+  logic [16:0][7:0] width;
+  logic [7:0]       ref_width, ref_width_q;
+  logic             ref_valid, ref_valid_q;
+  logic [16:0][7:0] centre;
+  logic [16:0]      centre_ok;
+
+  always_comb begin
+    ref_width = 8'd0;
+    ref_valid = 1'b0;
+    for (int lane = 16; lane >= 0; lane--) begin
+      complete[lane]  = left_valid_q[lane] && right_valid_q[lane];
+      partial[lane]   = !complete[lane] && start_pass_q[lane] && first_fail_valid_q[lane];
+      left_only[lane] = !complete[lane] && !partial[lane] && left_valid_q[lane];
+      width[lane]     = 8'(fine_right_q[lane]) - 8'(fine_left_q[lane]);
+      if (complete[lane]) begin
+        ref_width = width[lane];
+        ref_valid = 1'b1;
+      end
+    end
+
+    for (int lane = 0; lane < 17; lane++) begin
+      centre[lane]    = 8'd0;
+      centre_ok[lane] = 1'b0;
+      if (complete[lane]) begin
+        centre[lane]    = 8'((9'(fine_left_q[lane]) + 9'(fine_right_q[lane])) >> 1);
+        centre_ok[lane] = 1'b1;
+      end else if (partial[lane]) begin
+        centre[lane]    = 8'(fine_right_q[lane]) - (ref_width_q >> 1);
+        centre_ok[lane] = ref_valid_q && (8'(fine_right_q[lane]) >= (ref_width_q >> 1));
+      end else if (left_only[lane]) begin
+        centre[lane]    = 8'(fine_left_q[lane]) + (ref_width_q >> 1);
+        centre_ok[lane] = ref_valid_q && (centre[lane] <= 8'd127);
+      end
+    end
+  end
+
+  // Codes of the present step
+  logic [16:0][6:0] code_d;
+
+  always_comb begin
+    for (int lane = 0; lane < 17; lane++) begin
+      unique case (state_q)
+        StCoarse: begin
+          code_d[lane] = {step_q, 2'b00} + (second_q ? 7'd2 : 7'd0);
+        end
+        StFineLeft: begin
+          code_d[lane] = left_valid_q[lane] ?
+                         {left_step_q[lane], 2'b00} + offset[lane] - 7'd4 + 7'(step_q) : 7'd0;
+        end
+        StFineRight: begin
+          code_d[lane] = (right_window[lane] != 5'd0) ?
+                         {right_window[lane], 2'b00} + offset[lane] - 7'd4 + 7'(step_q) : 7'd0;
+        end
+        default: begin
+          code_d[lane] = 7'd0;
+        end
+      endcase
+    end
+  end
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      state_q            <= StIdle;
+      dwell_q            <= 4'd0;
+      fail_q             <= '0;
+      step_q             <= 5'd0;
+      phase_pass_q       <= '0;
+      phase_sel_o        <= 3'd0;
+      deskew_code_o      <= '0;
+      done_o             <= 1'b0;
+      broken_o           <= '0;
+      start_pass_q       <= '0;
+      prev_pass_q        <= '0;
+      any_pass_q         <= '0;
+      any_fail_q         <= '0;
+      left_valid_q       <= '0;
+      right_valid_q      <= '0;
+      first_fail_valid_q <= '0;
+      left_step_q        <= '0;
+      right_step_q       <= '0;
+      first_fail_step_q  <= '0;
+      left_found_q       <= '0;
+      right_stop_q       <= '0;
+      fine_left_q        <= '0;
+      fine_right_q       <= '0;
+      second_q           <= 1'b0;
+      rescan_q           <= '0;
+      offset_q           <= '0;
+      ref_width_q        <= 8'd0;
+      ref_valid_q        <= 1'b0;
+    end else begin
+      done_o <= 1'b0;
+
+      // Collect errors of every lane over a dwell
+      if (state_q != StIdle) begin
+        dwell_q <= last_word ? 4'd0 : dwell_q + 4'd1;
+        if (dwell_q < SettleWords || last_word) begin
+          fail_q <= '0;
+        end else begin
+          fail_q <= fail_q | error_i;
+        end
+      end
+
+      // Drive the codes of the present step
+      if (state_q == StPhase) begin
+        phase_sel_o   <= step_q[2:0];
+        deskew_code_o <= '0;
+      end else if (state_q != StIdle && state_q != StWidth && state_q != StCentre) begin
+        phase_sel_o   <= chosen_phase;
+        deskew_code_o <= code_d;
+      end
+
+      unique case (state_q)
+        StIdle: ;
+
+        // Phase scan with every deskew at code 0
+        StPhase: begin
+          if (last_word) begin
+            phase_pass_q[step_q[2:0]] <= pass;
+            if (step_q == 5'd7) begin
+              step_q  <= 5'd0;
+              state_q <= StSettle;
+            end else begin
+              step_q <= step_q + 5'd1;
+            end
+          end
+        end
+
+        // Let the lanes settle on the chosen phase, since a phase change upsets the word stream
+        StSettle: begin
+          if (last_word) begin
+            state_q <= StCoarse;
+          end
+        end
+
+        // Coarse sweep, every fourth code
+        StCoarse: begin
+          if (last_word) begin
+            for (int lane = 0; lane < 17; lane++) begin
+              if (second_q && !rescan_q[lane]) begin
+                continue;
+              end
+              if (step_q == 5'd0) begin
+                start_pass_q[lane] <= pass[lane];
+              end
+              if (pass[lane]) begin
+                any_pass_q[lane] <= 1'b1;
+              end else begin
+                any_fail_q[lane] <= 1'b1;
+              end
+              if (!pass[lane] && !first_fail_valid_q[lane]) begin
+                first_fail_valid_q[lane] <= 1'b1;
+                first_fail_step_q[lane]  <= step_q;
+              end
+              if (step_q != 5'd0 && pass[lane] && !prev_pass_q[lane] && !left_valid_q[lane]) begin
+                left_valid_q[lane] <= 1'b1;
+                left_step_q[lane]  <= step_q;
+              end
+              if (step_q != 5'd0 && !pass[lane] && prev_pass_q[lane] && left_valid_q[lane] &&
+                  !right_valid_q[lane]) begin
+                right_valid_q[lane] <= 1'b1;
+                right_step_q[lane]  <= step_q;
+              end
+            end
+            prev_pass_q <= pass;
+
+            // Sweep again between the codes for lanes that passed at every code
+            if (step_q == 5'd31 && !second_q && |(any_pass_next & ~any_fail_next)) begin
+              second_q           <= 1'b1;
+              rescan_q           <= any_pass_next & ~any_fail_next;
+              offset_q           <= any_pass_next & ~any_fail_next;
+              step_q             <= 5'd0;
+              for (int lane = 0; lane < 17; lane++) begin
+                if (any_pass_next[lane] && !any_fail_next[lane]) begin
+                  prev_pass_q[lane]        <= 1'b0;
+                  left_valid_q[lane]       <= 1'b0;
+                  right_valid_q[lane]      <= 1'b0;
+                  first_fail_valid_q[lane] <= 1'b0;
+                end
+              end
+            end else if (step_q == 5'd31) begin
+              step_q  <= 5'd1;
+              state_q <= StFineLeft;
+            end else begin
+              step_q <= step_q + 5'd1;
+            end
+          end
+        end
+
+        // Three codes below the coarse left edge, the first passing code wins
+        StFineLeft: begin
+          if (last_word) begin
+            for (int lane = 0; lane < 17; lane++) begin
+              if (pass[lane] && !left_found_q[lane]) begin
+                left_found_q[lane] <= 1'b1;
+                fine_left_q[lane]  <= code_d[lane];
+              end else if (step_q == 5'd3 && !left_found_q[lane]) begin
+                fine_left_q[lane] <= {left_step_q[lane], 2'b00} + offset[lane];
+              end
+            end
+            if (step_q == 5'd3) begin
+              for (int lane = 0; lane < 17; lane++) begin
+                fine_right_q[lane] <= (right_window[lane] != 5'd0) ?
+                                      {right_window[lane], 2'b00} + offset[lane] - 7'd4 : 7'd0;
+              end
+              step_q  <= 5'd1;
+              state_q <= StFineRight;
+            end else begin
+              step_q <= step_q + 5'd1;
+            end
+          end
+        end
+
+        // Three codes below the coarse right edge, the last pass before a failure wins
+        StFineRight: begin
+          if (last_word) begin
+            for (int lane = 0; lane < 17; lane++) begin
+              if (!pass[lane]) begin
+                right_stop_q[lane] <= 1'b1;
+              end else if (!right_stop_q[lane]) begin
+                fine_right_q[lane] <= code_d[lane];
+              end
+            end
+            if (step_q == 5'd3) begin
+              state_q <= StWidth;
+            end else begin
+              step_q <= step_q + 5'd1;
+            end
+          end
+        end
+
+        // Register the reference width, which a priority chain over the lanes sets
+        StWidth: begin
+          ref_width_q <= ref_width;
+          ref_valid_q <= ref_valid;
+          state_q     <= StCentre;
+        end
+
+        // Centre every lane and report the broken ones
+        StCentre: begin
+          for (int lane = 0; lane < 17; lane++) begin
+            broken_o[lane]      <= !any_pass_q[lane] || !any_fail_q[lane] || !centre_ok[lane];
+            deskew_code_o[lane] <= centre_ok[lane] ? 7'(centre[lane]) : 7'd0;
+          end
+          done_o  <= 1'b1;
+          state_q <= StIdle;
+        end
+
+        default: state_q <= StIdle;
+      endcase
+
+      if (start_i) begin
+        state_q            <= StPhase;
+        step_q             <= 5'd0;
+        dwell_q            <= 4'd0;
+        fail_q             <= '0;
+        broken_o           <= '0;
+        start_pass_q       <= '0;
+        prev_pass_q        <= '0;
+        any_pass_q         <= '0;
+        any_fail_q         <= '0;
+        left_valid_q       <= '0;
+        right_valid_q      <= '0;
+        first_fail_valid_q <= '0;
+        left_found_q       <= '0;
+        right_stop_q       <= '0;
+        second_q           <= 1'b0;
+        rescan_q           <= '0;
+        offset_q           <= '0;
+      end
+    end
+  end
+
+endmodule

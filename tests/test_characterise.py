@@ -1,0 +1,420 @@
+"""Characterisation measurement tests"""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import characterise  # noqa: E402
+from characterise import CharacterisationError  # noqa: E402
+
+PERIOD = characterise.PERIOD
+UI = characterise.UI
+DT = characterise.STEP_DT
+
+
+def first_order_step(time, start, tau, level, swing):
+    rise = np.where(time > start, 1 - np.exp(-(time - start) / tau), 0.0)
+    return level + swing * rise
+
+
+# Step response extraction
+
+def test_step_response_rise_known_answer():
+    time = np.arange(0, 60 * UI, 5e-12)
+    launch = 4 * UI
+    wave = first_order_step(time, launch + 100e-12, 200e-12, 0.05, 0.7)
+    level, samples = characterise.step_response(time, wave, launch, DT, 44 * 32)
+    print(f"step_response: level {level * 1e3:.2f} mV, final {samples[-1] * 1e3:.2f} mV")
+    assert level == pytest.approx(0.05, abs=1e-6)
+    # one time constant after the 100 ps delay, sample 12 sits at 312.5 ps
+    expected = 0.7 * (1 - math.exp(-(12 * DT - 100e-12) / 200e-12))
+    assert samples[12] == pytest.approx(expected, abs=1e-4)
+    assert samples[0] == pytest.approx(0.0, abs=1e-9)
+    assert samples[-1] == pytest.approx(0.7, abs=1e-4)
+
+
+def test_step_response_fall_is_a_magnitude():
+    time = np.arange(0, 60 * UI, 5e-12)
+    wave = first_order_step(time, 4 * UI + 100e-12, 150e-12, 0.7, -0.6)
+    level, samples = characterise.step_response(time, wave, 4 * UI, DT, 44 * 32, falling=True)
+    print(f"step_response: falling from {level * 1e3:.1f} mV by {samples[-1] * 1e3:.1f} mV")
+    assert level == pytest.approx(0.7, abs=1e-6)
+    assert samples[-1] == pytest.approx(0.6, abs=1e-4)
+    assert np.all(samples >= -1e-9)
+
+
+def test_step_response_rejects_a_moving_start():
+    time = np.arange(0, 60 * UI, 5e-12)
+    wave = first_order_step(time, 4 * UI, 150e-12, 0.0, 0.7) + 0.01 * time / time[-1] * 30
+    with pytest.raises(CharacterisationError, match="before the step"):
+        characterise.step_response(time, wave, 4 * UI, DT, 44 * 32)
+
+
+def test_step_response_rejects_an_unsettled_tail():
+    time = np.arange(0, 60 * UI, 5e-12)
+    wave = first_order_step(time, 4 * UI, 15e-9, 0.0, 0.7)
+    with pytest.raises(CharacterisationError, match="still moves"):
+        characterise.step_response(time, wave, 4 * UI, DT, 44 * 32)
+
+
+def test_step_response_rejects_short_or_garbled_waves():
+    time = np.arange(0, 20 * UI, 5e-12)
+    wave = first_order_step(time, 4 * UI, 150e-12, 0.0, 0.7)
+    with pytest.raises(CharacterisationError, match="span"):
+        characterise.step_response(time, wave, 4 * UI, DT, 44 * 32)
+    wave[100] = np.nan
+    with pytest.raises(characterise.measure.MeasureError):
+        characterise.step_response(time, wave, 4 * UI, DT, 8 * 32)
+
+
+# Reference choice
+
+def ideal_responses(swing=0.6, tau=120e-12, delay=200e-12):
+    time = np.arange(44 * 32) * DT
+    step = np.where(time > delay, swing * (1 - np.exp(-(time - delay) / tau)), 0.0)
+    return step
+
+
+def test_choose_ref_midway_between_levels():
+    step = ideal_responses()
+    quiet = np.zeros_like(step)
+    scan = characterise.choose_ref(0.05, step, step, [quiet, quiet], DT)
+    print(f"choose_ref: ref {scan['ref'] * 1e3:.1f} mV, width {scan['width_ui']:.2f} UI")
+    assert scan["ref"] == pytest.approx(0.05 + 0.3, abs=2e-3)
+    assert scan["width_ui"] > 0.8
+
+
+def test_choose_ref_follows_the_worst_one_and_zero():
+    # a slower fall leaves ones low after a zero and zeros high after a one
+    rise, fall = ideal_responses(tau=80e-12), ideal_responses(tau=300e-12)
+    quiet = np.zeros_like(rise)
+    both = characterise.choose_ref(0.0, rise, fall, [quiet, quiet], DT)
+    swapped = characterise.choose_ref(0.0, fall, rise, [quiet, quiet], DT)
+    print(f"choose_ref: {both['ref'] * 1e3:.1f} and {swapped['ref'] * 1e3:.1f} mV")
+    assert both["ref"] > 0.3 + 5e-3
+    assert swapped["ref"] < 0.3 - 5e-3
+
+
+def test_choose_ref_crosstalk_in_either_neighbour():
+    step = ideal_responses()
+    pulse = np.where((np.arange(step.size) * DT > 200e-12) & (np.arange(step.size) * DT < 600e-12),
+                     0.05, 0.0)
+    quiet = np.zeros_like(step)
+    clean = characterise.choose_ref(0.0, step, step, [quiet, quiet], DT)
+    first = characterise.choose_ref(0.0, step, step, [pulse, quiet], DT)
+    second = characterise.choose_ref(0.0, step, step, [quiet, pulse], DT)
+    print(f"choose_ref: widths {clean['width_ui']:.2f}, {first['width_ui']:.2f}, "
+          f"{second['width_ui']:.2f} UI")
+    assert first["width_ui"] < clean["width_ui"]
+    assert second["width_ui"] < clean["width_ui"]
+
+
+def test_choose_ref_fails_on_a_closed_eye():
+    step = ideal_responses(swing=0.05)
+    quiet = np.zeros_like(step)
+    with pytest.raises(CharacterisationError):
+        characterise.choose_ref(0.0, step, step, [quiet, quiet], DT)
+
+
+# Decision instant
+
+def bisection_rows(instant, clock, polarity):
+    """Rows as the bisection gives them, for a slicer that takes steps before instant."""
+    rows, low, high = [], clock - 100e-12, clock + 300e-12
+    for step in (low, high):
+        rows.append((polarity, step, 1.0 if step + 25e-12 < clock + instant else -1.0))
+    for _ in range(8):
+        step = 0.5 * (low + high)
+        outcome = 1.0 if step + 25e-12 < clock + instant else -1.0
+        rows.append((polarity, step, outcome))
+        low, high = (step, high) if outcome > 0 else (low, step)
+    return rows
+
+
+def test_decision_instant_known_answer():
+    clock = 2.77e-9
+    rows = bisection_rows(95e-12, clock, 1) + bisection_rows(85e-12, clock, -1)
+    instant, both = characterise.decision_instant(clock, rows, edge=50e-12)
+    print(f"decision_instant: {instant * 1e12:.2f} ps from {both[0] * 1e12:.2f} and "
+          f"{both[1] * 1e12:.2f} ps")
+    assert both[0] == pytest.approx(95e-12, abs=1e-12)
+    assert both[1] == pytest.approx(85e-12, abs=1e-12)
+    assert instant == pytest.approx(90e-12, abs=1e-12)
+    # the order of the rows does not matter
+    again, _ = characterise.decision_instant(clock, list(reversed(rows)), edge=50e-12)
+    assert again == pytest.approx(instant)
+
+
+def test_decision_instant_rejects_a_non_monotonic_slicer():
+    clock = 2e-9
+    rows = bisection_rows(95e-12, clock, 1) + bisection_rows(95e-12, clock, -1)
+    rows.append((1, clock + 200e-12, 1.0))
+    with pytest.raises(CharacterisationError, match="monotonic"):
+        characterise.decision_instant(clock, rows)
+
+
+def test_decision_instant_needs_a_bracket():
+    clock = 2e-9
+    rows = [(1, clock + k * 1e-12, 1.0) for k in range(5)] + bisection_rows(95e-12, clock, -1)
+    with pytest.raises(CharacterisationError, match="bracket"):
+        characterise.decision_instant(clock, rows)
+    with pytest.raises(CharacterisationError):
+        characterise.decision_instant(clock, [])
+
+
+def test_spd_instants_known_answer_and_order():
+    clock = 1.9e-9
+    early = [(0,) + row
+             for row in bisection_rows(40e-12, clock, 1) + bisection_rows(36e-12, clock, -1)]
+    late = [(1,) + row
+            for row in bisection_rows(82e-12, clock, 1) + bisection_rows(80e-12, clock, -1)]
+    first, second = characterise.spd_instants(clock, early + late, edge=50e-12)
+    print(f"spd_instants: early {first * 1e12:.2f} ps, late {second * 1e12:.2f} ps")
+    assert first == pytest.approx(38e-12, abs=1e-12)
+    assert second == pytest.approx(81e-12, abs=1e-12)
+    # a late sampler ahead of the early one is an error
+    swapped = [(1 - row[0],) + row[1:] for row in early + late]
+    with pytest.raises(CharacterisationError, match="before the early"):
+        characterise.spd_instants(clock, swapped, edge=50e-12)
+    with pytest.raises(CharacterisationError):
+        characterise.spd_instants(clock, early, edge=50e-12)
+
+
+def test_read_result_rejects_garbled_lines():
+    assert characterise.read_result(["result", "3", "1.5e-9"], 2, "run") == [3.0, 1.5e-9]
+    for row in (["result", "3"], ["result", "3", "x"], ["result", "3", "nan"]):
+        with pytest.raises(CharacterisationError):
+            characterise.read_result(row, 2, "run")
+
+
+# Lock and the Adler fit
+
+def adler_latency(df, centre, sign, below, above):
+    limit = np.where(df > 0, above, below)
+    return (centre + sign * PERIOD / (2 * np.pi) * np.arcsin(df / limit)) % PERIOD
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_adler_parameters_known_answer(sign):
+    below, above, centre = 95e6, 80e6, 1.62e-9
+    df = np.array([-90, -70, -46, -23, 0, 23, 46, 70]) * 1e6
+    latency = adler_latency(df, centre, sign, below, above)
+    fit = characterise.adler_parameters(df, latency, below, above)
+    print(f"adler_parameters: centre {fit['centre'] * 1e12:.2f} ps, sign {fit['sign']:+d}, "
+          f"misfit {fit['rms'] * 1e12:.3f} ps")
+    assert fit["sign"] == sign
+    # the centre wraps around PERIOD
+    assert abs(characterise.wrap(fit["centre"] - centre)) < 0.01e-12
+    assert fit["rms"] < 0.01e-12
+
+
+def test_adler_parameters_centre_between_codes_in_either_order():
+    # zero detuning falls between two codes, and half the points run the other way round
+    df = np.array([-80, -55, -30, -8.6, 12.6, 34, 55]) * 1e6
+    latency = 1.0e-9 - 0.84e-12 * df / 1e6
+    fit = characterise.adler_parameters(df, latency, 107e6, 104e6)
+    backwards = characterise.adler_parameters(df[::-1], latency[::-1], 107e6, 104e6)
+    print(f"adler_parameters: centre {fit['centre'] * 1e12:.2f} ps, misfit "
+          f"{fit['rms'] * 1e12:.1f} ps")
+    assert fit["centre"] == pytest.approx(1.0e-9, abs=0.01e-12)
+    assert backwards["centre"] == pytest.approx(fit["centre"], abs=1e-18)
+    assert fit["sign"] == -1
+    # a slope well under the Adler form's shows as misfit
+    assert fit["rms"] > 20e-12
+
+
+def test_adler_parameters_rejects_thin_or_one_sided_data():
+    df = np.array([10, 20, 30, 40]) * 1e6
+    with pytest.raises(CharacterisationError, match="both sides"):
+        characterise.adler_parameters(df, np.zeros(4), 50e6, 50e6)
+    with pytest.raises(CharacterisationError, match="four"):
+        characterise.adler_parameters(df[:3] - 15e6, np.zeros(3), 50e6, 50e6)
+    with pytest.raises(CharacterisationError, match="four"):
+        characterise.adler_parameters(df - 25e6, np.array([0, np.nan, 0, 0]), 50e6, 50e6)
+    with pytest.raises(CharacterisationError, match="positive"):
+        characterise.adler_parameters(df - 25e6, np.zeros(4), 0.0, 50e6)
+
+
+def test_lock_codes_split_at_the_target():
+    codes = [0, 128, 255]
+    frequencies = [250e6, 600e6, 880e6]
+    down, up = characterise.lock_codes(codes, frequencies, 600e6)
+    print(f"lock_codes: down {down}, up {up}")
+    assert down[0] == 128 and down == sorted(down, reverse=True)
+    assert up[0] == 136 and up == sorted(up)
+    # 30% either side: 420 MHz lies at code 62.2 and 780 MHz at 209.6
+    assert down[-1] == 64 and up[-1] == 208
+    with pytest.raises(CharacterisationError):
+        characterise.lock_codes(codes, [250e6, 300e6, 350e6], 600e6)
+
+
+def test_lock_brackets_known_and_garbled():
+    df = [-120e6, -95e6, -70e6, 0.0, 60e6, 85e6]
+    locked = [False, True, True, True, True, False]
+    below, above = characterise.lock_brackets(df, locked)
+    print(f"lock_brackets: {below}, {above}")
+    assert below == (95e6, 120e6)
+    assert above == (60e6, 85e6)
+    with pytest.raises(CharacterisationError, match="inside"):
+        characterise.lock_brackets(df, [False, True, False, True, True, False])
+    with pytest.raises(CharacterisationError, match="not bounded"):
+        characterise.lock_brackets(df, [True, True, True, True, True, False])
+
+
+def test_lock_state_locked_drifting_and_off_frequency():
+    stop = 28e-9
+    count = 17
+    edges = 0.2e-9 + 0.4e-9 + np.arange(count) * PERIOD
+    locked, latency = characterise.lock_state(edges, 0.2e-9, stop)
+    print(f"lock_state: locked {locked}, latency {latency * 1e12:.1f} ps")
+    assert locked and latency == pytest.approx(0.4e-9, abs=1e-13)
+    # edges wandering by 4 ps are locked, a phase still moving 2 ps a period is not
+    wander = np.tile([4e-12, -4e-12], count)[:count]
+    assert characterise.lock_state(edges + wander, 0.2e-9, stop)[0]
+    assert not characterise.lock_state(edges + np.arange(count) * 2e-12, 0.2e-9, stop)[0]
+    # a ring 1% off the TX clock, or 3% off, is not locked
+    assert not characterise.lock_state(0.6e-9 + np.arange(count) * PERIOD * 1.01, 0.2e-9, stop)[0]
+    assert not characterise.lock_state(0.6e-9 + np.arange(count) * PERIOD * 1.03, 0.2e-9, stop)[0]
+    assert not characterise.lock_state(np.array([]), 0.2e-9, stop)[0]
+
+
+def test_tap_spacing_wraps_and_checks_order():
+    taps = [(1.5e-9 + k * PERIOD / 8) % PERIOD for k in range(8)]
+    spacing = characterise.tap_spacing(taps)
+    print("tap_spacing: " + " ".join(f"{s * 1e12:.0f}" for s in spacing))
+    assert spacing == pytest.approx([k * PERIOD / 8 for k in range(8)], abs=1e-15)
+    taps[2], taps[3] = taps[3], taps[2]
+    with pytest.raises(CharacterisationError):
+        characterise.tap_spacing(taps)
+
+
+def test_fit_first_order_known_answer():
+    times = np.arange(0, 100e-9, 1.6e-9)
+    values = 700e6 + (520e6 - 700e6) * np.exp(-np.clip(times - 8e-9, 0, None) / 20e-9)
+    tau, final, initial = characterise.fit_first_order(times, values, 8e-9)
+    print(f"fit_first_order: tau {tau * 1e9:.2f} ns, {initial / 1e6:.1f} to {final / 1e6:.1f} MHz")
+    assert tau == pytest.approx(20e-9, rel=0.01)
+    assert final == pytest.approx(700e6, rel=1e-4)
+    assert initial == pytest.approx(520e6, rel=1e-4)
+    with pytest.raises(CharacterisationError):
+        characterise.fit_first_order(times[:3], values[:3], 0.0)
+
+
+def test_ring_sessions_cover_every_code_once():
+    sessions = characterise.ring_sessions(characterise.RING_CODES, 4)
+    print(f"ring_sessions: {[len(s) for s in sessions]} codes")
+    merged = sorted(c for session in sessions for c in session)
+    assert merged == sorted(characterise.RING_CODES)
+    assert all(session == sorted(session) for session in sessions)
+
+
+def test_check_ring_table():
+    table = {0: 250e6, 128: 590e6, 255: 880e6}
+    codes, values = characterise.check_ring_table(table)
+    assert codes == [0, 128, 255]
+    with pytest.raises(CharacterisationError, match="rise"):
+        characterise.check_ring_table({0: 250e6, 128: 590e6, 255: 580e6})
+    with pytest.raises(CharacterisationError, match="0 to 255"):
+        characterise.check_ring_table({8: 250e6, 255: 880e6})
+
+
+# Scheduling
+
+def test_run_jobs_order_and_failure():
+    order = []
+
+    def note(name, value):
+        order.append(name)
+        return value
+
+    jobs = [characterise.Job("b", note, "b", lambda results: results["a"] + 1, after=["a"]),
+            characterise.Job("a", note, "a", 1)]
+    results = characterise.run_jobs(jobs, {}, threads=2)
+    print(f"run_jobs: {order}, {results}")
+    assert order == ["a", "b"] and results == {"a": 1, "b": 2}
+
+    def broken():
+        raise CharacterisationError("run failed")
+
+    with pytest.raises(CharacterisationError, match="run failed"):
+        characterise.run_jobs([characterise.Job("x", broken)], {})
+    with pytest.raises(CharacterisationError, match="wait"):
+        characterise.run_jobs([characterise.Job("y", note, "y", 1, after=["z"])], {})
+
+
+# Parameter file
+
+def sample_params():
+    params = {name: ("specification", [1.0]) for name in characterise.PARAM_ORDER}
+    params["long_step_rise"] = ("long_step_rise", [0.0, 0.25, 0.6125])
+    params["ring_codes"] = ("ring_free_0", [0.0, 128.0, 255.0])
+    params["latency_centre"] = ("clock_path", [1.2345678912e-9])
+    return params
+
+
+def test_write_and_read_params(tmp_path):
+    path = tmp_path / "params.txt"
+    characterise.write_params(path, sample_params(), "tt")
+    text = path.read_text().splitlines()
+    print("write_params: " + " | ".join(text[:3]))
+    assert text[0].startswith("# ") and "benches/characterise.py" in text[0]
+    assert "# corner tt" in text
+    assert "long_step_rise long_step_rise 3 0 0.25 0.6125" in text
+    params, comments = characterise.read_params(path)
+    assert params["latency_centre"] == ("clock_path", [pytest.approx(1.2345678912e-9, rel=1e-9)])
+    assert "corner tt" in comments
+
+
+def test_write_params_rejects_bad_entries(tmp_path):
+    for name, entry in (("vdd", ("specification", [float("nan")])), ("vdd", ("spec run", [1.0])),
+                        ("2vdd", ("specification", [1.0])), ("vdd", ("specification", []))):
+        params = sample_params()
+        params[name] = entry
+        with pytest.raises(CharacterisationError):
+            characterise.write_params(tmp_path / "params.txt", params, "tt")
+
+
+@pytest.mark.parametrize("line, message", [
+    ("vdd corner 2 1.8", "count"),
+    ("vdd corner 1 x", "not a number"),
+    ("vdd corner", "NAME RUN COUNT"),
+    ("vdd corner 1 inf", "count"),
+])
+def test_read_params_rejects_garbled_lines(tmp_path, line, message):
+    path = tmp_path / "params.txt"
+    characterise.write_params(path, sample_params(), "tt")
+    lines = [line if text.startswith("vdd ") else text for text in path.read_text().splitlines()]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(CharacterisationError, match=message):
+        characterise.read_params(path)
+
+
+def test_read_params_needs_every_name(tmp_path):
+    path = tmp_path / "params.txt"
+    params = sample_params()
+    del params["dac_settle"]
+    characterise.write_params(path, params, "tt")
+    with pytest.raises(CharacterisationError, match="dac_settle"):
+        characterise.read_params(path)
+    with pytest.raises(CharacterisationError, match="cannot read"):
+        characterise.read_params(tmp_path / "missing.txt")
+    # a committed copy names what it lacks
+    characterise.commit_params(path, tmp_path / "params_tt.txt")
+    text = (tmp_path / "params_tt.txt").read_text()
+    assert "# not measured, so the model stops on this file: dac_settle" in text
+
+
+def test_commit_params_names_corner_and_command(tmp_path):
+    source, destination = tmp_path / "params.txt", tmp_path / "params_tt.txt"
+    characterise.write_params(source, sample_params(), "tt")
+    characterise.commit_params(source, destination)
+    head = destination.read_text().splitlines()[:3]
+    print("commit_params: " + " | ".join(head))
+    assert "benches/characterise.py" in head[0] and head[1] == "# corner tt"
+    assert "model --corner tt" in head[2]
+    assert characterise.read_params(destination)[0] == characterise.read_params(source)[0]

@@ -5,109 +5,103 @@ lanes and a spare carry single-ended NRZ at 1.2 Gb/s from a switch core die to i
 over an organic package, beside a forwarded 600 MHz differential clock. At the receiver the
 forwarded clock injection-locks a four-stage current-starved ring, a mux picks one of its eight
 phases for all lanes, and each lane trims its own timing with a switched-load deskew before two
-half-rate StrongARM slicers. The transistor slice is one data lane plus the whole clock path,
-with both neighbours switching through the same transmitter cells.
+half-rate StrongARM slicers. A sampling phase detector (SPD) watches one ring tap against the
+forwarded clock, and two controllers in SystemVerilog, one on each die and joined by a sideband,
+train the link: they tune the ring into the middle of its lock range, centre every lane in its
+eye, align the words and repair one broken lane onto the spare.
 
-This release carries the long-route lane in first-cut transistors. The training logic, the
-real-number model, the short-route lane and the ring layout are not built yet, and
-`signoff/pending` lists them with every row of the specification that is not met.
+The transistor slice is one data lane plus the whole clock path and the SPD, with both
+neighbours switching through the same transmitter cells. The logic runs at the full width of 17
+lanes on a real-number model of every block, whose parameters come from simulations of the
+transistor blocks at the same corner, and the transistor lane then runs on the codes that the
+logic found. The short-route lane, the drawn ring and the logic's place and route are not built
+yet, and `signoff/pending` lists them with every row that is not met.
 
 ```
- core die (TX)                      package route                 chiplet (RX)
- even/odd 600 Mb/s                   25 mm or 5 mm                      ref (bench)
- --> tx_mux --> tx_driver ========= data lane ========== rx_pad --+--> slicer (clk)  --> even bit
-     (2:1)      (8 segments)         + 2 neighbours               +--> slicer (clkb) --> odd bit
-                                                                            ^
- 1010 --> tx_mux --> tx_driver ==== clock pair ======= rx_pad x2 --> clk_rx      deskew (per lane)
- 0101 --> tx_mux --> tx_driver ====                                   |             ^
-                                                 ring_dac --> ilo_ring (8 phases) --> phase_mux
+ core die (TX)                    package route                chiplet (RX)
+ even/odd 600 Mb/s                 25 mm or 5 mm                 ref (bench)
+ --> tx_mux --> tx_driver ======== data lane ========= rx_pad --+--> slicer (clk)   --> even bit
+     (2:1)      (8 segments)        + 2 neighbours              +--> slicer (clkb)  --> odd bit
+                                                                       ^
+ 1010 --> tx_mux --> tx_driver === clock pair ===== rx_pad x2 --> clk_rx        deskew (per lane)
+ 0101 --> tx_mux --> tx_driver ===                                 |   |           ^
+                                                 ring_dac --> ilo_ring (8 phases) --> phase_mux (all lanes)
+                                                                   |   |
+                                          deskew (SPD reference) --+   +--> tap 0 (dummies on the others)
+                                                                   |          |
+                                                                   +--> spd <-+ --> benilo_rx (tuning)
+ benilo_tx (core die, clk_tx_word) <======= sideband (req, cmd, lane / ack) =======> benilo_rx (chiplet, clk_word)
 ```
 
 ## Results
 
-Every figure below is from ngspice on the schematic (transistors with junction areas and
-estimated wire loads), not from an extracted layout, unless it says otherwise. Nothing here
-comes from the model, which is not built yet. The runs are named in the last column.
-
-Every row comes from the whole `signoff run` of a clean clone on 2026-12-20 (started 09:31 UTC,
-8 cores); `signoff sim` prints the same figures for one bench at one corner.
+@@RESULTS_INTRO@@
 
 | Row | Limit | tt | ss_hot | ff_cold | Source, run |
 |---|---|---|---|---|---|
-| Long route loss at 600 MHz | 6.0 to 6.5 dB | 6.25 | same | same | route model, `route_long` |
-| Long route FEXT, each neighbour | -20 to -19 dB | -19.50 | same | same | route model, `route_long` |
-| Short route loss at 600 MHz | 1.2 to 1.4 dB | 1.30 | same | same | route model, `route_short` |
-| Short route FEXT, each neighbour | -30 to -29 dB | -29.51 | same | same | route model, `route_short` |
-| Ring at DAC code 0 | at most 540 MHz | 254.8 | 194.4 | 340.0 | schematic, `ring` |
-| Ring at DAC code 255 | at least 660 MHz | 930.6 | 737.1 | 1148.9 | schematic, `ring` |
-| Largest DAC step in 540 to 660 MHz | at most 1.0% | 0.49 | 0.36 | 0.57 | schematic, `ring` |
-| Smallest deskew step | at least 8 ps | 11.2 | 14.0 | 8.76 | schematic, `deskew` |
-| Largest deskew step | at most 25 ps | 13.6 | 17.0 | 11.2 | schematic, `deskew` |
-| Deskew range | at least 260 ps (1.05 ns at ff_cold) | 1475 | 1874 | 1189 | schematic, `deskew` |
-| PRBS7 errors, long route, both neighbours switching | 0 (tt alone, and every corner) | 0 | 0 | 0 | schematic, `lane_long` |
-| Bits compared after lock | at least 127 | 137 | 137 | 137 | schematic, `lane_long` |
-| Neighbour edges in the compared window | at least 100 | 141 | 141 | 141 | schematic, `lane_long` |
-| Eye width at the slicer input, opening over 120 mV | at least 0.55 UI, at ss_hot | 0.64 | 0.64 | 0.64 | schematic, `lane_long` |
-| Energy, lane supply plus the clock path's over 16 | at most 40 pJ/bit, at tt | 13.9 | 11.4 | 16.9 | schematic, `lane_long` |
+@@RESULTS_TABLE@@
 
-The lane rows come from a transient of 164 bits (about 137 ns) after the operating point, of
-which 137 bits are compared after 24 settling bits; no error rate is claimed from it. The eye
-width counts every bit of the victim's waveform at rxin, the first bits after the operating
-point too, which take up to 0.03 UI off it (0.67, 0.66 and 0.67 UI after the 24 settling
-bits). Figures outside the limit's corner
-(eye width at tt and ff_cold, energy at ss_hot and ff_cold) are printed for reference only.
+@@RESULTS_NOTES@@
 
-Codes the lane bench chose in that run, and what it saw on the way:
+Codes that the logic found on the model at each corner, and that the transistor lane ran on:
 
 | | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| DAC code (free-running frequency, MHz) | 119 (599.7) | 169 (600.4) | 79 (599.1) |
-| Phase, deskew code | 6, 64 | 1, 68 | 5, 73 |
-| ref (mV) | 367 | 374 | 368 |
-| Eye width by superposition of the pulse response (UI) | 0.77 | 0.78 | 0.70 |
-| Lane supply, clock path supply (pJ/bit) | 12.2, 27.2 | 10.0, 22.5 | 14.9, 32.6 |
+@@CODES_TABLE@@
 
 ![Eye at the slicer input, long route, tt](doc/eye_long_tt.png)
 
-The eye plot is from the tt run of `lane_long` in that sign-off run (schematic), drawn by
-`scripts/plot_eye.py`; `make lane` draws the same from `signoff sim`.
+![Training trace on the model, tt](doc/training_trace_tt.png)
 
-The ring rows and the eye row are specified on the extracted ring. The ring is not drawn yet,
-so these figures are from its schematic, and `signoff/pending` keeps the layout open.
+![Bathtub at ss_hot, model](doc/bathtub_ss_hot.png)
 
-Block figures from block testbenches that are not part of the sign-off (schematic, tt unless
-noted):
+@@PLOT_NOTES@@
 
-| Figure | Value |
-|---|---|
-| Driver output resistance, all segments on | 52.6 ohm high, 49.6 ohm low (63 to 68 at ss_hot, 38 to 45 at ff_cold) |
-| Termination, rx_pad | 50.1 ohm (62.4 at ss_hot, 40.6 at ff_cold) |
-| ESD capacitance at 0.4 V, the two kit ESD diode cells | 198.2 fF |
-| Slicer resolution of +/-10 mV, ref 0.3 to 0.55 V | within 205 ps at tt, 393 ps at ss, 1.71 V, -40 C |
-| Slicer offset sigma, 30 mismatch samples (not the sign-off bench) | 10.2 mV |
-| clk_rx duty cycle, both common modes, three corners | 49.0 to 51.1% |
-| Ring lock range through clk_rx | -18/+14% (ss_hot -16/+14%, ff_cold -22/+16%) |
-| Ring tap spacing when locked | 192 to 224 ps against 208 ps |
+Block figures from block testbenches and recorded runs outside the sign-off (schematic, tt
+unless noted):
 
+| Figure | Value | Run |
+|---|---|---|
+| Driver output resistance, all segments on | 52.6 ohm high, 49.6 ohm low (63 to 68 at ss_hot, 38 to 45 at ff_cold, 65.9 ohm high at ss, 1.71 V, -40 C) | crossed-corner run |
+| Termination, rx_pad | 50.1 ohm (62.4 at ss_hot, 40.6 at ff_cold) | crossed-corner run |
+| ESD capacitance at 0.4 V, each pad's kit ESD diode pair | 198.2 fF | block testbench |
+| Slicer offset, untrimmed, 30 fixed-seed mismatch samples | sigma 8.20 mV, mean -0.17 mV, -20.2 to +13.3 mV | `slicer` bench |
+| Slicer decision instant after its clock's mid-rail crossing | 93.8 ps (121.1 at ss_hot, 71.9 at ff_cold) | characterisation, `slicer_decision` |
+| Slicer, +/-10 mV with ref 0.3 and 0.55 V | no wrong decision at any corner or crossing, slowest 602 ps at ss, 1.71 V, -40 C | crossed-corner run |
+| SPD dead band | @@SPD_BAND@@ | `spd` bench |
+| Ring lock range through clk_rx (free-running against injected) | -106.6/+104.2 MHz (ss_hot -102.6/+93.3, ff_cold -101.5/+116.2) | characterisation, `lock_sweep_*` |
+| Locked lane clock against detuning near zero | 0.85 to 1.5 ps a MHz | characterisation, `lock_sweep_*` |
+| DAC settling time constant | 19.6 ns (26.2 at ss_hot, 15.0 at ff_cold) | characterisation, `dac_settle` |
+| Ring tap spacing when locked | 173 to 208 ps a tap, 832 to 834 ps for tap 4 | characterisation, `lock_sweep_down` |
+| clk_rx duty cycle, both common modes | 48.4 to 51.0% at every corner and crossing | crossed-corner run |
+| Slicer clock against data, all supplies -20/+20 mV | +67.9/-64.7 ps (ss_hot +93.2/-84.1, ff_cold +47.9/-52.1), of which the deskew 28 to 62 ps | supply-drift run |
+| Ring free-running frequency against supply | 0.486 MHz a mV (0.449 at ss_hot, 0.645 at ff_cold) | supply-drift run |
+| Ring f(255) with clk_rx idle, ss, 1.71 V, -40 C | 647.2 MHz (700.2 MHz with the injection gates held low) | crossed-corner run |
 
-A short transient proves no low error rate: the PRBS7 row counts the bits simulated and no
-error rate is claimed from it. ngspice's devices are silent in transient, so the eye has no
-random jitter or noise in it.
+A short transient proves no low error rate. The PRBS rows count the bits simulated and no error
+rate is claimed from them. ngspice's devices are silent in transient, so the transistor eye has
+no random jitter or noise in it. The model's margin at 1e-12 is an estimate that assumes 6 ps
+rms of random jitter on every sampling instant and 5 mV of supply wander after training.
 
 ## Tools
 
-You need ngspice 45, Python 3 with numpy, pytest and matplotlib, GNU make, the SKY130 PDK under
-`$PDK_ROOT`, and `signoff`, the project's sign-off tool. Only a `signoff run` whose last line is
-`SIGNOFF PASS` is signed off. While rows stand in `signoff/pending` the verdict is
-`SIGNOFF OPEN`, which is not a sign-off.
+You need ngspice 45, Verilator 5, Icarus Verilog, Yosys with read_slang, Python 3 with numpy,
+pytest and matplotlib, GNU make, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's
+sign-off tool. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. While rows
+stand in `signoff/pending` the verdict is `SIGNOFF OPEN`, which is not a sign-off.
 
 ## Quick start
 
-Run the long-route lane at the typical corner and draw its eye (about 12 minutes):
+Train the logic on the model at the typical corner, run the long-route lane on the codes it
+found, and draw the eye and the training trace (about 20 minutes):
 
     make lane
 
-Run the project's tests and the whole sign-off (about 17 minutes on 8 cores):
+The job prints the lane's figures and the rows that are still open. It fails only on a failed
+simulation or a bit error, not on an open row.
+
+Run the project's tests and the whole sign-off of both configurations (about @@CI_MINUTES@@
+minutes on 8 cores):
 
     make test
 
@@ -120,12 +114,12 @@ else that CI uses and calls `make test`.
 
 tx_mux retimes the even and odd half-rate bits in two latches and sends the even bit while the
 TX clock is high and the odd bit while it is low. tx_driver has eight identical segments of
-about 400 ohm, each with a series poly resistor for linearity and two half legs whose
-stagger sets the pad edge. With all eight on it is a 50 ohm source into the 50 ohm route,
-and the terminated far end sits near 0.75 V high at tt. rx_pad carries about 200 fF of ESD
-diodes and a switchable 50 ohm poly termination, and feeds both slicers. Each slicer is a
-PMOS-input StrongARM latch with a NAND latch behind it, and samples on the rising edge of its
-own clock.
+about 400 ohm, each with a series poly resistor for linearity and two half legs whose stagger
+sets the pad edge. With all eight on it is a 50 ohm source into the 50 ohm route, and the
+terminated far end sits near 0.75 V high at tt. Both pads carry the same pair of kit ESD diodes,
+about 200 fF. rx_pad adds a switchable 50 ohm poly termination and feeds both slicers. Each
+slicer is a PMOS-input StrongARM latch with a NAND latch behind it, and samples on the rising
+edge of its own clock. It decides about 94 ps after its clock crosses mid-rail at tt.
 
 ### Clock path
 
@@ -136,34 +130,56 @@ DAC plus a base current whose reference is a poly resistor inside the cell. phas
 one of the eight taps for all 17 lanes, with clkb taken from the tap 180 degrees away, and
 drives the lane clock wire. deskew delays the clock pair by code in steps of about 12 ps at tt.
 
-### Code choice in this release
+The SPD samples ring tap 0 with two sense-amplifier flip-flops, clocked by clk_rx's output through
+its own deskew (spd_code). The late flip-flop's clock passes a fixed delay of about 40 ps, the
+dead band, and each output holds its decision for a whole period. Every other ring tap carries
+an spd_dummy with the same input devices, so the eight phases see equal load.
 
-The lane bench chooses its codes itself, from block simulations at the same corner, because
-the logic that trains the link on the model is not built yet. The logic's training on the
-model will replace this choice. The bench runs steps 1 to 3 side by side, each one
-single-threaded ngspice process, and step 5 once step 1 has ended:
+### Tuning and training
 
-1. searches the DAC code whose free-running ring frequency is nearest 600 MHz (a secant search
-   in one ngspice session, injection off, ending on a pair of codes either side of 600 MHz),
-2. measures the deskew delay from the lane clock to the slicer clock at codes 0, 64 and 127
-   (linear interpolation between them misses codes 32 and 96 by about 2 ps),
-3. sends one isolated one on the victim, after zeros held since the operating point, with the
-   other lines idle (their drivers replaced by 50 ohm to ground) and the slicers clocked from
-   the bench, for the pulse response at the slicer input,
-4. builds the PRBS7 eye from that pulse response by superposition, and takes its centre and
-   the reference midway between ones and zeros there,
-5. runs the clock pair alone through the clock path to the phase mux, for the lane clock at
-   phase 0 against the TX clock and the spacing of the eight taps once the ring has locked,
-6. picks the phase and deskew code that put a slicer clock edge within half a deskew step of
-   that centre, taking the code nearest mid-range among those.
+benilo_rx runs on clk_word, the ring divided by eight, and counts it over four periods of the
+received clock divided by 64. A count of 32 +/-1 means the ring runs at the injected frequency.
+The SPD never decides lock, because its samplers toggle near the crossing in a locked ring.
+After clock detect, a binary search of the DAC finds a locked code, two more binary searches find
+the lowest and the highest locked code, and dac_code is set to their midpoint, which centres the
+ring in its lock range. A band whose midpoint lies within 16 codes of either end flags the
+forwarded clock as out of range. spd_code is then swept until each sampler flips, and set to the
+middle of the two flips. dac_code is frozen through the eye search and word alignment. In data
+mode it steps by one only after both samplers agree on the same side through two runs of 64
+words, and the count keeps running as a watchdog that restarts training.
 
-The whole lane then runs with those codes: all five lanes through tx_mux and tx_driver, the
-long route with both neighbours sending their own PRBS7 streams, five rx_pads, clk_rx, the
-ring and its DAC, the phase mux with the deskew inputs of 16 more lanes as MIM capacitors,
-the deskew and both slicers. The bench compares every decided bit after 24 settling bits
-(20 ns; the lane clock settles within 10 ns of the operating point). The first even and odd
-bits are set into the tx_mux latches during the operating point, which otherwise may hold
-either state while the TX clock is low.
+Every training begins with a sideband PRBS command and a lane-map reset. The eye search scans
+the eight phases, sweeps every lane's deskew in steps of four codes, searches both edges code by
+code and sets every lane to the centre of its error-free window. benilo_tx then sends the framing
+word 0x00FF in one word of every eight, each lane finds its bit rotation, and the lanes take word
+delays of 0 to 3 that line the framing words up. A lane with no eye, no failing code or no framing
+word is broken: benilo_rx sends REMAP with its number, both lane maps shift it and every lane
+above it onto the spare, and a PRBS7 verify follows. The PRBS7 checkers also count any run of
+more than seven equal bits as an error, since an open lane reads all zeros. The registers of both
+tops, their flags and the sideband are described in `doc/registers.rst`.
+
+### Model and characterisation
+
+The model (`model/`) is a real-number SystemVerilog model of every block and both routes, run
+under Verilator. The slicer input of every lane at every sampling instant is the superposition of
+the victim's own rising and falling step responses and both neighbours' crosstalk responses over
+the lane's launched bits. The ring follows Adler's equation: locked, its phase moves with the
+detuning, and outside the lock range it is pulled and beats. Its free-running frequency follows
+the DAC table with the measured settling time constant. Every sampling instant carries 6 ps rms
+of random jitter from a fixed seed, and lane route delays are spread over +/-80 ps with a fixed
+seed (lane 8, which stands for the transistor slice, has none).
+
+The characterisation (`benches/characterise.py`) writes one parameter file at each corner from
+about twenty ngspice runs of the transistor blocks, side by side: the step and crosstalk responses
+of both routes, the ring's frequency against code with clk_rx in its real idle state, the DAC's
+settling, the lock range and locked phase against detuning, the tap spacing, the clock-path
+latency, the deskew delay against code, the slicer's decision instant and the SPD's sampling
+instants. Every parameter names the run that made it. `model/params_tt.txt` is the file of the
+typical corner, generated by `make params` and committed for the logic bench.
+
+`model/budget.py` keeps the crosstalk and jitter budget at 1e-12: the deterministic eye of the
+model channel with both neighbours at their worst, 6 ps rms of random jitter (Q = 7.03), half a
+deskew step, the trained sampling error and the supply-drift term.
 
 ## Hardware interfaces
 
@@ -172,61 +188,96 @@ Every block is a leaf subcircuit in `circuits/`, one a file. Ports are scalars, 
 | Cell | Ports | Notes |
 |---|---|---|
 | tx_mux | d_even d_odd clk clkb out vdd vss | Data launched after the clk fall; out sends d_even while clk is high |
-| tx_driver | in en0 .. en7 pad vdd vss | pad follows in; en high enables a segment, a disabled one is off in both halves |
+| tx_driver | in en0 .. en7 pad vdd vss | pad follows in; en high enables a segment, a disabled one is off in both halves; kit ESD pair on the pad |
 | rx_pad | pad term_en out vdd vss | term_en high terminates; out goes to the slicers through about 50 ohm of poly |
 | slicer | in ref clk outp outn vdd vss | Decides on the clk rising edge; outp high when in > ref; 0.5 pF MIM on ref inside |
 | clk_rx | inp inn outp outn vdd vss | outp follows inp, full swing |
-| ilo_ring | injp injn ibias p0 .. p7 vdd vss | p(k+1) lags p(k) by 45 degrees, p(k+4) is the complement of p(k); injection off with both inputs low |
+| ilo_ring | injp injn ibias p0 .. p7 vdd vss | p(k+1) lags p(k) by 45 degrees, p(k+4) is the complement of p(k) |
 | ring_dac | c0 .. c7 ibias vdd vss | Sinks base plus code times unit from ibias; c0 is the LSB |
 | phase_mux | p0 .. p7 s0 s1 s2 clk clkb vdd vss | clk follows p(s), clkb follows p((s+4) mod 8), s = 4 s2 + 2 s1 + s0; holds 300 fF of lane clock wire |
 | deskew | in inb c0 .. c6 out outb vdd vss | Non-inverting, delay rises by one unit a code |
+| spd | clk tap early late vdd vss | early and late are high when tap was above vdd/3 at their sampling instants; each holds for a whole period |
+| spd_dummy | tap vdd vss | The spd's input devices on tap, for every other ring tap |
+
+The two controllers are in `rtl/`, one module a file. Arrays are packed, lane 16 is the spare.
+
+| Top | Port | Width | Direction | Function |
+|---|---|---|---|---|
+| benilo_rx | clk_word_i, rst_ni | 1 | in | Ring divided by eight; reset, active low, released on the word clock |
+| benilo_rx | clk_fwd_i | 1 | in | Received forwarded clock, divided by 64 inside |
+| benilo_rx | dac_code_o, phase_sel_o, spd_code_o | 8, 3, 7 | out | Ring DAC, phase mux and SPD deskew codes |
+| benilo_rx | deskew_code_o | 17 x 7 | out | Deskew code of every lane |
+| benilo_rx | spd_early_i, spd_late_i | 1 | in | SPD decisions |
+| benilo_rx | term_en_o | 1 | out | Route mode, 1 for the long route |
+| benilo_rx | rx_word_i | 17 x 16 | in | Deserialised words, bit 0 first |
+| benilo_rx | rx_data_o | 16 x 16 | out | Aligned data words after the lane map |
+| benilo_rx | sb_req_o, sb_cmd_o, sb_lane_o, sb_ack_i | 1, 2, 5, 1 | out, in | Sideband requester |
+| benilo_tx | clk_tx_word_i, rst_ni | 1 | in | Serialiser clock divided by eight; reset |
+| benilo_tx | seg_en_o | 8 | out | Driver segments, all eight long and two short |
+| benilo_tx | tx_word_o | 17 x 16 | out | Words to the serialisers, bit 0 first |
+| benilo_tx | tx_data_i | 16 x 16 | in | Data words in data mode |
+| benilo_tx | sb_req_i, sb_cmd_i, sb_lane_i, sb_ack_o | 1, 2, 5, 1 | in, out | Sideband responder |
+| both | reg_we_i, reg_addr_i, reg_wdata_i, reg_rdata_o | 1, 4, 16, 16 | in, out | Register port |
+
+The sideband is four-phase bundled data. cmd (0 PRBS, 1 FRAME, 2 REMAP, 3 DATA) and lane are
+stable from before req rises until ack falls, and each side takes the other's handshake line
+through two flops.
 
 The package routes in `package/` are models of the package, not IP: coupled RLGC ladders of
 0.5 mm sections (victim between two neighbours, and a clock pair) with a skin branch and a
 dielectric branch in every section.
 
+## Modes
+
 | Mode | term_en | Segments | ref |
 |---|---|---|---|
-| Long route | 1 | 8 | chosen by the lane bench, about half the high level |
-| Short route | 0 | 2 | about 0.5 V, at most 0.55 V |
+| Long route | 1 | 8 | midway between ones and zeros at the centre of the characterised eye, about 0.38 V |
+| Short route | 0 | 2 | at most 0.55 V, for PMOS headroom at ss, 1.71 V, -40 C |
+
+A mode change is followed by a full training, since the clock amplitude, the injection strength
+and the eye all move.
 
 ## Benches
 
 | Bench | Kind | What it prints |
 |---|---|---|
-| route_long, route_short | command (`benches/route.py` runs the route's deck) | loss_db, fext_db from each neighbour, at 600 MHz with 50 ohm ports; the bench says that no corner bears on a passive route |
+| route_long, route_short | command, no corner | loss_db, fext_db from each neighbour, at 600 MHz with 50 ohm ports |
 | ring | deck | fmin_mhz, fmax_mhz, step_max_pct over all 256 DAC codes |
 | deskew | deck | step_min_ps, step_max_ps, range_ps over all 128 codes |
-| lane_long | command | bit_errors, bits_checked, aggressor_edges, eye_width_ui, energy_pj_per_bit and the codes used |
+| spd | deck | early_ps, late_ps and dead_band_ps, by a tap step swept in time against the SPD clock |
+| slicer | deck, 30 mismatch samples at tt | offset_mv of one sample, by bisection of the input against ref |
+| model | command, every block | characterises, trains 17 lanes with lane 3 open, prints phase_error_ui, repair_word_clocks, margin_ui, the codes found and out_of_range_flag |
+| lane_long | command, every block | the model bench's training, then the whole transistor lane on its codes: bit_errors, bits_checked, aggressor_edges, eye_width_ui, energy_pj_per_bit, eye_width_error_pct, sampling_offset_ui, clock_phase_step_ps |
+| logic | command, no corner | the 27 cases of the self-checking bench on `model/params_tt.txt`, then the Icarus reset test: failures, cases, unknown_outputs |
+| ring_top (signoff/ilo_ring.toml) | deck, -40 and 105 C at every corner | fmax_mhz, the ring at DAC code 255 |
 
-`make ring` and `make deskew` run one bench at one corner (`CORNER=ss_hot`), `make routes` both
-route benches.
-For bring-up, `BENILO_STAND_IN=cell,cell` makes the lane bench use behavioural stand-ins from
-`benches/standin/` for the named cells. It prints how many it used as `behavioural_blocks`;
-sign-off runs set none.
+`make ring`, `make deskew`, `make spd` and `make model` run one bench at one corner
+(`CORNER=ss_hot`), `make slicer` the mismatch run, `make logic` the logic bench, `make routes`
+both route benches. `make crossed` runs each block's bench at the crossed corners (ss, 1.71 V,
+-40 C; ff, 1.71 V, 105 C; and the passives crossed against the transistors), and `make drift` the
+supply-drift runs. For bring-up, `BENILO_STAND_IN=cell,cell` makes the lane bench use
+behavioural stand-ins from `benches/standin/` for the named cells and prints how many it used as
+`behavioural_blocks`; sign-off runs set none.
 
-Wall time of each bench in that whole `signoff run` of a clean clone (8 cores, every bench and
-corner in parallel), from the start and end of its run log, in minutes. The whole of `.ci/run`
-took 16.2 minutes.
+@@BENCH_TIMES@@
 
-| Bench | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| route_long, route_short | under 0.1 | under 0.1 | under 0.1 |
-| ring | 2.0 | 2.5 | 2.0 |
-| deskew | 9.6 | 10.8 | 7.9 |
-| lane_long, characterisation (DAC search, deskew delay, pulse response, clock path) | 1.7 | 1.6 | 2.0 |
-| lane_long, whole | 13.0 | 11.9 | 15.4 |
+## Recorded runs outside the sign-off
 
-The characterisation inside lane_long stays within the 2-minute aim of the design review at
-each corner of that run (103, 98 and 119 s), with about nine benches sharing the eight cores;
-at ff_cold that is a second inside it. The clock path run is the largest part: the clock pair's
-two transmitters hold 424 kit transistors. ngspice runs each lane deck under KLU and, where it
-stops on a time step too small, once more with a 10 ps largest step and last under Sparse 1.3;
-no deck of that run needed a second attempt.
+Crossed corners (`make crossed`, schematic). Every block works at every crossing, except the
+ones below, and the rows that these benches carry hold.
+
+@@CROSSED@@
+
+Design-review finding 21 (the lane stopping at the receive pad's clamp at ss_hot) was rerun on the
+whole lane at ss_hot with DAC code 169 and phase 1 at deskew codes 38, 77 and 83: each ran through
+on the first KLU attempt, in 1121, 1286 and 995 s (schematic).
 
 ## Documents
 
-- `doc/design_review.rst` holds the review of the plan and the test or run for each fault.
+- `doc/design_review.rst` holds the reviews of the plan and of the built lane, with the test or
+  run for each finding and its state.
 - `doc/failures.rst` notes each design failure met so far, with its cause and fix.
-- `doc/route_loss.png` (from `scripts/plot_routes.py`) and `doc/eye_long_tt.png` (from
-  `scripts/plot_eye.py`) are generated plots.
+- `doc/registers.rst` describes the registers of both controllers and the sideband.
+- `doc/route_loss.png` (`scripts/plot_routes.py`), `doc/eye_long_tt.png` (`scripts/plot_eye.py`),
+  `doc/training_trace_tt.png` (`scripts/plot_trace.py`) and `doc/bathtub_ss_hot.png`
+  (`model/budget.py --plot`) are generated plots.
