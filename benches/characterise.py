@@ -19,7 +19,7 @@ from lanedeck import (CLOCK_RECEIVER, CONTROL_OHMS, DESKEW_INPUT_FARADS, EDGE,  
                       T0, TRAN_STEP_TEXT, UI, VICTIM_STATE, Corner, alter_code, circular_mean,
                       code_sources, constant_sources, control_bits, data_sources, deck_epilogue,
                       deck_prologue, far_end, lane_clock_load, link_deck, log, ngspice,
-                      rising_times, route_line, run_control, run_ngspice, slicers,
+                      ring_with_mux, rising_times, route_line, run_control, run_ngspice, slicers,
                       supplies, transmitter, tx_clock_sources)
 
 # ring search: run length and the two codes that set the slope
@@ -74,6 +74,7 @@ DAC_STEP_RUN = 80e-9
 # The clock pair's level at the pads follows the route's skin tail, and clk_rx's output edge
 # follows it, so the run lasts until that tail has faded to about 1 ps.
 CLOCK_PATH_RUN = 24e-9
+CLOCK_SAVE = ["v(injp)", "v(lclk)"] + [f"v(p{k})" for k in range(8)]
 PARAM_DESKEW_CODES = (0, 32, 64, 96, 127)
 SPD_CODE = 0
 # The SPD samples ring tap 0, whose edge takes about 100 ps.
@@ -644,11 +645,15 @@ def lock_brackets(detunings, locked):
     return brackets
 
 
-def clock_path_run(corner, mode, stem):
-    """clk_rx's output against the TX clock, through the real clock path.
+def clock_path_run(corner, mode, stem, code):
+    """clk_rx's output, the lane clock at phase 0 and the ring taps against the TX clock, through
+    the real clock path with the ring locked at the given code.
 
     The clock pair runs through its transmitters, the route and rx_pad into clk_rx, which drives
-    the ring at a fixed code. The lock sweep adds the ring's lock and the phase mux on top.
+    the ring, its tap loads and the phase mux with the lanes' load. The bench-driven lock sweep
+    gives the lock range and the phase's slope against detuning, but its ring sits about 50 ps
+    later against clk_rx's output, and its tap 3 about 50 ps earlier against tap 0, than the
+    real clock path puts them at tt, so the absolute latency and the taps come from this run.
     Both lines of the pair sit low at the operating point and cn misses its first one, so the
     pair carries no differential step into the route's skin tail.
     """
@@ -664,25 +669,34 @@ def clock_path_run(corner, mode, stem):
     lines.append(route_line(mode))
     lines += far_end(mode)
     lines.append(CLOCK_RECEIVER)
-    lines += injection_load()
-    lines += deck_epilogue(T0 + CLOCK_PATH_RUN, ["v(injp)"], f"{stem}.txt")
-    wave = run_ngspice(corner, stem, lines, f"{stem}.txt", ["v(injp)"])
-    edges = rising_times(wave["time"], wave["v(injp)"], vdd / 2)
-    locked, latency = lock_state(edges, T0 + EDGE / 2, T0 + CLOCK_PATH_RUN)
-    if not locked:
-        fail(f"{stem}: clk_rx's output has not settled against the TX clock")
-    log(f"characterise: {stem} clk_rx output {latency * 1e12:.1f} ps after the TX clock")
-    return latency
+    lines += ring_with_mux(code, 0, LANE_LOAD_FARADS + DESKEW_INPUT_FARADS)
+    lines += spd_deskew_load()
+    lines += deck_epilogue(T0 + CLOCK_PATH_RUN, CLOCK_SAVE, f"{stem}.txt")
+    wave = run_ngspice(corner, stem, lines, f"{stem}.txt", CLOCK_SAVE)
+    latencies = []
+    for name in CLOCK_SAVE:
+        edges = rising_times(wave["time"], wave[name], vdd / 2)
+        locked, latency = lock_state(edges, T0 + EDGE / 2, T0 + CLOCK_PATH_RUN)
+        if not locked:
+            fail(f"{stem}: {name} has not settled against the TX clock at DAC code {code}")
+        latencies.append(latency)
+    injection, lane, taps = latencies[0], latencies[1], latencies[2:]
+    log(f"characterise: {stem} at DAC code {code}: clk_rx output {injection * 1e12:.1f} ps, "
+        f"lane clock {lane * 1e12:.1f} ps after the TX clock")
+    return {"code": code, "injection": injection, "lane": lane, "taps": taps}
 
 
-def injection_load():
-    """The ring at a fixed code on clk_rx's outputs, with the SPD deskew's input as capacitors."""
-    dac, lines = control_bits("dac", INJECTION_CODE, 8)
-    lines += [f"Xdac {' '.join(dac)} ibias vdd_clk 0 ring_dac",
-              "Xring injp injn ibias p0 p1 p2 p3 p4 p5 p6 p7 vdd_clk 0 ilo_ring"]
+def spd_deskew_load():
+    """The SPD deskew's inputs on clk_rx's outputs, as capacitors."""
     side = math.sqrt(DESKEW_INPUT_FARADS / 2.0e-15)
-    return lines + [f"Xload_injp injp 0 sky130_fd_pr__cap_mim_m3_1 w={side:.2f} l={side:.2f}",
-                    f"Xload_injn injn 0 sky130_fd_pr__cap_mim_m3_1 w={side:.2f} l={side:.2f}"]
+    return [f"Xload_injp injp 0 sky130_fd_pr__cap_mim_m3_1 w={side:.2f} l={side:.2f}",
+            f"Xload_injn injn 0 sky130_fd_pr__cap_mim_m3_1 w={side:.2f} l={side:.2f}"]
+
+
+def nearest_code(codes, frequencies, target):
+    """The DAC code whose interpolated free-running frequency lies nearest the target."""
+    every = np.arange(256)
+    return int(every[np.argmin(np.abs(np.interp(every, codes, frequencies) - target))])
 
 
 def tap_spacing(taps):
@@ -1018,7 +1032,9 @@ def characterise(corner, modes=("long", "short")):
         jobs.append(Job("spd_sampling", spd_sampling, corner, priority=6))
     else:
         log("characterise: the bench netlist holds no spd subcircuit, so the SPD is not sampled")
-    jobs.append(Job("clock_path", clock_path_run, corner, clock_mode, "clock_path", priority=5))
+    jobs.append(Job("clock_path", clock_path_run, corner, clock_mode, "clock_path",
+                    lambda results: nearest_code(*ring_table(results, ring_stems), target),
+                    after=ring_stems, priority=4.5))
     jobs.append(Job("deskew_delay", deskew_runs, corner, PARAM_DESKEW_CODES, "deskew_delay",
                     priority=4.5))
     for index, stem in enumerate(lock_stems):
@@ -1075,19 +1091,20 @@ def collect(corner, modes, results, ring_stems, lock_stems, target):
     for stem in lock_stems:
         sweep.update(results[stem])
     clock = results["clock_path"]
-    lock = lock_figures(sweep, codes, values, clock, target)
+    lock = lock_figures(sweep, codes, values, clock["injection"], target)
     params["lock_below"] = (lock_stems[0], [lock["below"]])
     params["lock_above"] = (lock_stems[0], [lock["above"]])
-    params["latency_centre"] = ("clock_path", [lock["centre"]])
+    detuning = float(np.interp(clock["code"], codes, values)) - target
+    params["latency_centre"] = ("clock_path", [centre_latency(clock["lane"], detuning, lock)])
     params["phase_sign"] = (lock_stems[0], [float(lock["sign"])])
-    spacing, mux_delay = ring_timing(sweep, codes, values, target)
-    params["tap_spacing"] = (lock_stems[0], spacing)
-    params["mux_delay"] = (lock_stems[0], [mux_delay])
+    params["tap_spacing"] = ("clock_path", tap_spacing(clock["taps"]))
+    params["mux_delay"] = ("clock_path", [float((clock["lane"] - clock["taps"][0]) % PERIOD)])
 
     delays, spd_delays, spd_zero = results["deskew_delay"]
     params["deskew_codes"] = ("deskew_delay", [float(c) for c in PARAM_DESKEW_CODES])
     params["deskew_delay"] = ("deskew_delay", delays)
-    params["spd_clock_latency"] = ("clock_path", [float((clock + spd_zero) % PERIOD)])
+    params["spd_clock_latency"] = ("clock_path",
+                                   [float((clock["injection"] + spd_zero) % PERIOD)])
     params["spd_deskew_delay"] = ("deskew_delay", spd_delays)
     if "spd_sampling" in results:
         early, late = results["spd_sampling"]
@@ -1129,20 +1146,12 @@ def lock_figures(sweep, codes, values, clock, target):
     return dict(fit, below=lock_below, above=lock_above)
 
 
-def ring_timing(sweep, codes, values, target):
-    """Tap spacing and mux delay at the locked code nearest zero detuning."""
-    locked = [c for c in sweep if relative_latency(sweep[c]) is not None]
-    if not locked:
-        fail("no code of the lock sweep locked")
-    code = min(locked, key=lambda c: abs(np.interp(c, codes, values) - target))
-    lane, taps = sweep[code][0], sweep[code][2:]
-    if any(tap is None for tap in taps):
-        fail(f"a ring tap has not settled at DAC code {code}")
-    spacing = tap_spacing(taps)
-    mux_delay = float((lane - taps[0]) % PERIOD)
-    log(f"characterise: code {code}, taps " + " ".join(f"{t * 1e12:.0f}" for t in spacing)
-        + f" ps, mux delay {mux_delay * 1e12:.1f} ps")
-    return spacing, mux_delay
+def centre_latency(latency, detuning, lock):
+    """Lane clock latency at zero detuning, from one measured at the given detuning, by the
+    model's Adler form."""
+    limit = lock["above"] if detuning > 0 else lock["below"]
+    shift = lock["sign"] * PERIOD / (2 * np.pi) * np.arcsin(np.clip(detuning / limit, -1, 1))
+    return float((latency - shift) % PERIOD)
 
 
 # Parameter file

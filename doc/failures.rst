@@ -300,6 +300,15 @@ Tail clock did not reset at ss_hot
 Tuned on an ideal clock edge
    Timing the tail clocks from an ideal source missed the ss_hot dead band by 8 ps (38 predicted against 30 measured). The cell is now tuned on its bench with the clock through a deskew, as in the lane.
 
+No decision at ss, 1.71 V, -40 C
+   The first samplers (input pair 0.84 um, tail 1.68 um, reference at a third of vdd) did not decide at all at the slow cold crossing: with three pfets stacked from vdd, the ref side lifted sp to only 0.53 V within the tail pulse, below the 0.84 V trip of the inverters behind it, and the NAND latches held their power-up state. The tails are now 6 um, the pairs 1.5 um and those inverters 0.5 um, and sp reaches 1.24 V there. Wider latch pfets (2 um) were tried and only loaded sn and sp.
+
+SPD inputs slowed the ring
+   With the 1.5 um input pairs straight on the ring tap and the same pair in spd_dummy on every other tap, each tap carried about 4 fF more, and the ring's f(255) fell from 700.5 to 610.4 MHz at ss, 1.71 V, -40 C and from 737.1 to 670.7 MHz at ss_hot (ring and ring_top benches). The tap now drives one minimum inverter, whose buffered copy the samplers take, and spd_dummy carries the same inverter pair.
+
+Dead band at the crossed passives
+   The dead band rests on a poly and MIM RC in the early clock path that tracks the transistor delay of the late path. With the passives crossed against the transistors that tracking works the wrong way, and the band is 57.2 ps with ss transistors and low res/cap and 28.7 ps with ff transistors and high res/cap. Resizing did not help; a moved RC driving a gate load was tried and made the delay depend more on process. A delay stage that depends on neither is not yet designed.
+
 Logic
 -----
 
@@ -356,6 +365,9 @@ Lock judged too strictly at ff_cold
 
 SPD bracket too narrow
    The bisection of the SPD's sampling instant searched 200 ps after its clock, but the samplers take the tap 200 to 350 ps after it. The window is now 600 ps, and each sampler's output polarity is learnt from a step well before the clock.
+
+Lane clock placed 96 ps early by the model
+   On the first training at tt the transistor lane decided 0.086 UI after its eye centre while the model put lane 8 0.029 UI before it. The lane clock's latency had been taken as clk_rx's output latency on the real clock path plus the ring's offset from a lock sweep driven from the bench into clk_rx, and that sweep put p0 50 ps early against clk_rx's output and tap 3 52 ps early against tap 0 (634 ps on the real path against 582 ps). A run of the real clock path at the trained codes found both. The clock-path run now locks the ring at the code nearest 600 MHz with the phase mux and the tap loads in place, and gives the absolute latency, the tap spacing and the mux delay; the bench-driven sweep gives only the lock range and the phase's slope.
 
 Benches
 -------

@@ -418,3 +418,24 @@ def test_commit_params_names_corner_and_command(tmp_path):
     assert "benches/characterise.py" in head[0] and head[1] == "# corner tt"
     assert "model --corner tt" in head[2]
     assert characterise.read_params(destination)[0] == characterise.read_params(source)[0]
+
+
+def test_nearest_code_interpolates_the_ring_table():
+    codes = [0, 128, 255]
+    frequencies = [200e6, 600e6, 900e6]
+    assert characterise.nearest_code(codes, frequencies, 600e6) == 128
+    # 400 MHz lies halfway between codes 0 and 128
+    assert characterise.nearest_code(codes, frequencies, 400e6) == 64
+    assert characterise.nearest_code(codes, frequencies, 1e9) == 255
+
+
+def test_centre_latency_undoes_the_adler_shift_on_either_side():
+    lock = {"above": 100e6, "below": 50e6, "sign": -1}
+    period = characterise.PERIOD
+    # at +50 MHz the shift is -PERIOD/12 (asin 0.5 = pi/6), so the centre lies PERIOD/12 later
+    assert characterise.centre_latency(500e-12, 50e6, lock) == pytest.approx(
+        500e-12 + period / 12, abs=1e-15)
+    # below zero the lower lock range applies: -25 MHz of 50 is asin(-0.5) again
+    assert characterise.centre_latency(500e-12, -25e6, lock) == pytest.approx(
+        500e-12 - period / 12, abs=1e-15)
+    assert characterise.centre_latency(500e-12, 0.0, dict(lock, sign=1)) == pytest.approx(500e-12)

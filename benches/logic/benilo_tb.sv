@@ -757,6 +757,8 @@ module benilo_tb;
     $display("spd_code = %0d", spd_code);
     $display("deskew_code_8 = %0d", deskew_code[8]);
     $display("broken_lane = %0d", broken_lane());
+    $display("sampling_error_8_ui = %0.4f", u_model.sampling_error_s(8) / ui_s());
+    if ($test$plusargs("lanes")) show_lanes();
   endtask
 
   // Run one case by name

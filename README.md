@@ -196,7 +196,7 @@ Every block is a leaf subcircuit in `circuits/`, one a file. Ports are scalars, 
 | ring_dac | c0 .. c7 ibias vdd vss | Sinks base plus code times unit from ibias; c0 is the LSB |
 | phase_mux | p0 .. p7 s0 s1 s2 clk clkb vdd vss | clk follows p(s), clkb follows p((s+4) mod 8), s = 4 s2 + 2 s1 + s0; holds 300 fF of lane clock wire |
 | deskew | in inb c0 .. c6 out outb vdd vss | Non-inverting, delay rises by one unit a code |
-| spd | clk tap early late vdd vss | early and late are high when tap was above vdd/3 at their sampling instants; each holds for a whole period |
+| spd | clk tap early late vdd vss | early and late are high when tap was above the trip point of its input inverter (0.83 V at tt) at their sampling instants; each holds for a whole period |
 | spd_dummy | tap vdd vss | The spd's input devices on tap, for every other ring tap |
 
 The two controllers are in `rtl/`, one module a file. Arrays are packed, lane 16 is the spare.
