@@ -322,13 +322,18 @@ def eye_width_ui(time, v, bits, t_first, ui, threshold=0.12, points=64):
     invalid input. A delay takes part only where at least 16 ones and 16
     zeros were sampled.
     """
+    return _bit_window_scan(time, v, bits, t_first, ui, threshold, points)["width_ui"]
+
+
+def _bit_window_scan(time, v, bits, t_first, ui, threshold, points):
+    """eye_scan over the window from 4 UI before to 7 UI after each bit's launch."""
     if isinstance(points, bool) or not isinstance(points, (int, np.integer)) or points < 2:
         raise MeasureError("points must be an integer of at least 2")
     ui_value = _number(ui, "ui")
     if ui_value <= 0:
         raise MeasureError("ui and threshold must be positive")
     delays = np.arange(-4 * points, 7 * points) * (ui_value / points)
-    return eye_scan(time, v, bits, t_first, ui_value, delays, threshold)["width_ui"]
+    return eye_scan(time, v, bits, t_first, ui_value, delays, threshold)
 
 
 def _longest_run(flags):
@@ -377,13 +382,7 @@ def energy_pj_per_bit(time, current, volts, t_start, t_stop, bits):
 
 def eye_centre(time, v, bits, t_first, ui, threshold=0.12, points=64):
     """Delay after t_first + n*ui of the centre of the eye that eye_width_ui measures."""
-    if isinstance(points, bool) or not isinstance(points, (int, np.integer)) or points < 2:
-        raise MeasureError("points must be an integer of at least 2")
-    ui_value = _number(ui, "ui")
-    if ui_value <= 0:
-        raise MeasureError("ui must be positive")
-    delays = np.arange(-4 * points, 7 * points) * (ui_value / points)
-    return eye_scan(time, v, bits, t_first, ui_value, delays, threshold)["centre"]
+    return _bit_window_scan(time, v, bits, t_first, ui, threshold, points)["centre"]
 
 
 def _wrapped_mean(values, period):

@@ -266,7 +266,25 @@ behavioural stand-ins from `benches/standin/` for the named cells and prints how
 Crossed corners (`make crossed`, schematic). Every block works at every crossing, except the
 ones below, and the rows that these benches carry hold.
 
-@@CROSSED@@
+| Block, figure | ss, 1.71 V, -40 C | ff, 1.71 V, 105 C | ss, res/cap low, 1.71 V, 105 C | ff, res/cap high, 1.89 V, -40 C | Limit |
+|---|---|---|---|---|---|
+| ring, f(0) (MHz) | 138.2 | 341.9 | 225.3 | 275.7 | at most 540 |
+| ring, f(255) (MHz) | 664.5 | 990.1 | 788.6 | 892.0 | at least 660 (design target 720 at ss, 1.71 V, -40 C) |
+| ring, largest step (%) | 0.35 | 0.52 | 0.42 | 0.42 | at most 1 |
+| deskew, smallest and largest step (ps) | 11.1, 15.9 | 10.8, 13.1 | 14.0, 17.0 | 8.76, 11.2 | 8 to 25 |
+| deskew, range (ps) | 1704 | 1421 | 1873 | 1189 | at least 260 (1050 at ff_cold) |
+| spd, dead band (ps) | 48.3 | 44.5 | 57.2 | 28.2 | 35 to 50 |
+| slicer, slowest decision at +/-10 mV, ref 0.3 and 0.55 V (ps) | 602 | 307 | 424 | 271 | within the half period, no wrong decision |
+| phase_mux, clk duty cycle (%) | 58.3 | 50.7 | 50.4 | 52.5 | none |
+| tx_driver, pull-up and pull-down into 50 ohm (ohm) | 65.9, 52.0 | 50.4, 50.6 | 57.8, 61.1 | 49.7, 45.0 | about 50 |
+| rx_pad, termination at 0.4 V (ohm) | 53.3 | 50.0 | 50.0 | 51.7 | 50 |
+
+The ring and spd figures are from the run of 20 December with the spd's final tap buffer; the
+others are from earlier runs of the same circuits. The ring's f(255) with clk_rx in its real
+idle state, rather than the injection gates held low, is 647.2 MHz at ss, 1.71 V, -40 C (run
+before the spd's tap loads were added). The spd's dead band misses with the passives crossed
+against the transistors, and the ring misses its 720 MHz design target there, so both stand in
+`signoff/pending`. The lanes were not run at the crossings.
 
 Design-review finding 21 (the lane stopping at the receive pad's clamp at ss_hot) was rerun on the
 whole lane at ss_hot with DAC code 169 and phase 1 at deskew codes 38, 77 and 83: each ran through
