@@ -8,9 +8,10 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
+# the folder itself, since benches/model.py shadows the model package once benches/ is on the path
+sys.path.insert(0, str(ROOT / "model"))
 
-from model.budget import (  # noqa: E402
+from budget import (  # noqa: E402
     UI,
     BudgetError,
     bathtub,

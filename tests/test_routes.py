@@ -9,9 +9,10 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
+# the folder itself, since benches/model.py shadows the model package once benches/ is on the path
+sys.path.insert(0, str(ROOT / "model"))
 
-from model.route_check import (  # noqa: E402
+from route_check import (  # noqa: E402
     check_route,
     compare,
     failures,
