@@ -94,8 +94,10 @@ First review
        short benches only.
      - Each bench's wall time is recorded in the datasheet from the whole CI
        run of a clean clone. The characterisation misses its 2-minute aim
-       (@@CHARTIME@@), and so does the whole run (@@CITIME@@). Both faults
-       are aimed at the model and logic benches, never at a lane.
+       (312 to 484 s a corner in the whole CI run, with every bench running
+       at once on 8 cores), and so does the whole run (44.8 minutes on 8
+       cores against an aim of 30). Both faults are aimed at the model and
+       logic benches, never at a lane.
    * - 8
      - The slow-corner timing table did not close (111 ps against the 125 ps
        stretch margin) and left out the DAC dither.
@@ -103,7 +105,9 @@ First review
      - Corrected table with a 0.05 UI centring target and no dither.
      - model/budget.py at every corner in the model bench, with the trained
        sampling error and a supply-drift term (margin_1e12, printed). The
-       bathtub at ss_hot is doc/bathtub_ss_hot.png. @@MARGINS@@
+       bathtub at ss_hot is doc/bathtub_ss_hot.png. The model bench gave
+       0.168, 0.165 and 0.157 UI at tt, ss_hot and ff_cold in CI (model
+       estimate).
 
 Second review
 -------------
@@ -178,8 +182,11 @@ Third review: two-die logic, tuning and model
        of 35 to 50 ps with the crossing put in its middle.
      - Logic bench case spd_track (6 ps rms on the SPD, crossing 0 to 2 ps
        inside the band, 10,000 words): no lost-lock flag and no code step,
-       pass in CI. spd bench: dead band @@SPDBAND@@. The logic fault (a lock
-       test that trusts the SPD) is caught by the logic bench.
+       pass in CI. spd bench: dead band 41.0, 39.2 and 41.2 ps at tt, ss_hot
+       and ff_cold, and 44.0 and 48.3 ps at -40 C with tt's and ss_hot's
+       process and supply (CI, schematic); with the passives crossed against
+       the transistors 57.2 and 28.2 ps, listed in signoff/pending. The logic
+       fault (a lock test that trusts the SPD) is caught by the logic bench.
    * - 10
      - The transistor lane compares from bit 24 (20 ns) while nothing shows
        that the lane clock's phase has settled by then.
@@ -187,8 +194,8 @@ Third review: two-die logic, tuning and model
      - The model waits 8 words after each code change, and the lane bench
        reports the lane clock's phase at the first compared bit against its
        final value.
-     - lane_long prints clock_phase_step_ps at every corner (CI):
-       @@PHASESTEP@@.
+     - lane_long prints clock_phase_step_ps at every corner (CI): 2.4, 1.5
+       and 0.5 ps at tt, ss_hot and ff_cold.
    * - 11
      - An open or stuck-low lane reads all zeros, which the PRBS7 recurrence
        accepts, so the lane is never called broken and bit slip times out
@@ -217,9 +224,9 @@ Third review: two-die logic, tuning and model
      - Minor
      - A lock band whose midpoint lies within 16 codes of code 0 or 255 flags
        the clock as out of range and stops. A band cut at an end is kept.
-     - out_of_range_flag in the model bench at all three corners (CI):
-       @@OOR@@. Logic bench cases fwd_slow, fwd_fast and band_cut: pass in
-       CI.
+     - out_of_range_flag in the model bench at all three corners (CI): flag
+       set at all three corners. Logic bench cases fwd_slow, fwd_fast and
+       band_cut: pass in CI.
 
 Review of the long-route lane on the schematic
 ----------------------------------------------
@@ -244,7 +251,11 @@ Review of the long-route lane on the schematic
      - slicer_decision in every parameter file (93.8, 121.1 and 71.9 ps at
        tt, ss_hot and ff_cold in the characterisation runs). lane_long prints
        sampling_offset_ui, held to 0.08 UI by the project row sampling_offset
-       at every corner: @@SAMPLINGOFFSET@@.
+       at every corner: -0.031, -0.026 and -0.046 UI at tt, ss_hot and
+       ff_cold. The first training at tt decided 0.086 UI late, because the
+       model's clock latency came from a bench-driven lock sweep; the
+       characterisation now takes it from the real clock path (noted among
+       the design failures).
    * - 15
      - With every supply 20 mV down the lane clock moves about 75 ps against
        the incoming clock while the data path barely moves.
@@ -264,8 +275,10 @@ Review of the long-route lane on the schematic
      - Costs margin; ring_fmax at risk once extracted
      - A locked row of the ring's own configuration holds f(255) at both ends
        of the temperature range at every corner.
-     - signoff/ilo_ring.toml with bench ring_top in CI: lowest 700.5 MHz at
-       ss, 1.71 V, -40 C on the schematic. The row stands pending until the
+     - signoff/ilo_ring.toml with bench ring_top in CI: lowest 665.0 MHz at
+       ss, 1.71 V, -40 C on the schematic with the SPD's tap loads (700.5 MHz
+       without them), which meets the row but misses the 720 MHz design
+       target (listed in signoff/pending). The row stands pending until the
        ring is drawn.
    * - 17
      - The PRBS rows passed on codes that the bench chose from its own
@@ -308,7 +321,10 @@ Review of the long-route lane on the schematic
        which rows are open, and fails on a failed simulation or a bit error
        only.
      - scripts/lane_job.py behind make lane. Both README commands were run in
-       a fresh clone with an empty HOME: @@MAINJOB@@.
+       a fresh clone with an empty HOME: make lane finished in 21 minutes
+       with exit 0, printed the lane's figures and the open rows, and drew
+       the eye and training-trace plots; make test ran as .ci/run in a clean
+       clone, green in 44.8 minutes.
    * - 21
      - At ss_hot the whole lane with its deskew code at 38, 77 or 83 stopped
        on "timestep too small" at 50.2 ns on the inner node of the victim

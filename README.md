@@ -35,19 +35,64 @@ yet, and `signoff/pending` lists them with every row that is not met.
 
 ## Results
 
-@@RESULTS_INTRO@@
+Every figure below comes from the whole `signoff run` of both configurations in one run of
+`.ci/run` on a clean clone, on 20 December 2026 (started 20:03 UTC, 8 cores), unless its row says
+otherwise. Schematic means ngspice on the transistor schematics, with junction areas and estimated
+wire loads, and none of it is from an extracted layout, since nothing is drawn yet. Model means
+the real-number model under Verilator, on parameters that the same bench characterised at that
+corner. `signoff sim` prints the same figures for one bench at one corner.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source, run |
 |---|---|---|---|---|---|
-@@RESULTS_TABLE@@
+| Long route loss at 600 MHz | 6.0 to 6.5 dB | 6.25 | same | same | route model, `route_long` |
+| Long route FEXT, each neighbour | -20 to -19 dB | -19.50 | same | same | route model, `route_long` |
+| Short route loss at 600 MHz | 1.2 to 1.4 dB | 1.30 | same | same | route model, `route_short` |
+| Short route FEXT, each neighbour | -30 to -29 dB | -29.51 | same | same | route model, `route_short` |
+| Ring at DAC code 0 | at most 540 MHz | 241.4 | 184.2 | 321.8 | schematic, `ring` |
+| Ring at DAC code 255 | at least 660 MHz | 883.6 | 701.3 | 1088.7 | schematic, `ring` |
+| Ring at DAC code 255, -40 C and 105 C (ring's own configuration) | at least 660 MHz | 852.4, 892.5 | 665.0, 701.7 | 1091.0, 1127.9 | schematic, `ring_top` (pending until drawn) |
+| Largest DAC step in 540 to 660 MHz | at most 1.0% | 0.47 | 0.33 | 0.55 | schematic, `ring` |
+| Smallest deskew step | at least 8 ps | 11.2 | 14.0 | 8.76 | schematic, `deskew` |
+| Largest deskew step | at most 25 ps | 13.6 | 17.0 | 11.2 | schematic, `deskew` |
+| Deskew range | at least 260 ps | 1475 | 1873 | 1189 | schematic, `deskew` |
+| SPD dead band (project row) | 35 to 50 ps | 41.0 | 39.2 | 41.2 | schematic, `spd` |
+| SPD dead band at -40 C (project row) | 35 to 50 ps | 44.0 | 48.3 | 41.2 | schematic, `spd` at -40 C |
+| Slicer offset, untrimmed, sigma of 30 samples | at most 20 mV | 8.20 | | | schematic, `slicer` (tt only) |
+| PRBS7 errors, long route, both neighbours, logic's codes | 0 (tt alone, and every corner) | 0 | 0 | 0 | schematic, `lane_long` |
+| Bits compared after lock | at least 127 | 137 | 137 | 137 | schematic, `lane_long` |
+| Neighbour edges in the compared window | at least 100 | 141 | 141 | 141 | schematic, `lane_long` |
+| Eye width at the slicer input, opening over 120 mV | at least 0.55 UI, at ss_hot | 0.656 | 0.641 | 0.641 | schematic, `lane_long` |
+| Energy, lane supply plus the clock path's over 16 | at most 40 pJ/bit, at tt | 13.9 | 11.3 | 17.0 | schematic, `lane_long` |
+| Model eye width against the transistors', same bits | at most 20% | 4.8 | 0.0 | 9.8 | model and schematic, `lane_long` |
+| Decision instant against the transistor eye centre (project row) | within +/-0.08 UI | -0.031 | -0.026 | -0.046 | schematic, `lane_long` |
+| Lane clock at the first compared bit against its final phase | printed | 2.4 ps | 1.5 ps | 0.5 ps | schematic, `lane_long` |
+| Sampling phase after training, worst of 16 lanes | at most 0.08 UI | 0.050 | 0.044 | 0.061 | model, `model` |
+| Reset to trained, lane 3 open and repaired | at most 3,000 clocks | 1718 | 1668 | 1648 | model, `model` |
+| Margin each side at 1e-12 (stretch) | at least 0.15 UI | 0.168 | 0.165 | 0.157 | model estimate, `model` |
+| Forwarded clock at 0.8 x f(0) flagged | flag set | 1 | 1 | 1 | model, `model` |
+| Logic bench failures, cases | 0 failures, at least 5 cases | 0 of 27 | | | model on `model/params_tt.txt`, `logic` |
+| Unknown outputs after reset, both tops | 0 | 0 | | | Icarus, `logic` |
 
-@@RESULTS_NOTES@@
+The lane rows come from a transient of 164 bits (about 137 ns) after the operating point, of
+which 137 bits are compared after 24 settling bits; no error rate is claimed from it. The eye
+width counts every bit of the victim's waveform at rxin. The model's eye is taken over the same
+bits and neighbour streams, so the agreement row compares like with like. Figures outside the
+limit's corner (eye width at tt and ff_cold, energy at ss_hot and ff_cold) are printed for
+reference only. The ring rows and the slow-corner eye width are specified on the extracted ring,
+which is not drawn yet, so they are schematic figures here and `signoff/pending` keeps the layout
+open.
 
 Codes that the logic found on the model at each corner, and that the transistor lane ran on:
 
 | | tt | ss_hot | ff_cold |
 |---|---|---|---|
-@@CODES_TABLE@@
+| DAC code | 132 | 189 | 96 |
+| Phase | 3 | 3 | 1 |
+| Lane 8 deskew code | 35 | 31 | 62 |
+| SPD deskew code | 61 | 8 | 27 |
+| ref (mV), from the characterisation | 383 | 372 | 397 |
+| Lane supply, clock path supply (pJ/bit) | 12.1, 29.3 | 9.8, 24.2 | 14.9, 34.7 |
+| Characterisation inside lane_long (s) | 421 | 413 | 484 |
 
 ![Eye at the slicer input, long route, tt](doc/eye_long_tt.png)
 
@@ -55,7 +100,11 @@ Codes that the logic found on the model at each corner, and that the transistor 
 
 ![Bathtub at ss_hot, model](doc/bathtub_ss_hot.png)
 
-@@PLOT_NOTES@@
+The eye plot and the training trace are from the main job (`make lane`, tt, schematic lane on
+the model's codes), drawn by `scripts/plot_eye.py` and `scripts/plot_trace.py`. The bathtub is an
+estimate by `model/budget.py` from the ss_hot parameters and trained sampling point of the model
+bench in the sign-off run above, with 6 ps rms of random jitter and 23 ps of supply drift
+assumed.
 
 Block figures from block testbenches and recorded runs outside the sign-off (schematic, tt
 unless noted):
@@ -68,7 +117,7 @@ unless noted):
 | Slicer offset, untrimmed, 30 fixed-seed mismatch samples | sigma 8.20 mV, mean -0.17 mV, -20.2 to +13.3 mV | `slicer` bench |
 | Slicer decision instant after its clock's mid-rail crossing | 93.8 ps (121.1 at ss_hot, 71.9 at ff_cold) | characterisation, `slicer_decision` |
 | Slicer, +/-10 mV with ref 0.3 and 0.55 V | no wrong decision at any corner or crossing, slowest 602 ps at ss, 1.71 V, -40 C | crossed-corner run |
-| SPD dead band | @@SPD_BAND@@ | `spd` bench |
+| SPD dead band | 41.0 ps (39.2 at ss_hot, 41.2 at ff_cold, 48.3 at ss, 1.71 V, -40 C) | `spd` bench |
 | Ring lock range through clk_rx (free-running against injected) | -106.6/+104.2 MHz (ss_hot -102.6/+93.3, ff_cold -101.5/+116.2) | characterisation, `lock_sweep_*` |
 | Locked lane clock against detuning near zero | 0.85 to 1.5 ps a MHz | characterisation, `lock_sweep_*` |
 | DAC settling time constant | 19.6 ns (26.2 at ss_hot, 15.0 at ff_cold) | characterisation, `dac_settle` |
@@ -93,14 +142,17 @@ stand in `signoff/pending` the verdict is `SIGNOFF OPEN`, which is not a sign-of
 ## Quick start
 
 Train the logic on the model at the typical corner, run the long-route lane on the codes it
-found, and draw the eye and the training trace (about 20 minutes):
+found, and draw the eye and the training trace (about 21 minutes):
 
     make lane
 
 The job prints the lane's figures and the rows that are still open. It fails only on a failed
-simulation or a bit error, not on an open row.
+simulation or a bit error, not on an open row. Both commands were run in a fresh clone with an
+empty HOME on 20 December 2026: `make lane` finished in 21 minutes and drew both plots, and
+`make test` (through `.ci/run`) passed in 44.8 minutes with the verdict SIGNOFF OPEN for both
+configurations.
 
-Run the project's tests and the whole sign-off of both configurations (about @@CI_MINUTES@@
+Run the project's tests and the whole sign-off of both configurations (about 45
 minutes on 8 cores):
 
     make test
@@ -259,7 +311,29 @@ supply-drift runs. For bring-up, `BENILO_STAND_IN=cell,cell` makes the lane benc
 behavioural stand-ins from `benches/standin/` for the named cells and prints how many it used as
 `behavioural_blocks`; sign-off runs set none.
 
-@@BENCH_TIMES@@
+Wall time of each bench in the whole sign-off run above (8 cores, every bench, corner and
+mismatch sample in parallel), from the start and end of its run log, in minutes. The whole of
+`.ci/run` took 44.8 minutes, of which the unit tests took 2.3, the spec check of
+signoff/benilo.toml 36, its faults 5.9 and signoff/ilo_ring.toml under 0.5.
+
+| Bench | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| route_long, route_short | under 0.1 | under 0.1 | under 0.1 |
+| ring | 8.4 | 9.5 | 8.4 |
+| deskew | 26.4 | 28.0 | 19.6 |
+| spd, and at -40 C | 5.0, 4.0 | 4.2, 4.0 | 4.2, 4.1 |
+| slicer, each of 30 samples | 0.1 | | |
+| model | 6.4 | 6.3 | 5.4 |
+| lane_long, whole | 31.8 | 29.8 | 36.1 |
+| lane_long, characterisation inside it | 7.0 | 6.9 | 8.1 |
+| logic (no corner) | 2.6 | | |
+
+The characterisation misses its aim of 2 minutes a corner: 5.2 to 8.1 minutes in this run, with
+every bench at once on 8 cores, and 5.2 to 5.7 minutes in earlier runs of three benches at once.
+The clock-path run waits for the ring table and then locks the ring with the phase mux, which
+puts it on the critical path. ngspice runs each lane deck under KLU and, where it stops on a time step too small,
+once more with a 10 ps largest step and last under Sparse 1.3. No deck of that run needed a
+second attempt.
 
 ## Recorded runs outside the sign-off
 
