@@ -4,7 +4,9 @@ CONFIG := signoff/benilo.toml
 RING_CONFIG := signoff/ilo_ring.toml
 PYTHON ?= python3
 
-.PHONY: deps test unit signoff lane params crossed drift ring deskew spd slicer model logic routes clean
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: deps test unit signoff layout ring-plot lane params crossed drift ring deskew spd slicer model logic routes clean
 
 # Project tests, then the whole sign-off run of every configuration
 test: unit signoff
@@ -15,11 +17,21 @@ deps:
 unit: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps
+signoff: deps layout
 	signoff run $(CONFIG)
 	signoff run $(RING_CONFIG)
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# The drawn ring, rebuilt from its script; signoff compares it with the committed layout/ilo_ring.mag
+LAYOUT_OUT ?= build/layout
+layout:
+	mkdir -p $(LAYOUT_OUT)
+	MAG_OUT=$(LAYOUT_OUT) magic -dnull -noconsole -rcfile $(MAGICRC) layout/ilo_ring.tcl </dev/null
+
+# Picture of the drawn ring, from the layout just built
+ring-plot: layout
+	$(PYTHON_EXE) scripts/plot_ring_layout.py
 
 # Long-route lane at the typical corner on the logic's codes, with its eye and training plots
 lane: deps

@@ -98,9 +98,10 @@ INJECTION_CODE = 128
 def search_dac_code(corner, load):
     """Secant search, in one ngspice session, for the code whose ring runs nearest 600 MHz.
 
-    Two codes give the slope of frequency against code, two secant steps from there land
-    within a code of 600 MHz on this near-linear DAC, and one more run measures the code on
-    the far side of 600 MHz, so the choice is bracketed.
+    Two codes start the secant, up to four more steps follow it until it stands still, each
+    taking its slope from the last two codes measured, since the drawn ring's frequency bends
+    over with code, and one more run measures the code on the far side of 600 MHz, so the
+    choice is bracketed.
     """
     half = corner.vdd / 2
     lines = deck_prologue(corner, "ring free-running frequency against DAC code", "long")
@@ -133,19 +134,21 @@ def search_dac_code(corner, load):
     control = [".control", "set num_threads=1",
                "let ca = 0", "let cb = 0", "let cc = 0", "let cd = 0", "let ce = 0",
                "let fa = 0", "let fb = 0", "let fc = 0", "let fd = 0", "let fe = 0",
-               "let slope = 0", f"let ca = {RING_FIRST_CODES[0]}"]
+               "let slope = 0", "let done = 0", f"let ca = {RING_FIRST_CODES[0]}"]
     control += measure_code("ca", "fa")
     control += [f"let cb = {RING_FIRST_CODES[1]}"] + measure_code("cb", "fb")
-    control += ["let slope = (fb - fa) / (cb - ca)",
+    control += ["let slope = (fb - fa) / (cb - ca)"]
+
+    # secant steps, each from the last two codes
+    control += ["repeat 4", "if slope <= 0", "let done = 1", "end", "if done = 0",
                 f"let cc = floor(cb + ({target} - fb) / slope + 0.5)"] + clamp("cc")
-    control += measure_code("cc", "fc")
-    control += [f"let cd = floor(cc + ({target} - fc) / slope + 0.5)"] + clamp("cd")
-    control += ["if cd = cc", f"if fc < {target}", "let cd = cc + 1", "else", "let cd = cc - 1",
-                "end", "end"] + clamp("cd")
+    control += ["if cc = cb", "let done = 1", "else"] + measure_code("cc", "fc")
+    control += ["let slope = (fc - fb) / (cc - cb)", "let ca = cb", "let fa = fb",
+                "let cb = cc", "let fb = fc", "end", "end", "end"]
+
+    # the neighbour on the far side of 600 MHz
+    control += ["let cd = cb + 1", f"if fb > {target}", "let cd = cb - 1", "end"] + clamp("cd")
     control += measure_code("cd", "fd")
-    control += ["let ce = cd + 1", f"if fd > {target}", "let ce = cd - 1", "end"] + clamp("ce")
-    # the code on the far side is often the third one measured already
-    control += ["if ce <> cc"] + measure_code("ce", "fe") + ["end"]
     control += [".endc", ".end"]
     results = run_control(corner, "ring_search", lines + control)
     measured = {}

@@ -459,13 +459,33 @@ ORDER = ("deskew", "ring", "spd", "clk_idle", "clk_rx", "slicer", "phase_mux", "
          "rx_pad")
 
 
+# Drawn cells, simulated as their extraction in place of the schematic
+DRAWN = {"ilo_ring": "signoff/ilo_ring.toml"}
+
+
+def extraction(cell):
+    """The cell's extracted netlist, from signoff's extraction of its layout."""
+    result = subprocess.run(["signoff", "extract", DRAWN[cell], cell], cwd=ROOT,
+                            capture_output=True, text=True)
+    path = ROOT / "build" / "extracted" / f"{cell}.spice"
+    if result.returncode != 0 or not path.is_file():
+        raise BenchError(f"extraction of {cell} failed: {result.stdout}{result.stderr}")
+    return path
+
+
 def cells_file(workdir):
     """Every circuit of the project in one file, as signoff hands them to a deck."""
     sources = sorted((ROOT / "circuits").glob("*.sp"))
     if not sources:
         raise BenchError("no circuits found")
+    texts = []
+    for source in sources:
+        if source.stem in DRAWN:
+            source = extraction(source.stem)
+            log(f"crossed: {source.stem} runs as its extraction, {source.relative_to(ROOT)}")
+        texts.append(source.read_text())
     path = workdir / "cells.spice"
-    path.write_text("\n".join(s.read_text() for s in sources) + "\n")
+    path.write_text("\n".join(texts) + "\n")
     return path
 
 

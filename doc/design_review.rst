@@ -275,11 +275,14 @@ Review of the long-route lane on the schematic
      - Costs margin; ring_fmax at risk once extracted
      - A locked row of the ring's own configuration holds f(255) at both ends
        of the temperature range at every corner.
-     - signoff/ilo_ring.toml with bench ring_top in CI: lowest 665.0 MHz at
-       ss, 1.71 V, -40 C on the schematic with the SPD's tap loads (700.5 MHz
-       without them), which meets the row but misses the 720 MHz design
-       target (listed in signoff/pending). The row stands pending until the
-       ring is drawn.
+     - signoff/ilo_ring.toml with bench ring_top on the extracted ring in CI
+       (ring_fmax_drawn). The first extraction, with the schematic's sizes,
+       left the ring below 650 MHz at ss, 1.71 V, -40 C (about 10 fF of wire
+       a tap against the 2 fF estimate); with the bias diode cut from 6 to 3
+       units the row is met on the extraction, lowest 738.7 MHz at ss,
+       1.71 V, -40 C, which also meets the 720 MHz design target. The
+       crossed-corner ring runs on the extraction meet every ring row.
+       Closed.
    * - 17
      - The PRBS rows passed on codes that the bench chose from its own
        knowledge of the TX clock.
@@ -300,9 +303,10 @@ Review of the long-route lane on the schematic
      - Recorded run (benches/crossed.py, clk_idle): after the clock stops one
        output stays at the supply and the ring runs 1.6 to 9.8% slow; with no
        clock ever both outputs rest at a middle level (0.73 V and 570 uA at
-       ff_cold). The characterisation measures f(code) in that idle state. At
-       ss, 1.71 V, -40 C the idle state takes f(255) to 647.2 MHz, below 660
-       MHz (listed in signoff/pending).
+       ff_cold). The characterisation measures f(code) in that idle state. On
+       the extracted ring with its 3-unit bias diode, the idle state takes
+       f(255) at ss, 1.71 V, -40 C from 766.6 to 683.4 MHz, above 660 MHz.
+       The defined idle state stays listed in signoff/pending.
    * - 19
      - The TX pad had no ESD, and the TX serialiser clock is an ideal pulse
        of exact duty cycle.

@@ -129,6 +129,31 @@ Code steps inside one transient
    with a time constant of about 20 ns (696 MHz just after the step from code 0 to 80).
    Every code keeps its own run from an operating point.
 
+Ring layout
+-----------
+
+Tap tracks the length of the block
+   The first layout (layout/ilo_ring.tcl) ran all eight tap tracks across the whole block,
+   36 um of metal2 at 0.46 um pitch with a vss track beside p0 and p7. Magic extracted 14.0 to
+   14.2 fF on every tap against the schematic's 2 fF estimate, and on the schematic f(255) at
+   ss, 1.71 V, -40 C falls by about 23 MHz for each fF added to every tap (665.0, 641.7 and
+   620.1 MHz at 2, 3 and 4 fF). The stages now sit in the order 0 1 3 2, so that no tap spans
+   more than two slices, every tap track is drawn as long as the longest (about 20 um) and the
+   pitch is 0.75 um: 9.9 to 10.3 fF a tap.
+
+Ring too slow on its extraction at ss, 1.71 V, -40 C
+   With about 10 fF of wire a tap and the 6-unit diode XMPD, ring_top gave no figure at
+   ss, 1.71 V, -40 C (fewer than 13 periods in 20 ns, so below 650 MHz), with a 5-unit diode
+   likewise, and 659.0 MHz with a 4-unit one. The diode is now 3 units, so every tail carries
+   twice its former share of the DAC current: 738.7 MHz at -40 C and 719.1 MHz at 105 C on the
+   extraction. The gain is well below proportional, since the pfet tails lose headroom at
+   1.71 V.
+
+GDS top cell named after its folder
+   Magic renames a cell after the path given to save, so the first GDS held a top cell named
+   build/layout/ilo_ring, and a try with cellname filepath wrote the .mag into the project
+   root instead. The script now writes the GDS before the save.
+
 Deskew and phase mux
 --------------------
 

@@ -115,3 +115,20 @@ def test_table_shows_a_failed_run():
     lines, misses = crossed.table(results, ["ss_cold"], ["rx_pad"])
     assert "| rx_pad | term_400mv_ohm | failed |" in "\n".join(lines)
     assert not misses
+
+
+def test_cells_file_takes_the_ring_extraction(tmp_path):
+    """The crossed-corner cells hold the ring's extraction and no schematic ring."""
+    text = crossed.cells_file(tmp_path).read_text()
+    assert text.count(".subckt ilo_ring ") == 1
+    assert "extracted by Magic" in text
+    assert "$ wire estimate" in text  # other blocks keep their schematic estimates
+    ring = text.split(".subckt ilo_ring ", 1)[1].split(".ends", 1)[0]
+    assert "diode for the DAC current" not in ring
+
+
+def test_failed_extraction_stops(tmp_path, monkeypatch):
+    """A drawn cell that does not extract fails the run instead of falling back."""
+    monkeypatch.setitem(crossed.DRAWN, "ilo_ring", "signoff/nokit.toml")
+    with pytest.raises(crossed.BenchError):
+        crossed.cells_file(tmp_path)

@@ -14,8 +14,9 @@ The transistor slice is one data lane plus the whole clock path and the SPD, wit
 neighbours switching through the same transmitter cells. The logic runs at the full width of 17
 lanes on a real-number model of every block, whose parameters come from simulations of the
 transistor blocks at the same corner, and the transistor lane then runs on the codes that the
-logic found. The short-route lane, the drawn ring and the logic's place and route are not built
-yet, and `signoff/pending` lists them with every row that is not met.
+logic found. The ring is drawn in Magic, and every bench simulates its capacitance extraction.
+The short-route lane and the logic's place and route are not built yet, and `signoff/pending`
+lists them with every row that is not met.
 
 ```
  core die (TX)                    package route                chiplet (RX)
@@ -125,7 +126,7 @@ unless noted):
 | clk_rx duty cycle, both common modes | 48.4 to 51.0% at every corner and crossing | crossed-corner run |
 | Slicer clock against data, all supplies -20/+20 mV | +67.9/-64.7 ps (ss_hot +93.2/-84.1, ff_cold +47.9/-52.1), of which the deskew 28 to 62 ps | supply-drift run |
 | Ring free-running frequency against supply | 0.486 MHz a mV (0.449 at ss_hot, 0.645 at ff_cold) | supply-drift run |
-| Ring f(255) with clk_rx idle, ss, 1.71 V, -40 C | 647.2 MHz (700.2 MHz with the injection gates held low) | crossed-corner run |
+| Ring f(255) with clk_rx idle, ss, 1.71 V, -40 C | 683.4 MHz (766.6 MHz with the injection gates held low) | crossed-corner run, extracted ring |
 
 A short transient proves no low error rate. The PRBS rows count the bits simulated and no error
 rate is claimed from them. ngspice's devices are silent in transient, so the transistor eye has
@@ -134,7 +135,8 @@ rms of random jitter on every sampling instant and 5 mV of supply wander after t
 
 ## Tools
 
-You need ngspice 45, Verilator 5, Icarus Verilog, Yosys with read_slang, Python 3 with numpy,
+You need ngspice 45, Verilator 5, Icarus Verilog, Yosys with read_slang, Magic, Netgen,
+KLayout with its Python module (`$PYTHON_EXE`, for the layout picture), Python 3 with numpy,
 pytest and matplotlib, GNU make, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's
 sign-off tool. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. While rows
 stand in `signoff/pending` the verdict is `SIGNOFF OPEN`, which is not a sign-off.
@@ -186,6 +188,31 @@ The SPD samples ring tap 0 with two sense-amplifier flip-flops, clocked by clk_r
 its own deskew (spd_code). The late flip-flop's clock passes a fixed delay of about 40 ps, the
 dead band, and each output holds its decision for a whole period. Every other ring tap carries
 an spd_dummy with the same input devices, so the eight phases see equal load.
+
+### Ring layout
+
+ilo_ring is the one drawn block. `layout/ilo_ring.tcl` places the kit's transistors through
+Magic's sky130 device generator at the schematic's sizes and draws every wire, tap and via by
+hand-placed rectangles; `make layout` runs it and writes the layout and its GDS. From the bottom
+up, a substrate tap rail (vss) lies under three rows of nfet tails, then come the nfet switch row,
+a channel of metal2 tracks, the pfet switch row, two rows of pfet tails and the nwell tap rail
+(vdd). The bias mirror sits at the left end, with supply straps on metal3 at both ends.
+
+Each stage is one 9 um slice, drawn by the same procedure, with its two halves mirrored about the
+slice centre. The stages are placed in the order 0, 1, 3, 2, so that no tap spans more than two
+slices, and every tap track is drawn as long as the longest one (about 20 um) at a 0.75 um pitch.
+The main and latch switches of each half share one metal1 vertical for the gates of their nfet
+and pfet, which crosses the channel to the tap it listens to. Sources and drains leave every
+device on metal2 strips and reach their tails on metal3 verticals. The injection devices and their
+dummies sit at every tap as in the schematic: the dummies' gates on a vss track and stage 0's on
+the injn and injp tracks at the bottom of the channel.
+
+![Drawn ring: metal1 hatched blue, metal2 orange, metal3 cyan, poly red, diffusion green, taps light green](doc/ring_layout.png)
+
+The picture is drawn from the GDS of `make layout` by `scripts/plot_ring_layout.py` with the
+klayout module (`make ring-plot`). The sign-off extracts the ring with capacitance only, and
+every bench that holds the ring (ring, ring_top, model, lane_long and the characterisation inside
+them) simulates that extraction in place of the schematic.
 
 ### Tuning and training
 
@@ -244,7 +271,7 @@ Every block is a leaf subcircuit in `circuits/`, one a file. Ports are scalars, 
 | rx_pad | pad term_en out vdd vss | term_en high terminates; out goes to the slicers through about 50 ohm of poly |
 | slicer | in ref clk outp outn vdd vss | Decides on the clk rising edge; outp high when in > ref; 0.5 pF MIM on ref inside |
 | clk_rx | inp inn outp outn vdd vss | outp follows inp, full swing |
-| ilo_ring | injp injn ibias p0 .. p7 vdd vss | p(k+1) lags p(k) by 45 degrees, p(k+4) is the complement of p(k) |
+| ilo_ring | injp injn ibias p0 .. p7 vdd vss | p(k+1) lags p(k) by 45 degrees, p(k+4) is the complement of p(k); drawn, 44.1 by 28.5 um, ports labelled on metal1 (vdd, vss), metal2 (taps, injection) and metal3 (ibias) |
 | ring_dac | c0 .. c7 ibias vdd vss | Sinks base plus code times unit from ibias; c0 is the LSB |
 | phase_mux | p0 .. p7 s0 s1 s2 clk clkb vdd vss | clk follows p(s), clkb follows p((s+4) mod 8), s = 4 s2 + 2 s1 + s0; holds 300 fF of lane clock wire |
 | deskew | in inb c0 .. c6 out outb vdd vss | Non-inverting, delay rises by one unit a code |
@@ -337,14 +364,15 @@ second attempt.
 
 ## Recorded runs outside the sign-off
 
-Crossed corners (`make crossed`, schematic). Every block works at every crossing, except the
-ones below, and the rows that these benches carry hold.
+Crossed corners (`make crossed`, schematic blocks and the extracted ring). Every block works at
+every crossing, except the ones below, and the rows that these benches carry hold.
 
 | Block, figure | ss, 1.71 V, -40 C | ff, 1.71 V, 105 C | ss, res/cap low, 1.71 V, 105 C | ff, res/cap high, 1.89 V, -40 C | Limit |
 |---|---|---|---|---|---|
-| ring, f(0) (MHz) | 138.2 | 341.9 | 225.3 | 275.7 | at most 540 |
-| ring, f(255) (MHz) | 664.5 | 990.1 | 788.6 | 892.0 | at least 660 (design target 720 at ss, 1.71 V, -40 C) |
-| ring, largest step (%) | 0.35 | 0.52 | 0.42 | 0.42 | at most 1 |
+| ring, f(0) (MHz), extracted | 208.7 | 438.2 | 334.8 | 345.6 | at most 540 |
+| ring, f(255) (MHz), extracted | 738.3 | 986.1 | 758.0 | 1107 | at least 660 (design target 720 at ss, 1.71 V, -40 C) |
+| ring, largest step (%), extracted | 0.39 | 0.73 | 0.43 | 0.63 | at most 1 |
+| ring, f(255) with clk_rx idle (MHz), extracted | 683.4 | 993.6 | 761.1 | 1071 | none (660 for the ring at its highest code) |
 | deskew, smallest and largest step (ps) | 11.1, 15.9 | 10.8, 13.1 | 14.0, 17.0 | 8.76, 11.2 | 8 to 25 |
 | deskew, range (ps) | 1704 | 1421 | 1873 | 1189 | at least 260 (1050 at ff_cold) |
 | spd, dead band (ps) | 48.3 | 44.5 | 57.2 | 28.2 | 35 to 50 |
@@ -353,12 +381,13 @@ ones below, and the rows that these benches carry hold.
 | tx_driver, pull-up and pull-down into 50 ohm (ohm) | 65.9, 52.0 | 50.4, 50.6 | 57.8, 61.1 | 49.7, 45.0 | about 50 |
 | rx_pad, termination at 0.4 V (ohm) | 53.3 | 50.0 | 50.0 | 51.7 | 50 |
 
-The ring and spd figures are from the run of 20 December with the spd's final tap buffer; the
-others are from earlier runs of the same circuits. The ring's f(255) with clk_rx in its real
-idle state, rather than the injection gates held low, is 647.2 MHz at ss, 1.71 V, -40 C (run
-before the spd's tap loads were added). The spd's dead band misses with the passives crossed
-against the transistors, and the ring misses its 720 MHz design target there, so both stand in
-`signoff/pending`. The lanes were not run at the crossings.
+The ring figures are from the run of 20 December on the extracted ring with its 3-unit bias
+diode (`make crossed` with `--benches ring,clk_idle`), the spd figures from the same day with
+the spd's final tap buffer, and the others from earlier runs of the same circuits. With clk_rx
+in its real idle state rather than the injection gates held low, the ring runs 3 to 11% slower
+at code 255, and 683.4 MHz at ss, 1.71 V, -40 C. The spd's dead band misses with the passives
+crossed against the transistors, so it stands in `signoff/pending`. The lanes were not run at the
+crossings.
 
 Design-review finding 21 (the lane stopping at the receive pad's clamp at ss_hot) was rerun on the
 whole lane at ss_hot with DAC code 169 and phase 1 at deskew codes 38, 77 and 83: each ran through
