@@ -20,8 +20,9 @@ from lanedeck import (EDGE, LANE_LOAD_FARADS, PERIOD, T0, UI, circular_mean,  # 
 
 CORNERS = ("tt", "ss_hot", "ff_cold")
 STEP_VOLTS = 0.020
-# mid-range deskew code, near where training leaves a lane
+# mid-range deskew codes, near where training leaves a lane; the SPD only loads tap 0 here
 DESKEW_CODE = 64
+SPD_CODE = 64
 PHASE = 0
 REF_VOLTS = 0.37
 # the lane clock settled within 10 ns of the operating point at tt and ss_hot
@@ -147,7 +148,7 @@ def clock_run(corner, dac_code):
     """Clock pair through the whole clock path to the slicer clocks."""
     lines = link_deck(corner, "long", "clock path under supply drift", None, (None, None),
                       driven=("cp", "cn"))
-    lines += receive_clock(dac_code, PHASE, DESKEW_CODE, LANE_LOAD_FARADS)
+    lines += receive_clock(dac_code, PHASE, DESKEW_CODE, LANE_LOAD_FARADS, SPD_CODE)
     lines += slicers(REF_VOLTS)
     lines += deck_epilogue(T0 + RUN, CLOCK_SAVE, "clock.txt")
     return run_ngspice(corner, "clock", lines, "clock.txt", CLOCK_SAVE)

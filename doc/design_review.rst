@@ -263,11 +263,12 @@ Review of the long-route lane on the schematic
      - Measure the clock path's delay against a common supply step at each
        corner, and carry it in the budget. A lower-delay deskew or a
        regulated clock-path supply is later work.
-     - Recorded run benches/drift.py (schematic, make drift): slicer clock
-       against data +67.9/-64.7 ps at tt, +93.2/-84.1 ps at ss_hot and
-       +47.9/-52.1 ps at ff_cold for -20/+20 mV, of which the deskew carries
-       28 to 62 ps. model/budget.py takes 5 mV of wander after training at
-       that sensitivity (17, 23 and 13 ps). The SPD loop does not correct it,
+     - Recorded run benches/drift.py (schematic blocks and the extracted
+       ring, make drift): slicer clock against data +71.7/-66.1 ps at tt,
+       +101.0/-93.2 ps at ss_hot and +50.0/-51.3 ps at ff_cold for
+       -20/+20 mV, of which the deskew carries 29 to 61 ps. model/budget.py
+       takes 5 mV of wander after training at that sensitivity (18, 25 and
+       13 ps). The SPD loop does not correct it,
        because the SPD's own deskew drifts too. Open as a design concern.
    * - 16
      - The ring's f(255) at ss, 1.71 V, -40 C is only 6% above 660 MHz before

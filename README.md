@@ -124,8 +124,8 @@ unless noted):
 | DAC settling time constant | 19.6 ns (26.2 at ss_hot, 15.0 at ff_cold) | characterisation, `dac_settle` |
 | Ring tap spacing when locked | 173 to 208 ps a tap, 832 to 834 ps for tap 4 | characterisation, `lock_sweep_down` |
 | clk_rx duty cycle, both common modes | 48.4 to 51.0% at every corner and crossing | crossed-corner run |
-| Slicer clock against data, all supplies -20/+20 mV | +67.9/-64.7 ps (ss_hot +93.2/-84.1, ff_cold +47.9/-52.1), of which the deskew 28 to 62 ps | supply-drift run |
-| Ring free-running frequency against supply | 0.486 MHz a mV (0.449 at ss_hot, 0.645 at ff_cold) | supply-drift run |
+| Slicer clock against data, all supplies -20/+20 mV | +71.7/-66.1 ps (ss_hot +101.0/-93.2, ff_cold +50.0/-51.3), of which the deskew 29 to 61 ps | supply-drift run, extracted ring |
+| Ring free-running frequency against supply | 0.471 MHz a mV (0.494 at ss_hot, 0.572 at ff_cold) | supply-drift run, extracted ring |
 | Ring f(255) with clk_rx idle, ss, 1.71 V, -40 C | 683.4 MHz (766.6 MHz with the injection gates held low) | crossed-corner run, extracted ring |
 
 A short transient proves no low error rate. The PRBS rows count the bits simulated and no error
@@ -212,7 +212,23 @@ the injn and injp tracks at the bottom of the channel.
 The picture is drawn from the GDS of `make layout` by `scripts/plot_ring_layout.py` with the
 klayout module (`make ring-plot`). The sign-off extracts the ring with capacitance only, and
 every bench that holds the ring (ring, ring_top, model, lane_long and the characterisation inside
-them) simulates that extraction in place of the schematic.
+them) simulates that extraction in place of the schematic. The drawn ring takes 1,258 um2
+(area_ring, from the sign-off's LVS). Magic finds 9.9 to 10.3 fF of wire on each tap, 35.6 fF on
+ibias and 40.7 fF on nbias.
+
+The wire slows the ring by about a quarter, so its schematic, which now carries no wire
+estimate, runs far faster than the extraction. The table compares both with the final sizes (bias
+diode of 3 units). The schematic figures are from ngspice runs of the ring and ring_top decks on
+20 December outside the sign-off; the extracted ones are from the sign-off run under Results.
+The schematic alone would miss ring_fmin at ff_cold and ring_step at tt and ff_cold; the rows are
+specified, and met, on the extraction.
+
+| Row | Limit | Schematic, tt / ss_hot / ff_cold | Extraction, tt / ss_hot / ff_cold |
+|---|---|---|---|
+| ring_fmin, f(0) (MHz) | at most 540 | 446.6 / 365.0 / 560.6 | RING_FMIN |
+| ring_fmax, f(255) (MHz) | at least 660 | 1274.0 / 974.4 / 1658.8 | RING_FMAX |
+| ring_step, largest step in 540 to 660 MHz (%) | at most 1.0 | 1.00 / 0.74 / 1.14 | RING_STEP |
+| ring_fmax_drawn, f(255) at -40 C and 105 C (MHz) | at least 660 | 1322.4, 1221.4 / 1028.2, 975.3 / 1663.2, 1512.0 | RING_TOP |
 
 ### Tuning and training
 
@@ -332,7 +348,8 @@ and the eye all move.
 
 `make ring`, `make deskew`, `make spd` and `make model` run one bench at one corner
 (`CORNER=ss_hot`), `make slicer` the mismatch run, `make logic` the logic bench, `make routes`
-both route benches. `make crossed` runs each block's bench at the crossed corners (ss, 1.71 V,
+both route benches. `make layout` rebuilds the ring's layout into `build/layout` (the sign-off
+compares it with the committed `layout/ilo_ring.mag`), and `make ring-plot` draws its picture. `make crossed` runs each block's bench at the crossed corners (ss, 1.71 V,
 -40 C; ff, 1.71 V, 105 C; and the passives crossed against the transistors), and `make drift` the
 supply-drift runs. For bring-up, `BENILO_STAND_IN=cell,cell` makes the lane bench use
 behavioural stand-ins from `benches/standin/` for the named cells and prints how many it used as
