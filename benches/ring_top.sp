@@ -1,5 +1,10 @@
 Ring free-running frequency at the highest DAC code
 
+* the DAC, the phase mux and the SPD's tap loads are the fixture, from their schematics
+.include circuits/ring_dac.sp
+.include circuits/phase_mux.sp
+.include circuits/spd_dummy.sp
+
 * power the ring and the DAC
 Vdd vdd 0 {vdd}
 

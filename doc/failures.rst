@@ -149,6 +149,13 @@ Ring too slow on its extraction at ss, 1.71 V, -40 C
    extraction. The gain is well below proportional, since the pfet tails lose headroom at
    1.71 V.
 
+Ring's configuration held undrawn cells
+   signoff/ilo_ring.toml listed ring_dac, phase_mux and spd_dummy beside the ring, so the
+   spec check failed ring_fmax_drawn with "has no layout yet" although the ring itself was
+   drawn and met the row. The configuration now lists the ring alone, and ring_top includes the
+   DAC, the mux and the tap loads from their schematics as its fixture; signoff notes their 90
+   kit devices as in no layout.
+
 GDS top cell named after its folder
    Magic renames a cell after the path given to save, so the first GDS held a top cell named
    build/layout/ilo_ring, and a try with cellname filepath wrote the .mag into the project
@@ -396,6 +403,12 @@ Lane clock placed 96 ps early by the model
 
 Benches
 -------
+
+Deskew bench timed out at ss_hot
+   In the whole CI run with the extracted ring, the deskew deck at ss_hot reached code 125 of
+   127 when its 30-minute limit ran out (28.0 minutes in the run before, 29.9 here), since every
+   bench runs at once on 8 cores and the ring's extraction made the lane and ring runs heavier.
+   The bench's limit is now 45 minutes; the deck is unchanged.
 
 Ring bench measured twice
    The first ring_top deck held .meas lines and a run in its control block, so batch mode ran the transient twice and the second measure failed. The measures now live in the control block alone, and the supply is read from v(vdd), since {vdd} is not replaced inside .control.

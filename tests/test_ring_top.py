@@ -44,6 +44,9 @@ FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$")
 
 def run_bench(tmp_path, law):
     title, body = BENCH.read_text().split("\n", 1)
+    # the stand-ins take the place of the fixture's schematics
+    body = "\n".join(line for line in body.splitlines()
+                     if not line.startswith(".include circuits/"))
     deck = tmp_path / "ring_top_check.sp"
     deck.write_text(title + "\n" + STAND_INS.replace("LAW", law) + body)
     print(f"running the ring top bench with f = {law}")
