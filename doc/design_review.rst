@@ -94,10 +94,11 @@ First review
        short benches only.
      - Each bench's wall time is recorded in the datasheet from the whole CI
        run of a clean clone. The characterisation misses its 2-minute aim
-       (312 to 484 s a corner in the whole CI run, with every bench running
-       at once on 8 cores), and so does the whole run (44.8 minutes on 8
-       cores against an aim of 30). Both faults are aimed at the model and
-       logic benches, never at a lane.
+       (9.3 to 11.7 minutes a corner inside lane_long in the whole CI run
+       with the extracted ring, every bench running at once on 8 cores), and
+       so does the whole run (54.3 minutes on 8 cores against an aim of 30;
+       44.8 before the ring was drawn). The faults are aimed at the model
+       and logic benches and at the ring's LVS, never at a lane.
    * - 8
      - The slow-corner timing table did not close (111 ps against the 125 ps
        stretch margin) and left out the DAC dither.

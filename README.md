@@ -37,11 +37,14 @@ lists them with every row that is not met.
 ## Results
 
 Every figure below comes from the whole `signoff run` of both configurations in one run of
-`.ci/run` on a clean clone, on 20 December 2026 (started 20:03 UTC, 8 cores), unless its row says
-otherwise. Schematic means ngspice on the transistor schematics, with junction areas and estimated
-wire loads, and none of it is from an extracted layout, since nothing is drawn yet. Model means
-the real-number model under Verilator, on parameters that the same bench characterised at that
-corner. `signoff sim` prints the same figures for one bench at one corner.
+`.ci/run` on a clean clone, on 20 December 2026 (started 23:49 UTC, 8 cores), unless its row says
+otherwise. Extracted means the ring's capacitance extraction from its drawn layout, with the DAC,
+phase mux and tap loads as schematics. Schematic means ngspice on the transistor schematics, with
+junction areas and estimated wire loads; every lane and model row runs the other blocks as
+schematics and the ring as its extraction (signoff labels such mixed runs "schematic"). Model
+means the real-number model under Verilator, on parameters that the same bench characterised at
+that corner from those transistor runs. `signoff sim` prints the same figures for one bench at
+one corner.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source, run |
 |---|---|---|---|---|---|
@@ -49,27 +52,28 @@ corner. `signoff sim` prints the same figures for one bench at one corner.
 | Long route FEXT, each neighbour | -20 to -19 dB | -19.50 | same | same | route model, `route_long` |
 | Short route loss at 600 MHz | 1.2 to 1.4 dB | 1.30 | same | same | route model, `route_short` |
 | Short route FEXT, each neighbour | -30 to -29 dB | -29.51 | same | same | route model, `route_short` |
-| Ring at DAC code 0 | at most 540 MHz | 241.4 | 184.2 | 321.8 | schematic, `ring` |
-| Ring at DAC code 255 | at least 660 MHz | 883.6 | 701.3 | 1088.7 | schematic, `ring` |
-| Ring at DAC code 255, -40 C and 105 C (ring's own configuration) | at least 660 MHz | 852.4, 892.5 | 665.0, 701.7 | 1091.0, 1127.9 | schematic, `ring_top` (pending until drawn) |
-| Largest DAC step in 540 to 660 MHz | at most 1.0% | 0.47 | 0.33 | 0.55 | schematic, `ring` |
+| Ring at DAC code 0 | at most 540 MHz | 329.1 | 268.5 | 413.9 | extracted, `ring` |
+| Ring at DAC code 255 | at least 660 MHz | 934.0 | 718.6 | 1208.7 | extracted, `ring` |
+| Ring at DAC code 255, -40 C and 105 C (ring's own configuration) | at least 660 MHz | 956.9, 905.6 | 738.7, 719.1 | 1211.6, 1126.5 | extracted, `ring_top` |
+| Largest DAC step in 540 to 660 MHz | at most 1.0% | 0.64 | 0.34 | 0.81 | extracted, `ring` |
+| Drawn area of the ring (stretch) | reported | 1258 um2 | | | layout, LVS of both configurations |
 | Smallest deskew step | at least 8 ps | 11.2 | 14.0 | 8.76 | schematic, `deskew` |
 | Largest deskew step | at most 25 ps | 13.6 | 17.0 | 11.2 | schematic, `deskew` |
 | Deskew range | at least 260 ps | 1475 | 1873 | 1189 | schematic, `deskew` |
 | SPD dead band (project row) | 35 to 50 ps | 41.0 | 39.2 | 41.2 | schematic, `spd` |
 | SPD dead band at -40 C (project row) | 35 to 50 ps | 44.0 | 48.3 | 41.2 | schematic, `spd` at -40 C |
 | Slicer offset, untrimmed, sigma of 30 samples | at most 20 mV | 8.20 | | | schematic, `slicer` (tt only) |
-| PRBS7 errors, long route, both neighbours, logic's codes | 0 (tt alone, and every corner) | 0 | 0 | 0 | schematic, `lane_long` |
-| Bits compared after lock | at least 127 | 137 | 137 | 137 | schematic, `lane_long` |
-| Neighbour edges in the compared window | at least 100 | 141 | 141 | 141 | schematic, `lane_long` |
-| Eye width at the slicer input, opening over 120 mV | at least 0.55 UI, at ss_hot | 0.656 | 0.641 | 0.641 | schematic, `lane_long` |
-| Energy, lane supply plus the clock path's over 16 | at most 40 pJ/bit, at tt | 13.9 | 11.3 | 17.0 | schematic, `lane_long` |
-| Model eye width against the transistors', same bits | at most 20% | 4.8 | 0.0 | 9.8 | model and schematic, `lane_long` |
-| Decision instant against the transistor eye centre (project row) | within +/-0.08 UI | -0.031 | -0.026 | -0.046 | schematic, `lane_long` |
-| Lane clock at the first compared bit against its final phase | printed | 2.4 ps | 1.5 ps | 0.5 ps | schematic, `lane_long` |
-| Sampling phase after training, worst of 16 lanes | at most 0.08 UI | 0.050 | 0.044 | 0.061 | model, `model` |
-| Reset to trained, lane 3 open and repaired | at most 3,000 clocks | 1718 | 1668 | 1648 | model, `model` |
-| Margin each side at 1e-12 (stretch) | at least 0.15 UI | 0.168 | 0.165 | 0.157 | model estimate, `model` |
+| PRBS7 errors, long route, both neighbours, logic's codes | 0 (tt alone, and every corner) | 0 | 0 | 0 | schematic, extracted ring, `lane_long` |
+| Bits compared after lock | at least 127 | 137 | 137 | 137 | schematic, extracted ring, `lane_long` |
+| Neighbour edges in the compared window | at least 100 | 141 | 141 | 141 | schematic, extracted ring, `lane_long` |
+| Eye width at the slicer input, opening over 120 mV | at least 0.55 UI, at ss_hot | 0.656 | 0.641 | 0.641 | schematic, extracted ring, `lane_long` |
+| Energy, lane supply plus the clock path's over 16 | at most 40 pJ/bit, at tt | 13.9 | 11.4 | 17.0 | schematic, extracted ring, `lane_long` |
+| Model eye width against the transistors', same bits | at most 20% | 4.8 | 0.0 | 9.8 | model and schematic, extracted ring, `lane_long` |
+| Decision instant against the transistor eye centre (project row) | within +/-0.08 UI | -0.017 | +0.007 | -0.045 | schematic, extracted ring, `lane_long` |
+| Lane clock at the first compared bit against its final phase | printed | 0.9 ps | 1.2 ps | 1.9 ps | schematic, extracted ring, `lane_long` |
+| Sampling phase after training, worst of 16 lanes | at most 0.08 UI | 0.046 | 0.037 | 0.061 | model, `model` |
+| Reset to trained, lane 3 open and repaired | at most 3,000 clocks | 1749 | 1605 | 1663 | model, `model` |
+| Margin each side at 1e-12 (stretch) | at least 0.15 UI | 0.171 | 0.169 | 0.157 | model estimate, `model` |
 | Forwarded clock at 0.8 x f(0) flagged | flag set | 1 | 1 | 1 | model, `model` |
 | Logic bench failures, cases | 0 failures, at least 5 cases | 0 of 27 | | | model on `model/params_tt.txt`, `logic` |
 | Unknown outputs after reset, both tops | 0 | 0 | | | Icarus, `logic` |
@@ -80,20 +84,21 @@ width counts every bit of the victim's waveform at rxin. The model's eye is take
 bits and neighbour streams, so the agreement row compares like with like. Figures outside the
 limit's corner (eye width at tt and ff_cold, energy at ss_hot and ff_cold) are printed for
 reference only. The ring rows and the slow-corner eye width are specified on the extracted ring,
-which is not drawn yet, so they are schematic figures here and `signoff/pending` keeps the layout
-open.
+and are judged on it. `signoff/ilo_ring.toml` ends SIGNOFF PASS: DRC clean in KLayout's deck and
+Magic's full rules, LVS matched (75 merged devices, 13 ports), ring_fmax_drawn met, and its layout
+fault caught.
 
 Codes that the logic found on the model at each corner, and that the transistor lane ran on:
 
 | | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| DAC code | 132 | 189 | 96 |
+| DAC code | 72 | 143 | 44 |
 | Phase | 3 | 3 | 1 |
-| Lane 8 deskew code | 35 | 31 | 62 |
-| SPD deskew code | 61 | 8 | 27 |
+| Lane 8 deskew code | 38 | 36 | 62 |
+| SPD deskew code | 58 | 3 | 27 |
 | ref (mV), from the characterisation | 383 | 372 | 397 |
-| Lane supply, clock path supply (pJ/bit) | 12.1, 29.3 | 9.8, 24.2 | 14.9, 34.7 |
-| Characterisation inside lane_long (s) | 421 | 413 | 484 |
+| Lane supply, clock path supply (pJ/bit) | 12.1, 29.4 | 9.8, 24.3 | 14.9, 34.8 |
+| Characterisation inside lane_long (s) | 560 | 703 | 612 |
 
 ![Eye at the slicer input, long route, tt](doc/eye_long_tt.png)
 
@@ -104,7 +109,7 @@ Codes that the logic found on the model at each corner, and that the transistor 
 The eye plot and the training trace are from the main job (`make lane`, tt, schematic lane on
 the model's codes), drawn by `scripts/plot_eye.py` and `scripts/plot_trace.py`. The bathtub is an
 estimate by `model/budget.py` from the ss_hot parameters and trained sampling point of the model
-bench in the sign-off run above, with 6 ps rms of random jitter and 23 ps of supply drift
+bench in the sign-off run above, with 6 ps rms of random jitter and 25 ps of supply drift
 assumed.
 
 Block figures from block testbenches and recorded runs outside the sign-off (schematic, tt
@@ -119,10 +124,10 @@ unless noted):
 | Slicer decision instant after its clock's mid-rail crossing | 93.8 ps (121.1 at ss_hot, 71.9 at ff_cold) | characterisation, `slicer_decision` |
 | Slicer, +/-10 mV with ref 0.3 and 0.55 V | no wrong decision at any corner or crossing, slowest 602 ps at ss, 1.71 V, -40 C | crossed-corner run |
 | SPD dead band | 41.0 ps (39.2 at ss_hot, 41.2 at ff_cold, 48.3 at ss, 1.71 V, -40 C) | `spd` bench |
-| Ring lock range through clk_rx (free-running against injected) | -106.6/+104.2 MHz (ss_hot -102.6/+93.3, ff_cold -101.5/+116.2) | characterisation, `lock_sweep_*` |
-| Locked lane clock against detuning near zero | 0.85 to 1.5 ps a MHz | characterisation, `lock_sweep_*` |
-| DAC settling time constant | 19.6 ns (26.2 at ss_hot, 15.0 at ff_cold) | characterisation, `dac_settle` |
-| Ring tap spacing when locked | 173 to 208 ps a tap, 832 to 834 ps for tap 4 | characterisation, `lock_sweep_down` |
+| Ring lock range through clk_rx (free-running against injected) | -91.3/+99.2 MHz (ss_hot -93.9/+80.8, ff_cold -109.1/+112.8) | characterisation in lane_long, extracted ring, `lock_sweep_*` |
+| Locked lane clock against detuning near zero | 1.10 ps a MHz (1.68 at ss_hot, 0.89 at ff_cold) | characterisation in lane_long, extracted ring, `lock_sweep_*` |
+| DAC settling time constant | 21.0 ns (28.1 at ss_hot, 15.7 at ff_cold) | characterisation in lane_long, extracted ring, `dac_settle` |
+| Ring tap spacing when locked, lane clock at each phase | 183 to 241 ps a tap against 208.3 ps, widest from tap 3 to 4; tap 4 at 834 to 835 ps | characterisation in lane_long, extracted ring, `clock_path` |
 | clk_rx duty cycle, both common modes | 48.4 to 51.0% at every corner and crossing | crossed-corner run |
 | Slicer clock against data, all supplies -20/+20 mV | +71.7/-66.1 ps (ss_hot +101.0/-93.2, ff_cold +50.0/-51.3), of which the deskew 29 to 61 ps | supply-drift run, extracted ring |
 | Ring free-running frequency against supply | 0.471 MHz a mV (0.494 at ss_hot, 0.572 at ff_cold) | supply-drift run, extracted ring |
@@ -344,7 +349,7 @@ and the eye all move.
 | model | command, every block | characterises, trains 17 lanes with lane 3 open, prints phase_error_ui, repair_word_clocks, margin_ui, the codes found and out_of_range_flag |
 | lane_long | command, every block | the model bench's training, then the whole transistor lane on its codes: bit_errors, bits_checked, aggressor_edges, eye_width_ui, energy_pj_per_bit, eye_width_error_pct, sampling_offset_ui, clock_phase_step_ps |
 | logic | command, no corner | the 27 cases of the self-checking bench on `model/params_tt.txt`, then the Icarus reset test: failures, cases, unknown_outputs |
-| ring_top (signoff/ilo_ring.toml) | deck, -40 and 105 C at every corner | fmax_mhz, the ring at DAC code 255 |
+| ring_top (signoff/ilo_ring.toml) | deck, -40 and 105 C at every corner | fmax_mhz, the extracted ring at DAC code 255, with the DAC, phase mux and tap loads included from their schematics as its fixture |
 
 `make ring`, `make deskew`, `make spd` and `make model` run one bench at one corner
 (`CORNER=ss_hot`), `make slicer` the mismatch run, `make logic` the logic bench, `make routes`
@@ -356,24 +361,31 @@ behavioural stand-ins from `benches/standin/` for the named cells and prints how
 `behavioural_blocks`; sign-off runs set none.
 
 Wall time of each bench in the whole sign-off run above (8 cores, every bench, corner and
-mismatch sample in parallel), from the start and end of its run log, in minutes. The whole of
-`.ci/run` took 44.8 minutes, of which the unit tests took 2.3, the spec check of
-signoff/benilo.toml 36, its faults 5.9 and signoff/ilo_ring.toml under 0.5.
+mismatch sample in parallel), from the first and last files of its run folder, in minutes. The
+whole of `.ci/run` took 54.3 minutes, against an aim of 30 and 44.8 in the run before the ring was
+drawn: the unit tests took 2.4, the spec check of signoff/benilo.toml 40.7, its faults 10.0 and
+signoff/ilo_ring.toml 1.3 (DRC 0.3, its six ring_top runs 0.8, its layout fault 0.2).
 
 | Bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | route_long, route_short | under 0.1 | under 0.1 | under 0.1 |
-| ring | 8.4 | 9.5 | 8.4 |
-| deskew | 26.4 | 28.0 | 19.6 |
-| spd, and at -40 C | 5.0, 4.0 | 4.2, 4.0 | 4.2, 4.1 |
+| ring | 12.5 | 20.0 | 12.3 |
+| ring_top, each temperature | 0.7 | 0.7 | 0.7 |
+| deskew | 26.2 | 28.1 | 18.6 |
+| spd, and at -40 C | 4.3, 4.4 | 4.2, 4.5 | 4.3, 4.3 |
 | slicer, each of 30 samples | 0.1 | | |
-| model | 6.4 | 6.3 | 5.4 |
-| lane_long, whole | 31.8 | 29.8 | 36.1 |
-| lane_long, characterisation inside it | 7.0 | 6.9 | 8.1 |
-| logic (no corner) | 2.6 | | |
+| model | 4.8 | 8.8 | 7.6 |
+| lane_long, whole | 35.2 | 35.4 | 40.6 |
+| lane_long, characterisation inside it | 9.3 | 11.7 | 10.2 |
+| logic (no corner) | 1.9 | | |
 
-The characterisation misses its aim of 2 minutes a corner: 5.2 to 8.1 minutes in this run, with
-every bench at once on 8 cores, and 5.2 to 5.7 minutes in earlier runs of three benches at once.
+The extracted ring, with its 279 fF of wire and coupling capacitors, slows every run that holds
+it. Against the run before it was drawn, lane_long took 3.4, 5.6 and 4.5 minutes longer (11 to
+19%), the characterisation inside it 2.3 to 4.8 minutes longer, and the ring bench 4.1 to 10.5
+minutes longer. The deskew bench, which does not hold the ring, runs 28 minutes at ss_hot with
+every bench at once and once ran past the 30-minute limit of a deck, so its limit is 45 minutes.
+The characterisation misses its aim of 2 minutes a corner: 9.3 to 11.7 minutes in this run, with
+every bench at once on 8 cores.
 The clock-path run waits for the ring table and then locks the ring with the phase mux, which
 puts it on the critical path. ngspice runs each lane deck under KLU and, where it stops on a time step too small,
 once more with a 10 ps largest step and last under Sparse 1.3. No deck of that run needed a
