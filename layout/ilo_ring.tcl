@@ -332,10 +332,12 @@ proc port_label {name layer x1 y1 x2 y2 index} {
 }
 port_label injn metal2 0.15 [expr {[track 0] - 0.08}] 0.45 [expr {[track 0] + 0.08}] 2
 port_label injp metal2 0.15 [expr {[track 1] - 0.08}] 0.45 [expr {[track 1] + 0.08}] 1
-port_label ibias metal3 [expr {$x_ibias - 0.165}] [expr {$top_rail - 0.6}] [expr {$x_ibias + 0.165}] [expr {$top_rail - 0.2}] 3
+port_label ibias metal3 [expr {$x_ibias - 0.165}] [expr {$top_rail - 0.6}] \
+  [expr {$x_ibias + 0.165}] [expr {$top_rail - 0.2}] 3
 for {set j 0} {$j < 8} {incr j} {
   set y [tap_track $j]
-  port_label p$j metal2 [expr {$hi($j) - 0.3}] [expr {$y - 0.08}] $hi($j) [expr {$y + 0.08}] [expr {4 + $j}]
+  port_label p$j metal2 [expr {$hi($j) - 0.3}] [expr {$y - 0.08}] $hi($j) [expr {$y + 0.08}] \
+    [expr {4 + $j}]
 }
 port_label vdd metal1 0 $top_rail 0.6 [expr {$top_rail + 0.6}] 12
 port_label vss metal1 0 0 0.6 0.6 13

@@ -16,7 +16,7 @@ SHOWN = ("bit_errors", "bits_checked", "aggressor_edges", "eye_width_ui", "energ
 
 def main():
     # run the bench; signoff sim also fails on rows that stand open, which is no failure here
-    print("lane: signoff sim of lane_long at tt (about 15 minutes)", flush=True)
+    print("lane: signoff sim of lane_long at tt (about 20 minutes)", flush=True)
     status = subprocess.run(["signoff", "sim", CONFIG, "lane_long", "--corner", "tt"],
                             cwd=ROOT).returncode
     summary_path = RUN_FOLDER / "lane_long.json"
@@ -33,7 +33,8 @@ def main():
                     "doc/training_trace_tt.png"], cwd=ROOT, check=True)
 
     # report
-    print("\nLong-route lane at tt (schematic, codes from the logic's training on the model):")
+    print("\nLong-route lane at tt (schematic blocks, extracted ring, codes from the logic's "
+          "training on the model):")
     for name in SHOWN:
         if name in summary:
             print(f"  {name} = {summary[name]}")

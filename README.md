@@ -106,8 +106,9 @@ Codes that the logic found on the model at each corner, and that the transistor 
 
 ![Bathtub at ss_hot, model](doc/bathtub_ss_hot.png)
 
-The eye plot and the training trace are from the main job (`make lane`, tt, schematic lane on
-the model's codes), drawn by `scripts/plot_eye.py` and `scripts/plot_trace.py`. The bathtub is an
+The eye plot and the training trace are from the main job (`make lane`, tt, schematic blocks
+with the extracted ring, on the model's codes), drawn by `scripts/plot_eye.py` and
+`scripts/plot_trace.py`. The bathtub is an
 estimate by `model/budget.py` from the ss_hot parameters and trained sampling point of the model
 bench in the sign-off run above, with 6 ps rms of random jitter and 25 ps of supply drift
 assumed.
@@ -149,17 +150,18 @@ stand in `signoff/pending` the verdict is `SIGNOFF OPEN`, which is not a sign-of
 ## Quick start
 
 Train the logic on the model at the typical corner, run the long-route lane on the codes it
-found, and draw the eye and the training trace (about 21 minutes):
+found, and draw the eye and the training trace (about 25 minutes):
 
     make lane
 
 The job prints the lane's figures and the rows that are still open. It fails only on a failed
 simulation or a bit error, not on an open row. Both commands were run in a fresh clone with an
-empty HOME on 20 December 2026: `make lane` finished in 21 minutes and drew both plots, and
-`make test` (through `.ci/run`) passed in 44.8 minutes with the verdict SIGNOFF OPEN for both
-configurations.
+empty HOME on 20 and 21 December 2026: `make test` (through `.ci/run`) passed in 54.3 minutes with
+the verdict SIGNOFF OPEN for signoff/benilo.toml and SIGNOFF PASS for signoff/ilo_ring.toml, and
+`make lane` then finished in 24.9 minutes, alone on the machine, with the same tt figures, and drew
+both plots.
 
-Run the project's tests and the whole sign-off of both configurations (about 45
+Run the project's tests and the whole sign-off of both configurations (about 55
 minutes on 8 cores):
 
     make test
@@ -222,18 +224,20 @@ them) simulates that extraction in place of the schematic. The drawn ring takes 
 ibias and 40.7 fF on nbias.
 
 The wire slows the ring by about a quarter, so its schematic, which now carries no wire
-estimate, runs far faster than the extraction. The table compares both with the final sizes (bias
-diode of 3 units). The schematic figures are from ngspice runs of the ring and ring_top decks on
+estimate, runs far faster than the extraction. With the first sizes (a bias diode of 6 units) the
+extracted ring ran below 650 MHz at ss, 1.71 V, -40 C, so the diode is now 3 units and every tail
+carries twice its former share of the DAC current (`doc/failures.rst`, Ring layout). The table
+compares both netlists with the final sizes. The schematic figures are from ngspice runs of the ring and ring_top decks on
 20 December outside the sign-off; the extracted ones are from the sign-off run under Results.
 The schematic alone would miss ring_fmin at ff_cold and ring_step at tt and ff_cold; the rows are
 specified, and met, on the extraction.
 
 | Row | Limit | Schematic, tt / ss_hot / ff_cold | Extraction, tt / ss_hot / ff_cold |
 |---|---|---|---|
-| ring_fmin, f(0) (MHz) | at most 540 | 446.6 / 365.0 / 560.6 | RING_FMIN |
-| ring_fmax, f(255) (MHz) | at least 660 | 1274.0 / 974.4 / 1658.8 | RING_FMAX |
-| ring_step, largest step in 540 to 660 MHz (%) | at most 1.0 | 1.00 / 0.74 / 1.14 | RING_STEP |
-| ring_fmax_drawn, f(255) at -40 C and 105 C (MHz) | at least 660 | 1322.4, 1221.4 / 1028.2, 975.3 / 1663.2, 1512.0 | RING_TOP |
+| ring_fmin, f(0) (MHz) | at most 540 | 446.6 / 365.0 / 560.6 | 329.1 / 268.5 / 413.9 |
+| ring_fmax, f(255) (MHz) | at least 660 | 1274.0 / 974.4 / 1658.8 | 934.0 / 718.6 / 1208.7 |
+| ring_step, largest step in 540 to 660 MHz (%) | at most 1.0 | 1.004 / 0.74 / 1.14 | 0.64 / 0.34 / 0.81 |
+| ring_fmax_drawn, f(255) at -40 C and 105 C (MHz) | at least 660 | 1322.4, 1221.4 / 1028.2, 975.3 / 1663.2, 1512.0 | 956.9, 905.6 / 738.7, 719.1 / 1211.6, 1126.5 |
 
 ### Tuning and training
 
@@ -354,9 +358,10 @@ and the eye all move.
 `make ring`, `make deskew`, `make spd` and `make model` run one bench at one corner
 (`CORNER=ss_hot`), `make slicer` the mismatch run, `make logic` the logic bench, `make routes`
 both route benches. `make layout` rebuilds the ring's layout into `build/layout` (the sign-off
-compares it with the committed `layout/ilo_ring.mag`), and `make ring-plot` draws its picture. `make crossed` runs each block's bench at the crossed corners (ss, 1.71 V,
--40 C; ff, 1.71 V, 105 C; and the passives crossed against the transistors), and `make drift` the
-supply-drift runs. For bring-up, `BENILO_STAND_IN=cell,cell` makes the lane bench use
+compares it with the committed `layout/ilo_ring.mag`), and `make ring-plot` draws its picture.
+`make crossed` runs each block's bench at the crossed corners (ss, 1.71 V, -40 C; ff, 1.71 V,
+105 C; and the passives crossed against the transistors), and `make drift` the supply-drift runs;
+both simulate the ring's extraction, which they take from `signoff extract`. For bring-up, `BENILO_STAND_IN=cell,cell` makes the lane bench use
 behavioural stand-ins from `benches/standin/` for the named cells and prints how many it used as
 `behavioural_blocks`; sign-off runs set none.
 
@@ -429,5 +434,8 @@ on the first KLU attempt, in 1121, 1286 and 995 s (schematic).
 - `doc/failures.rst` notes each design failure met so far, with its cause and fix.
 - `doc/registers.rst` describes the registers of both controllers and the sideband.
 - `doc/route_loss.png` (`scripts/plot_routes.py`), `doc/eye_long_tt.png` (`scripts/plot_eye.py`),
-  `doc/training_trace_tt.png` (`scripts/plot_trace.py`) and `doc/bathtub_ss_hot.png`
-  (`model/budget.py --plot`) are generated plots.
+  `doc/training_trace_tt.png` (`scripts/plot_trace.py`), `doc/bathtub_ss_hot.png`
+  (`model/budget.py --plot`, through the model bench) and `doc/ring_layout.png`
+  (`scripts/plot_ring_layout.py`) are generated plots.
+- `layout/ilo_ring.mag` is generated by `layout/ilo_ring.tcl` and committed; the sign-off
+  compares it with a fresh build.
