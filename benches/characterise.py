@@ -132,8 +132,8 @@ def search_dac_code(corner, load):
 
     # every vector is made before the first run, in the constant plot that each run still sees
     control = [".control", "set num_threads=1",
-               "let ca = 0", "let cb = 0", "let cc = 0", "let cd = 0", "let ce = 0",
-               "let fa = 0", "let fb = 0", "let fc = 0", "let fd = 0", "let fe = 0",
+               "let ca = 0", "let cb = 0", "let cc = 0", "let cd = 0",
+               "let fa = 0", "let fb = 0", "let fc = 0", "let fd = 0",
                "let slope = 0", "let done = 0", f"let ca = {RING_FIRST_CODES[0]}"]
     control += measure_code("ca", "fa")
     control += [f"let cb = {RING_FIRST_CODES[1]}"] + measure_code("cb", "fb")

@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 GDS = ROOT / "build" / "layout" / "ilo_ring.gds"
 PNG = ROOT / "doc" / "ring_layout.png"
 
-# sky130 layer, datatype, colour, stipple index (0 solid, 1 hollow); drawn bottom first
+# sky130 layer, datatype, colour, dither pattern (0 solid, 1 hollow, 5 hatched); drawn bottom first
 LAYERS = [
     ("nwell", 64, 20, 0x8c8c8c, 1),
     ("diff", 65, 20, 0x2ca02c, 0),
