@@ -114,9 +114,9 @@ def main():
     if corner.stand_ins:
         log("lane: behavioural stand-ins for " + ", ".join(corner.stand_ins))
 
-    # train on the model at this corner
+    # train on the model of this route at this corner
     params_path, binary, seconds = training.prepare(corner)
-    trained = training.train(binary, corner.workdir, params_path)
+    trained = training.train(binary, corner.workdir, params_path, route=mode)
     if "repair_word_clocks" not in trained:
         raise SystemExit("lane: the logic did not train on the model, so the lane has no codes")
     params, _ = characterise.read_params(params_path)

@@ -120,10 +120,10 @@ def prepare(corner):
     return path, binary, seconds
 
 
-def train(binary, workdir, params, trace="trace.txt"):
-    """Train 17 lanes with one broken on the model; the figures, or a stop when the logic found
-    no codes."""
-    figures = run_case(binary, workdir, "train", params, [f"+trace={trace}"])
+def train(binary, workdir, params, trace="trace.txt", route="long"):
+    """Train 17 lanes with one broken on the model of the route; the figures, or a stop when the
+    logic found no codes."""
+    figures = run_case(binary, workdir, "train", params, [f"+trace={trace}", f"+route={route}"])
     require(figures, ("dac_code", "phase_sel", "spd_code", "deskew_code_8", "broken_lane"),
             "case train")
     if "repair_word_clocks" not in figures:

@@ -724,6 +724,7 @@ module benilo_tb;
 
   task automatic case_train();
     string trace_name;
+    string route_name = "long";
     bit    trained;
     real   clocks;
     int    bad;
@@ -731,8 +732,16 @@ module benilo_tb;
       trace_file = $fopen(trace_name, "w");
       if (trace_file == 0) $fatal(1, "benilo_tb: cannot write %s", trace_name);
     end
+    if ($value$plusargs("route=%s", route_name) && route_name != "long" && route_name != "short")
+      $fatal(1, "benilo_tb: route %s is neither long nor short", route_name);
     u_model.lane_defect[3] = 1;
     reset_both(1'b0);
+
+    // Select the short route before the first training ends; the mode change restarts it
+    if (route_name == "short") begin
+      tx_write(4'd0, 16'h0003);
+      rx_write(4'd0, 16'h0000);
+    end
     tracing = (trace_file != 0);
     wait_trained(BudgetClocks, trained, clocks);
     expect_that(trained, $sformatf("not trained within %0.0f clocks (flags 0x%04h)", BudgetClocks,
@@ -744,8 +753,13 @@ module benilo_tb;
     end
     tracing = 1'b0;
     if (trace_file != 0) $fclose(trace_file);
-    expect_that(phase_error_ui() <= PhaseLimitUi,
-                $sformatf("sampling phase %0.3f UI", phase_error_ui()));
+    if (trained && route_name == "short")
+      expect_that(term_en == 1'b0 && seg_en == 8'h03, "route mode not applied");
+
+    // The 0.08 UI row holds the long route; the short route's reference sits below mid-swing
+    if (route_name == "long")
+      expect_that(phase_error_ui() <= PhaseLimitUi,
+                  $sformatf("sampling phase %0.3f UI", phase_error_ui()));
 
     // Leave both figures out of an untrained run, so that no row takes them as met
     if (trained) begin
