@@ -39,17 +39,17 @@ STEP_SETTLE_VOLTS = 3e-3
 # a 100 ps largest step moves no sample by more than 0.4 mV
 STEP_TRAN_STEP = " 0 1.000e-10"
 MODE_REF_VOLTS = {"long": 0.37, "short": 0.5}
-SEGMENT_OHMS = 400
 EYE_BITS = 254
 RING_CODES = tuple(range(0, 256, 16)) + (255,)
 RING_SESSIONS = 3
 # the ring starts at the operating point, and its second period is settled within 0.01%
 RING_SETTLE_EDGES = 1
 RING_MEASURED_PERIODS = 2
-# a ring session runs its codes from the top down, so the run for each code is set from the code
-# before it; 16 codes lower never took the ring below 0.8 of its frequency
+# A ring session runs its codes from the top down, so the run for each code is set from the code
+# before it, 48 codes higher. At ss, 1.71 V, -40 C code 0 runs at 0.57 of code 48 (203 against
+# 360 MHz), which a ratio of 1.5 cut off.
 RING_FAST_SLOWEST = 500e6
-RING_STEP_RATIO = 1.5
+RING_STEP_RATIO = 2.0
 # bench clock into clk_rx for the lock sweep, close to the long route's clock at the pads
 BENCH_CLOCK = {"long": (0.37, 0.3), "short": (0.9, 0.8)}
 BENCH_CLOCK_OHMS = 50
@@ -227,7 +227,7 @@ def step_deck(corner, mode, kind):
         neighbours, driven = (step, None), ("n1",)
     else:
         neighbours, driven = (None, step), ("n2",)
-    idle = SEGMENT_OHMS / MODES[mode]["segments"]
+    idle = MODES[mode]["source_ohms"]
     vdd = corner.vdd
     lines = link_deck(corner, mode, f"{stem} step response", victim, neighbours, driven=driven,
                       idle_ohms=f"{idle:g}")
@@ -664,7 +664,7 @@ def clock_path_run(corner, mode, stem, code):
     segments = MODES[mode]["segments"]
     lines = deck_prologue(corner, "clock path latency", mode) + supplies(vdd)
     lines += tx_clock_sources(vdd)
-    lines += [f"Ridle_{name} tx_{name} 0 {SEGMENT_OHMS / segments:g}" for name in ("v", "n1", "n2")]
+    lines += [f"Ridle_{name} tx_{name} 0 {MODES[mode]['source_ohms']}" for name in ("v", "n1", "n2")]
     lines += constant_sources("cp", 1, 0, vdd) + transmitter("cp", "vdd_clk", segments)
     pairs = int(CLOCK_PATH_RUN / PERIOD) + 4
     late_start = np.array([0, 0] + [0, 1] * pairs, dtype=np.uint8)

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Transistor lane bench"""
 
+import argparse
 import json
 import subprocess
 import sys
@@ -24,7 +25,7 @@ COMPARED_BITS = 134
 SLICE_LANE = 8
 
 
-def run_lane(corner, mode, codes, decision):
+def run_lane(corner, mode, codes, decision, duty=0.5):
     """The whole lane on the given codes: bit compare, eye, energy and timing figures."""
     total = SETTLE_BITS + COMPARED_BITS + 6
     total += total % 2
@@ -34,8 +35,11 @@ def run_lane(corner, mode, codes, decision):
     save = ["v(rxin)", "v(sclk)", "v(sclkb)", "v(se_p)", "v(se_n)", "v(so_p)", "v(so_n)",
             "v(tx_n1)", "v(tx_n2)", "i(vlane)", "i(vclk)"]
     stem = f"lane_{mode}"
-    lines = lane_deck(corner, mode, f"{mode}-route lane, PRBS7 with both neighbours", victim,
-                      neighbours, codes, stop, save, f"{stem}.txt")
+    title = f"{mode}-route lane, PRBS7 with both neighbours"
+    if duty != 0.5:
+        title += f", TX clock high {duty * 100:g}% of its period"
+    lines = lane_deck(corner, mode, title, victim, neighbours, codes, stop, save, f"{stem}.txt",
+                      duty=duty)
     wave = run_ngspice(corner, stem, lines, f"{stem}.txt", save)
     time = wave["time"]
     vdd = corner.vdd
@@ -106,11 +110,19 @@ def model_eye_width(binary, workdir, params, mode, victim, neighbours):
 
 
 def main():
-    if len(sys.argv) != 2 or sys.argv[1] not in MODES:
-        raise SystemExit("usage: lane.py long|short")
-    mode = sys.argv[1]
+    parser = argparse.ArgumentParser(description="Transistor lane bench")
+    parser.add_argument("mode", choices=sorted(MODES))
+    parser.add_argument("--tx-duty", type=float, default=0.5,
+                        help="fraction of the TX serialiser clock period spent high (0.4 to 0.6), "
+                             "for the lane run only; the model is characterised at 0.5")
+    args = parser.parse_args()
+    if not 0.4 <= args.tx_duty <= 0.6:
+        raise SystemExit("lane: --tx-duty must lie from 0.4 to 0.6")
+    mode = args.mode
     corner = Corner()
     log(f"lane: {mode} route at {corner.name}, {corner.vdd} V")
+    if args.tx_duty != 0.5:
+        log(f"lane: TX clock high {args.tx_duty * 100:g}% of its period in the lane run")
     if corner.stand_ins:
         log("lane: behavioural stand-ins for " + ", ".join(corner.stand_ins))
 
@@ -131,7 +143,7 @@ def main():
     # run the lane, and build the model eye meanwhile
     with ThreadPoolExecutor(max_workers=1) as pool:
         building = pool.submit(training.build, corner.workdir, training.EYE_TOP)
-        figures, streams = run_lane(corner, mode, codes, decision)
+        figures, streams = run_lane(corner, mode, codes, decision, args.tx_duty)
         eye_binary = building.result()
     model_width = model_eye_width(eye_binary, corner.workdir, params_path, mode,
                                   streams["victim"], streams["neighbours"])
@@ -148,7 +160,8 @@ def main():
         "ref_mv": ref * 1e3,
         "characterisation_s": seconds,
     })
-    summary = dict(figures, mode=mode, corner=corner.name, ui=UI, t_first=T0 + PERIOD,
+    summary = dict(figures, mode=mode, corner=corner.name, tx_duty=args.tx_duty, ui=UI,
+                   t_first=T0 + PERIOD,
                    eye_centre=streams["eye_centre"], settle=T0 + PERIOD + SETTLE_BITS * UI,
                    wavefile=f"lane_{mode}.txt")
     (corner.workdir / f"lane_{mode}.json").write_text(json.dumps(summary, indent=1))

@@ -33,12 +33,14 @@ MODES = {
         "subckt": "long_route",
         "term_en": 1,
         "segments": 8,
+        "source_ohms": 50,
     },
     "short": {
         "route": "package/short_route.sp",
         "subckt": "short_route",
         "term_en": 0,
         "segments": 2,
+        "source_ohms": 100,
     },
 }
 
@@ -117,10 +119,10 @@ def split_even_odd(serial):
     return serial[0::2], serial[1::2]
 
 
-def data_sources(name, serial, vdd):
+def data_sources(name, serial, vdd, duty=0.5):
     """Bench sources for one tx_mux: even and odd halves, launched after each clk fall."""
     even, odd = split_even_odd(serial)
-    changes = [T0 + m * PERIOD + PERIOD / 2 + DATA_LAG for m in range(len(even))]
+    changes = [T0 + m * PERIOD + duty * PERIOD + DATA_LAG for m in range(len(even))]
     lines = [
         f"Vde_{name} de_{name}_s 0 " + pwl_from_levels(changes, even, int(even[0]), vdd),
         f"Rde_{name} de_{name}_s de_{name} {SOURCE_OHMS}",
@@ -152,8 +154,9 @@ def latch_state(name, even_level, odd_level, vdd):
             f"v(xmux_{name}.xo)={(1 - odd_level) * vdd:.4f}"]
 
 
-def tx_clock_sources(vdd):
-    high = PERIOD / 2 - EDGE
+def tx_clock_sources(vdd, duty=0.5):
+    """TX clock pair, txclk high for duty of the period at mid-rail and txclkb its complement."""
+    high = duty * PERIOD - EDGE
     return [
         f"Vtxclk txclk_s 0 PULSE(0 {vdd} {T0:.4e} {EDGE:.3e} {EDGE:.3e} {high:.6e} {PERIOD:.6e})",
         "Rtxclk txclk_s txclk 25",
@@ -275,13 +278,13 @@ def route_line(mode):
             f"{MODES[mode]['subckt']}")
 
 
-def transmit_all(vdd, victim, neighbours, segments, driven=LANE_NAMES, idle_ohms=50):
+def transmit_all(vdd, victim, neighbours, segments, driven=LANE_NAMES, idle_ohms=50, duty=0.5):
     """Victim, both neighbours and the clock pair, each through tx_mux and tx_driver.
 
     A lane left out of driven is idle, and its near end sees idle_ohms to ground in place of its
     quiet driver, to keep characterisation runs short.
     """
-    lines = tx_clock_sources(vdd)
+    lines = tx_clock_sources(vdd, duty)
     streams = {"v": victim, "n1": neighbours[0], "n2": neighbours[1]}
     supply = {"v": "vdd_lane", "n1": "vdd_agg", "n2": "vdd_agg", "cp": "vdd_clk", "cn": "vdd_clk"}
     for name in LANE_NAMES:
@@ -290,7 +293,7 @@ def transmit_all(vdd, victim, neighbours, segments, driven=LANE_NAMES, idle_ohms
             continue
         if name in streams:
             stream = streams[name]
-            lines += data_sources(name, stream, vdd) if stream is not None \
+            lines += data_sources(name, stream, vdd, duty) if stream is not None \
                 else constant_sources(name, 0, 0, vdd)
         else:
             lines += constant_sources(name, 1, 0, vdd) if name == "cp" else constant_sources(name, 0, 1, vdd)
@@ -354,17 +357,18 @@ def tap_loads(spd_clock=None):
     return lines
 
 
-def link_deck(corner, mode, title, victim, neighbours, driven=LANE_NAMES, idle_ohms=50):
+def link_deck(corner, mode, title, victim, neighbours, driven=LANE_NAMES, idle_ohms=50,
+              duty=0.5):
     """Deck lines from the title to the far-end pads: transmitters, route and five rx_pads."""
     lines = deck_prologue(corner, title, mode) + supplies(corner.vdd)
     lines += transmit_all(corner.vdd, victim, neighbours, MODES[mode]["segments"], driven=driven,
-                          idle_ohms=idle_ohms)
+                          idle_ohms=idle_ohms, duty=duty)
     lines.append(route_line(mode))
     return lines + far_end(mode)
 
 
-def lane_deck(corner, mode, title, victim, neighbours, codes, stop, save, wavefile):
-    lines = link_deck(corner, mode, title, victim, neighbours)
+def lane_deck(corner, mode, title, victim, neighbours, codes, stop, save, wavefile, duty=0.5):
+    lines = link_deck(corner, mode, title, victim, neighbours, duty=duty)
     lines += receive_clock(codes["dac"], codes["phase"], codes["deskew"], codes["load"],
                            codes["spd"])
     lines += slicers(codes["ref"])

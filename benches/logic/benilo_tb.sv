@@ -737,8 +737,11 @@ module benilo_tb;
     u_model.lane_defect[3] = 1;
     reset_both(1'b0);
 
-    // Select the short route before the first training ends; the mode change restarts it
+    // Select the short route once both resets are through their synchronisers; the mode change
+    // restarts the training
     if (route_name == "short") begin
+      repeat (4) @(posedge clk_tx_word);
+      repeat (4) @(posedge clk_word);
       tx_write(4'd0, 16'h0003);
       rx_write(4'd0, 16'h0000);
     end
