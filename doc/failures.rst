@@ -19,6 +19,9 @@ Crowbar setting the falling edge
 Two-inverter stagger
   Leg b was first driven from a delayed copy of the leg-a buffer output through two more inverters. The lag came out at 115 ps, longer than each leg's own edge, and the pad showed a shelf at mid-level where the crossing is taken. Leg b now has its own half-strength buffer driven from the same input stage, which lags by about 60 ps and gives a smooth edge.
 
+Short route with two equal segments
+  With eight equal segments of 400 ohm, the two that drive the short route made a 200 ohm source. The unterminated route then rang and held each neighbour's crosstalk for a long time, 139 to 203 mV a neighbour at the far end, and with ref at 0.55 V the model's crosstalk took 0.32 UI of the eye at ss_hot (0.50 UI left of 0.82 alone). The training on the model of the short route at ss_hot found an error-free window of at most 10 deskew codes on 11 lanes and none on 5 more, so it called more than one lane broken and stopped on its repair flag, and the lane had no codes to run on. Segments 0 and 1 are now two units each and the other six two thirds of a unit, so all eight still make 50 ohm (52.8 and 51.1 ohm at tt) and the short-mode pair makes about 100 ohm (114 and 107 ohm into 50 ohm at tt). At ss_hot the crosstalk then takes 0.17 UI, and every lane trains with a window of 29 to 34 codes. The long route's levels and crosstalk moved by less than 2 mV.
+
 Clocked-inverter mux
   The first 2:1 mux used two clocked inverters with the clock devices next to the output. The clock-to-out delay moved by 10 ps with the bit sent two UI earlier, from charge left on the inner stack nodes. The mux is now a pair of transmission gates driven by static inverters from each latch, with no data-dependent delay left in the simulation.
 
