@@ -6,7 +6,7 @@ PYTHON ?= python3
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: deps test unit signoff layout ring-plot lane params crossed drift ring deskew spd slicer model logic routes clean
+.PHONY: deps test unit signoff layout ring-plot lane params crossed drift flow ring deskew spd slicer model logic routes clean
 
 # Project tests, then the whole sign-off run of every configuration
 test: unit signoff
@@ -48,6 +48,12 @@ crossed:
 
 drift:
 	$(PYTHON) benches/drift.py
+
+# Both logic tops through ORFS on sky130hd, then pictures of the routed tops; benilo_rx does not
+# close at 6.0 ns yet and takes over an hour, so this is not a CI bench
+flow:
+	$(PYTHON) flow/run.py build/flow
+	$(PYTHON_EXE) scripts/plot_routed.py build/flow
 
 # One bench at one corner (CORNER=tt, ss_hot or ff_cold)
 CORNER ?= tt

@@ -424,3 +424,15 @@ Idle ring without its load
 
 Supply-drift deck stopped at a neighbour's clamp
    The first drift deck held the victim's data and the whole clock path, and at tt it stopped on "timestep too small" at an idle neighbour pad's clamp under all three solver attempts, before the clamp's sidewall was folded into its area. The clock and data paths now run as separate decks.
+
+Logic flow
+----------
+
+Full-adder cells in synthesis
+  The first synthesis of benilo_rx mapped every adder onto the kit's full-adder cells, the flow's default. Each carry stage took about 1.05 ns at ss, 1.60 V, 100 C, so ring_tune's midpoint rippled for 7 ns and the worst path before placement missed the 6.0 ns word clock by 4.8 ns. Adders are now left to ABC, which maps with the typical Liberty and is given a shorter target. With a 3.0 ns target the same path missed by 1.5 ns before placement, and the worst by 2.1 ns.
+
+Stalled routing in benilo_tx
+  At 35% utilisation with no cell padding, detailed routing of benilo_tx stuck at 10 met1 shorts and spacing errors in one place, and each pass took about 5 minutes on two threads. With two sites of padding in global placement, one in detailed placement and 30% utilisation, it routed clean in five passes.
+
+benilo_rx misses the 6.0 ns word clock (attempt 1, open)
+  benilo_rx synthesises to 22,085 cells (3,618 flops, 211.8k um2) and was placed at 50% utilisation on a 654.9 um die. After clock-tree repair (8.7 minutes) and global routing with repair (15.4 minutes) its worst setup slack at ss, 1.60 V, 100 C with the 5% derate was about -2.5 ns (minimum period 8.78 ns against 6.0), and the clk_fwd counter missed 1.667 ns by 0.7 ns. Detailed routing was stopped in its first pass, at 4,085 violations after 11 minutes. The worst paths run from word_align's word-delay mux through the lane map and the PRBS checkers into a 32-input OR (-4.5 ns before repair), through eye_search's width and centre arithmetic across 17 lanes, through ring_tune's midpoint adder, and from the reset synchroniser into 3,600 reset pins through a 13-buffer chain. The fix is a pipeline stage on each of those paths (registered lane-map output before the checkers, registered widths and midpoint, a reset tree or one synchroniser a block) and a counter for clk_fwd without a carry chain; each changes cycle timing, so the logic bench must pass again. Not done yet: the flow rows stand in signoff/pending and the flow is a make target, not a CI bench.

@@ -1,0 +1,25 @@
+# Worst slack at each corner
+
+# Summary lines for the bench, then the worst path of each check for the reader
+set report $::env(REPORTS_DIR)/6_corners.rpt
+set paths $::env(REPORTS_DIR)/6_corners_paths.rpt
+set file [open $report w]
+foreach corner $::env(CORNERS) {
+  foreach {side check} {max setup min hold} {
+    set slack [sta::time_sta_ui [sta::worst_slack_scene [sta::find_scene $corner] $side]]
+    puts $file "== $corner $check"
+    if {abs($slack) > 1e6} {
+      puts $file "worst slack $side INF"
+    } else {
+      puts $file "worst slack $side [format %.4f $slack]"
+    }
+  }
+}
+close $file
+
+close [open $paths w]
+foreach corner $::env(CORNERS) {
+  foreach side {max min} {
+    report_checks -scenes $corner -path_delay $side -fields {slew cap fanout} -digits 3 >> $paths
+  }
+}

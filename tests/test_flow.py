@@ -1,0 +1,115 @@
+"""Flow bench: reading the final reports of both tops"""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "flow"
+CLOCKS = {"tx": "clk_tx_word", "rx": "clk_word"}
+sys.path.insert(0, str(ROOT / "flow"))
+
+import figures  # noqa: E402
+import run  # noqa: E402
+
+
+def case(name):
+    return (CASES / name).read_text()
+
+
+def top(name):
+    found = figures.corner_slacks(case(f"corners_{name}.rpt"))
+    found.update(figures.route_figures(case(f"route_{name}.log")))
+    found.update(figures.sdc_figures(case(f"final_{name}.sdc"), CLOCKS[name]))
+    return found
+
+
+def test_corner_report_is_read():
+    slacks = figures.corner_slacks(case("corners_rx.rpt"))
+    assert slacks == {"setup_slack_slow_ns": 0.4107, "hold_slack_slow_ns": 0.2205,
+                      "setup_slack_fast_ns": 3.0106, "hold_slack_fast_ns": 0.0608}
+
+
+def test_route_log_is_read():
+    route = figures.route_figures(case("route_rx.log"))
+    # the last of several detailed-route passes counts
+    assert route["drc_violations"] == 3
+    assert route["antenna_violations"] == 2
+    assert route["cell_area_um2"] == 248731
+    assert route["utilisation_pct"] == 58
+
+
+def test_sdc_is_read():
+    sdc = figures.sdc_figures(case("final_tx.sdc"), "clk_tx_word")
+    assert sdc["period_ns"] == pytest.approx(13.333)
+    assert sdc["derate_pct"] == pytest.approx(5.0)
+    # a weaker late derate is the one reported
+    weak = case("final_tx.sdc").replace("-late 1.0500", "-late 1.0200")
+    assert figures.sdc_figures(weak, "clk_tx_word")["derate_pct"] == pytest.approx(2.0)
+
+
+def test_worst_is_picked_in_both_orders():
+    tx, rx = top("tx"), top("rx")
+    for tops in ({"benilo_tx": tx, "benilo_rx": rx}, {"benilo_rx": rx, "benilo_tx": tx}):
+        bench = figures.combine(tops)
+        assert bench["setup_slack_slow_ns"] == 0.4107
+        assert bench["hold_slack_slow_ns"] == 0.1502
+        assert bench["setup_slack_fast_ns"] == 3.0106
+        assert bench["hold_slack_fast_ns"] == 0.0608
+        assert bench["period_ns"] == pytest.approx(13.333)
+        assert bench["derate_pct"] == pytest.approx(5.0)
+        assert bench["drc_violations"] == 3
+        assert bench["antenna_violations"] == 2
+        assert bench["core_area_um2"] == 248731 + 36575
+
+
+@pytest.mark.parametrize("section", ["== slow setup", "== fast hold"])
+def test_missing_corner_section_fails(section):
+    text = case("corners_tx.rpt")
+    lines = text.splitlines()
+    index = lines.index(section)
+    del lines[index:index + 2]
+    with pytest.raises(figures.ReportError):
+        figures.corner_slacks("\n".join(lines))
+
+
+@pytest.mark.parametrize("old, new", [
+    ("worst slack max 0.4107", "worst slack max INF"),
+    ("worst slack min 0.0608", "worst slack max 0.0608"),
+    ("worst slack min 0.2205", "worst slack min 0.2205 ns"),
+])
+def test_garbled_corner_line_fails(old, new):
+    text = case("corners_rx.rpt")
+    assert old in text
+    with pytest.raises(figures.ReportError):
+        figures.corner_slacks(text.replace(old, new))
+
+
+@pytest.mark.parametrize("line", ["Number of violations", "ANT-0002", "Design area"])
+def test_missing_route_figure_fails(line):
+    text = "\n".join(row for row in case("route_rx.log").splitlines() if line not in row)
+    with pytest.raises(figures.ReportError):
+        figures.route_figures(text)
+
+
+def test_garbled_route_line_fails():
+    text = case("route_rx.log").replace("Number of violations = 3.", "Number of violations = x3.")
+    with pytest.raises(figures.ReportError):
+        figures.route_figures(text)
+
+
+def test_missing_derate_or_clock_fails():
+    text = case("final_tx.sdc")
+    no_early = "\n".join(row for row in text.splitlines() if "-early" not in row)
+    with pytest.raises(figures.ReportError):
+        figures.sdc_figures(no_early, "clk_tx_word")
+    with pytest.raises(figures.ReportError):
+        figures.sdc_figures(text, "clk_word")
+    with pytest.raises(figures.ReportError):
+        figures.sdc_figures(text.replace("-late 1.0500", "-late 1.05x"), "clk_tx_word")
+
+
+def test_missing_report_file_fails(tmp_path):
+    with pytest.raises(figures.ReportError, match="is missing"):
+        run.read_top("benilo_tx", tmp_path)
