@@ -6,7 +6,7 @@ PYTHON ?= python3
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: deps test unit signoff layout ring-plot lane params crossed drift flow ring deskew spd slicer model logic routes clean
+.PHONY: deps test unit signoff layout ring-plot lane params crossed drift slicer-cm tx-duty flow ring deskew spd slicer model logic routes clean
 
 # Project tests, then the whole sign-off run of every configuration
 test: unit signoff
@@ -48,6 +48,15 @@ crossed:
 
 drift:
 	$(PYTHON) benches/drift.py
+
+# Slicer common-mode sweep at ss, 1.71 V, -40 C, then the short-route lane there; the lane runs
+# even when a sweep point fails, and both results count
+slicer-cm:
+	python3 benches/slicer_cm.py; sweep=$$?; python3 benches/lane_at.py short --corner ss_cold --workdir build/slicer_cm/lane && exit $$sweep
+
+# Long-route lane at tt with the TX serialiser clock at 45/55 and 55/45 duty cycle
+tx-duty:
+	python3 benches/lane_at.py long --corner tt --tx-duty 0.45,0.55 --workdir build/tx_duty
 
 # Both logic tops through ORFS on sky130hd, then pictures of the routed tops; benilo_rx does not
 # close at 6.0 ns yet and takes over an hour, so this is not a CI bench

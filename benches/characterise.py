@@ -630,16 +630,23 @@ def adler_parameters(detunings, latencies, below, above):
             "slope": float(slope)}
 
 
-def lock_brackets(detunings, locked):
-    """Largest locked and smallest unlocked detuning magnitude below and above zero."""
+def lock_brackets(detunings, locked, open_ends=(False, False)):
+    """Largest locked and smallest unlocked detuning magnitude below and above zero.
+
+    On a side marked open the sweep reached the end of the DAC's range, and where every code
+    there locks, the largest locked detuning stands for both, as a lower bound of the range.
+    """
     df = np.asarray(detunings, dtype=float)
     locked = np.asarray(locked, dtype=bool)
     brackets = []
-    for side in (df < 0, df > 0):
+    for side, open_end in zip((df < 0, df > 0), open_ends):
         inside = np.abs(df[side & locked])
         outside = np.abs(df[side & ~locked])
         if inside.size == 0:
             fail("no code locks on one side of zero detuning")
+        if outside.size == 0 and open_end:
+            brackets.append((float(inside.max()), float(inside.max())))
+            continue
         if outside.size == 0:
             fail("every code on one side of zero detuning locks, so the lock range is not bounded")
         if outside.min() <= inside.max():
@@ -1137,7 +1144,9 @@ def lock_figures(sweep, codes, values, clock, target):
         detunings.append(df)
         locked.append(state)
         latencies.append(latency)
-    below, above = lock_brackets(detunings, locked)
+    swept = sorted(sweep)
+    open_ends = (swept[0] - LOCK_CODE_STEP < 0, swept[-1] + LOCK_CODE_STEP > 255)
+    below, above = lock_brackets(detunings, locked, open_ends)
     lock_below, lock_above = 0.5 * sum(below), 0.5 * sum(above)
     chosen = np.array(locked)
     fit = adler_parameters(np.array(detunings)[chosen], np.array(latencies)[chosen], lock_below,
