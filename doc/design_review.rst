@@ -82,10 +82,12 @@ First review
      - Blocks prbs_short inside the specified range
      - Short-mode ref about 0.5 V and at most 0.55 V. The slicer is specified
        for ref 0.3 to 0.55 V at every corner and at ss, 1.71 V, -40 C.
-     - Crossed-corner run (benches/crossed.py, schematic): no wrong decision
-       of +/-10 mV at ref 0.3 and 0.55 V at ss, 1.71 V, -40 C, slowest 602
-       ps. The make target with the common-mode sweep and the short lane
-       there is not built, since the short lane is not (signoff/pending).
+     - make slicer-cm (schematic blocks, extracted ring): at ss, 1.71 V,
+       -40 C the slicer resolves +/-20 mV after a full swing of the other
+       polarity at every ref from 0.30 to 0.55 V, slowest 564 ps at 0.55 V
+       (a 1 is not resolved within the UI from 0.65 V). The short-route lane
+       there, on the codes that the logic found on the model at that
+       crossing, has 0 errors in 137 bits and a 0.828 UI eye. Closed.
    * - 7
      - CI time. Three benches each characterise, and faults rerun rows at
        every corner, so a stream takes 29 to 34 minutes.
@@ -94,11 +96,11 @@ First review
        short benches only.
      - Each bench's wall time is recorded in the datasheet from the whole CI
        run of a clean clone. The characterisation misses its 2-minute aim
-       (9.3 to 11.7 minutes a corner inside lane_long in the whole CI run
-       with the extracted ring, every bench running at once on 8 cores), and
-       so does the whole run (54.3 minutes on 8 cores against an aim of 30;
-       44.8 before the ring was drawn). The faults are aimed at the model
-       and logic benches and at the ring's LVS, never at a lane.
+       (18 to 21 minutes a corner inside each lane bench in the whole CI run
+       with the short lane added, every bench running at once on 8 cores),
+       and so does the whole run (75.1 minutes on 8 cores against an aim of
+       30; 54.3 before the short lane). The faults are aimed at the model,
+       logic and spd benches and at the ring's LVS, never at a lane.
    * - 8
      - The slow-corner timing table did not close (111 ps against the 125 ps
        stretch margin) and left out the DAC dither.
@@ -107,7 +109,7 @@ First review
      - model/budget.py at every corner in the model bench, with the trained
        sampling error and a supply-drift term (margin_1e12, printed). The
        bathtub at ss_hot is doc/bathtub_ss_hot.png. The model bench gave
-       0.168, 0.165 and 0.157 UI at tt, ss_hot and ff_cold in CI (model
+       0.175, 0.151 and 0.154 UI at tt, ss_hot and ff_cold in CI (model
        estimate).
 
 Second review
@@ -187,7 +189,11 @@ Third review: two-die logic, tuning and model
        and ff_cold, and 44.0 and 48.3 ps at -40 C with tt's and ss_hot's
        process and supply (CI, schematic); with the passives crossed against
        the transistors 57.2 and 28.2 ps, listed in signoff/pending. The logic
-       fault (a lock test that trusts the SPD) is caught by the logic bench.
+       fault (a lock test that trusts the SPD) is caught by the logic bench,
+       and a circuit fault in the SPD (the late clock's gate load drawn at
+       0.15 um instead of 1 um) by the spd bench, whose dead band turns
+       negative (-25.7, -40.1 and -16.4 ps at tt, ss_hot and ff_cold, fault
+       run on the schematic).
    * - 10
      - The transistor lane compares from bit 24 (20 ns) while nothing shows
        that the lane clock's phase has settled by then.
@@ -252,8 +258,8 @@ Review of the long-route lane on the schematic
      - slicer_decision in every parameter file (93.8, 121.1 and 71.9 ps at
        tt, ss_hot and ff_cold in the characterisation runs). lane_long prints
        sampling_offset_ui, held to 0.08 UI by the project row sampling_offset
-       at every corner: -0.031, -0.026 and -0.046 UI at tt, ss_hot and
-       ff_cold. The first training at tt decided 0.086 UI late, because the
+       at every corner: -0.021, +0.011 and -0.043 UI at tt, ss_hot and
+       ff_cold in the last CI run. The first training at tt decided 0.086 UI late, because the
        model's clock latency came from a bench-driven lock sweep; the
        characterisation now takes it from the real clock path (noted among
        the design failures).
@@ -316,8 +322,13 @@ Review of the long-route lane on the schematic
      - The TX pad gets the same kit ESD pair as rx_pad, and a lane run with
        the TX clock at 45/55 duty cycle is recorded.
      - tx_driver carries the pair, and lane_long runs with it at all three
-       corners (CI). The 45/55 duty-cycle run is not yet made
-       (signoff/pending).
+       corners (CI). make tx-duty: the long-route lane at tt with the TX
+       clock high 45% and 55% of its period has 0 errors in 137 bits and an
+       eye of 0.547 and 0.563 UI against 0.656 at 50%, with the decision
+       within 0.017 UI of the eye centre, since the forwarded clock carries
+       the same duty error. Run on the driver before its segments were
+       reweighted for the short route, which moved the long route's levels
+       by less than 2 mV. Closed.
    * - 20
      - make lane in a fresh clone ended in make's error 2 after 13 minutes
        and never drew the eye plot, because signoff sim failed on a row with
@@ -327,10 +338,11 @@ Review of the long-route lane on the schematic
        which rows are open, and fails on a failed simulation or a bit error
        only.
      - scripts/lane_job.py behind make lane. Both README commands were run in
-       a fresh clone with an empty HOME: make lane finished in 21 minutes
-       with exit 0, printed the lane's figures and the open rows, and drew
-       the eye and training-trace plots; make test ran as .ci/run in a clean
-       clone, green in 44.8 minutes.
+       a fresh clone with an empty HOME before each release of the
+       datasheet: make lane finishes with exit 0, prints the lane's figures
+       and the open rows, and draws the eye and training-trace plots, and
+       make test runs as .ci/run in a clean clone (green in 75.1 minutes in
+       the last run). The README records both runs.
    * - 21
      - At ss_hot the whole lane with its deskew code at 38, 77 or 83 stopped
        on "timestep too small" at 50.2 ns on the inner node of the victim

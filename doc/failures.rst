@@ -404,6 +404,12 @@ SPD bracket too narrow
 Lane clock placed 96 ps early by the model
    On the first training at tt the transistor lane decided 0.086 UI after its eye centre while the model put lane 8 0.029 UI before it. The lane clock's latency had been taken as clk_rx's output latency on the real clock path plus the ring's offset from a lock sweep driven from the bench into clk_rx, and that sweep put p0 50 ps early against clk_rx's output and tap 3 52 ps early against tap 0 (634 ps on the real path against 582 ps). A run of the real clock path at the trained codes found both. The clock-path run now locks the ring at the code nearest 600 MHz with the phase mux and the tap loads in place, and gives the absolute latency, the tap spacing and the mux delay; the bench-driven sweep gives only the lock range and the phase's slope.
 
+Ring run cut short at ss, 1.71 V, -40 C
+  Each ring session runs its codes from the top down, 48 codes apart, and sets each run from the period of the code before it with a ratio of 1.5. At ss, 1.71 V, -40 C code 0 runs at 203 MHz against 360 MHz at code 48, so the run at code 0 ended before its fourth rising edge and the characterisation stopped. The ratio is now 2.0, which only lengthens the runs.
+
+Lock range not bounded at the top of the DAC
+  At ss, 1.71 V, -40 C every swept code above the centre locked, up to code 248 at +77.1 MHz of detuning (f(255) 681.6 MHz), so the lock sweep had no unlocked code on that side and the characterisation stopped. Where the sweep reaches the end of the DAC's range and every code there locks, the largest locked detuning is now taken as the lock range on that side, a lower bound of it.
+
 Benches
 -------
 
