@@ -6,10 +6,10 @@
 import sys
 from pathlib import Path
 
-import klayout.db as db
-import klayout.lay as lay
-
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+import gds_picture  # noqa: E402
+
 GDS = ROOT / "build" / "layout" / "ilo_ring.gds"
 PNG = ROOT / "doc" / "ring_layout.png"
 
@@ -31,39 +31,12 @@ def main():
     if not gds.is_file():
         raise SystemExit(f"plot_ring_layout: {gds} is missing (run make layout)")
 
-    # load the layout and read its size
-    layout = db.Layout()
-    layout.read(str(gds))
-    top = layout.top_cell()
-    box = top.dbbox()
-    print(f"plot_ring_layout: {top.name} is {box.width():.2f} um by {box.height():.2f} um, "
+    # read its size, then draw the chosen layers
+    name, box = gds_picture.size(gds)
+    print(f"plot_ring_layout: {name} is {box.width():.2f} um by {box.height():.2f} um, "
           f"{box.width() * box.height():.0f} um2")
-
-    # show the chosen layers, each in its own colour
-    view = lay.LayoutView()
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "false")
-    view.load_layout(str(gds), False)
-    view.clear_layers()
-    for name, number, datatype, colour, stipple in LAYERS:
-        props = lay.LayerPropertiesNode()
-        props.name = name
-        props.source = f"{number}/{datatype}@1"
-        props.fill_color = colour
-        props.frame_color = colour
-        props.dither_pattern = stipple
-        props.transparent = False
-        view.insert_layer(view.end_layers(), props)
-    view.max_hier()
-    view.zoom_box(box.enlarged(1.0, 1.0))
-
-    # write a small picture
-    width = 1200
-    height = int(width * (box.height() + 2.0) / (box.width() + 2.0))
-    view.save_image(str(png), width, height)
+    gds_picture.save_picture(gds, LAYERS, png, 1200, 1.0)
     print(f"plot_ring_layout: wrote {png}")
-
 
 if __name__ == "__main__":
     main()

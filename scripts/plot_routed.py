@@ -7,10 +7,10 @@
 import sys
 from pathlib import Path
 
-import klayout.db as db
-import klayout.lay as lay
-
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+import gds_picture  # noqa: E402
+
 FLOW = ROOT / "build" / "flow"
 TOPS = ("benilo_tx", "benilo_rx")
 WIDTH = 640
@@ -26,34 +26,9 @@ LAYERS = [
 
 
 def plot(gds, png):
-    layout = db.Layout()
-    layout.read(str(gds))
-    box = layout.top_cell().dbbox()
-    print(f"plot_routed: {layout.top_cell().name} is {box.width():.1f} um by "
-          f"{box.height():.1f} um")
-
-    # show the metal layers, each in its own colour
-    view = lay.LayoutView()
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "false")
-    view.load_layout(str(gds), False)
-    view.clear_layers()
-    for name, number, datatype, colour, stipple in LAYERS:
-        props = lay.LayerPropertiesNode()
-        props.name = name
-        props.source = f"{number}/{datatype}@1"
-        props.fill_color = colour
-        props.frame_color = colour
-        props.dither_pattern = stipple
-        props.transparent = False
-        view.insert_layer(view.end_layers(), props)
-    view.max_hier()
-    view.zoom_box(box.enlarged(2.0, 2.0))
-
-    # write a small picture
-    height = int(WIDTH * (box.height() + 4.0) / (box.width() + 4.0))
-    view.save_image(str(png), WIDTH, height)
+    name, box = gds_picture.size(gds)
+    print(f"plot_routed: {name} is {box.width():.1f} um by {box.height():.1f} um")
+    gds_picture.save_picture(gds, LAYERS, png, WIDTH, 2.0)
     print(f"plot_routed: wrote {png}, {png.stat().st_size // 1024} kB")
 
 
