@@ -606,14 +606,16 @@ stand in `signoff/pending` the verdict is `SIGNOFF OPEN`, which is not a sign-of
 ### Quick start
 
 Train the logic on the model at the typical corner, run the long-route lane on the codes it
-found, and draw the eye and the training trace (about 25 minutes):
+found, and draw the eye and the training trace (about 30 minutes alone on 8 cores):
 
     make lane
 
 The job prints the lane's figures and the rows that are still open. It fails only on a failed
 simulation or a bit error, not on an open row. Both commands were run in a fresh clone with an
 empty HOME on 21 December 2026: `make test` (through `.ci/run`, on commit 1227ea5) passed in
-75.1 minutes with the verdicts under Results, and `make lane` is run in a fresh clone of the final commit.
+75.1 minutes with the verdicts under Results, and `make lane` (on commit 93c8377) finished with
+exit 0 in 45.0 minutes, beside the release check on the same 8 cores, printed the same tt figures
+as the sign-off run and drew both plots.
 
 Run the project's tests and the whole sign-off of both configurations (about 75
 minutes on 8 cores):
