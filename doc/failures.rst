@@ -413,6 +413,9 @@ Lock range not bounded at the top of the DAC
 Benches
 -------
 
+Ring bench timed out at ss_hot
+  With the extracted ring and six lane benches in the sign-off, the ring deck (256 codes) took 27.7 minutes at ss_hot in CI, and in the release check, run beside the main job on the same 8 cores, it passed the 30-minute limit of a deck and gave no value for the ring rows at ss_hot. The ring bench's limit is now 45 minutes, as the deskew bench's. A shorter deck, with fewer codes measured per run, would be the better fix and is not made.
+
 Deskew bench timed out at ss_hot
    In the whole CI run with the extracted ring, the deskew deck at ss_hot reached code 125 of
    127 when its 30-minute limit ran out (28.0 minutes in the run before, 29.9 here), since every

@@ -590,7 +590,17 @@ the decision stays on the eye centre, and the eye loses about the 83 ps of the e
 
 ### Release check
 
-`signoff run --release` is run on both configurations from a clean clone of the final commit; its verdicts are recorded here.
+`signoff run --release` was run on both configurations from a clean clone of commit 93c8377
+(started 06:15 UTC on 21 December 2026, beside `make lane` on the same 8 cores, 80.8 minutes in
+all). Neither a pending row nor an error may stand at a release.
+
+| Configuration | Verdict | What failed |
+|---|---|---|
+| signoff/ilo_ring.toml | SIGNOFF PASS | nothing: DRC, LVS, extraction, ring_fmax_drawn, the rebuilt layout and its fault all pass |
+| signoff/benilo.toml | SIGNOFF FAIL (exit 1) | spec, 25 of 36 items: the eight flow rows, which stand in `signoff/pending` after one recorded attempt and are not out of reach, and ring_fmin, ring_fmax and ring_step at ss_hot, whose deck passed the 30-minute limit and gave no value; its three faults were caught |
+
+Every other figure of that run equals the CI run's under Results. The ring bench's limit is now
+45 minutes; the release check was not run again after that change. benilo is not released.
 
 ## Using the project
 
@@ -673,7 +683,7 @@ lane was added: the unit tests took 2.5, the spec check of signoff/benilo.toml 6
 | characterisation inside lane_long and lane_short | 18.0, 18.0 | 20.9, 20.8 | 19.6, 19.6 |
 | logic (no corner) | 1.9 | | |
 
-Six lane benches and three ring benches take the eight cores first, so the deskew, spd, model and
+The ring deck at ss_hot took 27.7 minutes here and passed the 30-minute limit of a deck in the release check below, so the ring bench's limit is now 45 minutes, as the deskew bench's. Six lane benches and three ring benches take the eight cores first, so the deskew, spd, model and
 slicer benches wait about 30 minutes for a core, and the whole run is set by the lanes and the
 deskew behind them. The characterisation misses its aim of 2 minutes a corner by far: 18 to 21
 minutes inside each lane bench in this run, with every bench at once on 8 cores, against 9 to 12
