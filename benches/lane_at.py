@@ -10,6 +10,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import crossed  # noqa: E402
+from drift import corner_at  # noqa: E402
 from lanedeck import MODES  # noqa: E402
 
 # figures of the lane's summary that the recorded runs report, in order
@@ -24,14 +25,10 @@ def log(message):
 
 def environment(corner_name, workdir, cells):
     """The variables that signoff sim hands a lane bench, for a corner of the crossed set."""
-    corner = crossed.CORNERS[corner_name]
-    workdir.mkdir(parents=True, exist_ok=True)
-    header = workdir / "header.spice"
-    header.write_text("\n".join(crossed.header(corner, os.environ["PDK_ROOT"])) + "\n")
-    (workdir / ".spiceinit").write_text(crossed.SPICEINIT)
-    return dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(cells),
-                SIGNOFF_DIR=str(workdir), SIGNOFF_VDD=str(corner["vdd"]),
-                SIGNOFF_CORNER=corner_name, SPICE_USERINIT_DIR=str(workdir),
+    corner = corner_at(corner_name, crossed.CORNERS[corner_name]["vdd"], workdir, cells)
+    return dict(os.environ, SIGNOFF_HEADER=corner.header, SIGNOFF_NETLIST=corner.netlist,
+                SIGNOFF_DIR=str(corner.workdir), SIGNOFF_VDD=str(corner.vdd),
+                SIGNOFF_CORNER=corner.name, SPICE_USERINIT_DIR=str(corner.workdir),
                 OPENBLAS_NUM_THREADS="1")
 
 
