@@ -203,23 +203,41 @@ module benilo_rx
     .out_o    (mapped)
   );
 
+  // Register the mapped words once, for the data port and for the verify's checkers
+  logic [16:0][15:0] mapped_q;
+
   always_ff @(posedge clk_word_i or negedge rst_n) begin
     if (!rst_n) begin
-      rx_data_o <= '0;
+      mapped_q <= '0;
     end else begin
-      rx_data_o <= mapped[15:0];
+      mapped_q <= mapped;
     end
   end
+
+  assign rx_data_o = mapped_q[15:0];
 
   // PRBS7 checkers, on raw words for the eye search and on mapped words for the verify
   logic              check_aligned, check_clear, check_count;
   logic [16:0][15:0] check_count_value;
 
+  // Copy the checkers' source select into every lane one word later, so that no single register
+  // drives all 272 word muxes; counting starts 8 words after the select changes, and the flow
+  // keeps the copies apart (flow/keep.tcl)
+  logic [16:0] check_aligned_lane_q;
+
+  always_ff @(posedge clk_word_i or negedge rst_n) begin
+    if (!rst_n) begin
+      check_aligned_lane_q <= '0;
+    end else begin
+      check_aligned_lane_q <= {17{check_aligned}};
+    end
+  end
+
   for (genvar lane = 0; lane < 17; lane++) begin : gen_check
     prbs7_check u_check (
       .clk_i   (clk_word_i),
       .rst_ni  (rst_n),
-      .word_i  (check_aligned ? mapped[lane] : rx_word_i[lane]),
+      .word_i  (check_aligned_lane_q[lane] ? mapped_q[lane] : rx_word_i[lane]),
       .clear_i (check_clear),
       .count_i (check_count),
       .error_o (check_error[lane]),
@@ -302,9 +320,21 @@ module benilo_rx
                      detect_flag};
 
   // Status registers, selected lane where it applies
-  logic [4:0] lane;
+  // The selected lane's words are registered before the read mux, because the 17-way selection
+  // and the read mux do not fit one word clock at the cold slow corner; they read one word late.
+  logic [4:0]       lane;
+  logic [1:0][15:0] lane_status_q;
 
   assign lane = (lane_sel > 5'd16) ? 5'd16 : lane_sel;
+
+  always_ff @(posedge clk_word_i or negedge rst_n) begin
+    if (!rst_n) begin
+      lane_status_q <= '0;
+    end else begin
+      lane_status_q[0] <= {2'd0, delay[lane], slip[lane], broken[lane], deskew_code_o[lane]};
+      lane_status_q[1] <= check_count_value[lane];
+    end
+  end
 
   always_comb begin
     status     = '0;
@@ -312,8 +342,8 @@ module benilo_rx
     status[5]  = {lock_count, dac_code_o};
     status[6]  = {band_high, band_low};
     status[7]  = {5'd0, phase_sel_o, 1'b0, spd_code_o};
-    status[8]  = {2'd0, delay[lane], slip[lane], broken[lane], deskew_code_o[lane]};
-    status[9]  = check_count_value[lane];
+    status[8]  = lane_status_q[0];
+    status[9]  = lane_status_q[1];
     status[10] = train_words;
   end
 

@@ -11,11 +11,12 @@ module eye_search (
   output logic [16:0]      broken_o
 );
 
-  // Four words pass before a new code reaches the checker results, the other eight are checked
-  localparam logic [3:0] SettleWords = 4'd4;
+  // Five words pass before a new code reaches the checker results (four through the lanes and
+  // one through the per-lane step copy below), the other seven are checked
+  localparam logic [3:0] SettleWords = 4'd5;
   localparam logic [3:0] DwellWords  = 4'd12;
 
-  typedef enum logic [2:0] {
+  typedef enum logic [3:0] {
     StIdle,
     StPhase,
     StSettle,
@@ -23,7 +24,8 @@ module eye_search (
     StFineLeft,
     StFineRight,
     StWidth,
-    StCentre
+    StCentre,
+    StApply
   } state_e;
 
   state_e             state_q;
@@ -86,6 +88,17 @@ module eye_search (
     end
   end
 
+  // Register the choice, which settles one word after the phase scan, well inside StSettle
+  logic [2:0] chosen_phase_q;
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      chosen_phase_q <= 3'd0;
+    end else begin
+      chosen_phase_q <= chosen_phase;
+    end
+  end
+
   // Right edge window: the eye after the left edge, or the eye the sweep started in
   logic [16:0][4:0] right_window;
 
@@ -100,8 +113,8 @@ module eye_search (
   logic [16:0][7:0] width;
   logic [7:0]       ref_width, ref_width_q;
   logic             ref_valid, ref_valid_q;
-  logic [16:0][7:0] centre;
-  logic [16:0]      centre_ok;
+  logic [16:0][7:0] centre, centre_q;
+  logic [16:0]      centre_ok, centre_ok_q;
 
   always_comb begin
     ref_width = 8'd0;
@@ -133,6 +146,20 @@ module eye_search (
     end
   end
 
+  // Copy the step into every lane one word later, so that no single register drives the code
+  // arithmetic of all 17 lanes; the flow keeps the copies apart (flow/keep.tcl)
+  logic [16:0][4:0] step_lane_q;
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      step_lane_q <= '0;
+    end else begin
+      for (int lane = 0; lane < 17; lane++) begin
+        step_lane_q[lane] <= step_q;
+      end
+    end
+  end
+
   // Codes of the present step
   logic [16:0][6:0] code_d;
 
@@ -140,15 +167,17 @@ module eye_search (
     for (int lane = 0; lane < 17; lane++) begin
       unique case (state_q)
         StCoarse: begin
-          code_d[lane] = {step_q, 2'b00} + (second_q ? 7'd2 : 7'd0);
+          code_d[lane] = {step_lane_q[lane], 2'b00} + (second_q ? 7'd2 : 7'd0);
         end
         StFineLeft: begin
           code_d[lane] = left_valid_q[lane] ?
-                         {left_step_q[lane], 2'b00} + offset[lane] - 7'd4 + 7'(step_q) : 7'd0;
+                         {left_step_q[lane], 2'b00} + offset[lane] - 7'd4 +
+                         7'(step_lane_q[lane]) : 7'd0;
         end
         StFineRight: begin
           code_d[lane] = (right_window[lane] != 5'd0) ?
-                         {right_window[lane], 2'b00} + offset[lane] - 7'd4 + 7'(step_q) : 7'd0;
+                         {right_window[lane], 2'b00} + offset[lane] - 7'd4 +
+                         7'(step_lane_q[lane]) : 7'd0;
         end
         default: begin
           code_d[lane] = 7'd0;
@@ -187,6 +216,8 @@ module eye_search (
       offset_q           <= '0;
       ref_width_q        <= 8'd0;
       ref_valid_q        <= 1'b0;
+      centre_q           <= '0;
+      centre_ok_q        <= '0;
     end else begin
       done_o <= 1'b0;
 
@@ -204,8 +235,9 @@ module eye_search (
       if (state_q == StPhase) begin
         phase_sel_o   <= step_q[2:0];
         deskew_code_o <= '0;
-      end else if (state_q != StIdle && state_q != StWidth && state_q != StCentre) begin
-        phase_sel_o   <= chosen_phase;
+      end else if (state_q != StIdle && state_q != StWidth && state_q != StCentre &&
+                   state_q != StApply) begin
+        phase_sel_o   <= chosen_phase_q;
         deskew_code_o <= code_d;
       end
 
@@ -335,11 +367,18 @@ module eye_search (
           state_q     <= StCentre;
         end
 
-        // Centre every lane and report the broken ones
+        // Centre every lane, registered before it drives the codes
         StCentre: begin
+          centre_q    <= centre;
+          centre_ok_q <= centre_ok;
+          state_q     <= StApply;
+        end
+
+        // Apply the centres and report the broken lanes
+        StApply: begin
           for (int lane = 0; lane < 17; lane++) begin
-            broken_o[lane]      <= !any_pass_q[lane] || !any_fail_q[lane] || !centre_ok[lane];
-            deskew_code_o[lane] <= centre_ok[lane] ? 7'(centre[lane]) : 7'd0;
+            broken_o[lane]      <= !any_pass_q[lane] || !any_fail_q[lane] || !centre_ok_q[lane];
+            deskew_code_o[lane] <= centre_ok_q[lane] ? 7'(centre_q[lane]) : 7'd0;
           end
           done_o  <= 1'b1;
           state_q <= StIdle;

@@ -6,16 +6,28 @@ module fclk_div (
   output logic div_o
 );
 
-  logic [5:0] count_q;
+  // Halve the forwarded clock, so that no carry chain runs at 600 MHz
+  logic half_q;
 
   always_ff @(posedge clk_fwd_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      count_q <= 6'd0;
+      half_q <= 1'b0;
     end else begin
-      count_q <= count_q + 6'd1;
+      half_q <= ~half_q;
     end
   end
 
-  assign div_o = count_q[5];
+  // Count 32 half-rate periods
+  logic [4:0] count_q;
+
+  always_ff @(posedge half_q or negedge rst_ni) begin
+    if (!rst_ni) begin
+      count_q <= 5'd0;
+    end else begin
+      count_q <= count_q + 5'd1;
+    end
+  end
+
+  assign div_o = count_q[4];
 
 endmodule

@@ -24,13 +24,16 @@ module prbs7_check (
     end
   end
 
+  // Keep the last word without a reset, since the next word replaces it
+  always_ff @(posedge clk_i) begin
+    last_q <= word_i;
+  end
+
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      last_q  <= 16'd0;
       error_o <= 1'b0;
       count_o <= 16'd0;
     end else begin
-      last_q  <= word_i;
       error_o <= |(mismatch | long_run);
       if (clear_i) begin
         count_o <= 16'd0;

@@ -45,14 +45,24 @@ module regs #(
     end
   end
 
-  // Read mux
+  // Read data, registered so that the port adds no path through the block
+  logic [15:0] rdata_d;
+
   always_comb begin
     if (addr_i < FlagAddr) begin
-      rdata_o = ctrl_o[addr_i[$clog2(NumCtrl)-1:0]];
+      rdata_d = ctrl_o[addr_i[$clog2(NumCtrl)-1:0]];
     end else if (addr_i == FlagAddr) begin
-      rdata_o = flags_o;
+      rdata_d = flags_o;
     end else begin
-      rdata_o = status_i[addr_i];
+      rdata_d = status_i[addr_i];
+    end
+  end
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      rdata_o <= 16'd0;
+    end else begin
+      rdata_o <= rdata_d;
     end
   end
 
