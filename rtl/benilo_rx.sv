@@ -223,13 +223,17 @@ module benilo_rx
   // Copy the checkers' source select into every lane one word later, so that no single register
   // drives all 272 word muxes; counting starts 8 words after the select changes, and the flow
   // keeps the copies apart (flow/keep.tcl)
-  logic [16:0] check_aligned_lane_q;
+  logic check_aligned_lane_q [17];
 
   always_ff @(posedge clk_word_i or negedge rst_n) begin
     if (!rst_n) begin
-      check_aligned_lane_q <= '0;
+      for (int lane = 0; lane < 17; lane++) begin
+        check_aligned_lane_q[lane] <= 1'b0;
+      end
     end else begin
-      check_aligned_lane_q <= {17{check_aligned}};
+      for (int lane = 0; lane < 17; lane++) begin
+        check_aligned_lane_q[lane] <= check_aligned;
+      end
     end
   end
 
