@@ -58,8 +58,8 @@ slicer-cm:
 tx-duty:
 	python3 benches/lane_at.py long --corner tt --tx-duty 0.45,0.55 --workdir build/tx_duty
 
-# Both logic tops through ORFS on sky130hd, then pictures of the routed tops; benilo_rx does not
-# close at 6.0 ns yet and takes over an hour, so this is not a CI bench
+# Both logic tops through ORFS on sky130hd, as the flow bench runs them, then pictures of the
+# routed tops
 flow:
 	$(PYTHON) flow/run.py build/flow
 	$(PYTHON_EXE) scripts/plot_routed.py build/flow

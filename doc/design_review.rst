@@ -355,3 +355,189 @@ Review of the long-route lane on the schematic
        codes 38, 77 and 83: each ran through on the first KLU attempt (1121,
        1286 and 995 s). The lanes run on the logic's codes at every corner in
        CI.
+
+Review of the trained lane, the drawn ring and the logic
+--------------------------------------------------------
+
+The trained lane, the drawn ring and both controllers were read again from their netlists,
+extraction, lane decks, waveforms and RTL, with short runs outside the sign-off (slicer-pair
+replays of the saved lane waveforms with the clocks shifted, the spd bench with falling tap steps,
+and placement of benilo_rx with OpenSTA at several Liberties). Findings 27 and 38 are closed with
+the logic flow. The others wait for the repairs that follow it, and each stands in
+``signoff/pending`` under its own key until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 26 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its state
+   * - 22
+     - The characterisation runs every clock-path run on the first mode's
+       route, so the short route's model has 5 mm data and a 25 mm clock,
+       and the short lane is trained 25 to 60 ps from failing. Its eye at
+       ref +/-60 mV is 0.590, 0.442 and 0.684 UI against 0.844, 0.797 and
+       0.875 UI at 120 mV about mid-swing.
+     - Costs the short route's margin
+     - Clock path, lock range and locked phase characterised on the mode's
+       own route, the slicer's decision instant at that route's ref, and the
+       short lane judged at ref +/-60 mV.
+     - lane_short's eye and decision instant at ref +/-60 mV, held by a
+       project row, and a recorded short-lane run with the deskew code moved
+       three codes each way. Open, not built (short-route-own-clock).
+   * - 23
+     - The ring's tails are in triode at the trained codes, so the DAC sets a
+       gate voltage rather than a current and the ring moves 0.55 MHz a mV
+       at ss_hot.
+     - Costs margin in silicon
+     - Tails that stay saturated at the top code, or a replica-biased ring
+       supply, and the ring drawn again.
+     - A project row on the clock path's delay against supply. Later work,
+       after the specification is built (ring-tail-saturation).
+   * - 24
+     - The SPD's tap buffer samples a falling tap edge 50 to 90 ps earlier
+       than a rising one. At ss_hot on the trained codes both samplers read
+       high in every period, so data-mode tracking would move the ring at
+       once, and with a falling step at ss, 1.71 V, -40 C the dead band is
+       50.5 ps.
+     - The tracking loop moves the trained ring in data mode
+     - A symmetric tap buffer and a dead band from matched transistor
+       stages, both tap edges and the tap's duty cycle characterised.
+     - spd bench with both tap edges, and both SPD outputs saved in the lane
+       benches. Open, not built (spd-edge-symmetry).
+   * - 25
+     - The unterminated short route rings to 2.07 V and -0.39 V at the pad at
+       ff_cold, so the slicer's input pair sees up to 2.28 V.
+     - Device stress in silicon
+     - Short mode's edge rate or impedance set to keep the pad inside the
+       kit's limits for its 1.8 V devices.
+     - Highest and lowest pad voltage in the lane benches, held by a project
+       row. Open, not built (short-pad-stress).
+   * - 26
+     - Locked tap steps are 187, 205, 205 and 238 ps at tt, and p0 and p4 are
+       high 46.7 and 44.7% of the period, because the injection devices pull
+       them low for half a period.
+     - Minor
+     - The characterisation measures tap spacing and duty cycle, and the
+       model uses both.
+     - Characterisation parameters at three corners. Open, not built
+       (tap-spacing-model).
+   * - 27
+     - clk_word was timed at 6.0 ns at the slow Liberty, a rate that the ss
+       ring cannot reach, while ss at 1.60 V is slower cold than hot. The
+       6-bit clk_fwd counter missed 1.667 ns, ABC built ripple carries from
+       maj3 cells, the register read was combinational and one reset
+       synchroniser drove every flop through a buffer chain.
+     - Blocks every flow row
+     - clk_word timed at 10.8 ns at ss, 1.60 V, 100 C and at ss, 1.60 V,
+       -40 C, and at 6.0 ns at ff, 1.95 V, -40 C in a second timing session;
+       a toggle flop and a 5-bit counter for clk_fwd; maj3 kept out of
+       synthesis; registered read data; no reset on the word pipeline's
+       data flops; a register stage after the framing-word search, after
+       the lane map and after the phase choice.
+     - flow bench in CI (FLOW_RESULT).
+   * - 28
+     - With lane 5 open, a short reset of benilo_tx during the verify or in
+       data mode puts its lane map back while benilo_rx keeps the remap, and
+       the link reports trained with every word wrong.
+     - Silent data corruption
+     - DATA carries the broken lane, benilo_tx holds ack high for 16 words
+       after its reset, and benilo_rx flags an ack without a request.
+     - Logic bench cases for each phase of the verify, the DATA handshake
+       and data mode. Open, not built (tx-reset-lane-map).
+   * - 29
+     - A verify with errors ends training instead of remapping.
+     - A repairable link fails
+     - Errors on exactly one lane in a verify with no remap yet remap that
+       lane and verify again.
+     - Logic bench case. Open, not built (verify-repair).
+   * - 30
+     - The mode-change case prints the short route's sampling phase without
+       judging it, no case reaches the tuning, eye search, bit slip, verify
+       or flush time-outs, out_of_range repeats fwd_slow, and a clock lost
+       during the SPD reference ends in the SPD flag.
+     - Untested paths
+     - The short route's sampling phase judged at 0.08 UI, one case for each
+       time-out, and clock loss in every step flagged as clock loss.
+     - Logic bench. Open, not built (logic-bench-exits).
+   * - 31
+     - A spare with no eye raises no flag.
+     - Minor
+     - A flag.
+     - Logic bench case with the spare open. Open, not built
+       (spare-no-eye-flag).
+   * - 32
+     - Verilator stops with an internal error in regs.sv when both register
+       write enables are tied constant.
+     - Minor, integration
+     - regs.sv elaborates with a constant write enable, or the fault stands
+       as a tool row with its smallest case.
+     - A build test of both tops with the register port tied off. Open, not
+       built (register-port-tied-off).
+   * - 33
+     - The eye scan steps UI/64, so the model and transistor eyes fall in one
+       bin at ss_hot and model_agreement reads 0.0%.
+     - Minor
+     - A scan step of UI/256 or less.
+     - Unit tests of the eye measure and the lane benches. Open, not built
+       (eye-scan-step).
+
+Review of the revised plan
+--------------------------
+
+The plan's changes after the review above were read once more by hand, with the kit's Liberty
+tables and a ring_top run at ss, 1.89 V, -40 C (893.3 MHz on the extraction). The word-clock
+timing per Liberty corner held in every case tried.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 26 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its state
+   * - 34
+     - benilo_tx resets one word after benilo_rx raises req with DATA, then
+       holds ack high, and benilo_rx takes that ack as its answer and enters
+       data mode with the lane maps apart.
+     - Silent data corruption
+     - benilo_tx never acks a command it has not acted on, and benilo_rx
+       takes an ack still high 8 words after it dropped req, or an ack with
+       no request, as the other die's reset.
+     - Logic bench cases with a request outstanding, with ack high and idle
+       just before a request. Open, not built (tx-reset-lane-map).
+   * - 35
+     - Tracking the rising tap edge only makes the SPD reference time out at
+       ff_cold whenever code 0 falls within 617 ps after a rising edge.
+     - Blocks training at ff_cold
+     - Withdrawn: the sweep takes whichever edge it meets first and records
+       its polarity, and tracking follows it.
+     - As built in ring_tune. The symmetric tap buffer that makes both edges
+       alike is part of finding 24 (spd-edge-symmetry).
+   * - 36
+     - A 56-of-64 majority at each of 40 reference codes would take training
+       to 4,710 clocks.
+     - Would fail repair_time
+     - The reference takes 4 decisions a code, and the 56-of-64 rule is for
+       tracking only.
+     - As built. repair_time in the model bench: 1728 clocks at tt (CI).
+       Closed.
+   * - 37
+     - Moving on by half the dead band after the early sampler flips puts
+       both samplers on one side of the crossing.
+     - Costs sampling margin in data mode
+     - spd_code set to the middle of both samplers' flip codes.
+     - As built in ring_tune. spd_split_fraction in the lane benches is not
+       built (spd-edge-symmetry).
+   * - 38
+     - The module table described fclk_div as a 6-bit counter on clk_fwd,
+       about 2.1 ns at ss, 1.60 V, -40 C against 1.667 ns.
+     - Low
+     - A toggle flop and a 5-bit counter on its half-rate output.
+     - fclk_div as built, timed by the flow bench in CI with the half-rate
+       clock declared after the tree (FLOW_FCLK).

@@ -443,5 +443,14 @@ Full-adder cells in synthesis
 Stalled routing in benilo_tx
   At 35% utilisation with no cell padding, detailed routing of benilo_tx stuck at 10 met1 shorts and spacing errors in one place, and each pass took about 5 minutes on two threads. With two sites of padding in global placement, one in detailed placement and 30% utilisation, it routed clean in five passes.
 
-benilo_rx misses the 6.0 ns word clock (attempt 1, open)
-  benilo_rx synthesises to 22,085 cells (3,618 flops, 211.8k um2) and was placed at 50% utilisation on a 654.9 um die. After clock-tree repair (8.7 minutes) and global routing with repair (15.4 minutes) its worst setup slack at ss, 1.60 V, 100 C with the 5% derate was about -2.5 ns (minimum period 8.78 ns against 6.0), and the clk_fwd counter missed 1.667 ns by 0.7 ns. Detailed routing was stopped in its first pass, at 4,085 violations after 11 minutes. The worst paths run from word_align's word-delay mux through the lane map and the PRBS checkers into a 32-input OR (-4.5 ns before repair), through eye_search's width and centre arithmetic across 17 lanes, through ring_tune's midpoint adder, and from the reset synchroniser into 3,600 reset pins through a 13-buffer chain. The fix is a pipeline stage on each of those paths (registered lane-map output before the checkers, registered widths and midpoint, a reset tree or one synchroniser a block) and a counter for clk_fwd without a carry chain; each changes cycle timing, so the logic bench must pass again. Not done yet: the flow rows stand in signoff/pending and the flow is a make target, not a CI bench.
+benilo_rx misses the 6.0 ns word clock (attempt 1)
+  benilo_rx synthesises to 22,085 cells (3,618 flops, 211.8k um2) and was placed at 50% utilisation on a 654.9 um die. After clock-tree repair (8.7 minutes) and global routing with repair (15.4 minutes) its worst setup slack at ss, 1.60 V, 100 C with the 5% derate was about -2.5 ns (minimum period 8.78 ns against 6.0), and the clk_fwd counter missed 1.667 ns by 0.7 ns. Detailed routing was stopped in its first pass, at 4,085 violations after 11 minutes. The worst paths run from word_align's word-delay mux through the lane map and the PRBS checkers into a 32-input OR (-4.5 ns before repair), through eye_search's width and centre arithmetic across 17 lanes, through ring_tune's midpoint adder, and from the reset synchroniser into 3,600 reset pins through a 13-buffer chain. The fix is a pipeline stage on each of those paths (registered lane-map output before the checkers, registered widths and midpoint, a reset tree or one synchroniser a block) and a counter for clk_fwd without a carry chain; each changes cycle timing, so the logic bench must pass again. The plan then timed clk_word at the ring's top frequency at each Liberty corner (10.8 ns at ss, 1.60 V, 100 C and -40 C, 6.0 ns at ff, 1.95 V, -40 C).
+
+Fast corner made again in the flow's session
+  The first corner report read the constraints a second time as an OpenSTA mode with clk_word at 6.0 ns, inside the flow's final step. OpenROAD stopped on signal 11 in makeClock, and the same commands outside the flow lost the default mode's fast scene. The fast corner is now timed in a session of its own on the routed database and its extraction (flow/fast_corner.tcl), with the constraints read once.
+
+benilo_rx congested at 50% utilisation (attempt 2)
+  With the clk_fwd divider, registered reads and no reset on the word pipeline, benilo_rx came to 23,027 cells. Placed at 50% with the flow's default met1 reserve of 20%, global routing used 67% of met1 and 69% of met2, and the detailed router still had 10,349 violations at 70% of its first pass after 8 minutes on six threads, mostly met1 shorts; the run was stopped. Its global-route estimate at ss, 1.60 V, -40 C was -0.35 ns, on the PRBS checkers behind the lane map, the phase choice and the framing-word search. Each of those paths got a register stage, and the block went to 40% utilisation.
+
+benilo_rx slower on its extraction than on its global route (attempt 3)
+  At 40% (a 734 um die) benilo_rx routed clean in five passes and two antenna repairs, 26 minutes of detailed routing on four threads, with 19,355 violations after the first pass. Its global-route estimate with repair was +0.05 ns at ss, 1.60 V, -40 C, but the extracted routing gave -0.59 ns there: the eye search's step register drove the code arithmetic of all 17 lanes through six buffers, about 5 ns. The step and the checkers' source select are now copied into every lane one word later (the eye search waits five words instead of four after a code change), the eye centres are registered before they drive the codes, setup is repaired to 0.3 ns past zero, and half of met1 is reserved for pin access, which halved the first pass's violations (11,701).

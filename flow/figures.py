@@ -2,8 +2,11 @@
 
 import re
 
-CORNERS = ("slow", "fast")
+CORNERS = ("slow", "cold", "fast")
 CHECKS = ("setup", "hold")
+
+# The bench's slow figures are the worse of the stock slow corner and the cold one
+REPORTED = {"slow": ("slow", "cold"), "fast": ("fast",)}
 NUMBER = r"(-?\d+(?:\.\d+)?)"
 
 SECTION = re.compile(r"^== (\S+) (\S+)$")
@@ -111,10 +114,10 @@ def combine(tops):
     if not values:
         raise ReportError("no top was reported")
     figures = {}
-    for corner in CORNERS:
+    for reported, corners in REPORTED.items():
         for check in CHECKS:
-            name = f"{check}_slack_{corner}_ns"
-            figures[name] = min(top[name] for top in values)
+            figures[f"{check}_slack_{reported}_ns"] = min(
+                top[f"{check}_slack_{corner}_ns"] for top in values for corner in corners)
     figures["derate_pct"] = min(top["derate_pct"] for top in values)
     figures["period_ns"] = max(top["period_ns"] for top in values)
     figures["drc_violations"] = sum(top["drc_violations"] for top in values)

@@ -17,25 +17,34 @@ sys.path.insert(0, str(ROOT / "flow"))
 import figures  # noqa: E402
 
 TOPS = {"benilo_tx": "clk_tx_word", "benilo_rx": "clk_word"}
-THREADS = 2
+THREADS = {"benilo_tx": 2, "benilo_rx": 4}
 
 
 def progress(message):
-    print(f"flow: {message}", file=sys.stderr, flush=True)
+    # one write a line, since both tops report from their own threads
+    sys.stderr.write(f"flow: {message}\n")
+    sys.stderr.flush()
 
 
 def run_top(top, work):
     log = work / f"{top}.log"
-    environment = dict(os.environ, BENILO_ROOT=str(ROOT))
+    # Yosys's ABC can hang with a long TMPDIR and no terminal, so it gets a short one
+    environment = dict(os.environ, BENILO_ROOT=str(ROOT), TMPDIR="/tmp")
     command = ["make", "-C", os.environ["FLOW_HOME"],
                f"DESIGN_CONFIG={ROOT / 'flow' / top / 'config.mk'}",
-               f"WORK_HOME={work / top}", f"NUM_CORES={THREADS}"]
+               f"WORK_HOME={work / top}", f"NUM_CORES={THREADS[top]}"]
     shutil.rmtree(work / top, ignore_errors=True)
     progress(f"{top}: running ORFS, log {log}")
     start = time.monotonic()
     with open(log, "w") as handle:
         result = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT,
                                 env=environment)
+        # time the fast corner again at its own word-clock period
+        if result.returncode == 0:
+            fast = ["run", f"RUN_SCRIPT={ROOT / 'flow' / 'fast_corner.tcl'}",
+                    "RUN_LOG_NAME_STEM=6_fast"]
+            result = subprocess.run(command + fast, stdout=handle, stderr=subprocess.STDOUT,
+                                    env=environment)
     minutes = (time.monotonic() - start) / 60.0
     if result.returncode != 0:
         progress(f"{top}: ORFS failed after {minutes:.1f} minutes, see {log}")
@@ -48,13 +57,14 @@ def read_top(top, work):
     base = Path("sky130hd") / top / "base"
     paths = {
         "corners": work / top / "reports" / base / "6_corners.rpt",
+        "fast": work / top / "reports" / base / "6_fast.rpt",
         "route": work / top / "logs" / base / "5_2_route.log",
         "sdc": work / top / "results" / base / "6_final.sdc",
     }
     for path in paths.values():
         if not path.is_file():
             raise figures.ReportError(f"{top}: {path} is missing")
-    found = figures.corner_slacks(paths["corners"].read_text())
+    found = figures.corner_slacks(paths["corners"].read_text() + paths["fast"].read_text())
     found.update(figures.route_figures(paths["route"].read_text()))
     found.update(figures.sdc_figures(paths["sdc"].read_text(), TOPS[top]))
     return found
@@ -70,7 +80,7 @@ def main():
     work = work.resolve()
     work.mkdir(parents=True, exist_ok=True)
 
-    # run both tops at once, two threads each
+    # run both tops at once
     with ThreadPoolExecutor(len(TOPS)) as pool:
         codes = dict(zip(TOPS, pool.map(lambda top: run_top(top, work), TOPS)))
     failed = [top for top, code in codes.items() if code != 0]

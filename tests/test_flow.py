@@ -28,6 +28,7 @@ def top(name):
 def test_corner_report_is_read():
     slacks = figures.corner_slacks(case("corners_rx.rpt"))
     assert slacks == {"setup_slack_slow_ns": 0.4107, "hold_slack_slow_ns": 0.2205,
+                      "setup_slack_cold_ns": 0.1893, "hold_slack_cold_ns": 0.2410,
                       "setup_slack_fast_ns": 3.0106, "hold_slack_fast_ns": 0.0608}
 
 
@@ -53,7 +54,8 @@ def test_worst_is_picked_in_both_orders():
     tx, rx = top("tx"), top("rx")
     for tops in ({"benilo_tx": tx, "benilo_rx": rx}, {"benilo_rx": rx, "benilo_tx": tx}):
         bench = figures.combine(tops)
-        assert bench["setup_slack_slow_ns"] == 0.4107
+        # setup is worst at the cold corner of benilo_rx, hold at the hot one of benilo_tx
+        assert bench["setup_slack_slow_ns"] == 0.1893
         assert bench["hold_slack_slow_ns"] == 0.1502
         assert bench["setup_slack_fast_ns"] == 3.0106
         assert bench["hold_slack_fast_ns"] == 0.0608
@@ -64,7 +66,7 @@ def test_worst_is_picked_in_both_orders():
         assert bench["core_area_um2"] == 248731 + 36575
 
 
-@pytest.mark.parametrize("section", ["== slow setup", "== fast hold"])
+@pytest.mark.parametrize("section", ["== slow setup", "== cold hold", "== fast hold"])
 def test_missing_corner_section_fails(section):
     text = case("corners_tx.rpt")
     lines = text.splitlines()
@@ -113,3 +115,32 @@ def test_missing_derate_or_clock_fails():
 def test_missing_report_file_fails(tmp_path):
     with pytest.raises(figures.ReportError, match="is missing"):
         run.read_top("benilo_tx", tmp_path)
+
+
+def flow_tree(tmp_path, name, top):
+    """A flow folder holding one top's report files, the fast corner in a file of its own."""
+    base = Path("sky130hd") / top / "base"
+    reports = tmp_path / top / "reports" / base
+    logs = tmp_path / top / "logs" / base
+    results = tmp_path / top / "results" / base
+    for folder in (reports, logs, results):
+        folder.mkdir(parents=True)
+    text = case(f"corners_{name}.rpt")
+    index = text.index("== fast setup")
+    (reports / "6_corners.rpt").write_text(text[:index])
+    (reports / "6_fast.rpt").write_text(text[index:])
+    (logs / "5_2_route.log").write_text(case(f"route_{name}.log"))
+    (results / "6_final.sdc").write_text(case(f"final_{name}.sdc"))
+    return reports
+
+
+def test_top_is_read_from_its_flow_folder(tmp_path):
+    flow_tree(tmp_path, "rx", "benilo_rx")
+    assert run.read_top("benilo_rx", tmp_path) == top("rx")
+
+
+def test_missing_fast_corner_report_fails(tmp_path):
+    reports = flow_tree(tmp_path, "rx", "benilo_rx")
+    (reports / "6_fast.rpt").unlink()
+    with pytest.raises(figures.ReportError, match="6_fast.rpt is missing"):
+        run.read_top("benilo_rx", tmp_path)

@@ -7,11 +7,13 @@ export VERILOG_FILES = $(sort $(wildcard $(BENILO_ROOT)/rtl/*.sv))
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(BENILO_ROOT)/flow/benilo_rx/constraint.sdc
 export BENILO_SDC = $(SDC_FILE)
+# Word-clock period of the fast corner's own mode
+export BENILO_FAST_PERIOD = 6.0
 
 # Floorplan
-export CORE_UTILIZATION = 50
+export CORE_UTILIZATION = 40
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
-export PLACE_DENSITY = 0.60
+export PLACE_DENSITY = 0.50
 
 include $(BENILO_ROOT)/flow/common.mk

@@ -7,6 +7,8 @@ export VERILOG_FILES = $(sort $(wildcard $(BENILO_ROOT)/rtl/*.sv))
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(BENILO_ROOT)/flow/benilo_tx/constraint.sdc
 export BENILO_SDC = $(SDC_FILE)
+# Word-clock period of the fast corner's own mode
+export BENILO_FAST_PERIOD = 13.333
 
 # Floorplan
 export CORE_UTILIZATION = 30

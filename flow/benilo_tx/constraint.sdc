@@ -3,7 +3,11 @@
 source /opt/signoff/sdc.tcl
 
 # Clock
-create_clock -name clk_tx_word -period 13.333 [get_ports clk_tx_word_i]
+# The serialiser clock is 75 MHz at every corner, so the fast corner's session keeps 13.333 ns.
+if {![info exists ::word_period]} {
+  set ::word_period 13.333
+}
+create_clock -name clk_tx_word -period $::word_period [get_ports clk_tx_word_i]
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
   set_propagated_clock [all_clocks]
 }
@@ -32,9 +36,9 @@ set_false_path -from [get_ports rst_ni]
 # before req rises, and are taken only after the synchroniser. A bound of one word period keeps
 # the wires short, and hold does not apply.
 set async_inputs [get_ports {sb_req_i sb_cmd_i[*] sb_lane_i[*]}]
-set_max_delay -ignore_clock_latency 13.333 -from $async_inputs
+set_max_delay -ignore_clock_latency $::word_period -from $async_inputs
 set_false_path -hold -from $async_inputs
 
 # The ack goes to the other die, which takes it through its own synchroniser.
-set_max_delay -ignore_clock_latency 13.333 -to [get_ports sb_ack_o]
+set_max_delay -ignore_clock_latency $::word_period -to [get_ports sb_ack_o]
 set_false_path -hold -to [get_ports sb_ack_o]

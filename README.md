@@ -97,9 +97,13 @@ figures for one bench at one corner.
 | Short route loss at 600 MHz | 1.2 to 1.4 dB | 1.30 | same | same | route model, `route_short` |
 | Short route FEXT, each neighbour | -30 to -29 dB | -29.51 | same | same | route model, `route_short` |
 | Drawn area of the ring (reported) | none | 1258 um2 | | | layout, LVS of both configurations |
-| Logic flow: setup and hold slack, slow and fast, 5% derate | at least 0 ns | not met | | | benilo_rx misses 6.0 ns by about 2.5 ns at the slow corner (`make flow`, not a CI bench); benilo_tx +0.661, +0.495, +3.795, +0.174 ns |
-| Logic flow: DRC and antenna violations after routing | 0 | not measured | | | benilo_rx not routed; benilo_tx 0 and 0 |
-| Placed area of the logic (reported) | none | not measured | | | benilo_tx 37,233 um2 of cells after routing; benilo_rx 258,338 um2 after global routing (`make flow`) |
+| Logic flow: setup slack, worse of ss, 1.60 V at 100 C and -40 C, 10.8 ns, 5% derate | at least 0 ns | FLOW_SETUP_SLOW | | | both tops, ORFS sky130hd, `flow` |
+| Logic flow: hold slack at those corners | at least 0 ns | FLOW_HOLD_SLOW | | | both tops, `flow` |
+| Logic flow: setup slack at ff, 1.95 V, -40 C, 6.0 ns | at least 0 ns | FLOW_SETUP_FAST | | | both tops, `flow` |
+| Logic flow: hold slack at ff, 1.95 V, -40 C | at least 0 ns | FLOW_HOLD_FAST | | | both tops, `flow` |
+| Logic flow: derate, longest word-clock period | at least 5%, at most 13.333 ns | FLOW_DERATE, FLOW_PERIOD | | | both tops, `flow` |
+| Logic flow: DRC and antenna violations after routing | 0 | FLOW_DRC, FLOW_ANT | | | both tops, `flow` |
+| Cell area of the logic after routing (reported) | none | FLOW_AREA | | | benilo_rx FLOW_AREA_RX and benilo_tx FLOW_AREA_TX um2, `flow` |
 
 The lane rows come from a transient of 164 bits (about 137 ns) after the operating point, of
 which 137 bits are compared after 24 settling bits; no error rate is claimed from it. The eye
@@ -238,89 +242,34 @@ deskew step, the trained sampling error and the supply-drift term.
 ### Logic implementation
 
 Both controllers go through the kit's stock OpenROAD flow (ORFS, sky130hd) by one short script,
-`flow/run.py`, with `make flow`. The flow repairs and signs off timing at the slow (ss, 1.60 V,
-100 C) and fast (ff, 1.95 V, -40 C) Liberty corners together, with a 5% derate early and late.
-benilo_rx times clk_word at 6.0 ns, because the DAC can take the ring to 1.33 GHz before lock,
-and clk_fwd at 1.667 ns, asynchronous to clk_word with its two-flop synchroniser declared.
-benilo_tx times clk_tx_word at 13.333 ns. The sideband and SPD inputs are asynchronous on both
-sides. Port budgets follow the clock tree, and the tree is repaired after it is built.
+`flow/run.py`, which is the `flow` bench of the sign-off and also runs as `make flow`. The ring
+and benilo_rx share the slice's process, supply and temperature, so clk_word is timed at each
+Liberty corner at the period of the ring's top frequency under matching conditions:
 
-benilo_tx closes: in a run of `make flow` on 21 December its worst slacks with the derate were +0.661 ns (setup) and +0.495 ns (hold) at the slow corner and +3.795 and +0.174 ns at the fast one, it routed with no DRC or antenna violation on a 303.8 um die, and it took 10.9 minutes on two threads. benilo_rx does not close yet. It synthesises to 22,085 cells
-(3,618 flops), and after global routing its worst setup slack at the slow corner is about
--2.5 ns (a minimum period of 8.78 ns), with the clk_fwd counter 0.7 ns short of 1.667 ns. Its
-checker, eye-search, ring-tune, word-align and reset paths each need a pipeline stage
-(`doc/failures.rst`, Logic flow). Because its routing takes over 50 minutes, the flow is a make
-target and not yet a CI bench, and the flow rows stand in `signoff/pending`.
+| Liberty corner | Ring's top that it meets (extracted) | clk_word timed at |
+|---|---|---|
+| slow: ss, 1.60 V, 100 C | 719.1 MHz at ss, 1.71 V, 105 C | 10.8 ns |
+| cold: ss, 1.60 V, -40 C | 738.7 MHz at ss, 1.71 V, -40 C | 10.8 ns |
+| fast: ff, 1.95 V, -40 C | 1211.6 MHz at ff, 1.89 V, -40 C | 6.0 ns |
+
+The flow repairs timing at the three corners together at 10.8 ns, with a 5% derate early and late,
+and its final report gives the worst slack at the slow and cold corners. The routed design is
+then timed again at the fast corner alone with clk_word at 6.0 ns, in an OpenSTA session of its
+own (`flow/fast_corner.tcl`), because OpenSTA here crashes when a clock is made again in the
+flow's session. clk_fwd is timed at 1.667 ns, asynchronous to clk_word with its two-flop
+synchroniser declared, and its half-rate clock is declared once the clock tree is built.
+benilo_tx times clk_tx_word at 13.333 ns at every corner. The sideband and SPD inputs are
+asynchronous on both sides. Port budgets follow the clock tree, and the tree is repaired after it
+is built. The bench's slow figures are the worse of the slow and cold corners.
+
+FLOW_PARAGRAPH
+
+![Routed benilo_rx](doc/routed_benilo_rx.png)
 
 ![Routed benilo_tx](doc/routed_benilo_tx.png)
 
-The picture is drawn from the GDS of that run by `scripts/plot_routed.py` with the klayout module.
-
-## Hardware interfaces
-
-### Analog cells
-
-Every block is a leaf subcircuit in `circuits/`, one a file. Ports are scalars, in this order.
-
-| Cell | Ports | Notes |
-|---|---|---|
-| tx_mux | d_even d_odd clk clkb out vdd vss | Data launched after the clk fall; out sends d_even while clk is high |
-| tx_driver | in en0 .. en7 pad vdd vss | pad follows in; en high enables a segment, a disabled one is off in both halves; segments 0 and 1 are 200 ohm, 2 to 7 are 600 ohm; kit ESD pair on the pad |
-| rx_pad | pad term_en out vdd vss | term_en high terminates; out goes to the slicers through about 50 ohm of poly |
-| slicer | in ref clk outp outn vdd vss | Decides on the clk rising edge; outp high when in > ref; 0.5 pF MIM on ref inside |
-| clk_rx | inp inn outp outn vdd vss | outp follows inp, full swing |
-| ilo_ring | injp injn ibias p0 .. p7 vdd vss | p(k+1) lags p(k) by 45 degrees, p(k+4) is the complement of p(k); drawn, 44.1 by 28.5 um, ports labelled on metal1 (vdd, vss), metal2 (taps, injection) and metal3 (ibias) |
-| ring_dac | c0 .. c7 ibias vdd vss | Sinks base plus code times unit from ibias; c0 is the LSB |
-| phase_mux | p0 .. p7 s0 s1 s2 clk clkb vdd vss | clk follows p(s), clkb follows p((s+4) mod 8), s = 4 s2 + 2 s1 + s0; holds 300 fF of lane clock wire |
-| deskew | in inb c0 .. c6 out outb vdd vss | Non-inverting, delay rises by one unit a code |
-| spd | clk tap early late vdd vss | early and late are high when tap was above the trip point of its input inverter (0.83 V at tt) at their sampling instants; each holds for a whole period |
-| spd_dummy | tap vdd vss | The spd's input devices on tap, for every other ring tap |
-
-### Logic tops
-
-The two controllers are in `rtl/`, one module a file. Arrays are packed, lane 16 is the spare.
-
-| Top | Port | Width | Direction | Function |
-|---|---|---|---|---|
-| benilo_rx | clk_word_i, rst_ni | 1 | in | Ring divided by eight; reset, active low, released on the word clock |
-| benilo_rx | clk_fwd_i | 1 | in | Received forwarded clock, divided by 64 inside |
-| benilo_rx | dac_code_o, phase_sel_o, spd_code_o | 8, 3, 7 | out | Ring DAC, phase mux and SPD deskew codes |
-| benilo_rx | deskew_code_o | 17 x 7 | out | Deskew code of every lane |
-| benilo_rx | spd_early_i, spd_late_i | 1 | in | SPD decisions |
-| benilo_rx | term_en_o | 1 | out | Route mode, 1 for the long route |
-| benilo_rx | rx_word_i | 17 x 16 | in | Deserialised words, bit 0 first |
-| benilo_rx | rx_data_o | 16 x 16 | out | Aligned data words after the lane map |
-| benilo_rx | sb_req_o, sb_cmd_o, sb_lane_o, sb_ack_i | 1, 2, 5, 1 | out, in | Sideband requester |
-| benilo_tx | clk_tx_word_i, rst_ni | 1 | in | Serialiser clock divided by eight; reset |
-| benilo_tx | seg_en_o | 8 | out | Driver segments, all eight long and two short |
-| benilo_tx | tx_word_o | 17 x 16 | out | Words to the serialisers, bit 0 first |
-| benilo_tx | tx_data_i | 16 x 16 | in | Data words in data mode |
-| benilo_tx | sb_req_i, sb_cmd_i, sb_lane_i, sb_ack_o | 1, 2, 5, 1 | in, out | Sideband responder |
-| both | reg_we_i, reg_addr_i, reg_wdata_i, reg_rdata_o | 1, 4, 16, 16 | in, out | Register port |
-
-### Sideband
-
-The sideband is four-phase bundled data between the dies. benilo_rx drives `sb_req`,
-`sb_cmd[1:0]` and `sb_lane[4:0]`, benilo_tx answers on `sb_ack`, and each side takes the
-other's handshake line through two flops. benilo_rx changes the bundle only after `sb_ack` has
-been low for eight word clocks, and raises `sb_req` one clock after the bundle, so the bundle is
-stable from before `sb_req` rises until `sb_ack` falls. benilo_tx acts on a command at the next
-word boundary and then raises `sb_ack`.
-
-| sb_cmd | Name | Action in benilo_tx |
-|---|---|---|
-| 0 | PRBS | PRBS7 on every lane, lane map reset to no remap |
-| 1 | FRAME | The framing word 0x00FF in one word of every eight and zeros in the others, on every lane |
-| 2 | REMAP | Lanes at and above `sb_lane` shift by one onto the spare, PRBS7 on every lane |
-| 3 | DATA | `tx_data_i` through the lane map, zeros on the lane left free |
-
-
-Training sends PRBS first, FRAME before bit slip, then REMAP with the broken lane (or PRBS again
-when no lane is broken) before the PRBS7 verify, and DATA last. A request that gets no complete
-handshake within 255 word clocks sets the sideband flag and stops training, so a restart is needed
-once benilo_tx leaves reset.
-
-### Package routes
+The pictures are drawn from the GDS of that run by `scripts/plot_routed.py` with the klayout
+module.
 
 The package routes in `package/` are models of the package, not IP: coupled RLGC ladders of
 0.5 mm sections (victim between two neighbours, and a clock pair) with a skin branch and a
@@ -330,8 +279,10 @@ dielectric branch in every section.
 
 Each controller has a small synchronous register port: `reg_we_i`, `reg_addr_i[3:0]`,
 `reg_wdata_i[15:0]` and `reg_rdata_o[15:0]`. A write takes effect on the rising edge of the
-controller's word clock (`clk_word_i` on benilo_rx, `clk_tx_word_i` on benilo_tx). A read is
-combinational from the address, so you can hold the address and sample the data on any edge.
+controller's word clock (`clk_word_i` on benilo_rx, `clk_tx_word_i` on benilo_tx). Read data
+is registered: the word of the address present at one rising edge appears after that edge, so
+you hold the address for one clock before you sample the data. On benilo_rx the selected lane's
+words (0x8 and 0x9) pass one more register and follow a change of the lane by one clock more.
 Addresses that are not listed read as zero. Flags are sticky: any event sets its bit, and you clear
 it by writing a one to it.
 
@@ -648,6 +599,7 @@ else that CI uses and calls `make test`.
 | lane_long | command, every block | the model bench's training, then the whole transistor lane on its codes: bit_errors, bits_checked, aggressor_edges, eye_width_ui, energy_pj_per_bit, eye_width_error_pct, sampling_offset_ui, clock_phase_step_ps |
 | lane_short | command, every block | the same on the short route: the logic trains on the model of the short route (term_en 0, seg_en 0x03), then the lane runs unterminated with two segments and ref 0.55 V, and prints the same figures |
 | logic | command, no corner | the 27 cases of the self-checking bench on `model/params_tt.txt`, then the Icarus reset test: failures, cases, unknown_outputs |
+| flow | command, no corner | both tops through ORFS on sky130hd, benilo_rx on four threads and benilo_tx on two at once: setup and hold slack at the slow corners (the worse of ss, 1.60 V, 100 C and ss, 1.60 V, -40 C) and at the fast one, derate_pct, period_ns, drc_violations, antenna_violations, core_area_um2, each the worse or the sum of the two tops |
 | ring_top (signoff/ilo_ring.toml) | deck, -40 and 105 C at every corner | fmax_mhz, the extracted ring at DAC code 255, with the DAC, phase mux and tap loads included from their schematics as its fixture |
 
 `make ring`, `make deskew`, `make spd` and `make model` run one bench at one corner
