@@ -454,3 +454,6 @@ benilo_rx congested at 50% utilisation (attempt 2)
 
 benilo_rx slower on its extraction than on its global route (attempt 3)
   At 40% (a 734 um die) benilo_rx routed clean in five passes and two antenna repairs, 26 minutes of detailed routing on four threads, with 19,355 violations after the first pass. Its global-route estimate with repair was +0.05 ns at ss, 1.60 V, -40 C, but the extracted routing gave -0.59 ns there: the eye search's step register drove the code arithmetic of all 17 lanes through six buffers, about 5 ns. The step and the checkers' source select are now copied into every lane one word later (the eye search waits five words instead of four after a code change), the eye centres are registered before they drive the codes, setup is repaired to 0.3 ns past zero, and half of met1 is reserved for pin access, which halved the first pass's violations (11,701).
+
+Reference width chain at the cold corner (attempt 4)
+  With the step copies, the registered centres, a 0.3 ns repair margin and half of met1 reserved, benilo_rx's first detailed-routing pass had 11,024 violations, and it routed clean with three antenna repairs. The global-route estimate at ss, 1.60 V, -40 C was -0.10 ns and the extraction gave -0.48 ns there (+0.30 ns at 100 C). The worst path runs from a lane's right-edge flag through the priority chain that picks the reference width over 17 lanes, in weak cells with slews of 0.9 to 1.6 ns. The checkers' source-select copies of that run had been merged back into one register, because a packed vector's bits share one driver in synthesis; they are now an unpacked array, which the flow keeps.

@@ -13,15 +13,10 @@ set ::word_period $::env(BENILO_FAST_PERIOD)
 read_sdc $::env(BENILO_SDC)
 
 # Summary lines for the bench, then the worst paths for the reader
+source $::env(BENILO_ROOT)/flow/slack.tcl
 set file [open $::env(REPORTS_DIR)/6_fast.rpt w]
 foreach {side check} {max setup min hold} {
-  set slack [sta::time_sta_ui [sta::worst_slack_cmd $side]]
-  puts $file "== fast $check"
-  if {abs($slack) > 1e6} {
-    puts $file "worst slack $side INF"
-  } else {
-    puts $file "worst slack $side [format %.4f $slack]"
-  }
+  write_slack $file fast $check $side [sta::time_sta_ui [sta::worst_slack_cmd $side]]
 }
 close $file
 

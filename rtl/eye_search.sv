@@ -24,6 +24,7 @@ module eye_search (
     StFineLeft,
     StFineRight,
     StWidth,
+    StRefWidth,
     StCentre,
     StApply
   } state_e;
@@ -111,23 +112,26 @@ module eye_search (
   // Centre each lane, taking the width of the first whole eye for a lane with one edge
   logic [16:0]      complete, partial, left_only;
   logic [16:0][7:0] width;
+  logic [16:0]      ref_sel, ref_sel_q;
   logic [7:0]       ref_width, ref_width_q;
-  logic             ref_valid, ref_valid_q;
+  logic             ref_valid_q;
   logic [16:0][7:0] centre, centre_q;
   logic [16:0]      centre_ok, centre_ok_q;
 
   always_comb begin
-    ref_width = 8'd0;
-    ref_valid = 1'b0;
-    for (int lane = 16; lane >= 0; lane--) begin
+    for (int lane = 0; lane < 17; lane++) begin
       complete[lane]  = left_valid_q[lane] && right_valid_q[lane];
       partial[lane]   = !complete[lane] && start_pass_q[lane] && first_fail_valid_q[lane];
       left_only[lane] = !complete[lane] && !partial[lane] && left_valid_q[lane];
       width[lane]     = 8'(fine_right_q[lane]) - 8'(fine_left_q[lane]);
-      if (complete[lane]) begin
-        ref_width = width[lane];
-        ref_valid = 1'b1;
-      end
+    end
+
+    // The lowest lane with a whole eye gives the reference: its one-hot select is registered,
+    // and the width is then an AND-OR over the lanes rather than a chain of 17 multiplexers
+    ref_sel   = complete & (~complete + 17'd1);
+    ref_width = 8'd0;
+    for (int lane = 0; lane < 17; lane++) begin
+      ref_width |= ref_sel_q[lane] ? width[lane] : 8'd0;
     end
 
     for (int lane = 0; lane < 17; lane++) begin
@@ -214,6 +218,7 @@ module eye_search (
       second_q           <= 1'b0;
       rescan_q           <= '0;
       offset_q           <= '0;
+      ref_sel_q          <= '0;
       ref_width_q        <= 8'd0;
       ref_valid_q        <= 1'b0;
       centre_q           <= '0;
@@ -235,8 +240,8 @@ module eye_search (
       if (state_q == StPhase) begin
         phase_sel_o   <= step_q[2:0];
         deskew_code_o <= '0;
-      end else if (state_q != StIdle && state_q != StWidth && state_q != StCentre &&
-                   state_q != StApply) begin
+      end else if (state_q != StIdle && state_q != StWidth && state_q != StRefWidth &&
+                   state_q != StCentre && state_q != StApply) begin
         phase_sel_o   <= chosen_phase_q;
         deskew_code_o <= code_d;
       end
@@ -360,10 +365,15 @@ module eye_search (
           end
         end
 
-        // Register the reference width, which a priority chain over the lanes sets
+        // Register the reference lane, then its width
         StWidth: begin
+          ref_sel_q   <= ref_sel;
+          ref_valid_q <= |complete;
+          state_q     <= StRefWidth;
+        end
+
+        StRefWidth: begin
           ref_width_q <= ref_width;
-          ref_valid_q <= ref_valid;
           state_q     <= StCentre;
         end
 

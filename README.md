@@ -242,9 +242,9 @@ deskew step, the trained sampling error and the supply-drift term.
 ### Logic implementation
 
 Both controllers go through the kit's stock OpenROAD flow (ORFS, sky130hd) by one short script,
-`flow/run.py`, which is the `flow` bench of the sign-off and also runs as `make flow`. The ring
-and benilo_rx share the slice's process, supply and temperature, so clk_word is timed at each
-Liberty corner at the period of the ring's top frequency under matching conditions:
+`flow/run.py`, with `make flow`. The ring and benilo_rx share the slice's process, supply and
+temperature, so clk_word is timed at each Liberty corner at the period of the ring's top
+frequency under matching conditions:
 
 | Liberty corner | Ring's top that it meets (extracted) | clk_word timed at |
 |---|---|---|
@@ -260,7 +260,7 @@ flow's session. clk_fwd is timed at 1.667 ns, asynchronous to clk_word with its 
 synchroniser declared, and its half-rate clock is declared once the clock tree is built.
 benilo_tx times clk_tx_word at 13.333 ns at every corner. The sideband and SPD inputs are
 asynchronous on both sides. Port budgets follow the clock tree, and the tree is repaired after it
-is built. The bench's slow figures are the worse of the slow and cold corners.
+is built. The script's slow figures are the worse of the slow and cold corners.
 
 FLOW_PARAGRAPH
 
@@ -599,7 +599,6 @@ else that CI uses and calls `make test`.
 | lane_long | command, every block | the model bench's training, then the whole transistor lane on its codes: bit_errors, bits_checked, aggressor_edges, eye_width_ui, energy_pj_per_bit, eye_width_error_pct, sampling_offset_ui, clock_phase_step_ps |
 | lane_short | command, every block | the same on the short route: the logic trains on the model of the short route (term_en 0, seg_en 0x03), then the lane runs unterminated with two segments and ref 0.55 V, and prints the same figures |
 | logic | command, no corner | the 27 cases of the self-checking bench on `model/params_tt.txt`, then the Icarus reset test: failures, cases, unknown_outputs |
-| flow | command, no corner | both tops through ORFS on sky130hd, benilo_rx on four threads and benilo_tx on two at once: setup and hold slack at the slow corners (the worse of ss, 1.60 V, 100 C and ss, 1.60 V, -40 C) and at the fast one, derate_pct, period_ns, drc_violations, antenna_violations, core_area_um2, each the worse or the sum of the two tops |
 | ring_top (signoff/ilo_ring.toml) | deck, -40 and 105 C at every corner | fmax_mhz, the extracted ring at DAC code 255, with the DAC, phase mux and tap loads included from their schematics as its fixture |
 
 `make ring`, `make deskew`, `make spd` and `make model` run one bench at one corner
@@ -609,8 +608,11 @@ compares it with the committed `layout/ilo_ring.mag`), and `make ring-plot` draw
 `make slicer-cm` sweeps the slicer's reference from 0.30 to 0.55 V at ss, 1.71 V, -40 C and
 runs the short-route lane there, and `make tx-duty` runs the long-route lane at tt with the TX
 serialiser clock at 45/55 and 55/45 duty cycle (`benches/lane_at.py` runs a lane bench at any
-corner outside the sign-off). `make flow` runs both logic tops through ORFS and draws the routed
-tops. `make crossed` runs each block's bench at the crossed corners (ss, 1.71 V, -40 C; ff, 1.71 V,
+corner outside the sign-off). `make flow` runs both logic tops through ORFS at once, benilo_rx
+on four threads and benilo_tx on two, prints setup_slack_slow_ns and hold_slack_slow_ns (the worse
+of ss, 1.60 V, 100 C and ss, 1.60 V, -40 C), setup_slack_fast_ns, hold_slack_fast_ns, derate_pct,
+period_ns, drc_violations, antenna_violations and core_area_um2, each the worse or the sum of the
+two tops, and draws the routed tops. It fails on a missing report or a line it cannot read. `make crossed` runs each block's bench at the crossed corners (ss, 1.71 V, -40 C; ff, 1.71 V,
 105 C; and the passives crossed against the transistors), and `make drift` the supply-drift runs;
 both simulate the ring's extraction, which they take from `signoff extract`. For bring-up, `BENILO_STAND_IN=cell,cell` makes the lane bench use
 behavioural stand-ins from `benches/standin/` for the named cells and prints how many it used as
