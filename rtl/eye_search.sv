@@ -150,16 +150,35 @@ module eye_search (
     end
   end
 
-  // Copy the step into every lane one word later, so that no single register drives the code
-  // arithmetic of all 17 lanes; the flow keeps the copies apart (flow/keep.tcl)
+  // Copy the step and the state into every lane one word later, so that no single register
+  // drives the code arithmetic of all 17 lanes; the flow keeps the copies apart (flow/keep.tcl).
+  // Both change together, so a lane's code follows the sequence one word late.
   logic [16:0][4:0] step_lane_q;
+  logic [16:0][3:0] state_lane_q;
+
+  // Per-lane strobes for the last word of a coarse or fine step, set one word ahead: the state
+  // and step hold until the last word, and a start clears the dwell
+  logic       coarse_next, fine_left_next, fine_right_next;
+  logic [16:0] coarse_lane_q, fine_left_lane_q, fine_right_lane_q;
+
+  assign coarse_next     = !start_i && state_q == StCoarse && dwell_q == DwellWords - 4'd2;
+  assign fine_left_next  = !start_i && state_q == StFineLeft && dwell_q == DwellWords - 4'd2;
+  assign fine_right_next = !start_i && state_q == StFineRight && dwell_q == DwellWords - 4'd2;
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      step_lane_q <= '0;
+      step_lane_q       <= '0;
+      state_lane_q      <= '0;
+      coarse_lane_q     <= '0;
+      fine_left_lane_q  <= '0;
+      fine_right_lane_q <= '0;
     end else begin
       for (int lane = 0; lane < 17; lane++) begin
-        step_lane_q[lane] <= step_q;
+        step_lane_q[lane]       <= step_q;
+        state_lane_q[lane]      <= state_q;
+        coarse_lane_q[lane]     <= coarse_next;
+        fine_left_lane_q[lane]  <= fine_left_next;
+        fine_right_lane_q[lane] <= fine_right_next;
       end
     end
   end
@@ -169,16 +188,16 @@ module eye_search (
 
   always_comb begin
     for (int lane = 0; lane < 17; lane++) begin
-      unique case (state_q)
-        StCoarse: begin
+      unique case (state_lane_q[lane])
+        4'(StCoarse): begin
           code_d[lane] = {step_lane_q[lane], 2'b00} + (second_q ? 7'd2 : 7'd0);
         end
-        StFineLeft: begin
+        4'(StFineLeft): begin
           code_d[lane] = left_valid_q[lane] ?
                          {left_step_q[lane], 2'b00} + offset[lane] - 7'd4 +
                          7'(step_lane_q[lane]) : 7'd0;
         end
-        StFineRight: begin
+        4'(StFineRight): begin
           code_d[lane] = (right_window[lane] != 5'd0) ?
                          {right_window[lane], 2'b00} + offset[lane] - 7'd4 +
                          7'(step_lane_q[lane]) : 7'd0;
@@ -246,6 +265,58 @@ module eye_search (
         deskew_code_o <= code_d;
       end
 
+      // Per-lane results of the coarse and fine steps, on the lane's own strobe and step copy;
+      // the second sweep's set-up and a start below take precedence
+      for (int lane = 0; lane < 17; lane++) begin
+        if (coarse_lane_q[lane] && !(second_q && !rescan_q[lane])) begin
+          if (step_lane_q[lane] == 5'd0) begin
+            start_pass_q[lane] <= pass[lane];
+          end
+          if (pass[lane]) begin
+            any_pass_q[lane] <= 1'b1;
+          end else begin
+            any_fail_q[lane] <= 1'b1;
+          end
+          if (!pass[lane] && !first_fail_valid_q[lane]) begin
+            first_fail_valid_q[lane] <= 1'b1;
+            first_fail_step_q[lane]  <= step_lane_q[lane];
+          end
+          if (step_lane_q[lane] != 5'd0 && pass[lane] && !prev_pass_q[lane] &&
+              !left_valid_q[lane]) begin
+            left_valid_q[lane] <= 1'b1;
+            left_step_q[lane]  <= step_lane_q[lane];
+          end
+          if (step_lane_q[lane] != 5'd0 && !pass[lane] && prev_pass_q[lane] &&
+              left_valid_q[lane] && !right_valid_q[lane]) begin
+            right_valid_q[lane] <= 1'b1;
+            right_step_q[lane]  <= step_lane_q[lane];
+          end
+        end
+
+        // Three codes below the coarse left edge, the first passing code wins
+        if (fine_left_lane_q[lane]) begin
+          if (pass[lane] && !left_found_q[lane]) begin
+            left_found_q[lane] <= 1'b1;
+            fine_left_q[lane]  <= code_d[lane];
+          end else if (step_lane_q[lane] == 5'd3 && !left_found_q[lane]) begin
+            fine_left_q[lane] <= {left_step_q[lane], 2'b00} + offset[lane];
+          end
+          if (step_lane_q[lane] == 5'd3) begin
+            fine_right_q[lane] <= (right_window[lane] != 5'd0) ?
+                                  {right_window[lane], 2'b00} + offset[lane] - 7'd4 : 7'd0;
+          end
+        end
+
+        // Three codes below the coarse right edge, the last pass before a failure wins
+        if (fine_right_lane_q[lane]) begin
+          if (!pass[lane]) begin
+            right_stop_q[lane] <= 1'b1;
+          end else if (!right_stop_q[lane]) begin
+            fine_right_q[lane] <= code_d[lane];
+          end
+        end
+      end
+
       unique case (state_q)
         StIdle: ;
 
@@ -269,35 +340,9 @@ module eye_search (
           end
         end
 
-        // Coarse sweep, every fourth code
+        // Coarse sweep, every fourth code; each lane's edges are taken above
         StCoarse: begin
           if (last_word) begin
-            for (int lane = 0; lane < 17; lane++) begin
-              if (second_q && !rescan_q[lane]) begin
-                continue;
-              end
-              if (step_q == 5'd0) begin
-                start_pass_q[lane] <= pass[lane];
-              end
-              if (pass[lane]) begin
-                any_pass_q[lane] <= 1'b1;
-              end else begin
-                any_fail_q[lane] <= 1'b1;
-              end
-              if (!pass[lane] && !first_fail_valid_q[lane]) begin
-                first_fail_valid_q[lane] <= 1'b1;
-                first_fail_step_q[lane]  <= step_q;
-              end
-              if (step_q != 5'd0 && pass[lane] && !prev_pass_q[lane] && !left_valid_q[lane]) begin
-                left_valid_q[lane] <= 1'b1;
-                left_step_q[lane]  <= step_q;
-              end
-              if (step_q != 5'd0 && !pass[lane] && prev_pass_q[lane] && left_valid_q[lane] &&
-                  !right_valid_q[lane]) begin
-                right_valid_q[lane] <= 1'b1;
-                right_step_q[lane]  <= step_q;
-              end
-            end
             prev_pass_q <= pass;
 
             // Sweep again between the codes for lanes that passed at every code
@@ -323,22 +368,10 @@ module eye_search (
           end
         end
 
-        // Three codes below the coarse left edge, the first passing code wins
+        // Fine steps at the left and then the right edges, taken above
         StFineLeft: begin
           if (last_word) begin
-            for (int lane = 0; lane < 17; lane++) begin
-              if (pass[lane] && !left_found_q[lane]) begin
-                left_found_q[lane] <= 1'b1;
-                fine_left_q[lane]  <= code_d[lane];
-              end else if (step_q == 5'd3 && !left_found_q[lane]) begin
-                fine_left_q[lane] <= {left_step_q[lane], 2'b00} + offset[lane];
-              end
-            end
             if (step_q == 5'd3) begin
-              for (int lane = 0; lane < 17; lane++) begin
-                fine_right_q[lane] <= (right_window[lane] != 5'd0) ?
-                                      {right_window[lane], 2'b00} + offset[lane] - 7'd4 : 7'd0;
-              end
               step_q  <= 5'd1;
               state_q <= StFineRight;
             end else begin
@@ -347,16 +380,8 @@ module eye_search (
           end
         end
 
-        // Three codes below the coarse right edge, the last pass before a failure wins
         StFineRight: begin
           if (last_word) begin
-            for (int lane = 0; lane < 17; lane++) begin
-              if (!pass[lane]) begin
-                right_stop_q[lane] <= 1'b1;
-              end else if (!right_stop_q[lane]) begin
-                fine_right_q[lane] <= code_d[lane];
-              end
-            end
             if (step_q == 5'd3) begin
               state_q <= StWidth;
             end else begin
