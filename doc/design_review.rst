@@ -96,10 +96,10 @@ First review
        short benches only.
      - Each bench's wall time is recorded in the datasheet from the whole CI
        run of a clean clone. The characterisation misses its 2-minute aim
-       (18 to 21 minutes a corner inside each lane bench in the whole CI run
-       with the short lane added, every bench running at once on 8 cores),
-       and so does the whole run (75.1 minutes on 8 cores against an aim of
-       30; 54.3 before the short lane). The faults are aimed at the model,
+       (14 to 16 minutes a corner inside each lane bench in the whole CI run
+       of commit 4b69b52, every bench running at once on 8 cores), and so
+       does the whole run (59.2 minutes on 8 cores against an aim of 30,
+       without the logic flow; 54.3 before the short lane). The faults are aimed at the model,
        logic and spd benches and at the ring's LVS, never at a lane.
    * - 8
      - The slow-corner timing table did not close (111 ps against the 125 ps
@@ -341,7 +341,7 @@ Review of the long-route lane on the schematic
        a fresh clone with an empty HOME before each release of the
        datasheet: make lane finishes with exit 0, prints the lane's figures
        and the open rows, and draws the eye and training-trace plots, and
-       make test runs as .ci/run in a clean clone (green in 75.1 minutes in
+       make test runs as .ci/run in a clean clone (green in 59.2 minutes in
        the last run). The README records both runs.
    * - 21
      - At ss_hot the whole lane with its deskew code at 38, 77 or 83 stopped
@@ -437,8 +437,14 @@ the logic flow. The others wait for the repairs that follow it, and each stands 
        a toggle flop and a 5-bit counter for clk_fwd; maj3 kept out of
        synthesis; registered read data; no reset on the word pipeline's
        data flops; a register stage after the framing-word search, after
-       the lane map and after the phase choice.
-     - flow bench in CI (FLOW_RESULT).
+       the lane map and after the phase choice; the eye search's reference
+       lane registered before its width, and per-lane copies of its step,
+       state and last-word strobes.
+     - make flow on commit 4b69b52, extracted routing: setup +0.237 ns at
+       the worse of ss, 1.60 V, 100 C and -40 C, hold +0.115 ns, +1.287 and
+       +0.101 ns at ff, 1.95 V, -40 C at 6.0 ns, DRC and antenna 0, for the
+       worse of both tops. The flow is not a bench of the sign-off yet, so
+       its eight rows stay in signoff/pending. Open.
    * - 28
      - With lane 5 open, a short reset of benilo_tx during the verify or in
        data mode puts its lane map back while benilo_rx keeps the remap, and
@@ -525,7 +531,8 @@ timing per Liberty corner held in every case tried.
      - Would fail repair_time
      - The reference takes 4 decisions a code, and the 56-of-64 rule is for
        tracking only.
-     - As built. repair_time in the model bench: 1728 clocks at tt (CI).
+     - As built. repair_time in the model bench: 1733 clocks at tt in the
+       CI run of commit 4b69b52 (model).
        Closed.
    * - 37
      - Moving on by half the dead band after the early sampler flips puts
@@ -539,5 +546,7 @@ timing per Liberty corner held in every case tried.
        about 2.1 ns at ss, 1.60 V, -40 C against 1.667 ns.
      - Low
      - A toggle flop and a 5-bit counter on its half-rate output.
-     - fclk_div as built, timed by the flow bench in CI with the half-rate
-       clock declared after the tree (FLOW_FCLK).
+     - fclk_div as built, with the half-rate clock declared after the tree:
+       in make flow on commit 4b69b52 the toggle flop meets 1.667 ns with
+       +0.266 ns at ss, 1.60 V, -40 C and the counter +1.341 ns there
+       (extracted routing). Closed, by that recorded run.

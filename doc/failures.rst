@@ -459,4 +459,4 @@ Reference width chain at the cold corner (attempt 4)
   With the step copies, the registered centres, a 0.3 ns repair margin and half of met1 reserved, benilo_rx's first detailed-routing pass had 11,024 violations, and it routed clean with three antenna repairs. The global-route estimate at ss, 1.60 V, -40 C was -0.10 ns and the extraction gave -0.48 ns there (+0.30 ns at 100 C). The worst path runs from a lane's right-edge flag through the priority chain that picks the reference width over 17 lanes, in weak cells with slews of 0.9 to 1.6 ns. The checkers' source-select copies of that run had been merged back into one register, because a packed vector's bits share one driver in synthesis; they are now an unpacked array, which the flow keeps.
 
 Eye-search state decode at the cold corner (attempt 5)
-  With the reference lane picked one word before its width (a registered one-hot select and an AND-OR over the lanes), the reference-width chain left the worst paths, and benilo_rx's extracted setup slack at ss, 1.60 V, -40 C rose from -0.48 to -0.21 ns (+0.33 ns at 100 C, hold +0.10 and +0.21 ns, DRC and antenna clean, 61.8 minutes for the whole flow on four threads beside the model bench). The worst path now ran from the eye search's state register through the decode of the fine step's last word, buffered out to the fine-edge registers of all 17 lanes, with a weak AND-OR cell on a long wire at the end. Each lane now takes its results on its own strobe, set one word ahead of the last word, and computes its code from its own copy of the state, one word late together with its copy of the step.
+  With the reference lane picked one word before its width (a registered one-hot select and an AND-OR over the lanes), the reference-width chain left the worst paths, and benilo_rx's extracted setup slack at ss, 1.60 V, -40 C rose from -0.48 to -0.21 ns (+0.33 ns at 100 C, hold +0.10 and +0.21 ns, DRC and antenna clean, 61.8 minutes for the whole flow on four threads beside make lane). The worst path now ran from the eye search's state register through the decode of the fine step's last word, buffered out to the fine-edge registers of all 17 lanes, with a weak AND-OR cell on a long wire at the end. Each lane now takes its results on its own strobe, set one word ahead of the last word, and computes its code from its own copy of the state, one word late together with its copy of the step. The next run (make flow on commit 4b69b52) closed every corner: +0.237 ns setup at ss, 1.60 V, -40 C and +0.369 ns at 100 C, hold +0.115 and +0.219 ns, +1.287 and +0.101 ns at ff, 1.95 V, -40 C with clk_word at 6.0 ns, DRC and antenna clean.

@@ -53,8 +53,8 @@ lanes on the model. `signoff/pending` lists every row and part that is not met o
 ### Results
 
 Every figure in this table comes from the whole `signoff run` of both configurations in one run of
-`.ci/run` on a clean clone of commit 1227ea5, on 21 December 2026 (started 05:00 UTC, 8 cores),
-unless its row says otherwise. Extracted means the ring's capacitance extraction from its drawn
+`.ci/run` on a clean clone of commit 4b69b52, on 21 December 2026 (started 14:58 UTC, 8 cores,
+beside `make flow` at the lowest priority), unless its row says otherwise. Extracted means the ring's capacitance extraction from its drawn
 layout, with the DAC, phase mux and tap loads as schematics. Schematic means ngspice on the
 transistor schematics, with junction areas and estimated wire loads; every lane and model row
 runs the other blocks as schematics and the ring as its extraction (signoff labels such mixed
@@ -73,7 +73,7 @@ figures for one bench at one corner.
 | Decision instant against the transistor eye centre, long route (project row) | within +/-0.08 UI | -0.021 | +0.011 | -0.043 | schematic, extracted ring, `lane_long` |
 | PRBS7 errors, short route, unterminated, logic's codes | 0 at every corner | 0 | 0 | 0 | schematic, extracted ring, `lane_short` |
 | Bits compared after lock, short route | at least 127 | 137 | 137 | 137 | schematic, extracted ring, `lane_short` |
-| Energy in short mode (stretch) | at most 8 pJ/bit, at tt | 4.13 | 3.73 | 4.49 | schematic, extracted ring, `lane_short` |
+| Energy in short mode (stretch) | at most 8 pJ/bit, at tt | 4.12 | 3.73 | 4.49 | schematic, extracted ring, `lane_short` |
 | Eye width at 120 mV, short route | printed | 0.844 | 0.797 | 0.875 | schematic, extracted ring, `lane_short` |
 | Model eye width against the transistors', short route | printed | 1.9 | 3.9 | 1.8 | model and schematic, extracted ring, `lane_short` |
 | Ring at DAC code 0 | at most 540 MHz | 329.1 | 268.5 | 413.9 | extracted, `ring` |
@@ -85,9 +85,9 @@ figures for one bench at one corner.
 | Deskew range | at least 260 ps | 1475 | 1873 | 1189 | schematic, `deskew` |
 | SPD dead band (project row) | 35 to 50 ps | 41.0 | 39.2 | 41.2 | schematic, `spd` |
 | SPD dead band at -40 C (project row) | 35 to 50 ps | 44.0 | 48.3 | 41.2 | schematic, `spd` at -40 C |
-| Sampling phase after training, worst of 16 lanes, long route | at most 0.08 UI | 0.042 | 0.056 | 0.065 | model, `model` |
-| Reset to trained, lane 3 open and repaired | at most 3,000 clocks | 1749 | 1605 | 1663 | model, `model` |
-| Margin each side at 1e-12 (stretch) | at least 0.15 UI | 0.175 | 0.151 | 0.154 | model estimate, `model` |
+| Sampling phase after training, worst of 16 lanes, long route | at most 0.08 UI | 0.046 | 0.056 | 0.056 | model, `model` |
+| Reset to trained, lane 3 open and repaired | at most 3,000 clocks | 1733 | 1609 | 1666 | model, `model` |
+| Margin each side at 1e-12 (stretch) | at least 0.15 UI | 0.171 | 0.151 | 0.163 | model estimate, `model` |
 | Forwarded clock at 0.8 x f(0) flagged | flag set | 1 | 1 | 1 | model, `model` |
 | Logic bench failures, cases | 0 failures, at least 5 cases | 0 of 27 | | | model on `model/params_tt.txt`, `logic` |
 | Unknown outputs after reset, both tops | 0 | 0 | | | Icarus, `logic` |
@@ -97,13 +97,13 @@ figures for one bench at one corner.
 | Short route loss at 600 MHz | 1.2 to 1.4 dB | 1.30 | same | same | route model, `route_short` |
 | Short route FEXT, each neighbour | -30 to -29 dB | -29.51 | same | same | route model, `route_short` |
 | Drawn area of the ring (reported) | none | 1258 um2 | | | layout, LVS of both configurations |
-| Logic flow: setup slack, worse of ss, 1.60 V at 100 C and -40 C, 10.8 ns, 5% derate | at least 0 ns | FLOW_SETUP_SLOW | | | both tops, ORFS sky130hd, `flow` |
-| Logic flow: hold slack at those corners | at least 0 ns | FLOW_HOLD_SLOW | | | both tops, `flow` |
-| Logic flow: setup slack at ff, 1.95 V, -40 C, 6.0 ns | at least 0 ns | FLOW_SETUP_FAST | | | both tops, `flow` |
-| Logic flow: hold slack at ff, 1.95 V, -40 C | at least 0 ns | FLOW_HOLD_FAST | | | both tops, `flow` |
-| Logic flow: derate, longest word-clock period | at least 5%, at most 13.333 ns | FLOW_DERATE, FLOW_PERIOD | | | both tops, `flow` |
-| Logic flow: DRC and antenna violations after routing | 0 | FLOW_DRC, FLOW_ANT | | | both tops, `flow` |
-| Cell area of the logic after routing (reported) | none | FLOW_AREA | | | benilo_rx FLOW_AREA_RX and benilo_tx FLOW_AREA_TX um2, `flow` |
+| Logic flow: setup slack, worse of ss, 1.60 V at 100 C and -40 C, 10.8 ns, 5% derate | at least 0 ns | +0.237 | | | both tops, ORFS sky130hd, recorded `make flow` on 4b69b52, extracted routing; not a CI bench (pending) |
+| Logic flow: hold slack at those corners | at least 0 ns | +0.115 | | | both tops, recorded `make flow` on 4b69b52, extracted routing |
+| Logic flow: setup slack at ff, 1.95 V, -40 C, 6.0 ns | at least 0 ns | +1.287 | | | both tops, recorded `make flow` on 4b69b52, extracted routing |
+| Logic flow: hold slack at ff, 1.95 V, -40 C | at least 0 ns | +0.101 | | | both tops, recorded `make flow` on 4b69b52, extracted routing |
+| Logic flow: derate, longest word-clock period | at least 5%, at most 13.333 ns | 5%, 13.333 ns | | | both tops, recorded `make flow` on 4b69b52, extracted routing |
+| Logic flow: DRC and antenna violations after routing | 0 | 0, 0 | | | both tops, recorded `make flow` on 4b69b52, extracted routing |
+| Cell area of the logic after routing (reported) | none | 309,259 um2 | | | benilo_rx 271,354 and benilo_tx 37,905 um2, recorded `make flow` on 4b69b52, extracted routing |
 
 The lane rows come from a transient of 164 bits (about 137 ns) after the operating point, of
 which 137 bits are compared after 24 settling bits; no error rate is claimed from it. The eye
@@ -113,8 +113,11 @@ limit's corner (eye width at tt and ff_cold, energy at ss_hot and ff_cold) are p
 reference only. The ring rows and the slow-corner eye width are specified on the extracted ring,
 and are judged on it. `signoff/ilo_ring.toml` ends SIGNOFF PASS: DRC clean in KLayout's deck
 and Magic's full rules, LVS matched (75 merged devices, 13 ports), ring_fmax_drawn met, and its
-layout fault caught. signoff/benilo.toml ends SIGNOFF OPEN, with the flow rows and two
-project rows open (`signoff/pending`), and its three faults caught.
+layout fault caught. signoff/benilo.toml ends SIGNOFF OPEN with 28 of its 36 rows met and its
+three faults caught: the eight flow rows stand open in `signoff/pending`, since the flow is not a
+bench of the sign-off yet (it fails them as having no flow bench), although the recorded
+`make flow` run above meets every one. `signoff/pending` also lists the project's own open
+parts and design-review findings.
 
 A short transient proves no low error rate. The PRBS rows count the bits simulated and no error
 rate is claimed from them. ngspice's devices are silent in transient, so the transistor eye has
@@ -180,7 +183,7 @@ ibias and 40.7 fF on nbias.
 The wire slows the ring by about a quarter, so its schematic, which now carries no wire
 estimate, runs far faster than the extraction. With the first sizes (a bias diode of 6 units) the
 extracted ring ran below 650 MHz at ss, 1.71 V, -40 C, so the diode is now 3 units and every tail
-carries twice its former share of the DAC current (`doc/failures.rst`, Ring layout). The table
+carries twice its former share of the DAC current (Design failures, Ring layout). The table
 compares both netlists with the final sizes. The schematic figures are from ngspice runs of the ring and ring_top decks on
 20 December outside the sign-off; the extracted ones are from the sign-off run under Results.
 The schematic alone would miss ring_fmin at ff_cold and ring_step at tt and ff_cold; the rows are
@@ -262,7 +265,23 @@ benilo_tx times clk_tx_word at 13.333 ns at every corner. The sideband and SPD i
 asynchronous on both sides. Port budgets follow the clock tree, and the tree is repaired after it
 is built. The script's slow figures are the worse of the slow and cold corners.
 
-FLOW_PARAGRAPH
+The figures under Results come from `make flow` in a clean clone of commit 4b69b52 with an empty
+HOME, started at 14:58 UTC on 21 December 2026 beside the whole CI run and at the lowest priority,
+so its wall time (58.1 minutes for benilo_tx and 114.8 for benilo_rx) says little; alone on 8
+cores benilo_tx takes about 10 minutes and benilo_rx about 50 to 60. Both tops are extracted
+after detailed routing (OpenRCX) and timed on that extraction:
+
+| Top | Setup, ss 100 C / -40 C (ns) | Hold, ss 100 C / -40 C (ns) | Setup, hold at ff (ns) | DRC, antenna | Cells' area (um2), utilisation |
+|---|---|---|---|---|---|
+| benilo_rx, clk_word 10.8 ns (6.0 ns at ff) | +0.369 / +0.237 | +0.219 / +0.115 | +1.287, +0.101 | 0, 0 | 271,354, 49% of a 752.5 um die |
+| benilo_tx, clk_tx_word 13.333 ns | +4.578 / +3.340 | +0.297 / +0.179 | +7.740, +0.127 | 0, 0 | 37,905, 42% of a 305.8 um die |
+
+benilo_rx's worst setup path at ss, 1.60 V, -40 C runs from the register port's control word into
+a lane-status register (+0.237 ns), and its worst hold check is the reset's removal at a ring-tune
+register (+0.115 ns); the clk_fwd divider's toggle flop meets 1.667 ns with +0.266 ns there. Six
+attempts led to this close (Design failures, Logic flow). The flow is not a bench of the sign-off
+yet: benilo_rx's 50 to 60 minutes, started behind the lane benches, would take CI past two
+hours, so the eight flow rows stand in `signoff/pending` with these figures.
 
 ![Routed benilo_rx](doc/routed_benilo_rx.png)
 
@@ -386,14 +405,14 @@ ran on, from the sign-off run under Results:
 
 | | Long, tt | Long, ss_hot | Long, ff_cold | Short, tt | Short, ss_hot | Short, ff_cold |
 |---|---|---|---|---|---|---|
-| DAC code | 72 | 143 | 44 | 72 | 143 | 44 |
+| DAC code | 72 | 143 | 44 | 72 | 142 | 44 |
 | Phase | 3 | 3 | 1 | 2 | 2 | 1 |
-| Lane 8 deskew code | 38 | 36 | 62 | 43 | 43 | 44 |
+| Lane 8 deskew code | 38 | 36 | 62 | 42 | 42 | 44 |
 | SPD deskew code | 58 | 3 | 27 | 58 | 3 | 27 |
 | ref (mV), from the characterisation | 380 | 369 | 394 | 550 | 550 | 550 |
-| Lane supply, clock path supply (pJ/bit) | 12.1, 29.3 | 9.8, 24.2 | 14.8, 34.8 | 3.26, 13.9 | 2.99, 11.9 | 3.53, 15.3 |
-| Decision against the centre of the 120 mV eye (UI) | -0.021 | +0.011 | -0.043 | -0.234 | -0.160 | -0.275 |
-| Characterisation inside the lane bench (s) | 1078 | 1255 | 1174 | 1078 | 1245 | 1174 |
+| Lane supply, clock path supply (pJ/bit) | 12.1, 29.3 | 9.8, 24.2 | 14.8, 34.8 | 3.25, 13.9 | 2.98, 11.9 | 3.53, 15.3 |
+| Decision against the centre of the 120 mV eye (UI) | -0.021 | +0.011 | -0.043 | -0.247 | -0.174 | -0.275 |
+| Characterisation inside the lane bench (s) | 827 | 964 | 904 | 823 | 977 | 904 |
 
 The clock path's energy is shared by 16 lanes in the energy rows. On the short route the
 reference sits at 0.55 V in a swing of the full supply, so the error-free window at ref lies
@@ -550,8 +569,10 @@ all). Neither a pending row nor an error may stand at a release.
 | signoff/ilo_ring.toml | SIGNOFF PASS | nothing: DRC, LVS, extraction, ring_fmax_drawn, the rebuilt layout and its fault all pass |
 | signoff/benilo.toml | SIGNOFF FAIL (exit 1) | spec, 25 of 36 items: the eight flow rows, which stand in `signoff/pending` after one recorded attempt and are not out of reach, and ring_fmin, ring_fmax and ring_step at ss_hot, whose deck passed the 30-minute limit and gave no value; its three faults were caught |
 
-Every other figure of that run equals the CI run's under Results. The ring bench's limit is now
-45 minutes; the release check was not run again after that change. benilo is not released.
+Every other figure of that run equalled those of the CI run of commit 1227ea5. The release check
+was not run again: not after the ring bench's limit became 45 minutes, and not on the logic as it
+is now, whose register stages move the model rows under Results by a few clocks and a few
+thousandths of a UI. benilo is not released.
 
 ## Using the project
 
@@ -567,18 +588,19 @@ stand in `signoff/pending` the verdict is `SIGNOFF OPEN`, which is not a sign-of
 ### Quick start
 
 Train the logic on the model at the typical corner, run the long-route lane on the codes it
-found, and draw the eye and the training trace (about 30 minutes alone on 8 cores):
+found, and draw the eye and the training trace (about 20 minutes on 8 cores):
 
     make lane
 
 The job prints the lane's figures and the rows that are still open. It fails only on a failed
 simulation or a bit error, not on an open row. Both commands were run in a fresh clone with an
-empty HOME on 21 December 2026: `make test` (through `.ci/run`, on commit 1227ea5) passed in
-75.1 minutes with the verdicts under Results, and `make lane` (on commit 93c8377) finished with
-exit 0 in 45.0 minutes, beside the release check on the same 8 cores, printed the same tt figures
-as the sign-off run and drew both plots.
+empty HOME on 21 December 2026: `make test` (through `.ci/run`, on commit 4b69b52) passed in
+59.2 minutes with the verdicts under Results, and `make lane` (on commit 60d6e0e, whose eye
+search picks the reference lane as now but takes its per-lane results from one state register)
+finished with exit 0 in 21.6 minutes, beside `make flow` on the same 8 cores, printed the same
+tt figures as the sign-off run and drew both plots.
 
-Run the project's tests and the whole sign-off of both configurations (about 75
+Run the project's tests and the whole sign-off of both configurations (about 60
 minutes on 8 cores):
 
     make test
@@ -619,30 +641,34 @@ behavioural stand-ins from `benches/standin/` for the named cells and prints how
 `behavioural_blocks`; sign-off runs set none.
 
 Wall time of each bench in the whole sign-off run under Results (8 cores, every bench, corner and
-mismatch sample in parallel), from the first and last files of its run folder, in minutes. The
-whole of `.ci/run` took 75.1 minutes, against an aim of 30 and 54.3 in the run before the short
-lane was added: the unit tests took 2.5, the spec check of signoff/benilo.toml 60.1, its faults
-11.4 and signoff/ilo_ring.toml about 1 (DRC, LVS, extraction, its six ring_top runs and its layout fault).
+mismatch sample in parallel, with `make flow` beside it at the lowest priority), from the first and
+last files of its run folder, in minutes. The whole of `.ci/run` took 59.2 minutes, against an aim
+of 30 (75.1 in the run before, which also started the flow bench): the unit tests took 2.2, the
+spec check of signoff/benilo.toml 46.8, its faults 9.1 and signoff/ilo_ring.toml about 1 (DRC,
+LVS, extraction, its six ring_top runs and its layout fault). The logic flow is not part of it
+(Logic implementation).
 
 | Bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | route_long, route_short | under 0.1 | under 0.1 | under 0.1 |
-| ring | 21.7 | 27.7 | 5.8 |
-| deskew | 23.3 | 25.6 | 21.0 |
-| spd, and at -40 C | 4.6, 4.1 | 4.4, 4.7 | 4.6, 4.4 |
+| ring | 16.8 | 21.8 | 4.7 |
+| deskew | 13.2 | 17.2 | 16.1 |
+| spd, and at -40 C | 5.7, 2.9 | 4.6, 3.4 | 3.6, 3.2 |
 | slicer, each of 30 samples | 0.1 | | |
-| model | 10.0 | 12.1 | 10.8 |
-| lane_long, whole | 40.6 | 40.8 | 53.1 |
-| lane_short, whole | 39.7 | 39.1 | 51.5 |
-| characterisation inside lane_long and lane_short | 18.0, 18.0 | 20.9, 20.8 | 19.6, 19.6 |
-| logic (no corner) | 1.9 | | |
+| model | 8.5 | 10.2 | 9.1 |
+| lane_long, whole | 32.3 | 32.2 | 43.0 |
+| lane_short, whole | 31.5 | 30.7 | 41.9 |
+| characterisation inside lane_long and lane_short | 13.8, 13.7 | 16.1, 16.3 | 15.1, 15.1 |
+| logic (no corner) | 2.7 | | |
 
-The ring deck at ss_hot took 27.7 minutes here and passed the 30-minute limit of a deck in the release check below, so the ring bench's limit is now 45 minutes, as the deskew bench's. Six lane benches and three ring benches take the eight cores first, so the deskew, spd, model and
-slicer benches wait about 30 minutes for a core, and the whole run is set by the lanes and the
-deskew behind them. The characterisation misses its aim of 2 minutes a corner by far: 18 to 21
+The ring deck at ss_hot took 27.7 minutes in the run before this one and passed the 30-minute
+limit of a deck in the release check below, so the ring bench's limit is 45 minutes, as the
+deskew bench's. Six lane benches and three ring benches take the eight cores first, so the deskew,
+spd, model and slicer benches wait for a core, and the whole run is set by the lanes and the
+deskew behind them. The characterisation misses its aim of 2 minutes a corner by far: 14 to 16
 minutes inside each lane bench in this run, with every bench at once on 8 cores, against 9 to 12
-minutes before the short lane was added. The ring runs inside it now last twice the period of the
-code before them instead of 1.5 times, so that the run at code 0 holds four edges at ss, 1.71 V,
+minutes before the short lane was added. The ring runs inside it last twice the period of the
+code before them, so that the run at code 0 holds four edges at ss, 1.71 V,
 -40 C. ngspice runs each lane deck under KLU and, where it stops on a time step too small, once
 more with a 10 ps largest step and last under Sparse 1.3. No deck of that run needed a second attempt.
 
@@ -655,8 +681,8 @@ more with a 10 ps largest step and last under Sparse 1.3. No deck of that run ne
   `doc/eye_short_tt.png` and `doc/eye_short_ss_hot.png` (`scripts/plot_eye.py`),
   `doc/training_trace_tt.png` (`scripts/plot_trace.py`), `doc/bathtub_ss_hot.png`
   (`model/budget.py --plot`, through the model bench), `doc/ring_layout.png`
-  (`scripts/plot_ring_layout.py`) and `doc/routed_benilo_tx.png` (`scripts/plot_routed.py`) are
-  generated plots.
+  (`scripts/plot_ring_layout.py`), `doc/routed_benilo_rx.png` and `doc/routed_benilo_tx.png`
+  (`scripts/plot_routed.py`, through `make flow`) are generated plots.
 - `layout/ilo_ring.mag` is generated by `layout/ilo_ring.tcl` and committed; the sign-off
   compares it with a fresh build.
 
