@@ -643,7 +643,7 @@ behavioural stand-ins from `benches/standin/` for the named cells and prints how
 Wall time of each bench in the whole sign-off run under Results (8 cores, every bench, corner and
 mismatch sample in parallel, with `make flow` beside it at the lowest priority), from the first and
 last files of its run folder, in minutes. The whole of `.ci/run` took 59.2 minutes, against an aim
-of 30 (75.1 in the run before, which also started the flow bench): the unit tests took 2.2, the
+of 30 (75.1 in the run of commit 1227ea5, with the same benches): the unit tests took 2.2, the
 spec check of signoff/benilo.toml 46.8, its faults 9.1 and signoff/ilo_ring.toml about 1 (DRC,
 LVS, extraction, its six ring_top runs and its layout fault). The logic flow is not part of it
 (Logic implementation).
