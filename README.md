@@ -595,10 +595,10 @@ found, and draw the eye and the training trace (about 20 minutes on 8 cores):
 The job prints the lane's figures and the rows that are still open. It fails only on a failed
 simulation or a bit error, not on an open row. Both commands were run in a fresh clone with an
 empty HOME on 21 December 2026: `make test` (through `.ci/run`, on commit 4b69b52) passed in
-59.2 minutes with the verdicts under Results, and `make lane` (on commit 60d6e0e, whose eye
-search picks the reference lane as now but takes its per-lane results from one state register)
-finished with exit 0 in 21.6 minutes, beside `make flow` on the same 8 cores, printed the same
-tt figures as the sign-off run and drew both plots.
+59.2 minutes with the verdicts under Results, and `make lane` (on commit 3a0e7cd, whose logic
+and benches are those of 4b69b52) finished with exit 0 in 18.4 minutes alone on 8 cores, printed
+the same tt figures as the sign-off run and drew both plots; `doc/training_trace_tt.png` is from
+that run.
 
 Run the project's tests and the whole sign-off of both configurations (about 60
 minutes on 8 cores):
