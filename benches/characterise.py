@@ -1,10 +1,13 @@
 #!/usr/bin/env python3
 """Lane characterisation"""
 
+import fcntl
+import hashlib
 import math
 import os
 import re
 import resource
+import shutil
 import sys
 import time
 from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
@@ -21,6 +24,8 @@ from lanedeck import (CLOCK_RECEIVER, CONTROL_OHMS, DESKEW_INPUT_FARADS, EDGE,  
                       deck_prologue, far_end, lane_clock_load, link_deck, log, ngspice,
                       ring_with_mux, rising_times, route_line, run_control, run_ngspice, slicers,
                       supplies, transmitter, tx_clock_sources)
+
+ROOT = Path(__file__).resolve().parent.parent
 
 # ring search: run length and the two codes that set the slope
 RING_RUN = 18e-9
@@ -1255,6 +1260,67 @@ def commit_params(source, destination, made_by=None):
     if missing:
         notes.append("not measured, so the model stops on this file: " + " ".join(missing))
     Path(destination).write_text(format_params(params, corners[0], notes))
+
+
+# One characterisation a corner in a sign-off run
+
+# Everything besides the header and the cells that a characterisation reads
+SHARED_SOURCES = ("benches/characterise.py", "benches/lanedeck.py", "benches/measure.py")
+
+
+def shared_key(corner, modes):
+    """Digest of what the parameter file depends on: corner, modes, the kit corner's header, the
+    cells (less their comment lines, which name the bench), the route models and the scripts."""
+    digest = hashlib.sha256()
+    digest.update(f"{corner.name}\n{corner.vdd!r}\n{','.join(modes)}\n".encode())
+    digest.update(Path(corner.header).read_bytes())
+    cells = [line for line in Path(corner.netlist).read_text().splitlines()
+             if not line.lstrip().startswith("*")]
+    digest.update("\n".join(cells).encode())
+    for path in [ROOT / name for name in SHARED_SOURCES] + sorted(ROOT.glob("package/*.sp")):
+        digest.update(path.name.encode() + b"\n" + path.read_bytes())
+    return digest.hexdigest()[:16]
+
+
+def shared_folder(corner, modes):
+    """Where the benches of one sign-off run keep the parameter file of a corner: beside the
+    run's spec folder, for a run folder RUN/spec/BENCH/CORNER; None for any other folder."""
+    workdir = Path(corner.workdir).resolve()
+    if workdir.parent.parent.name != "spec":
+        return None
+    run = workdir.parent.parent.parent
+    return run / "characterisation" / f"{corner.name}-{shared_key(corner, modes)}"
+
+
+def characterise_once(corner, path, modes=("long", "short")):
+    """Write the parameter file of the corner to path and say where it came from.
+
+    In a sign-off run the first bench to ask characterises, holding a lock, and the others that
+    ask for the same digest wait for it and copy its file; elsewhere the bench characterises on
+    its own. A failed characterisation leaves nothing to copy, so the next bench tries again.
+    """
+    folder = shared_folder(corner, modes)
+    if folder is None:
+        params = characterise(corner, modes)
+        write_params(path, params, corner.name)
+        check_complete(params)
+        return "characterised in this run folder"
+    folder.mkdir(parents=True, exist_ok=True)
+    shared = folder / "params.txt"
+    with open(folder / "lock", "a") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if shared.is_file():
+            read_params(shared)
+            shutil.copyfile(shared, path)
+            return "copied from " + (folder / "source").read_text().strip()
+        params = characterise(corner, modes)
+        write_params(path, params, corner.name)
+        check_complete(params)
+        (folder / "source").write_text(f"{Path(corner.workdir).resolve()}\n")
+        partial = folder / "params.part"
+        shutil.copyfile(path, partial)
+        os.replace(partial, shared)
+    return f"characterised in this run folder, shared through {folder}"
 
 
 def main():

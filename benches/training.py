@@ -99,23 +99,22 @@ def require(figures, names, source):
 
 
 def prepare(corner):
-    """Characterise at the corner and build the bench side by side; return the parameter file
-    and the binary.
+    """Characterise at the corner, or take the parameter file that another bench of the same
+    sign-off run made for the same cells and corner, and build the bench side by side; return the
+    parameter file, the binary and the seconds until the parameters were there.
 
     The build needs no parameter, since the model reads its file when it starts.
     """
     started = time.monotonic()
     with ThreadPoolExecutor(max_workers=1) as pool:
         building = pool.submit(build, corner.workdir)
+        path = corner.workdir / "params.txt"
         try:
-            params = characterise.characterise(corner)
-            path = corner.workdir / "params.txt"
-            characterise.write_params(path, params, corner.name)
-            characterise.check_complete(params)
+            source = characterise.characterise_once(corner, path)
         except (characterise.CharacterisationError, measure.MeasureError) as error:
             raise SystemExit(f"training: characterisation failed: {error}") from None
         seconds = time.monotonic() - started
-        log(f"training: characterisation took {seconds:.0f} s, parameters in {path}")
+        log(f"training: parameters in {path} after {seconds:.0f} s, {source}")
         binary = building.result()
     return path, binary, seconds
 

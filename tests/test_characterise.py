@@ -2,6 +2,8 @@
 
 import math
 import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -439,3 +441,126 @@ def test_centre_latency_undoes_the_adler_shift_on_either_side():
     assert characterise.centre_latency(500e-12, -25e6, lock) == pytest.approx(
         500e-12 - period / 12, abs=1e-15)
     assert characterise.centre_latency(500e-12, 0.0, dict(lock, sign=1)) == pytest.approx(500e-12)
+
+
+# One characterisation a corner in a sign-off run
+
+class FakeCorner:
+    def __init__(self, folder, name="tt", vdd=1.8, cells="* The cells of bench lane_long\n"
+                                                         ".subckt slicer a b\n.ends\n"):
+        folder.mkdir(parents=True, exist_ok=True)
+        self.workdir = folder
+        self.name, self.vdd = name, vdd
+        self.header = folder / "header.spice"
+        self.header.write_text(f"* {name}\n.temp 27\n")
+        self.netlist = folder / "cells.spice"
+        self.netlist.write_text(cells)
+
+
+def every_param(mark):
+    """A complete parameter set whose vdd entry marks which characterisation made it."""
+    return {name: ("fake", [mark]) for name in characterise.PARAM_ORDER}
+
+
+def counting_characterise(monkeypatch, calls, fails=False):
+    def fake(corner, modes):
+        calls.append(str(corner.workdir))
+        if fails:
+            characterise.fail("the fake characterisation fails")
+        return every_param(float(len(calls)))
+    monkeypatch.setattr(characterise, "characterise", fake)
+
+
+def test_shared_key_ignores_the_bench_name_but_not_a_cell(tmp_path):
+    lane = FakeCorner(tmp_path / "spec" / "lane_long" / "tt")
+    model = FakeCorner(tmp_path / "spec" / "model" / "tt",
+                       cells="* The cells of bench model\n.subckt slicer a b\n.ends\n")
+    changed = FakeCorner(tmp_path / "other" / "model" / "tt",
+                         cells="* The cells of bench model\n.subckt slicer a c\n.ends\n")
+    hot = FakeCorner(tmp_path / "spec" / "model" / "ss_hot", name="ss_hot")
+    modes = ("long", "short")
+    assert characterise.shared_key(lane, modes) == characterise.shared_key(model, modes)
+    assert characterise.shared_key(changed, modes) != characterise.shared_key(model, modes)
+    assert characterise.shared_key(hot, modes) != characterise.shared_key(model, modes)
+    assert characterise.shared_key(model, ("long",)) != characterise.shared_key(model, modes)
+
+
+def test_second_bench_copies_the_first_ones_file(tmp_path, monkeypatch):
+    calls = []
+    counting_characterise(monkeypatch, calls)
+    first = FakeCorner(tmp_path / "run" / "spec" / "lane_long" / "tt")
+    second = FakeCorner(tmp_path / "run" / "spec" / "model" / "tt")
+    said = characterise.characterise_once(first, first.workdir / "params.txt")
+    copied = characterise.characterise_once(second, second.workdir / "params.txt")
+    print(f"characterise_once: {said}; {copied}")
+    assert calls == [str(first.workdir)]
+    assert "copied from" in copied and str(first.workdir.resolve()) in copied
+    assert (second.workdir / "params.txt").read_text() == (first.workdir / "params.txt").read_text()
+    assert (tmp_path / "run" / "characterisation").is_dir()
+
+
+def test_other_corner_and_other_cells_characterise_again(tmp_path, monkeypatch):
+    calls = []
+    counting_characterise(monkeypatch, calls)
+    first = FakeCorner(tmp_path / "run" / "spec" / "lane_long" / "tt")
+    hot = FakeCorner(tmp_path / "run" / "spec" / "lane_long" / "ss_hot", name="ss_hot")
+    patched = FakeCorner(tmp_path / "run" / "spec" / "model" / "tt",
+                         cells="* The cells of bench model\n.subckt slicer a c\n.ends\n")
+    for corner in (first, hot, patched):
+        characterise.characterise_once(corner, corner.workdir / "params.txt")
+    assert len(calls) == 3
+    marks = {characterise.read_params(c.workdir / "params.txt")[0]["vdd"][1][0]
+             for c in (first, hot, patched)}
+    assert marks == {1.0, 2.0, 3.0}
+
+
+def test_folder_outside_a_signoff_run_characterises_alone(tmp_path, monkeypatch):
+    calls = []
+    counting_characterise(monkeypatch, calls)
+    corner = FakeCorner(tmp_path / "lane_at" / "long_tt")
+    again = FakeCorner(tmp_path / "lane_at" / "short_tt")
+    characterise.characterise_once(corner, corner.workdir / "params.txt")
+    characterise.characterise_once(again, again.workdir / "params.txt")
+    assert len(calls) == 2
+    assert not (tmp_path / "characterisation").exists()
+
+
+def test_failed_characterisation_leaves_nothing_to_copy(tmp_path, monkeypatch):
+    calls = []
+    counting_characterise(monkeypatch, calls, fails=True)
+    first = FakeCorner(tmp_path / "run" / "spec" / "lane_long" / "tt")
+    second = FakeCorner(tmp_path / "run" / "spec" / "model" / "tt")
+    for corner in (first, second):
+        with pytest.raises(CharacterisationError, match="fake characterisation fails"):
+            characterise.characterise_once(corner, corner.workdir / "params.txt")
+    assert len(calls) == 2
+
+
+def test_garbled_shared_file_fails(tmp_path, monkeypatch):
+    calls = []
+    counting_characterise(monkeypatch, calls)
+    first = FakeCorner(tmp_path / "run" / "spec" / "lane_long" / "tt")
+    second = FakeCorner(tmp_path / "run" / "spec" / "model" / "tt")
+    characterise.characterise_once(first, first.workdir / "params.txt")
+    shared = characterise.shared_folder(second, ("long", "short")) / "params.txt"
+    shared.write_text(shared.read_text().replace("vdd fake 1 1", "vdd fake 2 1"))
+    with pytest.raises(CharacterisationError, match="against a count"):
+        characterise.characterise_once(second, second.workdir / "params.txt")
+
+
+def test_bench_asking_meanwhile_waits_for_the_first(tmp_path, monkeypatch):
+    calls = []
+
+    def slow(corner, modes):
+        calls.append(str(corner.workdir))
+        time.sleep(0.5)
+        return every_param(float(len(calls)))
+    monkeypatch.setattr(characterise, "characterise", slow)
+    corners = [FakeCorner(tmp_path / "run" / "spec" / bench / "tt")
+               for bench in ("lane_long", "lane_short", "model")]
+    with ThreadPoolExecutor(len(corners)) as pool:
+        said = list(pool.map(lambda c: characterise.characterise_once(
+            c, c.workdir / "params.txt"), corners))
+    print("characterise_once: " + "; ".join(said))
+    assert len(calls) == 1
+    assert sum("copied from" in s for s in said) == 2
