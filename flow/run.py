@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT / "flow"))
 import figures  # noqa: E402
 
 TOPS = {"benilo_tx": "clk_tx_word", "benilo_rx": "clk_word"}
-THREADS = {"benilo_tx": 2, "benilo_rx": 4}
+THREADS = {"benilo_tx": 2, "benilo_rx": 8}
 
 
 def progress(message):
