@@ -95,12 +95,15 @@ First review
      - Characterisation at most 2 minutes inside each bench, faults aimed at
        short benches only.
      - Each bench's wall time is recorded in the datasheet from the whole CI
-       run of a clean clone. The characterisation misses its 2-minute aim
-       (14 to 16 minutes a corner inside each lane bench in the whole CI run
-       of commit 4b69b52, every bench running at once on 8 cores), and so
-       does the whole run (59.2 minutes on 8 cores against an aim of 30,
-       without the logic flow; 54.3 before the short lane). The faults are aimed at the model,
-       logic and spd benches and at the ring's LVS, never at a lane.
+       run of a clean clone. The characterisation now runs once a corner and
+       is shared by the model and lane benches, and still misses its
+       2-minute aim (6.8 to 8.1 minutes a corner in the whole CI run of
+       commit ccbdbb2, every bench running at once on 8 cores). The whole
+       run misses its aim of 30 minutes: 74.1 minutes, of which the logic
+       flow, started by the sign-off after every other bench's runs, takes
+       the last 34.5 alone (59.2 minutes without the flow in the run of
+       commit 4b69b52). The faults are aimed at the model, logic and spd
+       benches and at the ring's LVS, never at a lane. Open.
    * - 8
      - The slow-corner timing table did not close (111 ps against the 125 ps
        stretch margin) and left out the DAC dither.
@@ -341,7 +344,7 @@ Review of the long-route lane on the schematic
        a fresh clone with an empty HOME before each release of the
        datasheet: make lane finishes with exit 0, prints the lane's figures
        and the open rows, and draws the eye and training-trace plots, and
-       make test runs as .ci/run in a clean clone (green in 59.2 minutes in
+       make test runs as .ci/run in a clean clone (green in 74.1 minutes in
        the last run). The README records both runs.
    * - 21
      - At ss_hot the whole lane with its deskew code at 38, 77 or 83 stopped
@@ -362,8 +365,8 @@ Review of the trained lane, the drawn ring and the logic
 The trained lane, the drawn ring and both controllers were read again from their netlists,
 extraction, lane decks, waveforms and RTL, with short runs outside the sign-off (slicer-pair
 replays of the saved lane waveforms with the clocks shifted, the spd bench with falling tap steps,
-and placement of benilo_rx with OpenSTA at several Liberties). Findings 27 and 38 are closed with
-the logic flow. The others wait for the repairs that follow it, and each stands in
+and placement of benilo_rx with OpenSTA at several Liberties). Findings 27 and 38 are closed by the
+flow bench of the sign-off. The others wait for the repairs that follow it, and each stands in
 ``signoff/pending`` under its own key until then.
 
 .. list-table::
@@ -440,11 +443,11 @@ the logic flow. The others wait for the repairs that follow it, and each stands 
        the lane map and after the phase choice; the eye search's reference
        lane registered before its width, and per-lane copies of its step,
        state and last-word strobes.
-     - make flow on commit 4b69b52, extracted routing: setup +0.237 ns at
-       the worse of ss, 1.60 V, 100 C and -40 C, hold +0.115 ns, +1.287 and
-       +0.101 ns at ff, 1.95 V, -40 C at 6.0 ns, DRC and antenna 0, for the
-       worse of both tops. The flow is not a bench of the sign-off yet, so
-       its eight rows stay in signoff/pending. Open.
+     - The flow bench in the whole sign-off run of CI on commit ccbdbb2,
+       extracted routing: setup +0.237 ns at the worse of ss, 1.60 V, 100 C
+       and -40 C, hold +0.115 ns, +1.287 and +0.101 ns at ff, 1.95 V, -40 C
+       at 6.0 ns, DRC and antenna 0, for the worse of both tops; every flow
+       row met, the same figures as make flow on commit 4b69b52. Closed.
    * - 28
      - With lane 5 open, a short reset of benilo_tx during the verify or in
        data mode puts its lane map back while benilo_rx keeps the remap, and
@@ -532,7 +535,7 @@ timing per Liberty corner held in every case tried.
      - The reference takes 4 decisions a code, and the 56-of-64 rule is for
        tracking only.
      - As built. repair_time in the model bench: 1733 clocks at tt in the
-       CI run of commit 4b69b52 (model).
+       CI run of commit ccbdbb2 (model).
        Closed.
    * - 37
      - Moving on by half the dead band after the early sampler flips puts
@@ -549,4 +552,5 @@ timing per Liberty corner held in every case tried.
      - fclk_div as built, with the half-rate clock declared after the tree:
        in make flow on commit 4b69b52 the toggle flop meets 1.667 ns with
        +0.266 ns at ss, 1.60 V, -40 C and the counter +1.341 ns there
-       (extracted routing). Closed, by that recorded run.
+       (extracted routing), and the flow bench of the CI run on commit
+       ccbdbb2 meets every flow row with the same figures. Closed.

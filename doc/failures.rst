@@ -462,4 +462,4 @@ Eye-search state decode at the cold corner (attempt 5)
   With the reference lane picked one word before its width (a registered one-hot select and an AND-OR over the lanes), the reference-width chain left the worst paths, and benilo_rx's extracted setup slack at ss, 1.60 V, -40 C rose from -0.48 to -0.21 ns (+0.33 ns at 100 C, hold +0.10 and +0.21 ns, DRC and antenna clean, 61.8 minutes for the whole flow on four threads beside make lane). The worst path now ran from the eye search's state register through the decode of the fine step's last word, buffered out to the fine-edge registers of all 17 lanes, with a weak AND-OR cell on a long wire at the end. Each lane now takes its results on its own strobe, set one word ahead of the last word, and computes its code from its own copy of the state, one word late together with its copy of the step. The next run (make flow on commit 4b69b52) closed every corner: +0.237 ns setup at ss, 1.60 V, -40 C and +0.369 ns at 100 C, hold +0.115 and +0.219 ns, +1.287 and +0.101 ns at ff, 1.95 V, -40 C with clk_word at 6.0 ns, DRC and antenna clean.
 
 Antenna passes of detailed routing (flow time)
-  benilo_rx's detailed routing is most of the flow's time: in the recorded make flow on commit 4b69b52 it took 47 minutes on four threads (10,150 s of CPU), 23 of them for the route itself and the rest for five antenna passes, each a whole detailed-routing call after new diodes (7, 2, 2, 1 and 0 nets left after them). To spare passes, the global route's antenna repair was run a second time with a 30% ratio margin on the routed database of that run, alone on 8 threads: it repaired 185 more nets with 266 jumpers and 205 diodes, the route itself took 12.7 minutes, and 3 nets were left after the first antenna pass, each pass about 3 minutes. The run was stopped there, so how many passes it saves is not known, and the margin was not adopted: the flow bench keeps the stock antenna repair and the recorded run's thread counts, whose result it repeats.
+  benilo_rx's detailed routing is most of the flow's time: in the recorded make flow on commit 4b69b52 it took 47 minutes on four threads (10,150 s of CPU), 23 of them for the route itself and the rest for five antenna passes, each a whole detailed-routing call after new diodes (7, 2, 2, 1 and 0 nets left after them). To spare passes, the global route's antenna repair was run a second time with a 30% ratio margin on the routed database of that run, alone on 8 threads: it repaired 185 more nets with 266 jumpers and 205 diodes, the route itself took 12.7 minutes, and 3 nets were left after the first antenna pass, each pass about 3 minutes. The run was stopped there, so how many passes it saves is not known, and the margin was not adopted: the flow bench keeps the stock antenna repair.

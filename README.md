@@ -53,8 +53,8 @@ lanes on the model. `signoff/pending` lists every row and part that is not met o
 ### Results
 
 Every figure in this table comes from the whole `signoff run` of both configurations in one run of
-`.ci/run` on a clean clone of commit 4b69b52, on 21 December 2026 (started 14:58 UTC, 8 cores,
-beside `make flow` at the lowest priority), unless its row says otherwise. Extracted means the ring's capacitance extraction from its drawn
+`.ci/run` on a clean clone of commit ccbdbb2, on 21 December 2026 (started 19:19 UTC, alone on 8
+cores, 74.1 minutes), unless its row says otherwise. Extracted means the ring's capacitance extraction from its drawn
 layout, with the DAC, phase mux and tap loads as schematics. Schematic means ngspice on the
 transistor schematics, with junction areas and estimated wire loads; every lane and model row
 runs the other blocks as schematics and the ring as its extraction (signoff labels such mixed
@@ -97,13 +97,13 @@ figures for one bench at one corner.
 | Short route loss at 600 MHz | 1.2 to 1.4 dB | 1.30 | same | same | route model, `route_short` |
 | Short route FEXT, each neighbour | -30 to -29 dB | -29.51 | same | same | route model, `route_short` |
 | Drawn area of the ring (reported) | none | 1258 um2 | | | layout, LVS of both configurations |
-| Logic flow: setup slack, worse of ss, 1.60 V at 100 C and -40 C, 10.8 ns, 5% derate | at least 0 ns | +0.237 | | | both tops, ORFS sky130hd, recorded `make flow` on 4b69b52, extracted routing; not a CI bench (pending) |
-| Logic flow: hold slack at those corners | at least 0 ns | +0.115 | | | both tops, recorded `make flow` on 4b69b52, extracted routing |
-| Logic flow: setup slack at ff, 1.95 V, -40 C, 6.0 ns | at least 0 ns | +1.287 | | | both tops, recorded `make flow` on 4b69b52, extracted routing |
-| Logic flow: hold slack at ff, 1.95 V, -40 C | at least 0 ns | +0.101 | | | both tops, recorded `make flow` on 4b69b52, extracted routing |
-| Logic flow: derate, longest word-clock period | at least 5%, at most 13.333 ns | 5%, 13.333 ns | | | both tops, recorded `make flow` on 4b69b52, extracted routing |
-| Logic flow: DRC and antenna violations after routing | 0 | 0, 0 | | | both tops, recorded `make flow` on 4b69b52, extracted routing |
-| Cell area of the logic after routing (reported) | none | 309,259 um2 | | | benilo_rx 271,354 and benilo_tx 37,905 um2, recorded `make flow` on 4b69b52, extracted routing |
+| Logic flow: setup slack, worse of ss, 1.60 V at 100 C and -40 C, 10.8 ns, 5% derate | at least 0 ns | +0.237 | | | both tops, ORFS sky130hd, extracted routing, `flow` |
+| Logic flow: hold slack at those corners | at least 0 ns | +0.115 | | | both tops, extracted routing, `flow` |
+| Logic flow: setup slack at ff, 1.95 V, -40 C, 6.0 ns | at least 0 ns | +1.287 | | | both tops, extracted routing, `flow` |
+| Logic flow: hold slack at ff, 1.95 V, -40 C | at least 0 ns | +0.101 | | | both tops, extracted routing, `flow` |
+| Logic flow: derate, longest word-clock period | at least 5%, at most 13.333 ns | 5%, 13.333 ns | | | both tops, extracted routing, `flow` |
+| Logic flow: DRC and antenna violations after routing | 0 | 0, 0 | | | both tops, extracted routing, `flow` |
+| Cell area of the logic after routing (reported) | none | 309,259 um2 | | | benilo_rx 271,354 and benilo_tx 37,905 um2, extracted routing, `flow` |
 
 The lane rows come from a transient of 164 bits (about 137 ns) after the operating point, of
 which 137 bits are compared after 24 settling bits; no error rate is claimed from it. The eye
@@ -113,11 +113,10 @@ limit's corner (eye width at tt and ff_cold, energy at ss_hot and ff_cold) are p
 reference only. The ring rows and the slow-corner eye width are specified on the extracted ring,
 and are judged on it. `signoff/ilo_ring.toml` ends SIGNOFF PASS: DRC clean in KLayout's deck
 and Magic's full rules, LVS matched (75 merged devices, 13 ports), ring_fmax_drawn met, and its
-layout fault caught. signoff/benilo.toml ends SIGNOFF OPEN with 28 of its 36 rows met and its
-three faults caught: the eight flow rows stand open in `signoff/pending`, since the flow is not a
-bench of the sign-off yet (it fails them as having no flow bench), although the recorded
-`make flow` run above meets every one. `signoff/pending` also lists the project's own open
-parts and design-review findings.
+layout fault caught. `signoff/benilo.toml` ends SIGNOFF PASS too, with all 36 of its rows met
+(the eight flow rows among them) and its three faults caught. `signoff/pending` holds no item
+of the sign-off; it lists the project's own open parts and the design-review findings not yet
+repaired, which no row of the sign-off judges yet.
 
 A short transient proves no low error rate. The PRBS rows count the bits simulated and no error
 rate is claimed from them. ngspice's devices are silent in transient, so the transistor eye has
@@ -245,7 +244,7 @@ deskew step, the trained sampling error and the supply-drift term.
 ### Logic implementation
 
 Both controllers go through the kit's stock OpenROAD flow (ORFS, sky130hd) by one short script,
-`flow/run.py`, with `make flow`. The ring and benilo_rx share the slice's process, supply and
+`flow/run.py`, which is the sign-off's `flow` bench and also runs alone with `make flow`. The ring and benilo_rx share the slice's process, supply and
 temperature, so clk_word is timed at each Liberty corner at the period of the ring's top
 frequency under matching conditions:
 
@@ -265,10 +264,9 @@ benilo_tx times clk_tx_word at 13.333 ns at every corner. The sideband and SPD i
 asynchronous on both sides. Port budgets follow the clock tree, and the tree is repaired after it
 is built. The script's slow figures are the worse of the slow and cold corners.
 
-The figures under Results come from `make flow` in a clean clone of commit 4b69b52 with an empty
-HOME, started at 14:58 UTC on 21 December 2026 beside the whole CI run and at the lowest priority,
-so its wall time (58.1 minutes for benilo_tx and 114.8 for benilo_rx) says little; alone on 8
-cores benilo_tx takes about 10 minutes and benilo_rx about 50 to 60. Both tops are extracted
+The figures under Results come from the `flow` bench of the CI run of commit ccbdbb2 (Results),
+which ran both tops at once, benilo_rx on eight threads (40.8 minutes, 23.6 of them in detailed
+routing and its five antenna passes) and benilo_tx on two (8.4 minutes). Both tops are extracted
 after detailed routing (OpenRCX) and timed on that extraction:
 
 | Top | Setup, ss 100 C / -40 C (ns) | Hold, ss 100 C / -40 C (ns) | Setup, hold at ff (ns) | DRC, antenna | Cells' area (um2), utilisation |
@@ -279,16 +277,18 @@ after detailed routing (OpenRCX) and timed on that extraction:
 benilo_rx's worst setup path at ss, 1.60 V, -40 C runs from the register port's control word into
 a lane-status register (+0.237 ns), and its worst hold check is the reset's removal at a ring-tune
 register (+0.115 ns); the clk_fwd divider's toggle flop meets 1.667 ns with +0.266 ns there. Six
-attempts led to this close (Design failures, Logic flow). The flow is not a bench of the sign-off
-yet: benilo_rx's 50 to 60 minutes, started behind the lane benches, would take CI past two
-hours, so the eight flow rows stand in `signoff/pending` with these figures.
+attempts led to this close (Design failures, Logic flow). Every figure of this table equals that
+of the recorded `make flow` run on commit 4b69b52, whose RTL and flow settings are the same and
+whose benilo_rx ran on four threads; the detailed router's violation counts that were compared
+(its first three passes, and the nets left after each of the five antenna passes: 7, 2, 2, 1, 0)
+are the same in both runs.
 
 ![Routed benilo_rx](doc/routed_benilo_rx.png)
 
 ![Routed benilo_tx](doc/routed_benilo_tx.png)
 
-The pictures are drawn from the GDS of that run by `scripts/plot_routed.py` with the klayout
-module.
+The pictures are drawn from the GDS of the recorded `make flow` run on commit 4b69b52 by
+`scripts/plot_routed.py` with the klayout module.
 
 The package routes in `package/` are models of the package, not IP: coupled RLGC ladders of
 0.5 mm sections (victim between two neighbours, and a clock pair) with a skin branch and a
@@ -579,7 +579,7 @@ thousandths of a UI. benilo is not released.
 ### Tools
 
 You need ngspice 45, Verilator 5, Icarus Verilog, Yosys with read_slang, Magic, Netgen,
-OpenROAD with its flow scripts (ORFS) under `$FLOW_HOME` for `make flow`,
+OpenROAD with its flow scripts (ORFS) under `$FLOW_HOME` for the flow bench and `make flow`,
 KLayout with its Python module (`$PYTHON_EXE`, for the layout picture), Python 3 with numpy,
 pytest and matplotlib, GNU make, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's
 sign-off tool. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. While rows
@@ -594,14 +594,13 @@ found, and draw the eye and the training trace (about 20 minutes on 8 cores):
 
 The job prints the lane's figures and the rows that are still open. It fails only on a failed
 simulation or a bit error, not on an open row. Both commands were run in a fresh clone with an
-empty HOME on 21 December 2026: `make test` (through `.ci/run`, on commit 4b69b52) passed in
-59.2 minutes with the verdicts under Results, and `make lane` (on commit 3a0e7cd, whose logic
-and benches are those of 4b69b52) finished with exit 0 in 18.4 minutes alone on 8 cores, printed
-the same tt figures as the sign-off run and drew both plots; `doc/training_trace_tt.png` is from
-that run.
+empty HOME on 21 December 2026 on commit ccbdbb2: `make test` (through `.ci/run`) passed in
+74.1 minutes alone on 8 cores with the verdicts under Results, and `make lane` finished with exit
+0 in 26.1 minutes beside the release check below, printed the same tt figures as the sign-off
+run and drew both plots, byte for byte the ones in `doc/`.
 
-Run the project's tests and the whole sign-off of both configurations (about 60
-minutes on 8 cores):
+Run the project's tests and the whole sign-off of both configurations (about 75
+minutes on 8 cores, the last 35 of them the logic flow alone):
 
     make test
 
@@ -621,6 +620,7 @@ else that CI uses and calls `make test`.
 | lane_long | command, every block | the model bench's training, then the whole transistor lane on its codes: bit_errors, bits_checked, aggressor_edges, eye_width_ui, energy_pj_per_bit, eye_width_error_pct, sampling_offset_ui, clock_phase_step_ps |
 | lane_short | command, every block | the same on the short route: the logic trains on the model of the short route (term_en 0, seg_en 0x03), then the lane runs unterminated with two segments and ref 0.55 V, and prints the same figures |
 | logic | command, no corner | the 27 cases of the self-checking bench on `model/params_tt.txt`, then the Icarus reset test: failures, cases, unknown_outputs |
+| flow | command, no corner | both logic tops through ORFS on sky130hd (Logic implementation): setup_slack_slow_ns, hold_slack_slow_ns, setup_slack_fast_ns, hold_slack_fast_ns, derate_pct, period_ns, drc_violations, antenna_violations, core_area_um2 |
 | ring_top (signoff/ilo_ring.toml) | deck, -40 and 105 C at every corner | fmax_mhz, the extracted ring at DAC code 255, with the DAC, phase mux and tap loads included from their schematics as its fixture |
 
 `make ring`, `make deskew`, `make spd` and `make model` run one bench at one corner
@@ -630,45 +630,53 @@ compares it with the committed `layout/ilo_ring.mag`), and `make ring-plot` draw
 `make slicer-cm` sweeps the slicer's reference from 0.30 to 0.55 V at ss, 1.71 V, -40 C and
 runs the short-route lane there, and `make tx-duty` runs the long-route lane at tt with the TX
 serialiser clock at 45/55 and 55/45 duty cycle (`benches/lane_at.py` runs a lane bench at any
-corner outside the sign-off). `make flow` runs both logic tops through ORFS at once, benilo_rx
-on four threads and benilo_tx on two, prints setup_slack_slow_ns and hold_slack_slow_ns (the worse
+corner outside the sign-off). `make flow` runs the flow bench's script outside the sign-off: both logic tops through ORFS at once, benilo_rx
+on eight threads and benilo_tx on two; it prints setup_slack_slow_ns and hold_slack_slow_ns (the worse
 of ss, 1.60 V, 100 C and ss, 1.60 V, -40 C), setup_slack_fast_ns, hold_slack_fast_ns, derate_pct,
 period_ns, drc_violations, antenna_violations and core_area_um2, each the worse or the sum of the
-two tops, and draws the routed tops. It fails on a missing report or a line it cannot read. `make crossed` runs each block's bench at the crossed corners (ss, 1.71 V, -40 C; ff, 1.71 V,
+two tops, and draws the routed tops. The script fails on a missing report or a line it cannot read. `make crossed` runs each block's bench at the crossed corners (ss, 1.71 V, -40 C; ff, 1.71 V,
 105 C; and the passives crossed against the transistors), and `make drift` the supply-drift runs;
 both simulate the ring's extraction, which they take from `signoff extract`. For bring-up, `BENILO_STAND_IN=cell,cell` makes the lane bench use
 behavioural stand-ins from `benches/standin/` for the named cells and prints how many it used as
 `behavioural_blocks`; sign-off runs set none.
 
-Wall time of each bench in the whole sign-off run under Results (8 cores, every bench, corner and
-mismatch sample in parallel, with `make flow` beside it at the lowest priority), from the first and
-last files of its run folder, in minutes. The whole of `.ci/run` took 59.2 minutes, against an aim
-of 30 (75.1 in the run of commit 1227ea5, with the same benches): the unit tests took 2.2, the
-spec check of signoff/benilo.toml 46.8, its faults 9.1 and signoff/ilo_ring.toml about 1 (DRC,
-LVS, extraction, its six ring_top runs and its layout fault). The logic flow is not part of it
-(Logic implementation).
+Wall time of each bench in the whole sign-off run under Results (alone on 8 cores, every bench,
+corner and mismatch sample in parallel), from the first and last files of its run folder, in
+minutes. The whole of `.ci/run` took 74.1 minutes, against an aim of 30: the unit tests took 1.8,
+the spec check of signoff/benilo.toml 64.4, its faults 7.1 and signoff/ilo_ring.toml under 1
+(DRC, LVS, extraction, its six ring_top runs and its layout fault).
 
 | Bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | route_long, route_short | under 0.1 | under 0.1 | under 0.1 |
-| ring | 16.8 | 21.8 | 4.7 |
-| deskew | 13.2 | 17.2 | 16.1 |
-| spd, and at -40 C | 5.7, 2.9 | 4.6, 3.4 | 3.6, 3.2 |
+| ring | 8.8 | 12.5 | 3.3 |
+| deskew | 10.0 | 12.5 | 9.0 |
+| spd, and at -40 C | 3.0, 2.8 | 3.0, 2.4 | 2.7, 2.4 |
 | slicer, each of 30 samples | 0.1 | | |
-| model | 8.5 | 10.2 | 9.1 |
-| lane_long, whole | 32.3 | 32.2 | 43.0 |
-| lane_short, whole | 31.5 | 30.7 | 41.9 |
-| characterisation inside lane_long and lane_short | 13.8, 13.7 | 16.1, 16.3 | 15.1, 15.1 |
-| logic (no corner) | 2.7 | | |
+| model | 0.9 | 0.9 | 0.9 |
+| lane_long, whole | 23.0 | 22.1 | 27.6 |
+| lane_short, whole | 22.3 | 20.8 | 26.9 |
+| characterisation of the corner, in the first lane bench to ask | 6.8 | 8.1 | 7.5 |
+| logic (no corner) | 1.5 | | |
+| flow (no corner): benilo_rx, benilo_tx | 40.8, 8.4 | | |
 
-The ring deck at ss_hot took 27.7 minutes in the run before this one and passed the 30-minute
-limit of a deck in the release check below, so the ring bench's limit is 45 minutes, as the
-deskew bench's. Six lane benches and three ring benches take the eight cores first, so the deskew,
-spd, model and slicer benches wait for a core, and the whole run is set by the lanes and the
-deskew behind them. The characterisation misses its aim of 2 minutes a corner by far: 14 to 16
-minutes inside each lane bench in this run, with every bench at once on 8 cores, against 9 to 12
-minutes before the short lane was added. The ring runs inside it last twice the period of the
-code before them, so that the run at code 0 holds four edges at ss, 1.71 V,
+The characterisation runs once a corner in a sign-off run: the first of the model and lane benches
+to ask for it characterises under a lock, and the others, which hold the same cells at the same
+corner with the same scripts, wait and copy its parameter file (`benches/characterise.py`); a
+bench outside a sign-off run characterises on its own. Each bench's log says which it did, and
+`characterisation_s` is the time until its parameters were there. This run's lane and model benches
+printed the same figures and codes as the CI run of commit 4b69b52, in which each of the nine
+characterised for itself (14 to 16 minutes each, every bench at once).
+
+Every bench but the flow had ended 29.9 minutes into the spec check. The sign-off starts runs in
+the order of the rows that need them, and the flow's rows come after the logic bench's, so the
+flow started at 23.6 minutes and its 40.8 minutes alone set the end of the run; the faults
+follow it. CI therefore misses its aim of 30 minutes by more than half: the flow alone, with
+benilo_rx's detailed routing and antenna passes at 23.6 minutes on eight threads, is longer than
+the aim (Design failures, Logic flow). The ring deck at ss_hot took 27.7 minutes in an earlier run
+and passed the 30-minute limit of a deck in the release check below, so the ring bench's limit is
+45 minutes, as the deskew bench's. The ring runs inside the characterisation last twice the
+period of the code before them, so that the run at code 0 holds four edges at ss, 1.71 V,
 -40 C. ngspice runs each lane deck under KLU and, where it stops on a time step too small, once
 more with a 10 ps largest step and last under Sparse 1.3. No deck of that run needed a second attempt.
 
