@@ -560,19 +560,19 @@ the decision stays on the eye centre, and the eye loses about the 83 ps of the e
 
 ### Release check
 
-`signoff run --release` was run on both configurations from a clean clone of commit 93c8377
-(started 06:15 UTC on 21 December 2026, beside `make lane` on the same 8 cores, 80.8 minutes in
-all). Neither a pending row nor an error may stand at a release.
+`signoff run --release` was run on both configurations from a clean clone of commit ccbdbb2 with
+an empty HOME (started 20:33 UTC on 21 December 2026, beside `make lane` for its first 26
+minutes, 81.3 minutes in all). Neither a pending item of the sign-off nor an error may stand at a
+release.
 
 | Configuration | Verdict | What failed |
 |---|---|---|
+| signoff/benilo.toml | SIGNOFF PASS | nothing: all 36 rows met (the spec check took 73.6 minutes; the flow bench started 26.5 minutes into the run and its benilo_rx took 47.2), and its three faults caught |
 | signoff/ilo_ring.toml | SIGNOFF PASS | nothing: DRC, LVS, extraction, ring_fmax_drawn, the rebuilt layout and its fault all pass |
-| signoff/benilo.toml | SIGNOFF FAIL (exit 1) | spec, 25 of 36 items: the eight flow rows, which stand in `signoff/pending` after one recorded attempt and are not out of reach, and ring_fmin, ring_fmax and ring_step at ss_hot, whose deck passed the 30-minute limit and gave no value; its three faults were caught |
 
-Every other figure of that run equalled those of the CI run of commit 1227ea5. The release check
-was not run again: not after the ring bench's limit became 45 minutes, and not on the logic as it
-is now, whose register stages move the model rows under Results by a few clocks and a few
-thousandths of a UI. benilo is not released.
+Every figure of that run equals those of the CI run under Results. The release bars judge the
+rows of the specification and the project's rows in the configurations; they do not see the
+project's own open parts and design-review findings in `signoff/pending`, which stay open.
 
 ## Using the project
 
@@ -596,7 +596,7 @@ The job prints the lane's figures and the rows that are still open. It fails onl
 simulation or a bit error, not on an open row. Both commands were run in a fresh clone with an
 empty HOME on 21 December 2026 on commit ccbdbb2: `make test` (through `.ci/run`) passed in
 74.1 minutes alone on 8 cores with the verdicts under Results, and `make lane` finished with exit
-0 in 26.1 minutes beside the release check below, printed the same tt figures as the sign-off
+0 in 26.1 minutes beside the release check above, printed the same tt figures as the sign-off
 run and drew both plots, byte for byte the ones in `doc/`.
 
 Run the project's tests and the whole sign-off of both configurations (about 75
@@ -674,8 +674,8 @@ flow started at 23.6 minutes and its 40.8 minutes alone set the end of the run; 
 follow it. CI therefore misses its aim of 30 minutes by more than half: the flow alone, with
 benilo_rx's detailed routing and antenna passes at 23.6 minutes on eight threads, is longer than
 the aim (Design failures, Logic flow). The ring deck at ss_hot took 27.7 minutes in an earlier run
-and passed the 30-minute limit of a deck in the release check below, so the ring bench's limit is
-45 minutes, as the deskew bench's. The ring runs inside the characterisation last twice the
+and passed the 30-minute limit of a deck in the release check of commit 93c8377, so the ring
+bench's limit is 45 minutes, as the deskew bench's. The ring runs inside the characterisation last twice the
 period of the code before them, so that the run at code 0 holds four edges at ss, 1.71 V,
 -40 C. ngspice runs each lane deck under KLU and, where it stops on a time step too small, once
 more with a 10 ps largest step and last under Sparse 1.3. No deck of that run needed a second attempt.
