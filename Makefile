@@ -59,7 +59,7 @@ tx-duty:
 	python3 benches/lane_at.py long --corner tt --tx-duty 0.45,0.55 --workdir build/tx_duty
 
 # Both logic tops through ORFS on sky130hd, as the sign-off's flow bench does, then pictures of
-# the routed tops (about an hour alone on 8 cores)
+# the routed tops (benilo_rx took 40.8 minutes on eight threads in CI)
 flow:
 	$(PYTHON) flow/run.py build/flow
 	$(PYTHON_EXE) scripts/plot_routed.py build/flow
