@@ -18,14 +18,12 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 from lanedeck import (CLOCK_RECEIVER, CONTROL_OHMS, DESKEW_INPUT_FARADS, EDGE,  # noqa: E402
-                      EYE_THRESHOLD, LANE_LOAD_FARADS, MODES, NEIGHBOUR_STATES, PERIOD, SPD_TAP,
+                      EYE_THRESHOLD, LANE_LOAD_FARADS, MODES, NEIGHBOUR_STATES, PERIOD, ROOT, SPD_TAP,
                       T0, TRAN_STEP_TEXT, UI, VICTIM_STATE, Corner, alter_code, circular_mean,
                       code_sources, constant_sources, control_bits, data_sources, deck_epilogue,
                       deck_prologue, far_end, lane_clock_load, link_deck, log, ngspice,
                       ring_with_mux, rising_times, route_line, run_control, run_ngspice, slicers,
                       supplies, transmitter, tx_clock_sources)
-
-ROOT = Path(__file__).resolve().parent.parent
 
 # ring search: run length and the two codes that set the slope
 RING_RUN = 18e-9
@@ -1299,11 +1297,14 @@ def characterise_once(corner, path, modes=("long", "short")):
     ask for the same digest wait for it and copy its file; elsewhere the bench characterises on
     its own. A failed characterisation leaves nothing to copy, so the next bench tries again.
     """
-    folder = shared_folder(corner, modes)
-    if folder is None:
+    def characterise_here():
         params = characterise(corner, modes)
         write_params(path, params, corner.name)
         check_complete(params)
+
+    folder = shared_folder(corner, modes)
+    if folder is None:
+        characterise_here()
         return "characterised in this run folder"
     folder.mkdir(parents=True, exist_ok=True)
     shared = folder / "params.txt"
@@ -1313,9 +1314,7 @@ def characterise_once(corner, path, modes=("long", "short")):
             read_params(shared)
             shutil.copyfile(shared, path)
             return "copied from " + (folder / "source").read_text().strip()
-        params = characterise(corner, modes)
-        write_params(path, params, corner.name)
-        check_complete(params)
+        characterise_here()
         (folder / "source").write_text(f"{Path(corner.workdir).resolve()}\n")
         partial = folder / "params.part"
         shutil.copyfile(path, partial)
