@@ -18,8 +18,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 from lanedeck import (CLOCK_RECEIVER, CONTROL_OHMS, DESKEW_INPUT_FARADS, EDGE,  # noqa: E402
-                      EYE_THRESHOLD, LANE_LOAD_FARADS, MODES, NEIGHBOUR_STATES, PERIOD, ROOT, SPD_TAP,
-                      T0, TRAN_STEP_TEXT, UI, VICTIM_STATE, Corner, alter_code, circular_mean,
+                      EYE_THRESHOLD, LANE_LOAD_FARADS, MODES, NEIGHBOUR_STATES, PERIOD, ROOT,
+                      SPD_TAP, T0, TRAN_STEP_TEXT, UI, VICTIM_STATE, Corner, alter_code,
+                      circular_mean,
                       code_sources, constant_sources, control_bits, data_sources, deck_epilogue,
                       deck_prologue, far_end, lane_clock_load, link_deck, log, ngspice,
                       ring_with_mux, rising_times, route_line, run_control, run_ngspice, slicers,
