@@ -102,8 +102,12 @@ First review
        run misses its aim of 30 minutes: 74.1 minutes, of which the logic
        flow, started by the sign-off after every other bench's runs, takes
        the last 34.5 alone (59.2 minutes without the flow in the run of
-       commit 4b69b52). The faults are aimed at the model, logic and spd
-       benches and at the ring's LVS, never at a lane. Open.
+       commit 4b69b52). The runs of that CI run used about 400 CPU-minutes,
+       half of them benilo_rx's flow, so no packing brings .ci/run under
+       59 minutes on 8 cores. Three changes of the flow's settings were tried
+       and not adopted (Design failures, Flow time against the CI aim).
+       The faults are aimed at the model, logic and spd benches and at the
+       ring's LVS, never at a lane. Open.
    * - 8
      - The slow-corner timing table did not close (111 ps against the 125 ps
        stretch margin) and left out the DAC dither.

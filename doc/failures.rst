@@ -463,3 +463,10 @@ Eye-search state decode at the cold corner (attempt 5)
 
 Antenna passes of detailed routing (flow time)
   benilo_rx's detailed routing is most of the flow's time: in the recorded make flow on commit 4b69b52 it took 47 minutes on four threads (10,150 s of CPU), 23 of them for the route itself and the rest for five antenna passes, each a whole detailed-routing call after new diodes (7, 2, 2, 1 and 0 nets left after them). To spare passes, the global route's antenna repair was run a second time with a 30% ratio margin on the routed database of that run, alone on 8 threads: it repaired 185 more nets with 266 jumpers and 205 diodes, the route itself took 12.7 minutes, and 3 nets were left after the first antenna pass, each pass about 3 minutes. The run was stopped there, so how many passes it saves is not known, and the margin was not adopted: the flow bench keeps the stock antenna repair.
+
+Flow time against the CI aim (three more attempts)
+  In the CI run of commit ccbdbb2, benilo_rx used 188 CPU-minutes (150 of them in detailed routing and its antenna passes) and benilo_tx 11, and the other benches about 200 (their runs' wall times, less the time the lane benches waited for a shared characterisation). On 8 cores that is at least 50 minutes for the spec check however the runs are packed, and with the faults (7.1) and unit tests (1.8) at least 59 minutes for .ci/run, against 74.1 measured in that run and 66.9 in the CI run of commit cd41f9f; the benches other than the flow alone come to at least 25 minutes. Three changes of the flow's settings were tried on benilo_rx, each from the same RTL and constraints, alone or two at a time on four threads each, and none was adopted:
+  (1) The stock repair after detailed routing replaced by the same loop with a 20% antenna ratio margin, from the global route of that CI run: it took 167 nets and inserted 326 diodes in the first pass (against 67 nets and 96 diodes), the detailed route after it started from 5,734 violations (2,566), and 18 nets were left (7). Stopped there.
+  (2) 50% utilisation and a placement density of 0.60 (a 673 um die against 752): 10 to 11% of the global placement's tiles overflowed (3%), the first detailed route took 87 CPU-minutes (72 on eight threads) and left 71 antenna nets (67). Stopped there.
+  (3) 32% utilisation and a placement density of 0.42 (an 841 um die): global placement took 75 s (242), the first detailed route 56.5 CPU-minutes and 15.0 minutes on four threads with 80 antenna nets left (67), and two antenna passes (3 and 0 nets left) ended the route at 24.4 minutes on four threads and 90 CPU-minutes (150 on eight threads). The whole benilo_rx flow took 36.9 minutes on four threads and closed every corner: setup +0.179 ns at ss, 1.60 V, -40 C (+0.237 before) and +0.317 ns at 100 C, hold +0.171 and +0.220 ns, +1.280 and +0.123 ns at ff, 1.95 V, -40 C with clk_word at 6.0 ns, DRC and antenna clean, 276,956 um2 of cells (271,354). It was not adopted, because it buys about a third of the flow's CPU with a die 25% larger in area, and how many antenna passes a route needs changes with where the router ends (five in the CI run, two here).
+  The flow keeps its settings. The aim of 30 minutes would take a benilo_rx a fraction of its present 24,142 cells (word_align and eye_search are about 7,000 and 7,800 of them in a hierarchical synthesis with the typical Liberty, each mostly 17 lanes of 16-bit words) and cheaper lane transients (15 to 20 minutes each of the six); neither is attempted here.

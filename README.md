@@ -673,8 +673,14 @@ the order of the rows that need them, and the flow's rows come after the logic b
 flow started at 23.6 minutes and its 40.8 minutes alone set the end of the run; the faults
 follow it. CI therefore misses its aim of 30 minutes by more than half: the flow alone, with
 benilo_rx's detailed routing and antenna passes at 23.6 minutes on eight threads, is longer than
-the aim (Design failures, Logic flow). The ring deck at ss_hot took 27.7 minutes in an earlier run
-and passed the 30-minute limit of a deck in the release check of commit 93c8377, so the ring
+the aim. In that run benilo_rx used 188 CPU-minutes and benilo_tx 11, and the other benches about
+200, so the spec check needs at least 50 minutes on 8 cores however its runs are packed, and
+.ci/run at least 59 with the faults and unit tests; the CI run of commit cd41f9f took 66.9
+minutes. Three changes of benilo_rx's flow settings were tried and not adopted (Design failures,
+Flow time against the CI aim): an antenna ratio margin after detailed routing and 50% utilisation
+made its routing dearer, and 32% utilisation saved about a third of its CPU at the cost of a die
+25% larger. Reaching the aim would take a much smaller benilo_rx and cheaper lane transients.
+The ring deck at ss_hot took 27.7 minutes in an earlier run and passed the 30-minute limit of a deck in the release check of commit 93c8377, so the ring
 bench's limit is 45 minutes, as the deskew bench's. The ring runs inside the characterisation last twice the
 period of the code before them, so that the run at code 0 holds four edges at ss, 1.71 V,
 -40 C. ngspice runs each lane deck under KLU and, where it stops on a time step too small, once
