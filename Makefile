@@ -37,9 +37,9 @@ ring-plot: layout
 lane: deps
 	$(PYTHON) scripts/lane_job.py
 
-# Typical model parameters for the logic bench, from the characterisation at tt
+# Typical model parameters of both routes for the logic bench, from the model bench at tt
 params: deps
-	signoff sim $(CONFIG) model --corner tt
+	BENILO_MODEL_ROUTES=long,short signoff sim $(CONFIG) model --corner tt
 	$(PYTHON) benches/characterise.py --commit build/signoff/benilo.sim.model/spec/model/tt/params.txt model/params_tt.txt
 
 # Recorded runs outside the sign-off

@@ -1,13 +1,10 @@
 #!/usr/bin/env python3
 """Lane characterisation"""
 
-import fcntl
-import hashlib
 import math
 import os
 import re
 import resource
-import shutil
 import sys
 import time
 from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
@@ -866,7 +863,7 @@ def decision_instant(clock, rows, edge=EDGE):
 
 
 def slicer_decision(corner, mode):
-    stem = "slicer_decision"
+    stem = f"slicer_decision_{mode}"
     lines, low, high = decision_deck(corner, mode, MODE_REF_VOLTS[mode])
     stdout = ngspice(corner, stem, lines + decision_control(corner, low, high))
     clocks = [line.split() for line in stdout.splitlines() if line.startswith("clock ")]
@@ -1019,53 +1016,59 @@ def run_jobs(jobs, results, threads=CHARACTERISATION_THREADS):
 
 # Whole characterisation
 
-def characterise(corner, modes=("long", "short")):
-    """Every parameter of the parameter file at this corner, as {name: (run, values)}.
+def characterise(corner, modes):
+    """Every parameter of the parameter file at this corner for the given routes, as
+    {name: (run, values)}.
 
-    The clock runs use the first mode's clock pair, route and pads.
+    The clock-path, lock and decision runs take each route's own clock pair, route and pads; the
+    ring table, DAC settling, deskew and SPD runs take the first route's.
     """
     modes = tuple(modes)
-    if not modes or any(mode not in MODES for mode in modes):
-        fail(f"modes must be taken from {sorted(MODES)}")
-    clock_mode = modes[0]
+    if not modes or any(mode not in MODES for mode in modes) or len(set(modes)) != len(modes):
+        fail(f"routes must be taken, once each, from {sorted(MODES)}")
+    first = modes[0]
     target = 1.0 / PERIOD
     started = time.monotonic()
     sessions = ring_sessions(RING_CODES, RING_SESSIONS)
     ring_stems = [f"ring_free_{k}" for k in range(len(sessions))]
-    lock_stems = ["lock_sweep_down", "lock_sweep_up"]
 
     def sweep_codes(results, index):
         codes, values = ring_table(results, ring_stems)
         return lock_codes(codes, values, target)[index]
 
-    # Only the lock sweep waits, for the ring table. The rest starts longest first, with the
-    # ring table among the first, so that the lock sweep is not left to the end.
-    jobs = [Job(stem, ring_free, corner, clock_mode, codes, stem, priority=5.5)
+    # Only the lock sweeps and clock paths wait, for the ring table. The rest starts longest
+    # first, with the ring table among the first, so that the lock sweep is not left to the end.
+    jobs = [Job(stem, ring_free, corner, first, codes, stem, priority=5.5)
             for stem, codes in zip(ring_stems, sessions)]
     if spd_present():
         jobs.append(Job("spd_sampling", spd_sampling, corner, priority=6))
     else:
         log("characterise: the bench netlist holds no spd subcircuit, so the SPD is not sampled")
-    jobs.append(Job("clock_path", clock_path_run, corner, clock_mode, "clock_path",
-                    lambda results: nearest_code(*ring_table(results, ring_stems), target),
-                    after=ring_stems, priority=4.5))
     jobs.append(Job("deskew_delay", deskew_runs, corner, PARAM_DESKEW_CODES, "deskew_delay",
                     priority=4.5))
-    for index, stem in enumerate(lock_stems):
-        jobs.append(Job(stem, lock_sweep, corner, clock_mode,
-                        lambda results, index=index: sweep_codes(results, index), stem,
-                        after=ring_stems, priority=4.4))
-    jobs.append(Job("slicer_decision", slicer_decision, corner, clock_mode, priority=3.8))
-    jobs.append(Job("dac_settle", dac_settle, corner, clock_mode, priority=3.5))
+    jobs.append(Job("dac_settle", dac_settle, corner, first, priority=3.5))
     for mode in modes:
+        jobs.append(Job(f"clock_path_{mode}", clock_path_run, corner, mode, f"clock_path_{mode}",
+                        lambda results: nearest_code(*ring_table(results, ring_stems), target),
+                        after=ring_stems, priority=4.5))
+        for index, stem in enumerate(lock_stems(mode)):
+            jobs.append(Job(stem, lock_sweep, corner, mode,
+                            lambda results, index=index: sweep_codes(results, index), stem,
+                            after=ring_stems, priority=4.4))
+        jobs.append(Job(f"slicer_decision_{mode}", slicer_decision, corner, mode, priority=3.8))
         for kind in ("rise", "fall", "n1", "n2"):
             jobs.append(Job(step_stem(mode, kind), run_step, corner, mode, kind,
                             priority=3 if mode == "long" else 1))
     results = run_jobs(jobs, {})
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log(f"characterise: runs done in {time.monotonic() - started:.0f} s, "
+    log(f"characterise: {', '.join(modes)} route{'s' if len(modes) > 1 else ''} at "
+        f"{corner.name}, runs done in {time.monotonic() - started:.0f} s, "
         f"{cpu.ru_utime + cpu.ru_stime:.0f} s of ngspice CPU")
-    return collect(corner, modes, results, ring_stems, lock_stems, target)
+    return collect(corner, modes, results, ring_stems, target)
+
+
+def lock_stems(mode):
+    return [f"lock_sweep_down_{mode}", f"lock_sweep_up_{mode}"]
 
 
 def ring_table(results, ring_stems):
@@ -1075,8 +1078,9 @@ def ring_table(results, ring_stems):
     return check_ring_table(merged)
 
 
-def collect(corner, modes, results, ring_stems, lock_stems, target):
+def collect(corner, modes, results, ring_stems, target):
     params = {"vdd": ("corner", [corner.vdd]), "step_dt": ("specification", [STEP_DT])}
+    codes, values = ring_table(results, ring_stems)
     for mode in modes:
         rise_stem, level, rise = results[step_stem(mode, "rise")]
         fall_stem, _, fall = results[step_stem(mode, "fall")]
@@ -1092,33 +1096,16 @@ def collect(corner, modes, results, ring_stems, lock_stems, target):
         for kind, (stem, _, samples) in zip(("n1", "n2"), crosstalk):
             params[f"{mode}_xtalk_{kind}"] = (stem, list(samples))
         params[f"{mode}_ref"] = (rise_stem, [ref])
+        params.update(clock_side(mode, results, codes, values, target))
 
-    params["slicer_decision"] = ("slicer_decision", [results["slicer_decision"]])
     params["slicer_offset"] = ("specification", [0.0])
-
-    codes, values = ring_table(results, ring_stems)
     params["ring_codes"] = (ring_stems[0], [float(c) for c in codes])
     params["ring_freq"] = (ring_stems[0], list(values))
     params["dac_settle"] = ("dac_settle", [results["dac_settle"]])
 
-    sweep = {}
-    for stem in lock_stems:
-        sweep.update(results[stem])
-    clock = results["clock_path"]
-    lock = lock_figures(sweep, codes, values, clock["injection"], target)
-    params["lock_below"] = (lock_stems[0], [lock["below"]])
-    params["lock_above"] = (lock_stems[0], [lock["above"]])
-    detuning = float(np.interp(clock["code"], codes, values)) - target
-    params["latency_centre"] = ("clock_path", [centre_latency(clock["lane"], detuning, lock)])
-    params["phase_sign"] = (lock_stems[0], [float(lock["sign"])])
-    params["tap_spacing"] = ("clock_path", tap_spacing(clock["taps"]))
-    params["mux_delay"] = ("clock_path", [float((clock["lane"] - clock["taps"][0]) % PERIOD)])
-
-    delays, spd_delays, spd_zero = results["deskew_delay"]
+    delays, spd_delays, _ = results["deskew_delay"]
     params["deskew_codes"] = ("deskew_delay", [float(c) for c in PARAM_DESKEW_CODES])
     params["deskew_delay"] = ("deskew_delay", delays)
-    params["spd_clock_latency"] = ("clock_path",
-                                   [float((clock["injection"] + spd_zero) % PERIOD)])
     params["spd_deskew_delay"] = ("deskew_delay", spd_delays)
     if "spd_sampling" in results:
         early, late = results["spd_sampling"]
@@ -1127,6 +1114,32 @@ def collect(corner, modes, results, ring_stems, lock_stems, target):
         params["spd_late"] = ("spd_sampling", [late])
     params["jitter_rms"] = ("specification", [JITTER_RMS])
     return params
+
+
+def clock_side(mode, results, codes, values, target):
+    """Lock range, locked phase, tap spacing, clock-path latencies and decision instant of one
+    route, each named after it."""
+    sweep = {}
+    stems = lock_stems(mode)
+    for stem in stems:
+        sweep.update(results[stem])
+    clock_stem = f"clock_path_{mode}"
+    clock = results[clock_stem]
+    _, _, spd_zero = results["deskew_delay"]
+    lock = lock_figures(sweep, codes, values, clock["injection"], target)
+    detuning = float(np.interp(clock["code"], codes, values)) - target
+    decision_stem = f"slicer_decision_{mode}"
+    return {
+        f"{mode}_slicer_decision": (decision_stem, [results[decision_stem]]),
+        f"{mode}_lock_below": (stems[0], [lock["below"]]),
+        f"{mode}_lock_above": (stems[0], [lock["above"]]),
+        f"{mode}_latency_centre": (clock_stem, [centre_latency(clock["lane"], detuning, lock)]),
+        f"{mode}_phase_sign": (stems[0], [float(lock["sign"])]),
+        f"{mode}_tap_spacing": (clock_stem, tap_spacing(clock["taps"])),
+        f"{mode}_mux_delay": (clock_stem, [float((clock["lane"] - clock["taps"][0]) % PERIOD)]),
+        f"{mode}_spd_clock_latency": (clock_stem,
+                                      [float((clock["injection"] + spd_zero) % PERIOD)]),
+    }
 
 
 def relative_latency(entry):
@@ -1172,24 +1185,35 @@ def centre_latency(latency, detuning, lock):
 
 # Parameter file
 
-PARAM_ORDER = (
-    "vdd", "step_dt",
-    "long_level_low", "long_step_rise", "long_step_fall", "long_xtalk_n1", "long_xtalk_n2",
-    "long_ref",
-    "short_level_low", "short_step_rise", "short_step_fall", "short_xtalk_n1", "short_xtalk_n2",
-    "short_ref",
-    "slicer_decision", "slicer_offset", "ring_codes", "ring_freq", "dac_settle", "lock_below",
-    "lock_above", "latency_centre", "phase_sign", "tap_spacing", "mux_delay", "deskew_codes",
-    "deskew_delay", "spd_clock_latency", "spd_deskew_delay", "spd_tap", "spd_early", "spd_late",
-    "jitter_rms",
-)
+ROUTE_PARAMS = ("level_low", "step_rise", "step_fall", "xtalk_n1", "xtalk_n2", "ref",
+                "slicer_decision", "lock_below", "lock_above", "latency_centre", "phase_sign",
+                "tap_spacing", "mux_delay", "spd_clock_latency")
+SHARED_PARAMS = ("slicer_offset", "ring_codes", "ring_freq", "dac_settle", "deskew_codes",
+                 "deskew_delay", "spd_deskew_delay", "spd_tap", "spd_early", "spd_late",
+                 "jitter_rms")
+
+
+def param_order(modes):
+    """Names of a complete parameter file for the given routes, in file order."""
+    names = ["vdd", "step_dt"]
+    for mode in modes:
+        names += [f"{mode}_{name}" for name in ROUTE_PARAMS]
+    return tuple(names) + SHARED_PARAMS
+
+
+def file_routes(params):
+    """Routes whose parameters a file holds, from its step responses."""
+    return tuple(mode for mode in MODES if f"{mode}_step_rise" in params)
+
+
 IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_]*$")
 
 
 def format_params(params, corner_name, notes=()):
     lines = ["# benilo model parameters, generated by benches/characterise.py",
              f"# corner {corner_name}"] + [f"# {note}" for note in notes]
-    names = [n for n in PARAM_ORDER if n in params] + sorted(set(params) - set(PARAM_ORDER))
+    order = param_order(MODES)
+    names = [n for n in order if n in params] + sorted(set(params) - set(order))
     for name in names:
         run, values = params[name]
         if not IDENTIFIER.match(name) or not IDENTIFIER.match(str(run)):
@@ -1205,15 +1229,16 @@ def write_params(path, params, corner_name):
     Path(path).write_text(format_params(params, corner_name))
 
 
-def check_complete(params):
-    missing = [name for name in PARAM_ORDER if name not in params]
+def check_complete(params, modes):
+    missing = [name for name in param_order(modes) if name not in params]
     if missing:
         fail("not measured: " + " ".join(missing)
              + ("" if spd_present() else " (the bench netlist holds no spd subcircuit)"))
 
 
-def read_params(path, complete=True):
-    """Parameters and header comments of a parameter file, checked line by line."""
+def read_params(path, modes=None):
+    """Parameters and header comments of a parameter file, checked line by line, and complete for
+    the given routes unless modes is None."""
     try:
         text = Path(path).read_text()
     except OSError as error:
@@ -1238,8 +1263,8 @@ def read_params(path, complete=True):
         if words[0] in params:
             fail(f"{path} line {number}: {words[0]} given twice")
         params[words[0]] = (words[1], values)
-    missing = [name for name in PARAM_ORDER if name not in params]
-    if missing and complete:
+    missing = [] if modes is None else [n for n in param_order(modes) if n not in params]
+    if missing:
         fail(f"{path} lacks " + " ".join(missing))
     return params, comments
 
@@ -1247,80 +1272,28 @@ def read_params(path, complete=True):
 def commit_params(source, destination, made_by=None):
     """Copy a characterised parameter file for the repository, saying how it was made and
     which parameters it lacks, if any."""
-    params, comments = read_params(source, complete=False)
+    params, comments = read_params(source)
     corners = [c.split(None, 1)[1] for c in comments if c.startswith("corner ")]
     if len(corners) != 1:
         fail(f"{source} names no single corner")
     if made_by is None:
-        made_by = (f"make params (signoff sim signoff/benilo.toml model --corner {corners[0]}, "
-                   f"then benches/characterise.py --commit)")
+        made_by = (f"make params (signoff sim signoff/benilo.toml model --corner {corners[0]} "
+                   f"with both routes, then benches/characterise.py --commit)")
     notes = [f"made by: {made_by}"]
-    missing = [name for name in PARAM_ORDER if name not in params]
+    missing = [name for name in param_order(MODES) if name not in params]
     if missing:
         notes.append("not measured, so the model stops on this file: " + " ".join(missing))
     Path(destination).write_text(format_params(params, corners[0], notes))
 
 
-# One characterisation a corner in a sign-off run
+# Characterisation of a bench
 
-# Everything besides the header and the cells that a characterisation reads
-SHARED_SOURCES = ("benches/characterise.py", "benches/lanedeck.py", "benches/measure.py")
-
-
-def shared_key(corner, modes):
-    """Digest of what the parameter file depends on: corner, modes, the kit corner's header, the
-    cells (less their comment lines, which name the bench), the route models and the scripts."""
-    digest = hashlib.sha256()
-    digest.update(f"{corner.name}\n{corner.vdd!r}\n{','.join(modes)}\n".encode())
-    digest.update(Path(corner.header).read_bytes())
-    cells = [line for line in Path(corner.netlist).read_text().splitlines()
-             if not line.lstrip().startswith("*")]
-    digest.update("\n".join(cells).encode())
-    for path in [ROOT / name for name in SHARED_SOURCES] + sorted(ROOT.glob("package/*.sp")):
-        digest.update(path.name.encode() + b"\n" + path.read_bytes())
-    return digest.hexdigest()[:16]
-
-
-def shared_folder(corner, modes):
-    """Where the benches of one sign-off run keep the parameter file of a corner: beside the
-    run's spec folder, for a run folder RUN/spec/BENCH/CORNER; None for any other folder."""
-    workdir = Path(corner.workdir).resolve()
-    if workdir.parent.parent.name != "spec":
-        return None
-    run = workdir.parent.parent.parent
-    return run / "characterisation" / f"{corner.name}-{shared_key(corner, modes)}"
-
-
-def characterise_once(corner, path, modes=("long", "short")):
-    """Write the parameter file of the corner to path and say where it came from.
-
-    In a sign-off run the first bench to ask characterises, holding a lock, and the others that
-    ask for the same digest wait for it and copy its file; elsewhere the bench characterises on
-    its own. A failed characterisation leaves nothing to copy, so the next bench tries again.
-    """
-    def characterise_here():
-        params = characterise(corner, modes)
-        write_params(path, params, corner.name)
-        check_complete(params)
-
-    folder = shared_folder(corner, modes)
-    if folder is None:
-        characterise_here()
-        return "characterised in this run folder"
-    folder.mkdir(parents=True, exist_ok=True)
-    shared = folder / "params.txt"
-    with open(folder / "lock", "a") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if shared.is_file():
-            read_params(shared)
-            shutil.copyfile(shared, path)
-            return "copied from " + (folder / "source").read_text().strip()
-        characterise_here()
-        (folder / "source").write_text(f"{Path(corner.workdir).resolve()}\n")
-        partial = folder / "params.part"
-        shutil.copyfile(path, partial)
-        os.replace(partial, shared)
-    return f"characterised in this run folder, shared through {folder}"
+def characterise_into(corner, path, modes):
+    """Characterise the given routes at the corner in this run folder and write the parameter
+    file to path."""
+    params = characterise(corner, modes)
+    write_params(path, params, corner.name)
+    check_complete(params, modes)
 
 
 def main():
@@ -1330,14 +1303,14 @@ def main():
             commit_params(*arguments[1:])
             log(f"characterise: {arguments[2]} written from {arguments[1]}")
             return
-        if arguments:
-            raise SystemExit("usage: characterise.py [--commit PARAMS DESTINATION [MADE_BY]]")
+        if len(arguments) > 1:
+            raise SystemExit("usage: characterise.py [ROUTE,...] | "
+                             "--commit PARAMS DESTINATION [MADE_BY]")
+        modes = tuple(arguments[0].split(",")) if arguments else tuple(MODES)
         corner = Corner()
-        params = characterise(corner)
         path = corner.workdir / "params.txt"
-        write_params(path, params, corner.name)
+        characterise_into(corner, path, modes)
         log(f"characterise: parameters written to {path}")
-        check_complete(params)
     except (CharacterisationError, measure.MeasureError) as error:
         raise SystemExit(f"characterise: {error}") from None
 

@@ -97,8 +97,8 @@ def model_eye_width(binary, workdir, params, mode, victim, neighbours):
     streams.write_text("\n".join("".join(str(int(b)) for b in stream)
                                  for stream in (victim,) + tuple(neighbours)) + "\n")
     out = workdir / f"model_eye_{mode}.txt"
-    command = [str(binary), f"+params={params}", f"+streams={streams}", f"+route={mode}",
-               f"+out={out}"]
+    command = [str(binary), f"+params={params}", f"+streams={streams}", f"+routes={mode}",
+               f"+route={mode}", f"+out={out}"]
     result = subprocess.run(command, cwd=workdir, capture_output=True, text=True)
     (workdir / f"model_eye_{mode}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
@@ -127,13 +127,13 @@ def main():
         log("lane: behavioural stand-ins for " + ", ".join(corner.stand_ins))
 
     # train on the model of this route at this corner
-    params_path, binary, seconds = training.prepare(corner)
+    params_path, binary, seconds = training.prepare(corner, (mode,))
     trained = training.train(binary, corner.workdir, params_path, route=mode)
     if "repair_word_clocks" not in trained:
         raise SystemExit("lane: the logic did not train on the model, so the lane has no codes")
-    params, _ = characterise.read_params(params_path)
+    params, _ = characterise.read_params(params_path, (mode,))
     ref = params[f"{mode}_ref"][1][0]
-    decision = params["slicer_decision"][1][0]
+    decision = params[f"{mode}_slicer_decision"][1][0]
     codes = {"dac": int(trained["dac_code"]), "phase": int(trained["phase_sel"]),
              "deskew": int(trained[f"deskew_code_{SLICE_LANE}"]), "spd": int(trained["spd_code"]),
              "load": LANE_LOAD_FARADS, "ref": ref}

@@ -19,6 +19,8 @@ import training  # noqa: E402
 
 PARAMS = ROOT / "model" / "params_tt.txt"
 WORKERS = 3
+# The committed typical file holds both routes, for the mode-change case
+ROUTES = "+routes=long,short"
 CASE_LINE = re.compile(r"^case (\S+): (pass|FAIL)(?: (.*))?$")
 FIGURE = re.compile(r"^(failures|cases|unknown_outputs) = (\d+)$")
 
@@ -34,7 +36,7 @@ def run(command, cwd, log):
 
 
 def list_cases(binary, params, workdir):
-    result = run([str(binary), "+case=list", f"+params={params}"], workdir,
+    result = run([str(binary), "+case=list", f"+params={params}", ROUTES], workdir,
                  workdir / "cases.log")
     names = [line.strip() for line in result.stdout.splitlines()
              if re.fullmatch(r"[a-z0-9_]+", line.strip())]
@@ -64,7 +66,7 @@ def parse_case(name, stdout):
 
 def run_case(binary, params, workdir, name):
     log = workdir / f"case_{name}.log"
-    result = run([str(binary), f"+case={name}", f"+params={params}"], workdir, log)
+    result = run([str(binary), f"+case={name}", f"+params={params}", ROUTES], workdir, log)
     verdict = parse_case(name, result.stdout) if result.returncode == 0 else None
     if verdict is None:
         progress(f"case {name} did not run to its end, see {log}")

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Model bench"""
 
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -40,7 +41,9 @@ def main():
     if corner.name not in DRIFT_S_PER_MV:
         raise SystemExit(f"model: no recorded supply drift for corner {corner.name}")
     lanedeck.log(f"model: {corner.name}, {corner.vdd} V")
-    params, binary, seconds = training.prepare(corner)
+    # Characterise the long route that the bench trains on; make params asks for both routes
+    routes = tuple(os.environ.get("BENILO_MODEL_ROUTES", "long").split(","))
+    params, binary, seconds = training.prepare(corner, routes)
 
     # train 17 lanes with lane 3 open
     trained = training.train(binary, corner.workdir, params)
@@ -50,7 +53,8 @@ def main():
             print(f"{name} = {value:.6g}" if name == "phase_error_ui" else f"{name} = {value:.0f}")
 
     # forwarded clock below the tuning range at this corner
-    flag = training.require(training.run_case(binary, corner.workdir, "out_of_range", params),
+    flag = training.require(training.run_case(binary, corner.workdir, "out_of_range", params,
+                                              ("long",)),
                             ("out_of_range_flag",), "case out_of_range")["out_of_range_flag"]
     print(f"out_of_range_flag = {flag:.0f}")
 

@@ -60,10 +60,11 @@ def build(workdir, top=BENCH_TOP):
     return binary
 
 
-def run_case(binary, workdir, case, params, extra=()):
-    """Run one case of the bench and return its printed figures."""
-    command = [str(binary), f"+case={case}", f"+params={params}"] + list(extra)
-    log(f"training: case {case} on {Path(params).name}")
+def run_case(binary, workdir, case, params, routes, extra=()):
+    """Run one case of the bench on the model of the given routes and return its figures."""
+    command = [str(binary), f"+case={case}", f"+params={params}",
+               f"+routes={','.join(routes)}"] + list(extra)
+    log(f"training: case {case} on {Path(params).name}, {' and '.join(routes)} route")
     result = subprocess.run(command, cwd=workdir, capture_output=True, text=True)
     logfile = Path(workdir) / f"case_{case}.log"
     logfile.write_text(result.stdout + result.stderr)
@@ -98,10 +99,9 @@ def require(figures, names, source):
     return figures
 
 
-def prepare(corner):
-    """Characterise at the corner, or take the parameter file that another bench of the same
-    sign-off run made for the same cells and corner, and build the bench side by side; return the
-    parameter file, the binary and the seconds until the parameters were there.
+def prepare(corner, routes):
+    """Characterise the given routes at the corner in the bench's own run folder while the bench
+    builds; return the parameter file, the binary and the seconds until the parameters were there.
 
     The build needs no parameter, since the model reads its file when it starts.
     """
@@ -110,11 +110,12 @@ def prepare(corner):
         building = pool.submit(build, corner.workdir)
         path = corner.workdir / "params.txt"
         try:
-            source = characterise.characterise_once(corner, path)
+            characterise.characterise_into(corner, path, routes)
         except (characterise.CharacterisationError, measure.MeasureError) as error:
             raise SystemExit(f"training: characterisation failed: {error}") from None
         seconds = time.monotonic() - started
-        log(f"training: parameters in {path} after {seconds:.0f} s, {source}")
+        log(f"training: parameters of the {' and '.join(routes)} route characterised in this "
+            f"run folder, {path}, after {seconds:.0f} s")
         binary = building.result()
     return path, binary, seconds
 
@@ -122,7 +123,8 @@ def prepare(corner):
 def train(binary, workdir, params, trace="trace.txt", route="long"):
     """Train 17 lanes with one broken on the model of the route; the figures, or a stop when the
     logic found no codes."""
-    figures = run_case(binary, workdir, "train", params, [f"+trace={trace}", f"+route={route}"])
+    figures = run_case(binary, workdir, "train", params, (route,),
+                       [f"+trace={trace}", f"+route={route}"])
     require(figures, ("dac_code", "phase_sel", "spd_code", "deskew_code_8", "broken_lane"),
             "case train")
     if "repair_word_clocks" not in figures:

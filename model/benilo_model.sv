@@ -64,8 +64,6 @@ module benilo_model (
   logic [2:0] spd_tap;
   logic [Lanes-1:0] pad;
   real        reference;
-  real        long_ref;
-  real        short_ref;
   real        slicer_decision_s;
   real        even_edge_s[Lanes];
   logic [1:0] word_divider_q = 2'd0;
@@ -76,14 +74,18 @@ module benilo_model (
   // Take jitter_rms for the SPD unless the bench has set its own. A negative value marks it
   // unset, so either order of setting at time 0 works.
   initial begin
-    long_ref = value("long_ref");
-    short_ref = value("short_ref");
-    slicer_decision_s = value("slicer_decision");
+    take_route();
     spd_tap = 3'(int'(value("spd_tap")));
     if (spd_jitter_s < 0.0) spd_jitter_s = value("jitter_rms");
   end
 
-  always_comb reference = term_en_i ? long_ref : short_ref;
+  // Slicer reference and decision instant of the route that the mode uses
+  function automatic void take_route();
+    reference = route_value(term_en_i, "ref");
+    slicer_decision_s = route_value(term_en_i, "slicer_decision");
+  endfunction
+
+  always @(term_en_i) take_route();
 
   // Generate the TX clock with rising edge k at k periods from k = 1, and the word clock
   initial begin
@@ -187,6 +189,7 @@ module benilo_model (
       .deskew_s_i   (deskew_s),
       .link_i       (link),
       .ref_i        (reference),
+      .decision_s_i (slicer_decision_s),
       .word_o       (rx_word_o[lane]),
       .even_edge_s_o(even_edge_s[lane])
     );
@@ -197,6 +200,7 @@ module benilo_model (
     .clk_tx_i         (clk_tx),
     .fwd_on_i         (fwd_on),
     .extra_latency_s_i(extra_latency_s),
+    .term_en_i        (term_en_i),
     .clk_o            (clk_fwd_o)
   );
 
@@ -212,6 +216,7 @@ module benilo_model (
     .injection_off_i(injection_off),
     .hold_i         (ring_hold),
     .hold_hz_i      (ring_hold_hz),
+    .term_en_i      (term_en_i),
     .ring_o         (ring),
     .tap0_o         (tap0),
     .locked_o       (ring_locked),
@@ -219,9 +224,10 @@ module benilo_model (
   );
 
   phase_mux u_phase_mux (
-    .ring_i(ring),
-    .sel_i (phase_sel_i),
-    .clk_o (lane_clk)
+    .ring_i   (ring),
+    .sel_i    (phase_sel_i),
+    .term_en_i(term_en_i),
+    .clk_o    (lane_clk)
   );
 
   deskew #(.Spd(1'b1)) u_spd_deskew (
@@ -251,7 +257,7 @@ module benilo_model (
   // Bench functions
 
   function automatic real eye_centre_s();
-    string route = term_en_i ? "long" : "short";
+    string route = route_of(term_en_i);
     real   ui = 0.5 / fwd_freq_hz;
     if (route != eye_route || ui != eye_ui) begin
       eye_centre_cache_s = model_pkg::eye_centre(route, ui);

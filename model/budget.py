@@ -14,13 +14,12 @@ BER = 1e-12
 EYE_OPENING = 0.12
 GRID = 256
 
-SCALARS = ["vdd", "step_dt", "long_level_low", "long_ref", "short_level_low", "short_ref",
-           "slicer_decision", "slicer_offset", "dac_settle", "lock_below", "lock_above",
-           "latency_centre", "phase_sign", "mux_delay", "spd_clock_latency", "spd_tap",
-           "spd_early", "spd_late", "jitter_rms"]
-TABLES = ["long_step_rise", "long_step_fall", "long_xtalk_n1", "long_xtalk_n2",
-          "short_step_rise", "short_step_fall", "short_xtalk_n1", "short_xtalk_n2",
-          "ring_codes", "ring_freq", "deskew_codes", "deskew_delay", "spd_deskew_delay"]
+SCALARS = ["vdd", "step_dt", "slicer_offset", "dac_settle", "spd_tap", "spd_early", "spd_late",
+           "jitter_rms"]
+TABLES = ["ring_codes", "ring_freq", "deskew_codes", "deskew_delay", "spd_deskew_delay"]
+ROUTE_SCALARS = ["level_low", "ref", "slicer_decision", "lock_below", "lock_above",
+                 "latency_centre", "phase_sign", "mux_delay", "spd_clock_latency"]
+ROUTE_TABLES = ["step_rise", "step_fall", "xtalk_n1", "xtalk_n2"]
 NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?$")
 
 
@@ -32,8 +31,9 @@ def log(message):
     print(f"budget: {message}", file=sys.stderr, flush=True)
 
 
-def read_params(path):
-    """Parameter file as a dict of numpy arrays; raises BudgetError on any fault."""
+def read_params(path, route="long"):
+    """Parameter file as a dict of numpy arrays, complete for the route; raises BudgetError on
+    any fault."""
     try:
         lines = open(path).read().splitlines()
     except OSError as error:
@@ -57,14 +57,16 @@ def read_params(path):
                 raise BudgetError(f"{path} line {number}: {words[0]} value {word} is not a number")
         params[words[0]] = np.array([float(word) for word in words[3:]])
 
-    for name in SCALARS + TABLES + ["tap_spacing"]:
+    scalars = SCALARS + [f"{route}_{name}" for name in ROUTE_SCALARS]
+    tables = TABLES + [f"{route}_{name}" for name in ROUTE_TABLES + ["tap_spacing"]]
+    for name in scalars + tables:
         if name not in params:
             raise BudgetError(f"{path} has no parameter {name}")
-    for name in SCALARS:
+    for name in scalars:
         if params[name].size != 1:
             raise BudgetError(f"{path}: {name} must hold one value")
-    if params["tap_spacing"].size != 8:
-        raise BudgetError(f"{path}: tap_spacing must hold eight values")
+    if params[f"{route}_tap_spacing"].size != 8:
+        raise BudgetError(f"{path}: {route}_tap_spacing must hold eight values")
     if params["deskew_codes"].size != params["deskew_delay"].size:
         raise BudgetError(f"{path}: deskew_codes and deskew_delay differ in length")
     if params["step_dt"][0] <= 0:
@@ -305,7 +307,7 @@ def main():
     args = parser.parse_args()
     try:
         log(f"reading {args.params}")
-        params = read_params(args.params)
+        params = read_params(args.params, args.route)
         log(f"{args.route} route eye with both neighbours at their worst")
         result = budget(params, args.route, args.sampling_error, args.drift)
     except BudgetError as error:

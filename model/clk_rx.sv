@@ -6,6 +6,7 @@ module clk_rx (
   input  logic clk_tx_i,
   input  logic fwd_on_i,
   input  real  extra_latency_s_i,
+  input  logic term_en_i,
   output logic clk_o
 );
 
@@ -26,7 +27,10 @@ module clk_rx (
     if (fwd_on_i) gated = clk_tx_i;
   end
 
-  initial base_s = clk_rx_latency_s();
+  // Take the latency of the route that the mode uses
+  initial base_s = clk_rx_latency_s(term_en_i);
+
+  always @(term_en_i) base_s = clk_rx_latency_s(term_en_i);
 
   // Keep a negative extra latency causal by whole periods, which the ring cannot tell apart
   always_comb begin

@@ -13,6 +13,7 @@ module ilo_ring
   input  logic       injection_off_i,
   input  logic       hold_i,
   input  real        hold_hz_i,
+  input  logic       term_en_i,
   output ring_record ring_o,
   output logic       tap0_o,
   output logic       locked_o,
@@ -26,6 +27,7 @@ module ilo_ring
   real lock_above_hz;
   real phase_sign;
   real offset_s;
+  real_list_t spacing_s;
 
   real inj_last_s = -1.0;
   real inj_period_s = CharPeriodS;
@@ -61,8 +63,24 @@ module ilo_ring
     return (value_hz > 0.05 * f_free_hz) ? value_hz : 0.05 * f_free_hz;
   endfunction
 
+  // Lock range, locked phase and tap spacing of the route that the mode uses
+  function automatic void take_route();
+    lock_below_hz = route_value(term_en_i, "lock_below");
+    lock_above_hz = route_value(term_en_i, "lock_above");
+    phase_sign = route_value(term_en_i, "phase_sign");
+    offset_s = route_value(term_en_i, "latency_centre") - route_value(term_en_i, "mux_delay")
+               - clk_rx_latency_s(term_en_i);
+    spacing_s = route_values(term_en_i, "tap_spacing");
+  endfunction
+
+  always @(term_en_i) begin
+    if (ring_o != null) begin
+      take_route();
+      ring_o.set_spacing(spacing_s);
+    end
+  end
+
   initial begin
-    real_list_t spacing_s;
     real        start_s;
     real        at_s;
     real        phase;
@@ -81,11 +99,7 @@ module ilo_ring
     bit         pulled;
     real        end_s;
 
-    lock_below_hz = value("lock_below");
-    lock_above_hz = value("lock_above");
-    phase_sign = value("phase_sign");
-    offset_s = value("latency_centre") - value("mux_delay") - clk_rx_latency_s();
-    spacing_s = values("tap_spacing");
+    take_route();
     ring_o = new(spacing_s);
     tap0_o = 1'b0;
     locked_o = 1'b0;

@@ -85,6 +85,7 @@ module model_eye;
     end
     if (!$value$plusargs("streams=%s", streams_file)) $fatal(1, "model_eye: no +streams=FILE");
     if (!$value$plusargs("out=%s", out_file)) $fatal(1, "model_eye: no +out=FILE");
+    if (!has_route(route_name)) $fatal(1, "model_eye: +routes does not load route %s", route_name);
     term_en = route_name == "long";
     load();
     read_streams(streams_file);

@@ -95,17 +95,55 @@ package model_pkg;
     return text.atoi() > 0;
   endfunction
 
-  // Parameter file with a line NAME RUN COUNT V1 .. VCOUNT for each name
+  // Parameters that carry their route's name, as ROUTE_NAME, and their count (0 for any length)
+  localparam int RouteParams = 14;
+  localparam string RouteNames[RouteParams] = '{
+      "level_low", "ref", "slicer_decision", "lock_below", "lock_above", "latency_centre",
+      "phase_sign", "mux_delay", "spd_clock_latency", "tap_spacing", "step_rise", "step_fall",
+      "xtalk_n1", "xtalk_n2"};
+  localparam int RouteCounts[RouteParams] = '{1, 1, 1, 1, 1, 1, 1, 1, 1, 8, 0, 0, 0, 0};
+
+  // Parameter file with a line NAME RUN COUNT V1 .. VCOUNT for each name, for the routes that
+  // the bench runs (+routes=long, short or long,short)
   class parameter_table;
     real_list_t table_q[string];
     string      params_file;
+    string      routes_q[$];
 
     function new();
+      string routes;
       if (!$value$plusargs("params=%s", params_file)) begin
         $fatal(1, "model: no +params=FILE given");
       end
+      if (!$value$plusargs("routes=%s", routes)) begin
+        $fatal(1, "model: no +routes=long|short|long,short given");
+      end
+      read_routes(routes);
       read_params(params_file);
       check_tables();
+    endfunction
+
+    function void read_routes(string routes);
+      int start = 0;
+      for (int i = 0; i <= routes.len(); i++) begin
+        if (i == routes.len() || routes[i] == ",") begin
+          routes_q.push_back(routes.substr(start, i - 1));
+          start = i + 1;
+        end
+      end
+      foreach (routes_q[i]) begin
+        if (routes_q[i] != "long" && routes_q[i] != "short") begin
+          $fatal(1, "model: +routes=%s names a route other than long and short", routes);
+        end
+        for (int j = 0; j < i; j++) begin
+          if (routes_q[j] == routes_q[i]) $fatal(1, "model: +routes=%s repeats a route", routes);
+        end
+      end
+    endfunction
+
+    function bit has_route(string route);
+      foreach (routes_q[i]) if (routes_q[i] == route) return 1'b1;
+      return 1'b0;
     endfunction
 
     // Required names, with their count (0 for a table of any length)
@@ -126,19 +164,25 @@ package model_pkg;
     endfunction
 
     function void check_tables();
-      string scalars[] = '{"vdd", "step_dt", "long_level_low", "long_ref", "short_level_low",
-                           "short_ref", "slicer_decision", "slicer_offset", "dac_settle",
-                           "lock_below", "lock_above", "latency_centre", "phase_sign",
-                           "mux_delay", "spd_clock_latency", "spd_tap", "spd_early", "spd_late",
-                           "jitter_rms"};
-      string tables[] = '{"long_step_rise", "long_step_fall", "long_xtalk_n1", "long_xtalk_n2",
-                          "short_step_rise", "short_step_fall", "short_xtalk_n1", "short_xtalk_n2",
-                          "ring_codes", "ring_freq", "deskew_codes", "deskew_delay",
+      string scalars[] = '{"vdd", "step_dt", "slicer_offset", "dac_settle", "spd_tap",
+                           "spd_early", "spd_late", "jitter_rms"};
+      string tables[] = '{"ring_codes", "ring_freq", "deskew_codes", "deskew_delay",
                           "spd_deskew_delay"};
       real_list_t frequencies;
       foreach (scalars[i]) require(scalars[i], 1);
       foreach (tables[i]) require(tables[i], 0);
-      require("tap_spacing", 8);
+      foreach (routes_q[r]) begin
+        foreach (RouteNames[i]) require({routes_q[r], "_", RouteNames[i]}, RouteCounts[i]);
+        if (table_q[{routes_q[r], "_lock_below"}][0] <= 0.0
+            || table_q[{routes_q[r], "_lock_above"}][0] <= 0.0) begin
+          $fatal(1, "model: %s: %s_lock_below and %s_lock_above must be positive", params_file,
+                 routes_q[r], routes_q[r]);
+        end
+        if (table_q[{routes_q[r], "_phase_sign"}][0] != 1.0
+            && table_q[{routes_q[r], "_phase_sign"}][0] != -1.0) begin
+          $fatal(1, "model: %s: %s_phase_sign must be +1 or -1", params_file, routes_q[r]);
+        end
+      end
       require_same("ring_codes", "ring_freq");
       require_same("deskew_codes", "deskew_delay");
       require_same("deskew_codes", "spd_deskew_delay");
@@ -147,12 +191,6 @@ package model_pkg;
       end
       if (table_q["dac_settle"][0] <= 0.0) begin
         $fatal(1, "model: %s: dac_settle must be positive", params_file);
-      end
-      if (table_q["lock_below"][0] <= 0.0 || table_q["lock_above"][0] <= 0.0) begin
-        $fatal(1, "model: %s: lock_below and lock_above must be positive", params_file);
-      end
-      if (table_q["phase_sign"][0] != 1.0 && table_q["phase_sign"][0] != -1.0) begin
-        $fatal(1, "model: %s: phase_sign must be +1 or -1", params_file);
       end
       if (table_q["spd_tap"][0] < 0.0 || table_q["spd_tap"][0] > 7.0) begin
         $fatal(1, "model: %s: spd_tap must be a ring tap 0 to 7", params_file);
@@ -226,6 +264,27 @@ package model_pkg;
   function automatic real value(string name);
     load();
     return parameters.table_q[name][0];
+  endfunction
+
+  function automatic bit has_route(string route);
+    load();
+    return parameters.has_route(route);
+  endfunction
+
+  // Route of a mode: long with the termination on, short with it off. A bench that loads one
+  // route runs it in either mode, since its logic leaves reset in long mode.
+  function automatic string route_of(logic term_en);
+    load();
+    if (parameters.routes_q.size() == 1) return parameters.routes_q[0];
+    return term_en ? "long" : "short";
+  endfunction
+
+  function automatic real route_value(logic term_en, string name);
+    return value({route_of(term_en), "_", name});
+  endfunction
+
+  function automatic real_list_t route_values(logic term_en, string name);
+    return values({route_of(term_en), "_", name});
   endfunction
 
   // Piecewise-linear table, held at its ends
@@ -386,6 +445,10 @@ package model_pkg;
     real    tap_phase[8];
 
     function new(real_list_t spacing_s);
+      set_spacing(spacing_s);
+    endfunction
+
+    function void set_spacing(real_list_t spacing_s);
       foreach (tap_phase[k]) tap_phase[k] = wrap(spacing_s[k] / CharPeriodS, 1.0);
     endfunction
 
@@ -565,9 +628,9 @@ package model_pkg;
     return wrap(delay[0], CharPeriodS);
   endfunction
 
-  // TX clock to clk_rx output
-  function automatic real clk_rx_latency_s();
-    return wrap(value("spd_clock_latency") - spd_insertion_s(), CharPeriodS);
+  // TX clock to clk_rx output on the route of a mode
+  function automatic real clk_rx_latency_s(logic term_en);
+    return wrap(route_value(term_en, "spd_clock_latency") - spd_insertion_s(), CharPeriodS);
   endfunction
 
 endpackage

@@ -7,17 +7,24 @@ module phase_mux
 (
   input  ring_record ring_i,
   input  logic [2:0] sel_i,
+  input  logic       term_en_i,
   output lane_clock  clk_o
 );
 
   initial begin
+    real delay_s;
     wait (ring_i != null);
-    clk_o = new(ring_i, value("mux_delay"));
+    delay_s = route_value(term_en_i, "mux_delay");
+    clk_o = new(ring_i, delay_s);
     clk_o.tap = sel_i;
   end
 
   always @(sel_i) begin
     if (clk_o != null) clk_o.tap = sel_i;
+  end
+
+  always @(term_en_i) begin
+    if (clk_o != null) clk_o.delay_s = route_value(term_en_i, "mux_delay");
   end
 
 endmodule

@@ -11,7 +11,8 @@ module rx_pad
   output channel link_o
 );
 
-  // Select the long-route characterisation with the termination on, the short one with it off
-  assign link_o = term_en_i ? long_i : short_i;
+  // Select the long-route characterisation with the termination on, the short one with it off,
+  // or the one route that the bench loads
+  assign link_o = (route_of(term_en_i) == "long") ? long_i : short_i;
 
 endmodule

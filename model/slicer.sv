@@ -12,6 +12,7 @@ module slicer
   input  real         deskew_s_i,
   input  channel      link_i,
   input  real         ref_i,
+  input  real         decision_s_i,
   output logic [15:0] word_o,
   output real         even_edge_s_o
 );
@@ -19,7 +20,6 @@ module slicer
   // Word clock edges hand over the lane clock half cycles that ended this many ring cycles before
   localparam int LagCycles = 6;
 
-  real         decision_s;
   real         offset_v;
   real         jitter_s;
   int unsigned noise = Seed;
@@ -27,7 +27,6 @@ module slicer
   logic [15:0] bits_q = 16'd0;
 
   initial begin
-    decision_s = value("slicer_decision");
     offset_v = value("slicer_offset");
     jitter_s = value("jitter_rms");
     word_o = 16'd0;
@@ -42,7 +41,7 @@ module slicer
     bit  decision;
     while (half <= last_half) begin
       edge_s = clk_i.edge_s(0.5 * half) + deskew_s_i;
-      instant_s = edge_s + decision_s + jitter_s * gaussian(noise);
+      instant_s = edge_s + decision_s_i + jitter_s * gaussian(noise);
       decision = link_i.rxin(instant_s) + offset_v > ref_i;
       bits_q = {decision, bits_q[15:1]};
       if (half % 2 == 0) even_edge_s_o = edge_s;

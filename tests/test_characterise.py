@@ -2,8 +2,6 @@
 
 import math
 import sys
-import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -352,10 +350,11 @@ def test_run_jobs_order_and_failure():
 # Parameter file
 
 def sample_params():
-    params = {name: ("specification", [1.0]) for name in characterise.PARAM_ORDER}
+    params = {name: ("specification", [1.0]) for name in characterise.param_order(("long",
+                                                                                      "short"))}
     params["long_step_rise"] = ("long_step_rise", [0.0, 0.25, 0.6125])
     params["ring_codes"] = ("ring_free_0", [0.0, 128.0, 255.0])
-    params["latency_centre"] = ("clock_path", [1.2345678912e-9])
+    params["long_latency_centre"] = ("clock_path_long", [1.2345678912e-9])
     return params
 
 
@@ -367,8 +366,9 @@ def test_write_and_read_params(tmp_path):
     assert text[0].startswith("# ") and "benches/characterise.py" in text[0]
     assert "# corner tt" in text
     assert "long_step_rise long_step_rise 3 0 0.25 0.6125" in text
-    params, comments = characterise.read_params(path)
-    assert params["latency_centre"] == ("clock_path", [pytest.approx(1.2345678912e-9, rel=1e-9)])
+    params, comments = characterise.read_params(path, ("long", "short"))
+    assert params["long_latency_centre"] == ("clock_path_long",
+                                             [pytest.approx(1.2345678912e-9, rel=1e-9)])
     assert "corner tt" in comments
 
 
@@ -402,7 +402,7 @@ def test_read_params_needs_every_name(tmp_path):
     del params["dac_settle"]
     characterise.write_params(path, params, "tt")
     with pytest.raises(CharacterisationError, match="dac_settle"):
-        characterise.read_params(path)
+        characterise.read_params(path, ("long",))
     with pytest.raises(CharacterisationError, match="cannot read"):
         characterise.read_params(tmp_path / "missing.txt")
     # a committed copy names what it lacks
@@ -443,124 +443,72 @@ def test_centre_latency_undoes_the_adler_shift_on_either_side():
     assert characterise.centre_latency(500e-12, 0.0, dict(lock, sign=1)) == pytest.approx(500e-12)
 
 
-# One characterisation a corner in a sign-off run
+# Characterisation of a bench
 
 class FakeCorner:
-    def __init__(self, folder, name="tt", vdd=1.8, cells="* The cells of bench lane_long\n"
-                                                         ".subckt slicer a b\n.ends\n"):
+    def __init__(self, folder, name="tt", vdd=1.8):
         folder.mkdir(parents=True, exist_ok=True)
         self.workdir = folder
         self.name, self.vdd = name, vdd
-        self.header = folder / "header.spice"
-        self.header.write_text(f"* {name}\n.temp 27\n")
-        self.netlist = folder / "cells.spice"
-        self.netlist.write_text(cells)
 
 
-def every_param(mark):
-    """A complete parameter set whose vdd entry marks which characterisation made it."""
-    return {name: ("fake", [mark]) for name in characterise.PARAM_ORDER}
+def test_bench_characterises_its_own_routes_in_its_folder(tmp_path, monkeypatch):
+    calls = []
 
-
-def counting_characterise(monkeypatch, calls, fails=False):
     def fake(corner, modes):
-        calls.append(str(corner.workdir))
-        if fails:
-            characterise.fail("the fake characterisation fails")
-        return every_param(float(len(calls)))
+        calls.append((str(corner.workdir), modes))
+        return {name: ("fake", [1.0]) for name in characterise.param_order(modes)}
     monkeypatch.setattr(characterise, "characterise", fake)
+    short = FakeCorner(tmp_path / "lane_short" / "tt")
+    characterise.characterise_into(short, short.workdir / "params.txt", ("short",))
+    params, _ = characterise.read_params(short.workdir / "params.txt", ("short",))
+    print(f"characterise_into: {calls}")
+    assert calls == [(str(short.workdir), ("short",))]
+    assert characterise.file_routes(params) == ("short",)
+    assert "short_lock_below" in params and "long_lock_below" not in params
+    with pytest.raises(CharacterisationError, match="long_level_low"):
+        characterise.read_params(short.workdir / "params.txt", ("long",))
 
 
-def test_shared_key_ignores_the_bench_name_but_not_a_cell(tmp_path):
-    lane = FakeCorner(tmp_path / "spec" / "lane_long" / "tt")
-    model = FakeCorner(tmp_path / "spec" / "model" / "tt",
-                       cells="* The cells of bench model\n.subckt slicer a b\n.ends\n")
-    changed = FakeCorner(tmp_path / "other" / "model" / "tt",
-                         cells="* The cells of bench model\n.subckt slicer a c\n.ends\n")
-    hot = FakeCorner(tmp_path / "spec" / "model" / "ss_hot", name="ss_hot")
-    modes = ("long", "short")
-    assert characterise.shared_key(lane, modes) == characterise.shared_key(model, modes)
-    assert characterise.shared_key(changed, modes) != characterise.shared_key(model, modes)
-    assert characterise.shared_key(hot, modes) != characterise.shared_key(model, modes)
-    assert characterise.shared_key(model, ("long",)) != characterise.shared_key(model, modes)
+def test_incomplete_characterisation_fails(tmp_path, monkeypatch):
+    def fake(corner, modes):
+        params = {name: ("fake", [1.0]) for name in characterise.param_order(modes)}
+        del params["long_mux_delay"]
+        return params
+    monkeypatch.setattr(characterise, "characterise", fake)
+    corner = FakeCorner(tmp_path / "model" / "tt")
+    with pytest.raises(CharacterisationError, match="long_mux_delay"):
+        characterise.characterise_into(corner, corner.workdir / "params.txt", ("long",))
 
 
-def test_second_bench_copies_the_first_ones_file(tmp_path, monkeypatch):
-    calls = []
-    counting_characterise(monkeypatch, calls)
-    first = FakeCorner(tmp_path / "run" / "spec" / "lane_long" / "tt")
-    second = FakeCorner(tmp_path / "run" / "spec" / "model" / "tt")
-    said = characterise.characterise_once(first, first.workdir / "params.txt")
-    copied = characterise.characterise_once(second, second.workdir / "params.txt")
-    print(f"characterise_once: {said}; {copied}")
-    assert calls == [str(first.workdir)]
-    assert "copied from" in copied and str(first.workdir.resolve()) in copied
-    assert (second.workdir / "params.txt").read_text() == (first.workdir / "params.txt").read_text()
-    assert (tmp_path / "run" / "characterisation").is_dir()
+def test_routes_must_be_known_and_given_once(tmp_path):
+    corner = FakeCorner(tmp_path / "model" / "tt")
+    for modes in ((), ("nokit",), ("long", "long")):
+        with pytest.raises(CharacterisationError, match="routes"):
+            characterise.characterise(corner, modes)
 
 
-def test_other_corner_and_other_cells_characterise_again(tmp_path, monkeypatch):
-    calls = []
-    counting_characterise(monkeypatch, calls)
-    first = FakeCorner(tmp_path / "run" / "spec" / "lane_long" / "tt")
-    hot = FakeCorner(tmp_path / "run" / "spec" / "lane_long" / "ss_hot", name="ss_hot")
-    patched = FakeCorner(tmp_path / "run" / "spec" / "model" / "tt",
-                         cells="* The cells of bench model\n.subckt slicer a c\n.ends\n")
-    for corner in (first, hot, patched):
-        characterise.characterise_once(corner, corner.workdir / "params.txt")
-    assert len(calls) == 3
-    marks = {characterise.read_params(c.workdir / "params.txt")[0]["vdd"][1][0]
-             for c in (first, hot, patched)}
-    assert marks == {1.0, 2.0, 3.0}
-
-
-def test_folder_outside_a_signoff_run_characterises_alone(tmp_path, monkeypatch):
-    calls = []
-    counting_characterise(monkeypatch, calls)
-    corner = FakeCorner(tmp_path / "lane_at" / "long_tt")
-    again = FakeCorner(tmp_path / "lane_at" / "short_tt")
-    characterise.characterise_once(corner, corner.workdir / "params.txt")
-    characterise.characterise_once(again, again.workdir / "params.txt")
-    assert len(calls) == 2
-    assert not (tmp_path / "characterisation").exists()
-
-
-def test_failed_characterisation_leaves_nothing_to_copy(tmp_path, monkeypatch):
-    calls = []
-    counting_characterise(monkeypatch, calls, fails=True)
-    first = FakeCorner(tmp_path / "run" / "spec" / "lane_long" / "tt")
-    second = FakeCorner(tmp_path / "run" / "spec" / "model" / "tt")
-    for corner in (first, second):
-        with pytest.raises(CharacterisationError, match="fake characterisation fails"):
-            characterise.characterise_once(corner, corner.workdir / "params.txt")
-    assert len(calls) == 2
-
-
-def test_garbled_shared_file_fails(tmp_path, monkeypatch):
-    calls = []
-    counting_characterise(monkeypatch, calls)
-    first = FakeCorner(tmp_path / "run" / "spec" / "lane_long" / "tt")
-    second = FakeCorner(tmp_path / "run" / "spec" / "model" / "tt")
-    characterise.characterise_once(first, first.workdir / "params.txt")
-    shared = characterise.shared_folder(second, ("long", "short")) / "params.txt"
-    shared.write_text(shared.read_text().replace("vdd fake 1 1", "vdd fake 2 1"))
-    with pytest.raises(CharacterisationError, match="against a count"):
-        characterise.characterise_once(second, second.workdir / "params.txt")
-
-
-def test_bench_asking_meanwhile_waits_for_the_first(tmp_path, monkeypatch):
-    calls = []
-
-    def slow(corner, modes):
-        calls.append(str(corner.workdir))
-        time.sleep(0.5)
-        return every_param(float(len(calls)))
-    monkeypatch.setattr(characterise, "characterise", slow)
-    corners = [FakeCorner(tmp_path / "run" / "spec" / bench / "tt")
-               for bench in ("lane_long", "lane_short", "model")]
-    with ThreadPoolExecutor(len(corners)) as pool:
-        said = list(pool.map(lambda c: characterise.characterise_once(
-            c, c.workdir / "params.txt"), corners))
-    print("characterise_once: " + "; ".join(said))
-    assert len(calls) == 1
-    assert sum("copied from" in s for s in said) == 2
+def test_clock_side_names_each_route():
+    codes, values = [0.0, 128.0, 255.0], [400e6, 600e6, 800e6]
+    taps = [k * characterise.PERIOD / 8 for k in range(8)]
+    results = {"deskew_delay": ([0.0], [0.0], 50e-12)}
+    for mode, lane in (("long", 700e-12), ("short", 500e-12)):
+        results[f"clock_path_{mode}"] = {"code": 128.0, "injection": 100e-12, "lane": lane,
+                                         "taps": taps}
+        results[f"slicer_decision_{mode}"] = 90e-12 if mode == "long" else 80e-12
+        sweep = {code: (None, None) for code in (0, 255)}
+        sweep.update({code: (lane - (code - 128) * 0.5e-12, 100e-12)
+                      for code in (96, 112, 128, 144, 160)})
+        down, up = characterise.lock_stems(mode)
+        results[down], results[up] = sweep, {}
+    long = characterise.clock_side("long", results, codes, values, 600e6)
+    short = characterise.clock_side("short", results, codes, values, 600e6)
+    print(f"clock_side: long {long['long_mux_delay']}, short {short['short_mux_delay']}")
+    assert set(long) == {f"long_{n}" for n in characterise.ROUTE_PARAMS} - {
+        "long_level_low", "long_step_rise", "long_step_fall", "long_xtalk_n1", "long_xtalk_n2",
+        "long_ref"}
+    assert long["long_slicer_decision"] == ("slicer_decision_long", [90e-12])
+    assert short["short_slicer_decision"] == ("slicer_decision_short", [80e-12])
+    # the lane clock of each route gives its own mux delay, 200 ps apart
+    assert long["long_mux_delay"][1][0] - short["short_mux_delay"][1][0] == pytest.approx(200e-12)
+    assert long["long_mux_delay"][0] == "clock_path_long"

@@ -65,12 +65,13 @@ def binaries(tmp_path_factory):
     return {top: root / top / f"V{top}" for top in tops}
 
 
-def run_eye(binaries, tmp_path, params, streams, route):
+def run_eye(binaries, tmp_path, params, streams, route, routes=None):
     stream_file = tmp_path / "streams.txt"
     stream_file.write_text("\n".join("".join(str(b) for b in s) for s in streams) + "\n")
     out = tmp_path / "wave.txt"
+    loaded = [] if routes == "" else [f"+routes={routes or route}"]
     result = subprocess.run([str(binaries["model_eye"]), f"+params={params}",
-                             f"+streams={stream_file}", f"+route={route}", f"+out={out}"],
+                             f"+streams={stream_file}", f"+route={route}", f"+out={out}"] + loaded,
                             capture_output=True, text=True, timeout=60)
     return result, out
 
@@ -188,8 +189,8 @@ def garbled(tmp_path, name, change):
 
 
 GARBLED = {
-    "missing_name": lambda text: re.sub(r"^lock_above .*\n", "", text, flags=re.M),
-    "short_line": lambda text: re.sub(r"^(tap_spacing \S+ 8 .*) \S+$", r"\1", text, flags=re.M),
+    "missing_name": lambda text: re.sub(r"^long_lock_above .*\n", "", text, flags=re.M),
+    "short_line": lambda text: re.sub(r"^(long_tap_spacing \S+ 8 .*) \S+$", r"\1", text, flags=re.M),
     "bad_number": lambda text: text.replace("long_ref example 1 0.5", "long_ref example 1 0.5x"),
     "bad_count": lambda text: text.replace("vdd example 1 1.8", "vdd example one 1.8"),
     "no_values": lambda text: text.replace("vdd example 1 1.8", "vdd example"),
@@ -207,6 +208,31 @@ def test_garbled_parameter_file_fails(binaries, tmp_path, name):
     assert not out.exists() or out.stat().st_size == 0
 
 
+def only_route(tmp_path, keep):
+    """The unit-step file with the other route's rows taken out."""
+    other = "short" if keep == "long" else "long"
+    path = tmp_path / f"params_{keep}.txt"
+    path.write_text("".join(line for line in UNIT_STEP.read_text().splitlines(keepends=True)
+                            if not line.startswith(f"{other}_")))
+    return path
+
+
+def test_model_asks_only_for_the_routes_it_runs(binaries, tmp_path):
+    short = only_route(tmp_path, "short")
+    _, wave = eye_waveform(binaries, tmp_path, short, STREAMS, "short")
+    expected = superpose(read_params(UNIT_STEP), "short", STREAMS)
+    assert np.max(np.abs(wave - expected)) < RAMP
+    # a route that the file lacks, a route that is not loaded, and no routes at all fail
+    for route, routes, message in (("long", "long", "has no parameter long_"),
+                                   ("long", "short", "does not load route long"),
+                                   ("short", "", "no +routes"),
+                                   ("short", "short,nokit", "other than long and short")):
+        result, _ = run_eye(binaries, tmp_path, short, STREAMS, route, routes)
+        log(f"route {route}, +routes={routes!r}: exit {result.returncode}")
+        assert result.returncode != 0
+        assert message in result.stdout + result.stderr
+
+
 def test_missing_parameter_file_fails(binaries, tmp_path):
     result, _ = run_eye(binaries, tmp_path, tmp_path / "absent.txt", STREAMS, "long")
     assert result.returncode != 0
@@ -217,7 +243,8 @@ def test_missing_parameter_file_fails(binaries, tmp_path):
 
 @pytest.fixture(scope="module")
 def clock_run(binaries):
-    result = subprocess.run([str(binaries["model_tb"]), f"+params={EXAMPLE}"],
+    result = subprocess.run([str(binaries["model_tb"]), f"+params={EXAMPLE}",
+                             "+routes=long,short"],
                             capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, result.stdout + result.stderr
     assert "model_tb: done" in result.stdout
@@ -263,7 +290,7 @@ def test_locked_word_clock(clock_run, name):
                                                 ("far_above", 2.0, 1)])
 def test_beat_outside_the_lock_range(clock_run, name, factor, side):
     params = read_params(EXAMPLE)
-    lock = params["lock_above" if side > 0 else "lock_below"][0]
+    lock = params["long_lock_above" if side > 0 else "long_lock_below"][0]
     expected = (600e6 + side * lock * math.sqrt(factor ** 2 - 1)) / 8
     word_hz, locked, _ = clock_run[0][name]
     log(f"{name}: clk_word {word_hz / 1e6:.4f} MHz against {expected / 1e6:.4f}")
@@ -276,7 +303,7 @@ def test_beat_outside_the_lock_range(clock_run, name, factor, side):
 def test_locked_phase_follows_asin(clock_run, name, fraction, side):
     params = read_params(EXAMPLE)
     period = 1 / 600e6
-    expected = params["phase_sign"][0] * period / (2 * math.pi) * math.asin(side * fraction)
+    expected = params["long_phase_sign"][0] * period / (2 * math.pi) * math.asin(side * fraction)
     moved = clock_run[0][name][2] - clock_run[0]["centre"][2]
     moved = (moved + UI / 2) % UI - UI / 2
     log(f"{name}: lane clock moved {moved * 1e12:.1f} ps against {expected * 1e12:.1f}")
@@ -302,14 +329,14 @@ def test_spd_samples_its_tap_at_its_instants(clock_run, sweep, moved, sampler):
     period = 1 / 600e6
     sigma = params["jitter_rms"][0]
     tap = int(params["spd_tap"][0])
-    crossing = (params["latency_centre"][0] - params["mux_delay"][0]
-                + params["tap_spacing"][tap] + moved)
+    crossing = (params["long_latency_centre"][0] - params["long_mux_delay"][0]
+                + params["long_tap_spacing"][tap] + moved)
     counts = {code: value for (name, code), value in clock_run[3].items() if name == sweep}
     assert len(counts) == 31
     judged = flips = 0
     previous = None
     for code in sorted(counts):
-        instant = (params["spd_clock_latency"][0] + params[f"spd_{sampler}"][0]
+        instant = (params["long_spd_clock_latency"][0] + params[f"spd_{sampler}"][0]
                    + np.interp(code, params["deskew_codes"], params["spd_deskew_delay"]))
         after = (instant - crossing) % period
         ones = counts[code][0 if sampler == "early" else 1]
@@ -325,7 +352,8 @@ def test_spd_samples_its_tap_at_its_instants(clock_run, sweep, moved, sampler):
 
 def test_eye_centre_of_unit_steps(binaries):
     # the open run of samples 16 to 71 has its middle at sample 43.5
-    result = subprocess.run([str(binaries["model_tb"]), f"+params={UNIT_STEP}"],
+    result = subprocess.run([str(binaries["model_tb"]), f"+params={UNIT_STEP}",
+                             "+routes=long,short"],
                             capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, result.stdout + result.stderr
     centre = re.search(r"^eye_centre_s (\S+)$", result.stdout, re.M)

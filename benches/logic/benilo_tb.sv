@@ -380,8 +380,8 @@ module benilo_tb;
       end
       // Put f(255) 14 MHz inside the upper edge of the lock range, as at ss, 1.71 V, -40 C
       "band_cut": begin
-        u_model.ring_freq_scale = (600.0e6 + model_pkg::value("lock_above") - 14.0e6) /
-                                  ring_curve.at(255.0);
+        u_model.ring_freq_scale = (600.0e6 + model_pkg::route_value(term_en, "lock_above")
+                                   - 14.0e6) / ring_curve.at(255.0);
         label = $sformatf("band cut at 255, f(255) %0.1f MHz", ring_free_hz(255) / 1.0e6);
       end
       "latency_low", "latency_mid", "latency_high": begin
@@ -502,8 +502,8 @@ module benilo_tb;
 
   // Injection set so that the code below the band is just outside the lock range
   task automatic case_band_edge();
-    real lock_below = model_pkg::value("lock_below");
-    real lock_above = model_pkg::value("lock_above");
+    real lock_below = model_pkg::route_value(term_en, "lock_below");
+    real lock_above = model_pkg::route_value(term_en, "lock_above");
     int  outside = 0, low = 0, high = 255;
     bit  trained;
     real clocks;

@@ -151,13 +151,13 @@ module model_tb;
     u_model.injection_off = 1'b0;
     dac_code = 8'(TunedCode);
     detune("centre", 0.0, 0.5e-6);
-    detune("half_above", 0.5 * value("lock_above"), 0.5e-6);
-    detune("half_below", -0.5 * value("lock_below"), 0.5e-6);
-    detune("inside_above", 0.97 * value("lock_above"), 1.0e-6);
-    detune("inside_below", -0.97 * value("lock_below"), 1.0e-6);
-    detune("outside_above", 1.05 * value("lock_above"), 3.0e-6);
-    detune("outside_below", -1.05 * value("lock_below"), 3.0e-6);
-    detune("far_above", 2.0 * value("lock_above"), 2.0e-6);
+    detune("half_above", 0.5 * route_value(1'b1, "lock_above"), 0.5e-6);
+    detune("half_below", -0.5 * route_value(1'b1, "lock_below"), 0.5e-6);
+    detune("inside_above", 0.97 * route_value(1'b1, "lock_above"), 1.0e-6);
+    detune("inside_below", -0.97 * route_value(1'b1, "lock_below"), 1.0e-6);
+    detune("outside_above", 1.05 * route_value(1'b1, "lock_above"), 3.0e-6);
+    detune("outside_below", -1.05 * route_value(1'b1, "lock_below"), 3.0e-6);
+    detune("far_above", 2.0 * route_value(1'b1, "lock_above"), 2.0e-6);
 
     // SPD sampling instants against the ring tap, then with the crossing moved 40 ps later
     $display("model_tb: spd");
