@@ -158,8 +158,10 @@ module eye_search (
 
   // Per-lane strobes for the last word of a coarse or fine step, set one word ahead: the state
   // and step hold until the last word, and a start clears the dwell
-  logic       coarse_next, fine_left_next, fine_right_next;
-  logic [16:0] coarse_lane_q, fine_left_lane_q, fine_right_lane_q;
+  logic coarse_next, fine_left_next, fine_right_next;
+  logic coarse_lane_q [17];
+  logic fine_left_lane_q [17];
+  logic fine_right_lane_q [17];
 
   assign coarse_next     = !start_i && state_q == StCoarse && dwell_q == DwellWords - 4'd2;
   assign fine_left_next  = !start_i && state_q == StFineLeft && dwell_q == DwellWords - 4'd2;
@@ -167,11 +169,13 @@ module eye_search (
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      step_lane_q       <= '0;
-      state_lane_q      <= '0;
-      coarse_lane_q     <= '0;
-      fine_left_lane_q  <= '0;
-      fine_right_lane_q <= '0;
+      step_lane_q  <= '0;
+      state_lane_q <= '0;
+      for (int lane = 0; lane < 17; lane++) begin
+        coarse_lane_q[lane]     <= 1'b0;
+        fine_left_lane_q[lane]  <= 1'b0;
+        fine_right_lane_q[lane] <= 1'b0;
+      end
     end else begin
       for (int lane = 0; lane < 17; lane++) begin
         step_lane_q[lane]       <= step_q;
