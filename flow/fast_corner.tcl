@@ -20,5 +20,12 @@ foreach {side check} {max setup min hold} {
 }
 close $file
 
+# Record the periods timed here, which the bench checks against the fast corner's own
+set file [open $::env(REPORTS_DIR)/6_fast_clocks.rpt w]
+foreach clock [all_clocks] {
+  puts $file "clock [get_name $clock] [format %.4f [get_property $clock period]]"
+}
+close $file
+
 report_checks -path_delay max -fields {slew cap fanout} -digits 3 > $::env(REPORTS_DIR)/6_fast_paths.rpt
 report_checks -path_delay min -fields {slew cap fanout} -digits 3 >> $::env(REPORTS_DIR)/6_fast_paths.rpt

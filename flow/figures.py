@@ -16,6 +16,11 @@ ANTENNA_NETS = re.compile(r"\[INFO ANT-0002\] Found (\S+) net violations\.?$")
 DESIGN_AREA = re.compile(r"^Design area (\S+) um\^2 (\S+)% utilization\.$")
 DERATE = re.compile(r"^set_timing_derate\b(.*)$")
 CLOCK = re.compile(r"^create_clock -name (\S+) -period (\S+) ")
+CLOCK_PERIOD = re.compile(rf"^clock (\S+) {NUMBER}$")
+MODULE = re.compile(r"^module ([\w$]+)\(")
+CELL = re.compile(r"^([A-Za-z_][\w$]*) (\\\S+|[A-Za-z_][\w$]*)\s*\($")
+PIN = re.compile(r"^\.(\w+)\((.+)\),?$")
+BIT = re.compile(r"^(\w+)\[(\d+)\]$")
 
 
 class ReportError(Exception):
@@ -106,6 +111,74 @@ def sdc_figures(text, clock):
     if period is None:
         raise ReportError(f"SDC: no clock {clock}")
     return {"derate_pct": 100.0 * min(1.0 - early, late - 1.0), "period_ns": period}
+
+
+def clock_periods(text):
+    """Period of every clock that a timing session defined, in ns, from its clock report."""
+    periods = {}
+    for line in text.splitlines():
+        line = line.strip()
+        if not line:
+            continue
+        match = CLOCK_PERIOD.match(line)
+        if not match:
+            raise ReportError(f"clock report: '{line}' can't be read")
+        if match.group(1) in periods:
+            raise ReportError(f"clock report: clock {match.group(1)} appears twice")
+        periods[match.group(1)] = float(match.group(2))
+    if not periods:
+        raise ReportError("clock report: no clock")
+    return periods
+
+
+def netlist_flops(text, top):
+    """Q net of every flop in the synthesised netlist of top, as Yosys writes it."""
+    flops = []
+    module = cell = None
+    ended = False
+    for line in text.splitlines():
+        line = line.strip()
+        if cell is not None:
+            if line == ");":
+                pins = cell[1]
+                if ("CLK" in pins or "CLK_N" in pins) and "Q" in pins:
+                    flops.append(pins["Q"].lstrip("\\").strip())
+                cell = None
+                continue
+            match = PIN.match(line)
+            if not match:
+                raise ReportError(f"netlist: '{line}' in cell {cell[0]} can't be read")
+            cell[1][match.group(1)] = match.group(2)
+            continue
+        match = MODULE.match(line)
+        if match:
+            module = match.group(1)
+            continue
+        if line == "endmodule":
+            ended = ended or module == top
+            module = None
+            continue
+        match = CELL.match(line)
+        if match and module is not None:
+            cell = (match.group(2), {})
+            continue
+        if line.startswith("."):
+            raise ReportError(f"netlist: pin '{line}' outside a cell")
+    if cell is not None or not ended:
+        raise ReportError(f"netlist: module {top} is missing or cut short")
+    if not flops:
+        raise ReportError(f"netlist: module {top} holds no flop")
+    return flops
+
+
+def kept_flops(text, top, names):
+    """Flops of each register in names, found by their Q nets' last hierarchical name."""
+    counts = dict.fromkeys(names, 0)
+    for net in netlist_flops(text, top):
+        match = BIT.match(net.rsplit(".", 1)[-1])
+        if match and match.group(1) in counts:
+            counts[match.group(1)] += 1
+    return counts
 
 
 def combine(tops):

@@ -1,5 +1,6 @@
 """Flow bench: reading the final reports of both tops"""
 
+import re
 import sys
 from pathlib import Path
 
@@ -129,6 +130,7 @@ def flow_tree(tmp_path, name, top):
     index = text.index("== fast setup")
     (reports / "6_corners.rpt").write_text(text[:index])
     (reports / "6_fast.rpt").write_text(text[index:])
+    (reports / "6_fast_clocks.rpt").write_text(case(f"fast_clocks_{name}.rpt"))
     (logs / "5_2_route.log").write_text(case(f"route_{name}.log"))
     (results / "6_final.sdc").write_text(case(f"final_{name}.sdc"))
     return reports
@@ -144,3 +146,106 @@ def test_missing_fast_corner_report_fails(tmp_path):
     (reports / "6_fast.rpt").unlink()
     with pytest.raises(figures.ReportError, match="6_fast.rpt is missing"):
         run.read_top("benilo_rx", tmp_path)
+
+
+def test_fast_clocks_are_read():
+    assert figures.clock_periods(case("fast_clocks_rx.rpt")) == {
+        "clk_word": 6.0, "clk_fwd": 1.667, "clk_fwd_half": 3.334}
+    run.check_fast_period("benilo_rx", case("fast_clocks_rx.rpt"))
+    run.check_fast_period("benilo_tx", case("fast_clocks_tx.rpt"))
+
+
+@pytest.mark.parametrize("top, old, new", [
+    ("benilo_rx", "clk_word 6.0000", "clk_word 10.8000"),
+    ("benilo_tx", "clk_tx_word 13.3330", "clk_tx_word 6.0000"),
+])
+def test_fast_corner_at_another_period_fails(top, old, new):
+    name = top.split("_")[1]
+    text = case(f"fast_clocks_{name}.rpt")
+    assert old in text
+    with pytest.raises(figures.ReportError, match="timed"):
+        run.check_fast_period(top, text.replace(old, new))
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "clock clk_fwd 1.6670\n",
+    "clock clk_word 6.0000 ns\n",
+    "clock clk_word 6.0000\nclock clk_word 6.0000\n",
+])
+def test_missing_or_garbled_fast_period_fails(text):
+    with pytest.raises(figures.ReportError):
+        run.check_fast_period("benilo_rx", text)
+
+
+def test_missing_fast_clock_report_fails(tmp_path):
+    reports = flow_tree(tmp_path, "rx", "benilo_rx")
+    (reports / "6_fast_clocks.rpt").unlink()
+    with pytest.raises(figures.ReportError, match="6_fast_clocks.rpt is missing"):
+        run.read_top("benilo_rx", tmp_path)
+
+
+def test_wrong_fast_period_fails_the_top(tmp_path):
+    reports = flow_tree(tmp_path, "tx", "benilo_tx")
+    (reports / "6_fast_clocks.rpt").write_text("clock clk_tx_word 6.0000\n")
+    with pytest.raises(figures.ReportError, match="not 13.333 ns"):
+        run.read_top("benilo_tx", tmp_path)
+
+
+COPIES = {"step_lane_q": 6, "coarse_lane_q": 3, "check_aligned_lane_q": 3}
+
+
+def netlist(tmp_path, text):
+    path = tmp_path / "1_2_yosys.v"
+    path.write_text(text)
+    return path
+
+
+def test_kept_copies_are_counted(tmp_path):
+    names = [*COPIES, "fine_left_lane_q", "fine_right_lane_q"]
+    # the merged set keeps one flop, and a register that is not there counts none
+    assert figures.kept_flops(case("synth_copies.v"), "benilo_rx", names) == {
+        **COPIES, "fine_left_lane_q": 1, "fine_right_lane_q": 0}
+    path = netlist(tmp_path, case("synth_copies.v"))
+    assert run.check_copies("benilo_rx", path, COPIES) == COPIES
+
+
+@pytest.mark.parametrize("name, expected", [("fine_left_lane_q", 3), ("step_lane_q", 7),
+                                            ("coarse_lane_q", 2)])
+def test_set_of_other_size_fails(tmp_path, name, expected):
+    path = netlist(tmp_path, case("synth_copies.v"))
+    with pytest.raises(figures.ReportError, match=name):
+        run.check_copies("benilo_rx", path, {**COPIES, name: expected})
+
+
+@pytest.mark.parametrize("old, new", [
+    (".Q(\\u_eye_search.coarse_lane_q[1] ),", ".Q(\\u_eye_search.coarse_lane_q[1] ,"),
+    ("  sky130_fd_sc_hd__dfrtp_1 _2041_ (", "  sky130_fd_sc_hd__dfrtp_1 _2041_"),
+    ("endmodule", ""),
+    ("module benilo_rx(", "module benilo_tx("),
+])
+def test_garbled_netlist_fails(tmp_path, old, new):
+    text = case("synth_copies.v")
+    assert old in text
+    with pytest.raises(figures.ReportError):
+        run.check_copies("benilo_rx", netlist(tmp_path, text.replace(old, new)), COPIES)
+
+
+def test_cut_or_missing_netlist_fails(tmp_path):
+    text = case("synth_copies.v")
+    cut = text[:text.index("    .RESET_B", text.index("coarse_lane_q[2]"))]
+    with pytest.raises(figures.ReportError, match="cut short"):
+        run.check_copies("benilo_rx", netlist(tmp_path, cut), COPIES)
+    with pytest.raises(figures.ReportError, match="no flop"):
+        run.check_copies("benilo_tx", netlist(tmp_path, "module benilo_tx(a);\nendmodule\n"), {})
+    with pytest.raises(figures.ReportError, match="is missing"):
+        run.check_copies("benilo_rx", tmp_path / "absent.v", COPIES)
+
+
+def test_every_kept_register_has_a_count():
+    keep = (ROOT / "flow" / "keep.tcl").read_text()
+    names = set(re.findall(r"^setattr -set keep 1 c:\*(\w+)\*$", keep, re.M))
+    counted = {name for kept in run.KEPT.values() for name in kept}
+    assert names and names == counted
+    assert run.KEPT["benilo_rx"]["step_lane_q"] == 85
+    assert run.KEPT["benilo_rx"]["state_lane_q"] == 68

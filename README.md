@@ -264,6 +264,16 @@ benilo_tx times clk_tx_word at 13.333 ns at every corner. The sideband and SPD i
 asynchronous on both sides. Port budgets follow the clock tree, and the tree is repaired after it
 is built. The script's slow figures are the worse of the slow and cold corners.
 
+Some registers of benilo_rx are copied into every lane to split a 17-lane fanout, and
+`flow/keep.tcl` keeps the copies apart in synthesis. They are the eye search's step (5 bits),
+state (4 bits) and three strobes of its last words, and the checkers' source select. The one-bit
+sets are unpacked arrays, because the keep attribute holds a cell but not its width, and
+synthesis merged a packed vector of 17 equal bits into one flop. After synthesis the script counts
+the flops of every set in the netlist and stops the flow when a set does not hold one flop for
+each lane and bit (85, 68, and 17 for each of the four one-bit sets). The fast session writes the
+period of every clock that it timed, and the script fails when clk_word is not at 6.0 ns or
+clk_tx_word not at 13.333 ns.
+
 The figures under Results come from the `flow` bench of the CI run of commit ccbdbb2 (Results),
 which ran both tops at once, benilo_rx on eight threads (40.8 minutes, 23.6 of them in detailed
 routing and its five antenna passes) and benilo_tx on two (8.4 minutes). Both tops are extracted
