@@ -43,7 +43,9 @@ set_input_delay {*}$outside -min 0.1 $sync_inputs
 set_output_delay {*}$outside -max 1.8 $sync_outputs
 set_output_delay {*}$outside -min 0.0 $sync_outputs
 
-# Reset is asserted asynchronously and released through u_reset_sync
+# Reset is asserted asynchronously and released through u_reset_sync. fclk_div takes rst_ni
+# directly and its release is left untimed, because the divider runs free and an irregular
+# first fclk/64 period does no harm.
 set_false_path -from [get_ports rst_ni]
 
 # The SPD samplers and the sideband ack are asynchronous and enter through u_spd_sync and
