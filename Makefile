@@ -6,7 +6,7 @@ PYTHON ?= python3
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: deps test unit signoff layout ring-plot lane params crossed drift slicer-cm tx-duty flow ring deskew spd slicer model logic routes clean
+.PHONY: deps test unit signoff layout ring-merged ring-plot lane params crossed drift slicer-cm tx-duty flow ring deskew spd slicer model logic routes clean
 
 # Project tests, then the whole sign-off run of every configuration
 test: unit signoff
@@ -17,7 +17,7 @@ deps:
 unit: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps layout
+signoff: deps layout ring-merged
 	signoff run $(CONFIG)
 	signoff run $(RING_CONFIG)
 	@echo "Open items (signoff/pending):"
@@ -28,6 +28,16 @@ LAYOUT_OUT ?= build/layout
 layout:
 	mkdir -p $(LAYOUT_OUT)
 	MAG_OUT=$(LAYOUT_OUT) magic -dnull -noconsole -rcfile $(MAGICRC) layout/ilo_ring.tcl </dev/null
+
+# Magic's extraction of the committed ring with its parallel fingers merged, which the benches
+# simulate; signoff compares it with layout/ilo_ring_merged.spice (LAYOUT_OUT=layout rewrites that).
+# The extraction is taken through the ring's own configuration, because $(CONFIG) names the merged
+# netlist as the ring's extraction and signoff extract would return that.
+ring-merged:
+	signoff extract $(RING_CONFIG) ilo_ring
+	mkdir -p $(LAYOUT_OUT)
+	$(PYTHON) layout/merge_fingers.py build/extracted/ilo_ring.spice $(LAYOUT_OUT)/ilo_ring_merged.spice \
+	  --title "ilo_ring, Magic's extraction with parallel fingers merged, written by make ring-merged LAYOUT_OUT=layout"
 
 # Picture of the drawn ring, from the layout just built
 ring-plot: layout
