@@ -173,11 +173,22 @@ the injn and injp tracks at the bottom of the channel.
 ![Drawn ring: metal1 hatched blue, metal2 orange, metal3 cyan, poly red, diffusion green, taps light green](doc/ring_layout.png)
 
 The picture is drawn from the GDS of `make layout` by `scripts/plot_ring_layout.py` with the
-klayout module (`make ring-plot`). The sign-off extracts the ring with capacitance only, and
-every bench that holds the ring (ring, ring_top, model, lane_long and the characterisation inside
-them) simulates that extraction in place of the schematic. The drawn ring takes 1,258 um2
-(area_ring, from the sign-off's LVS). Magic finds 9.9 to 10.3 fF of wire on each tap, 35.6 fF on
-ibias and 40.7 fF on nbias.
+klayout module (`make ring-plot`). The drawn ring takes 1,258 um2 (area_ring, from the sign-off's
+LVS). Magic finds 9.9 to 10.3 fF of wire on each tap, 35.6 fF on ibias and 40.7 fF on nbias.
+
+The sign-off extracts the ring with capacitance only, and every bench that holds the ring (ring,
+ring_top, model, lane_long and the characterisation inside them) simulates that extraction in
+place of the schematic, which for the figures under Results was Magic's own netlist. Magic draws
+each finger as a device of its own (251 against the schematic's 75), so `make ring-merged` folds
+fingers of the same model, nets, width and length into one device with `m` and summed junction
+terms (`layout/merge_fingers.py`), keeps every wire capacitor (279.2 fF in both), and writes
+`layout/ilo_ring_merged.spice`, which `signoff/benilo.toml` names as the ring's extraction and
+`signoff/ilo_ring.toml` does not, so ring_top still runs Magic's netlist. On 22 December at tt and
+ss_hot, outside the sign-off, the ring deck gave the same f(0), f(128), f(255) and largest step on
+both netlists to 0.01% (329.06, 772.04, 933.95 MHz and 0.640% at tt, 269.02, 605.94, 718.77 MHz
+and 0.341% at ss_hot) in 38.4 and 75.2 s of CPU against 72.8 and 143.6 s. The characterisation's
+free-running ring deck at codes 0, 128 and 255, run for 100 ns and timed over its 10th to 20th
+rising edges, agreed to 0.01% at both corners in 27.1 and 21.9 s of CPU against 50.1 and 42.5 s.
 
 The wire slows the ring by about a quarter, so its schematic, which now carries no wire
 estimate, runs far faster than the extraction. With the first sizes (a bias diode of 6 units) the
