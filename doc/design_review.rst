@@ -558,3 +558,142 @@ timing per Liberty corner held in every case tried.
        +0.266 ns at ss, 1.60 V, -40 C and the counter +1.341 ns there
        (extracted routing), and the flow bench of the CI run on commit
        ccbdbb2 meets every flow row with the same figures. Closed.
+
+Review of the routed logic and the sign-off's cost
+--------------------------------------------------
+
+The routed logic and a whole sign-off run were read again: the flow scripts and constraints
+against the RTL, a synthesis of each logic block alone with the typical Liberty, and the run
+folders of a clean-clone sign-off (characterisation logs, deck sizes, point counts and
+waveforms).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 26 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its state
+   * - 39
+     - The eye search's three strobe copies (coarse, fine left, fine right)
+       were packed vectors, and synthesis merged each set of 17 into one
+       flop, because Yosys's wreduce narrows a kept cell.
+     - Timing closed by accident
+     - The copies as unpacked arrays with a reset loop a lane, and a count
+       after synthesis that fails the flow bench when a kept set holds
+       other than lanes times width flops.
+     - The flow bench. ORFS synthesis of benilo_rx now keeps 17 flops in
+       each strobe set, 85 step and 68 state flops; the old RTL gave 1, 1
+       and 1, which the count rejects. @@FLOW39
+   * - 40
+     - The first model or lane bench at a corner characterised, and the
+       others copied its parameter file from a folder above their own.
+     - Benches shared results
+     - Every model and lane bench characterises for itself in its own run
+       folder, and only the routes that its figures use.
+     - The CI run: each model and lane bench's log names the routes it
+       characterised in its own folder. @@CI40
+   * - 41
+     - A characterisation cost 13 to 15 CPU-minutes against the plan's 2,
+       and the extracted ring held 251 devices against the schematic's 75.
+     - CI cost
+     - The cuts of the parameter comparison (Model and characterisation in
+       the datasheet), and the ring's parallel fingers merged in the netlist
+       that every bench simulates.
+     - Characterisation CPU printed by each bench, and CI wall time.
+       @@CI41
+   * - 42
+     - The model's locked phase against detuning follows Adler's asin with
+       the measured lock range; the transistor points lie about three times
+       flatter, 104 to 118 ps rms from that curve.
+     - Model fidelity in data mode
+     - The measured latency against detuning as a table, with the misfit
+       printed by the model bench.
+     - Open, later work with data-mode tracking (model-locked-phase). The
+       characterisation still prints its Adler misfit (116 ps rms at tt).
+   * - 43
+     - The characterisation's ring decks carried no SPD or dummy on the
+       taps, which the ring bench and the lane carry.
+     - Minor
+     - The lane's tap loads in those decks.
+     - The parameter comparison. @@TAP43
+   * - 44
+     - The fast session printed slacks but not the period that it timed.
+     - Minor
+     - The fast session writes each clock's period, and the flow bench
+       checks the word clock against 6.0 ns (benilo_rx) and 13.333 ns
+       (benilo_tx).
+     - The flow bench, whose parser has unit tests with a wrong and a
+       missing period. A benilo_tx fast session rerun at 10.8 ns fails the
+       check. @@FLOW44
+   * - 45
+     - fclk_div takes the raw reset with its release untimed, which the
+       constraints did not say.
+     - Minor
+     - The constraints state why: fclk_div is a free-running divider whose
+       first fclk/64 period may be irregular.
+     - The comment at the reset's false path in the benilo_rx constraints;
+       the flow bench meets its hold rows. Closed.
+
+Review of the plan's changes for the sign-off's cost
+----------------------------------------------------
+
+The changes above were read once more by arithmetic alone, against the project as built and the
+last CI run's figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 26 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its state
+   * - 46
+     - With nine characterisations and three lanes a corner, about 35
+       threads are runnable on 8 cores beside the flow, so a run of 60
+       minutes cannot be met.
+     - A target that cannot be met
+     - The whole run at most 70 minutes, aim 60; the flow starts first and
+       is named as the remaining pool.
+     - The CI run's wall time. @@CI46
+   * - 47
+     - Limits of twice each bench's last wall time would fail a model bench
+       that characterises for itself, and ring and deskew have taken 28 and
+       30 minutes at ss_hot under full load.
+     - CI failure
+     - Limits from the worst wall time under full load, at least three times
+       the bench's CPU budget.
+     - The limits in the sign-off configuration (model 45, lanes 60, ring
+       and deskew 45, flow 80 minutes). @@CI47
+   * - 48
+     - One-route parameter files stopped the model: it required every long
+       and short parameter, and the clock-side names carried no route.
+     - Every model and lane bench fails
+     - Route names on the clock-side parameters and the slicer's decision
+       instant; the model loads only the routes given by +routes and, with
+       one route loaded, runs it in either mode; make params characterises
+       both routes.
+     - The model's unit tests (a short-only file trains the short route,
+       and a route the file lacks fails), the lane and model benches, and
+       the logic bench's mode-change case on the committed two-route file.
+       @@CI48
+   * - 49
+     - A locked-phase table from the lock sweep's absolute latencies would
+       move the lane clock by about 50 ps.
+     - A row missed
+     - Differences anchored at the clock-path run's code, judged on points
+       the table does not hold.
+     - Open, with finding 42 (model-locked-phase).
+   * - 50
+     - The comparison of the cuts had no short-route baseline and mixed
+       circuit changes with the cuts; 25 MHz lock steps bracket an edge only
+       to 12.5 MHz.
+     - Errors of the cuts hidden
+     - A full characterisation of each route on its own clock as the
+       baseline, each cut compared with it alone, circuit changes apart, and
+       each lock edge bisected.
+     - The parameter comparison in the datasheet. @@CMP50
