@@ -24,7 +24,7 @@ from lanedeck import (CLOCK_RECEIVER, CONTROL_OHMS, DESKEW_INPUT_FARADS, EDGE,  
                       code_sources, constant_sources, control_bits, data_sources, deck_epilogue,
                       deck_prologue, far_end, lane_clock_load, link_deck, log, ngspice,
                       ring_with_mux, rising_times, route_line, run_control, run_ngspice, slicers,
-                      supplies, transmitter, tx_clock_sources)
+                      supplies, tap_loads, transmitter, tx_clock_sources)
 
 # ring search: run length and the two codes that set the slope
 RING_RUN = 18e-9
@@ -346,6 +346,10 @@ def ring_core(corner, dac_lines, dac_nodes):
     lines += select_lines
     lines.append(f"Xpmux p0 p1 p2 p3 p4 p5 p6 p7 {' '.join(select)} lclk lclkb vdd_clk 0 phase_mux")
     lines += lane_clock_load(LANE_LOAD_FARADS + DESKEW_INPUT_FARADS)
+
+    # the lane's tap loads, a dummy standing for the SPD on its own tap
+    lines += tap_loads()
+
     # the SPD deskew's input as a load, to keep the long ring runs short
     side = math.sqrt(DESKEW_INPUT_FARADS / 2.0e-15)
     return lines + [f"Xload_injp injp 0 sky130_fd_pr__cap_mim_m3_1 w={side:.2f} l={side:.2f}",
