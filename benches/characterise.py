@@ -6,7 +6,6 @@ import hashlib
 import math
 import os
 import re
-import resource
 import shutil
 import sys
 import time
@@ -24,7 +23,8 @@ from lanedeck import (CLOCK_RECEIVER, CONTROL_OHMS, DESKEW_INPUT_FARADS, EDGE,  
                       code_sources, constant_sources, control_bits, data_sources, deck_epilogue,
                       deck_prologue, far_end, lane_clock_load, link_deck, log, ngspice,
                       ring_with_mux, rising_times, route_line, run_control, run_ngspice, slicers,
-                      supplies, tap_loads, transmitter, tx_clock_sources)
+                      supplies, tap_loads, thread_cpu_seconds, transmitter,
+                      tx_clock_sources)
 
 # ring search: run length and the two codes that set the slope
 RING_RUN = 18e-9
@@ -991,12 +991,15 @@ class Job:
         self.after, self.priority = set(after), priority
 
 
-def run_jobs(jobs, results, threads=CHARACTERISATION_THREADS):
+def run_jobs(jobs, results, threads=None, cpu=None):
     """Run jobs side by side, at most threads at once, each once the jobs it needs are done.
 
     A job's arguments may be callables of the results so far, resolved when it starts. The
-    first job to fail ends the whole run.
+    first job to fail ends the whole run. Each job's ngspice CPU is logged and, given a cpu
+    dictionary, kept there by job name.
     """
+    threads = CHARACTERISATION_THREADS if threads is None else threads
+    cpu = {} if cpu is None else cpu
     pending = {job.name: job for job in jobs}
     running = {}
     with ThreadPoolExecutor(max_workers=threads) as pool:
@@ -1005,7 +1008,7 @@ def run_jobs(jobs, results, threads=CHARACTERISATION_THREADS):
                            key=lambda job: -job.priority)
             for job in ready[:threads - len(running)]:
                 arguments = [a(results) if callable(a) else a for a in job.arguments]
-                running[pool.submit(job.function, *arguments)] = job.name
+                running[pool.submit(counted, job.function, arguments)] = job.name
                 del pending[job.name]
             if not running:
                 fail("jobs wait on each other: " + ", ".join(sorted(pending)))
@@ -1017,8 +1020,16 @@ def run_jobs(jobs, results, threads=CHARACTERISATION_THREADS):
                     for other in running:
                         other.cancel()
                     raise error
-                results[name] = future.result()
+                results[name], cpu[name] = future.result()
+                log(f"characterise: {name} took {cpu[name]:.1f} s of ngspice CPU")
     return results
+
+
+def counted(function, arguments):
+    """A job's result and the CPU seconds of the ngspice runs that it made."""
+    before = thread_cpu_seconds()
+    result = function(*arguments)
+    return result, thread_cpu_seconds() - before
 
 
 # Whole characterisation
@@ -1065,10 +1076,10 @@ def characterise(corner, modes=("long", "short")):
         for kind in ("rise", "fall", "n1", "n2"):
             jobs.append(Job(step_stem(mode, kind), run_step, corner, mode, kind,
                             priority=3 if mode == "long" else 1))
-    results = run_jobs(jobs, {})
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = {}
+    results = run_jobs(jobs, {}, cpu=cpu)
     log(f"characterise: runs done in {time.monotonic() - started:.0f} s, "
-        f"{cpu.ru_utime + cpu.ru_stime:.0f} s of ngspice CPU")
+        f"{sum(cpu.values()):.0f} s of ngspice CPU over {len(cpu)} runs")
     return collect(corner, modes, results, ring_stems, lock_stems, target)
 
 

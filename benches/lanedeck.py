@@ -4,6 +4,7 @@ import math
 import os
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -229,15 +230,48 @@ def ngspice(corner, stem, lines):
     attempts.append(("sparse", text.replace(KLU_OPTION, SPARSE_OPTION)))
     for number, (solver, body) in enumerate(attempts, 1):
         deck.write_text(body)
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.workdir,
-                                capture_output=True, text=True)
-        logfile.write_text(result.stdout + result.stderr)
-        if result.returncode == 0:
-            return result.stdout
+        returncode, stdout, stderr = run_counted(["ngspice", "-b", deck.name], corner.workdir,
+                                                 corner.workdir / f"{stem}.out")
+        logfile.write_text(stdout + stderr)
+        if returncode == 0:
+            return stdout
         logfile.rename(corner.workdir / f"{stem}.attempt{number}.log")
-        log(f"lane: ngspice gave up on {stem} under {solver} (exit {result.returncode}), "
+        log(f"lane: ngspice gave up on {stem} under {solver} (exit {returncode}), "
             f"its log kept as {stem}.attempt{number}.log")
     raise SystemExit(f"lane: ngspice failed on {deck}, see {logfile}")
+
+
+_usage = threading.local()
+
+
+def thread_cpu_seconds():
+    """CPU seconds of the child processes that this thread has run and reaped through
+    run_counted."""
+    return getattr(_usage, "seconds", 0.0)
+
+
+def run_counted(command, cwd, scratch):
+    """Run a command to its end and return its exit code, stdout and stderr, adding its own CPU
+    time to this thread's count.
+
+    The child is reaped by wait4 so that its rusage is its own: RUSAGE_CHILDREN mixes the
+    children of every thread."""
+    out, err = Path(f"{scratch}.stdout"), Path(f"{scratch}.stderr")
+    with open(out, "w") as stdout, open(err, "w") as stderr:
+        process = subprocess.Popen(command, cwd=cwd, stdin=subprocess.DEVNULL, stdout=stdout,
+                                   stderr=stderr)
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        except BaseException:
+            process.kill()
+            process.wait()
+            raise
+        process.returncode = os.waitstatus_to_exitcode(status)
+    _usage.seconds = thread_cpu_seconds() + usage.ru_utime + usage.ru_stime
+    texts = out.read_text(errors="replace"), err.read_text(errors="replace")
+    out.unlink()
+    err.unlink()
+    return (process.returncode,) + texts
 
 
 def run_ngspice(corner, stem, lines, wavefile, names):

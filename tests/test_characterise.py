@@ -12,6 +12,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import characterise  # noqa: E402
+import lanedeck  # noqa: E402
 from characterise import CharacterisationError  # noqa: E402
 
 PERIOD = characterise.PERIOD
@@ -347,6 +348,51 @@ def test_run_jobs_order_and_failure():
         characterise.run_jobs([characterise.Job("x", broken)], {})
     with pytest.raises(CharacterisationError, match="wait"):
         characterise.run_jobs([characterise.Job("y", note, "y", 1, after=["z"])], {})
+
+
+def busy_child(seconds):
+    return [sys.executable, "-c", f"import time\nend = time.process_time() + {seconds}\n"
+            "while time.process_time() < end: pass"]
+
+
+def test_run_counted_keeps_each_threads_own_cpu(tmp_path):
+    def run(command, scratch):
+        code, _, _ = lanedeck.run_counted(command, tmp_path, tmp_path / scratch)
+        return code, lanedeck.thread_cpu_seconds()
+
+    # a busy child and an idle one side by side, in both orders
+    for first, second in ((busy_child(0.6), [sys.executable, "-c", "import time; time.sleep(0.6)"]),
+                          ([sys.executable, "-c", "import time; time.sleep(0.6)"], busy_child(0.6))):
+        with ThreadPoolExecutor(2) as pool:
+            counts = list(pool.map(run, (first, second), ("a", "b")))
+        print(f"run_counted: {counts}")
+        busy = 0 if first[-1].endswith("pass") else 1
+        assert counts[busy][0] == 0 and counts[1 - busy][0] == 0
+        assert 0.5 < counts[busy][1] < 1.2
+        assert counts[1 - busy][1] < 0.3
+
+
+def test_run_counted_gives_exit_code_and_output(tmp_path):
+    code, stdout, stderr = lanedeck.run_counted(
+        [sys.executable, "-c", "import sys; print('result 1'); sys.exit(3)"], tmp_path,
+        tmp_path / "x")
+    print(f"run_counted: exit {code}, {stdout!r}")
+    assert code == 3 and stdout == "result 1\n"
+    assert not list(tmp_path.iterdir())
+    with pytest.raises(FileNotFoundError):
+        lanedeck.run_counted([str(tmp_path / "no_such_tool")], tmp_path, tmp_path / "y")
+
+
+def test_run_jobs_counts_cpu_per_job(tmp_path):
+    def child(seconds, scratch):
+        return lanedeck.run_counted(busy_child(seconds), tmp_path, tmp_path / scratch)[0]
+
+    cpu = {}
+    jobs = [characterise.Job("long", child, 0.8, "l"), characterise.Job("short", child, 0.2, "s")]
+    results = characterise.run_jobs(jobs, {}, threads=2, cpu=cpu)
+    print(f"run_jobs: cpu {cpu}")
+    assert results == {"long": 0, "short": 0}
+    assert 0.7 < cpu["long"] < 1.3 and 0.1 < cpu["short"] < 0.6
 
 
 # Parameter file
