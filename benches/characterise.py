@@ -18,13 +18,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 from lanedeck import (CLOCK_RECEIVER, CONTROL_OHMS, DESKEW_INPUT_FARADS, EDGE,  # noqa: E402
                       EYE_THRESHOLD, LANE_LOAD_FARADS, MODES, NEIGHBOUR_STATES, PERIOD, ROOT,
-                      SPD_TAP, T0, TRAN_STEP_TEXT, UI, VICTIM_STATE, Corner, alter_code,
+                      SPD_TAP, T0, TRAN_STEP_TEXT, UI, VICTIM_STATE, Corner, Session, alter_code,
                       circular_mean,
                       code_sources, constant_sources, control_bits, data_sources, deck_epilogue,
                       deck_prologue, far_end, lane_clock_load, link_deck, log, ngspice,
                       ring_with_mux, rising_times, route_line, run_control, run_ngspice, slicers,
-                      supplies, tap_loads, thread_cpu_seconds, transmitter,
-                      tx_clock_sources)
+                      supplies, tap_loads, thread_cpu_seconds, transmitter, tx_clock_sources)
 
 # ring search: run length and the two codes that set the slope
 RING_RUN = 18e-9
@@ -57,10 +56,13 @@ RING_STEP_RATIO = 2.0
 # bench clock into clk_rx for the lock sweep, close to the long route's clock at the pads
 BENCH_CLOCK = {"long": (0.37, 0.3), "short": (0.9, 0.8)}
 BENCH_CLOCK_OHMS = 50
-# The lock sweep takes every eighth code, its detuning interpolated in the ring table as the
-# model does, and runs outwards from the target on each side until a code fails to lock.
+# The lock sweep steps outwards from the target on each side by codes of about equal detuning,
+# interpolated in the ring table as the model does, to the first code that fails to lock, and
+# then bisects that edge. LOCK_CODE_STEP only marks an end of the DAC's range as reached.
 LOCK_CODE_STEP = 8
-LOCK_DETUNING = 0.3
+LOCK_DETUNING_STEP = 25e6
+# three halvings of a 25 MHz step
+LOCK_EDGE_RESOLUTION = 3.5e6
 LOCK_RUN = 28e-9
 LOCK_WINDOW = 5e-9
 # a locked lane clock wanders by up to 4 ps from edge to edge at ff_cold on the 25 ps time step
@@ -68,7 +70,6 @@ LOCK_SPREAD = 8e-12
 LOCK_DRIFT = 3e-12
 # a gross check only, since edge wander of 4 ps over two periods is already 0.2%
 LOCK_PERIOD_ERROR = 0.02
-LOCK_STOP_ERROR = 3e-3
 DAC_STEP_CODES = (96, 160)
 DAC_STEP_AT = 8e-9
 # Switching bit 7 on kicks the ring far above its new frequency for a few ns, and a slow tail of
@@ -505,22 +506,6 @@ def dac_settle(corner, mode):
     return tau
 
 
-def lock_codes(codes, frequencies, target):
-    """Every LOCK_CODE_STEP-th code within LOCK_DETUNING of the target by interpolated
-    free-running frequency, split into the codes from the one nearest the target downwards and
-    those above it upwards."""
-    every = np.arange(0, 256, LOCK_CODE_STEP)
-    free = np.interp(every, codes, frequencies)
-    inside = np.abs(free - target) <= LOCK_DETUNING * target
-    if np.count_nonzero(inside) < 5:
-        fail(f"only {np.count_nonzero(inside)} ring codes lie within {LOCK_DETUNING:.0%} of "
-             f"{target / 1e6:.0f} MHz")
-    nearest = int(np.argmin(np.abs(free - target)))
-    down = [int(c) for c in every[:nearest + 1][inside[:nearest + 1]][::-1]]
-    up = [int(c) for c in every[nearest + 1:][inside[nearest + 1:]]]
-    return down, up
-
-
 def bench_clock(mode):
     common, amplitude = BENCH_CLOCK[mode]
     sine = f"{common} {amplitude} {1 / PERIOD:.6e} {T0:.4e}"
@@ -542,41 +527,87 @@ def lock_deck(corner, mode, title):
 LOCK_SAVE = ["v(lclk)", "v(injp)"] + [f"v(p{k})" for k in range(8)]
 
 
-def lock_sweep(corner, mode, codes, stem):
-    """Lane clock, clk_rx output and ring taps against the bench clock at each code in turn, in
-    one ngspice session, which stops after the first code whose lane clock runs off the bench
-    clock's period by more than LOCK_STOP_ERROR over its last three periods."""
+def lock_run(session, corner, code, stem):
+    """Lane clock, clk_rx output and ring taps against the bench clock at one code, each as its
+    latency if locked or None."""
     half = corner.vdd / 2
+    wavefile = f"{stem}_{code}.txt"
+    session.send([f"let code = {code}"] + alter_code("dac", 8, "code", corner.vdd) + [
+        f"tran 5p {LOCK_RUN:.4e} 0 25p", f"wrdata {wavefile} " + " ".join(LOCK_SAVE),
+        "destroy all"])
+    wave = measure.read_wrdata(corner.workdir / wavefile, LOCK_SAVE)
+    if wave["time"][-1] < LOCK_RUN * (1 - 1e-6):
+        fail(f"{stem}: the run at DAC code {code} stopped at {wave['time'][-1] * 1e9:.2f} ns")
+    states = [lock_state(rising_times(wave["time"], wave[name], half), T0, LOCK_RUN)
+              for name in LOCK_SAVE]
+    if not states[1][0]:
+        fail(f"{stem}: clk_rx does not follow the bench clock at DAC code {code}")
+    return [latency if locked else None for locked, latency in states]
+
+
+def lock_walk(codes, frequencies, target, direction, probe):
+    """Codes that probe(code) calls locked or not on one side of zero detuning, as {code: locked}.
+
+    The walk steps by LOCK_DETUNING_STEP from zero detuning (downwards) or one step above it
+    (upwards) to the first unlocked code or the end of the DAC's range, and then bisects the
+    edge in detuning until it is bracketed within LOCK_EDGE_RESOLUTION or by neighbouring codes.
+    """
+    every = np.arange(256)
+    free = np.interp(every, codes, frequencies)
+    end = 0 if direction < 0 else 255
+    seen = {}
+
+    def code_at(frequency):
+        return int(every[np.argmin(np.abs(free - frequency))])
+
+    def locked(code):
+        if code not in seen:
+            seen[code] = bool(probe(code))
+        return seen[code]
+
+    # outwards in equal detuning
+    inside, outside = None, None
+    step = 0 if direction < 0 else 1
+    while outside is None:
+        code = code_at(target + direction * step * LOCK_DETUNING_STEP)
+        if not locked(code):
+            outside = code
+        elif code == end:
+            break
+        else:
+            inside = code
+        step += 1
+
+    # bisect the edge
+    while inside is not None and outside is not None:
+        if abs(free[outside] - free[inside]) <= LOCK_EDGE_RESOLUTION:
+            break
+        middle = code_at(0.5 * (free[inside] + free[outside]))
+        if middle in (inside, outside):
+            break
+        if locked(middle):
+            inside = middle
+        else:
+            outside = middle
+    return seen
+
+
+def lock_sweep(corner, mode, codes, frequencies, target, direction, stem):
+    """Lock sweep entries of one side of zero detuning, {code: latencies of LOCK_SAVE}."""
+    entries = {}
     lines = lock_deck(corner, mode, "ring locked to a bench clock into clk_rx")
-    control = [".control", "set num_threads=1", "let code = 0", "let going = 1", "let ta = -1",
-               "let tb = -1", "set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
-    late = LOCK_RUN - 4.5 * PERIOD
-    for code in codes:
-        control += ["if going > 0", f"let code = {code}"]
-        control += alter_code("dac", 8, "code", corner.vdd) + [
-            f"tran 5p {LOCK_RUN:.4e} 0 25p",
-            f"wrdata {stem}_{code}.txt " + " ".join(LOCK_SAVE),
-            "echo ran $&code",
-            "let ta = -1", "let tb = -1",
-            f"meas tran ta when v(lclk)={half} rise=1 td={late:.4e}",
-            f"meas tran tb when v(lclk)={half} rise=4 td={late:.4e}",
-            f"if abs((tb - ta) / 3 - {PERIOD:.6e}) > {LOCK_STOP_ERROR * PERIOD:.4e}",
-            "let going = 0", "end", "end"]
-    control += [".endc", ".end"]
-    stdout = ngspice(corner, stem, lines + control)
-    ran = [int(read_result(line.split(), 1, stem)[0]) for line in stdout.splitlines()
-           if line.startswith("ran ")]
-    if not ran or ran != codes[:len(ran)]:
-        fail(f"{stem}: ran codes {ran} against {codes}")
-    result = {}
-    for code in ran:
-        wave = measure.read_wrdata(corner.workdir / f"{stem}_{code}.txt", LOCK_SAVE)
-        states = [lock_state(rising_times(wave["time"], wave[name], half), T0, LOCK_RUN)
-                  for name in LOCK_SAVE]
-        if not states[1][0]:
-            fail(f"{stem}: clk_rx does not follow the bench clock at DAC code {code}")
-        result[code] = [latency if locked else None for locked, latency in states]
-    return result
+
+    with Session(corner, stem, lines + [".end"]) as session:
+        session.send(["set wr_singlescale", "set wr_vecnames", "option numdgt=9"])
+
+        def probe(code):
+            entries[code] = lock_run(session, corner, code, stem)
+            return entries[code][0] is not None
+
+        walked = lock_walk(codes, frequencies, target, direction, probe)
+    log(f"characterise: {stem} ran codes " + " ".join(
+        f"{code}{'' if walked[code] else ' (unlocked)'}" for code in walked))
+    return entries
 
 
 def lock_state(edges, reference, stop, window=LOCK_WINDOW):
@@ -1049,10 +1080,6 @@ def characterise(corner, modes=("long", "short")):
     ring_stems = [f"ring_free_{k}" for k in range(len(sessions))]
     lock_stems = ["lock_sweep_down", "lock_sweep_up"]
 
-    def sweep_codes(results, index):
-        codes, values = ring_table(results, ring_stems)
-        return lock_codes(codes, values, target)[index]
-
     # Only the lock sweep waits, for the ring table. The rest starts longest first, with the
     # ring table among the first, so that the lock sweep is not left to the end.
     jobs = [Job(stem, ring_free, corner, clock_mode, codes, stem, priority=5.5)
@@ -1066,10 +1093,11 @@ def characterise(corner, modes=("long", "short")):
                     after=ring_stems, priority=4.5))
     jobs.append(Job("deskew_delay", deskew_runs, corner, PARAM_DESKEW_CODES, "deskew_delay",
                     priority=4.5))
-    for index, stem in enumerate(lock_stems):
+    for direction, stem in zip((-1, 1), lock_stems):
         jobs.append(Job(stem, lock_sweep, corner, clock_mode,
-                        lambda results, index=index: sweep_codes(results, index), stem,
-                        after=ring_stems, priority=4.4))
+                        lambda results: ring_table(results, ring_stems)[0],
+                        lambda results: ring_table(results, ring_stems)[1], target, direction,
+                        stem, after=ring_stems, priority=4.4))
     jobs.append(Job("slicer_decision", slicer_decision, corner, clock_mode, priority=3.8))
     jobs.append(Job("dac_settle", dac_settle, corner, clock_mode, priority=3.5))
     for mode in modes:

@@ -274,6 +274,64 @@ def run_counted(command, cwd, scratch):
     return (process.returncode,) + texts
 
 
+class Session:
+    """An interactive ngspice session on one deck, fed commands through a pipe, for loops whose
+    next step Python decides. The deck is parsed once, which at about 2.5 s with the kit's
+    models is half the cost of a short run."""
+
+    def __init__(self, corner, stem, lines):
+        self.stem = stem
+        self.deck = corner.workdir / f"{stem}.sp"
+        self.logfile = open(corner.workdir / f"{stem}.log", "w")
+        self.deck.write_text("\n".join(lines) + "\n")
+        self.process = subprocess.Popen(["ngspice", "-p", self.deck.name], cwd=corner.workdir,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, text=True)
+        self.batches = 0
+        self.send(["set num_threads=1"])
+
+    def send(self, commands):
+        """Run commands and return what ngspice printed for them."""
+        self.batches += 1
+        marker = f"end of batch {self.batches}"
+        try:
+            self.process.stdin.write("\n".join(commands) + f"\necho {marker}\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            self.close()
+            raise SystemExit(f"lane: ngspice stopped in {self.stem}, see {self.logfile.name}")
+        output = []
+        for line in self.process.stdout:
+            self.logfile.write(line)
+            if line.strip() == marker:
+                return "".join(output)
+            output.append(line)
+        self.close()
+        raise SystemExit(f"lane: ngspice stopped in {self.stem}, see {self.logfile.name}")
+
+    def close(self):
+        """End the session and count its CPU to this thread."""
+        if self.process.returncode is not None:
+            return
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+        except BrokenPipeError:
+            pass
+        for line in self.process.stdout:
+            self.logfile.write(line)
+        _, status, usage = os.wait4(self.process.pid, 0)
+        self.process.returncode = os.waitstatus_to_exitcode(status)
+        self.logfile.close()
+        _usage.seconds = thread_cpu_seconds() + usage.ru_utime + usage.ru_stime
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        self.close()
+
+
 def run_ngspice(corner, stem, lines, wavefile, names):
     ngspice(corner, stem, lines)
     return measure.read_wrdata(corner.workdir / wavefile, names)

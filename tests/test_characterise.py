@@ -243,17 +243,54 @@ def test_adler_parameters_rejects_thin_or_one_sided_data():
         characterise.adler_parameters(df - 25e6, np.zeros(4), 0.0, 50e6)
 
 
-def test_lock_codes_split_at_the_target():
-    codes = [0, 128, 255]
-    frequencies = [250e6, 600e6, 880e6]
-    down, up = characterise.lock_codes(codes, frequencies, 600e6)
-    print(f"lock_codes: down {down}, up {up}")
-    assert down[0] == 128 and down == sorted(down, reverse=True)
-    assert up[0] == 136 and up == sorted(up)
-    # 30% either side: 420 MHz lies at code 62.2 and 780 MHz at 209.6
-    assert down[-1] == 64 and up[-1] == 208
-    with pytest.raises(CharacterisationError):
-        characterise.lock_codes(codes, [250e6, 300e6, 350e6], 600e6)
+RING_CODES = [0, 128, 255]
+RING_FREQUENCIES = [300e6, 600e6, 900e6]
+
+
+def lock_window(below, above):
+    free = np.interp(np.arange(256), RING_CODES, RING_FREQUENCIES)
+    return lambda code: -below < free[code] - 600e6 < above
+
+
+def walk_edges(direction, below, above):
+    probed = []
+    window = lock_window(below, above)
+
+    def probe(code):
+        probed.append(code)
+        return window(code)
+
+    seen = characterise.lock_walk(RING_CODES, RING_FREQUENCIES, 600e6, direction, probe)
+    free = np.interp(np.arange(256), RING_CODES, RING_FREQUENCIES) - 600e6
+    inside = max((abs(free[c]) for c in seen if seen[c]), default=None)
+    outside = min((abs(free[c]) for c in seen if not seen[c]), default=None)
+    return probed, seen, inside, outside
+
+
+def test_lock_walk_brackets_each_edge():
+    # unequal ranges, each side walked
+    for below, above in ((110e6, 70e6), (70e6, 110e6)):
+        for direction, edge in ((-1, below), (1, above)):
+            probed, seen, inside, outside = walk_edges(direction, below, above)
+            print(f"lock_walk {direction:+d}: -{below / 1e6:.0f}/+{above / 1e6:.0f} MHz, codes "
+                  f"{probed}, edge between {inside / 1e6:.1f} and {outside / 1e6:.1f} MHz")
+            assert len(probed) == len(set(probed))
+            assert inside < edge <= outside
+            assert outside - inside <= characterise.LOCK_EDGE_RESOLUTION
+            assert probed[0] == (128 if direction < 0 else 139)
+            assert len(probed) <= edge / characterise.LOCK_DETUNING_STEP + 5
+
+
+def test_lock_walk_stops_at_the_end_of_the_range():
+    probed, seen, inside, outside = walk_edges(1, 100e6, 400e6)
+    print(f"lock_walk: codes {probed}")
+    assert probed[-1] == 255 and all(seen.values()) and outside is None
+
+
+def test_lock_walk_takes_an_unlocked_first_code():
+    probed, seen, _, _ = walk_edges(-1, -5e6, 100e6)
+    print(f"lock_walk: codes {probed}")
+    assert probed == [128] and seen == {128: False}
 
 
 def test_lock_brackets_known_and_garbled():
@@ -610,3 +647,35 @@ def test_bench_asking_meanwhile_waits_for_the_first(tmp_path, monkeypatch):
     print("characterise_once: " + "; ".join(said))
     assert len(calls) == 1
     assert sum("copied from" in s for s in said) == 2
+
+
+# ngspice sessions
+
+class SessionCorner:
+    def __init__(self, workdir):
+        self.workdir = workdir
+
+
+def test_session_runs_commands_in_turn_and_counts_cpu(tmp_path):
+    lines = ["divider", "Vin in 0 DC 1", "R1 in out 1k", "R2 out 0 3k", ".end"]
+    before = lanedeck.thread_cpu_seconds()
+    with lanedeck.Session(SessionCorner(tmp_path), "divider", lines) as session:
+        levels = []
+        for volts in (1.0, 2.0):
+            text = session.send([f"alter Vin dc = {volts}", "op", "echo result $&v(out)"])
+            levels += [float(line.split()[1]) for line in text.splitlines()
+                       if line.startswith("result ")]
+    print(f"session: levels {levels}, {lanedeck.thread_cpu_seconds() - before:.2f} s CPU")
+    assert levels == pytest.approx([0.75, 1.5])
+    assert session.process.returncode == 0
+    assert lanedeck.thread_cpu_seconds() > before
+    assert "end of batch" in (tmp_path / "divider.log").read_text()
+
+
+def test_session_that_stops_fails(tmp_path):
+    lines = ["divider", "Vin in 0 DC 1", "R1 in out 1k", ".end"]
+    with pytest.raises(SystemExit, match="stopped"):
+        with lanedeck.Session(SessionCorner(tmp_path), "gone", lines) as session:
+            session.send(["quit"])
+            session.send(["op"])
+
