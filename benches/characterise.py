@@ -48,11 +48,9 @@ RING_SESSIONS = 3
 # the ring starts at the operating point, and its second period is settled within 0.01%
 RING_SETTLE_EDGES = 1
 RING_MEASURED_PERIODS = 2
-# A ring session runs its codes from the top down, so the run for each code is set from the code
-# before it, 48 codes higher. At ss, 1.71 V, -40 C code 0 runs at 0.57 of code 48 (203 against
-# 360 MHz), which a ratio of 1.5 cut off.
-RING_FAST_SLOWEST = 500e6
-RING_STEP_RATIO = 2.0
+# Each ring run stops at its own last measured edge. The run's end is only a bound, long enough
+# for 150 MHz, since code 0 runs at 203 MHz at ss, 1.71 V, -40 C.
+RING_SLOWEST = 150e6
 # bench clock into clk_rx for the lock sweep, close to the long route's clock at the pads
 BENCH_CLOCK = {"long": (0.37, 0.3), "short": (0.9, 0.8)}
 BENCH_CLOCK_OHMS = 50
@@ -372,36 +370,61 @@ def ring_run_length(period):
 def ring_free(corner, mode, codes, stem):
     """Free-running frequency at each code, clk_rx idle, in one ngspice session.
 
-    Codes run from the highest down, and each run lasts long enough for RING_STEP_RATIO times
-    the period of the code before it. The first lasts long enough for RING_FAST_SLOWEST, below
-    f(255) at every corner.
+    The period is a measurement of the deck, so that ngspice stops each run once it has the
+    period's last edge.
     """
     half = corner.vdd / 2
     first, last = RING_SETTLE_EDGES + 1, RING_SETTLE_EDGES + 1 + RING_MEASURED_PERIODS
     lines = ring_deck(corner, mode, "ring free-running frequency, clk_rx idle")
-    control = [".control", "set num_threads=1", "let code = 0", "let tper = -1",
-               f"let tstop = {ring_run_length(1 / RING_FAST_SLOWEST):.4e}"]
+    lines += [".option autostop",
+              f".meas tran tper trig v(p0) val={half} rise={first} targ v(p0) val={half} "
+              f"rise={last}"]
+    control = [".control", "set num_threads=1", "let code = 0"]
     for code in sorted(codes, reverse=True):
         control += [f"let code = {code}"] + alter_code("dac", 8, "code", corner.vdd) + [
-            "tran 5p $&tstop 0 25p",
-            "let tper = -1",
-            f"meas tran tper trig v(p0) val={half} rise={first} targ v(p0) val={half} rise={last}",
-            "echo result $&code $&tper",
-            "if tper > 0",
-            f"let tstop = {ring_run_length(0):.4e} + {RING_STEP_RATIO} * "
-            f"{RING_SETTLE_EDGES + RING_MEASURED_PERIODS + 1} * tper / {RING_MEASURED_PERIODS}",
-            "end",
-        ]
-    control += [".endc", ".end"]
+            f"echo ring code {code}",
+            f"tran 5p {ring_run_length(1 / RING_SLOWEST):.4e} 0 25p"]
+    control += ["echo ring done", ".endc", ".end"]
+    periods = ring_periods(ngspice(corner, stem, lines + control), stem)
     frequencies = {}
-    for row in run_control(corner, stem, lines + control):
-        code, period = read_result(row, 2, stem)
+    for code, period in periods.items():
         if period <= 0:
-            fail(f"{stem}: the ring gives no {last} edges at DAC code {int(code)}")
-        frequencies[int(code)] = RING_MEASURED_PERIODS / period
+            fail(f"{stem}: the ring gives no {last} edges at DAC code {code}")
+        frequencies[code] = RING_MEASURED_PERIODS / period
     if sorted(frequencies) != sorted(codes):
         fail(f"{stem}: measured codes {sorted(frequencies)} against {sorted(codes)}")
     return frequencies
+
+
+def ring_periods(stdout, stem):
+    """{code: measured period} from the output of a ring session, each code's lines between its
+    own marker and the next, a failed measurement as -1.
+
+    ngspice prints the last run's measurement once more after the control block, so the lines
+    after the closing marker are left out.
+    """
+    periods, code, closed = {}, None, False
+    for line in stdout.splitlines():
+        words = line.split()
+        if line.startswith(("ring code ", "ring done")):
+            if code is not None and code not in periods:
+                fail(f"{stem}: no period measured at DAC code {code}")
+            if words[1] == "done":
+                closed = True
+                break
+            code = int(words[2])
+            if code in periods:
+                fail(f"{stem}: DAC code {code} run twice")
+        elif words[:2] == ["tper", "="] or ("tper" in words and "failed!" in words):
+            if code is None or code in periods:
+                fail(f"{stem}: a period outside a code's run: {line.strip()}")
+            try:
+                periods[code] = float(words[2]) if words[1] == "=" else -1.0
+            except ValueError:
+                periods[code] = -1.0
+    if not closed:
+        fail(f"{stem}: the ring session did not run to its end")
+    return periods
 
 
 def read_result(row, count, stem):

@@ -679,3 +679,34 @@ def test_session_that_stops_fails(tmp_path):
             session.send(["quit"])
             session.send(["op"])
 
+
+# Ring session output
+
+RING_OUTPUT = """ring code 240
+tper                =  2.290786e-09 targ=  5.090401e-09 trig=  2.799616e-09
+ring code 0
+Error: measure  tper  trig(TARG) : out of interval
+ .meas tran tper trig v(p0) val=0.9 rise=2 targ v(p0) val=0.9 rise=4 failed!
+ring code 96
+tper                =  3.05713e-09 targ=  9.7e-09 trig=  3.3e-09
+ring done
+tper                =  3.05713e-09 targ=  9.7e-09 trig=  3.3e-09
+"""
+
+
+def test_ring_periods_known_answer():
+    periods = characterise.ring_periods(RING_OUTPUT, "ring")
+    print(f"ring_periods: {periods}")
+    assert periods == {240: 2.290786e-09, 0: -1.0, 96: 3.05713e-09}
+
+
+def test_ring_periods_garbled_fails():
+    cases = {"no period": RING_OUTPUT.replace("tper                =  3.05713e-09 targ=  9.7e-09 "
+                                              "trig=  3.3e-09\nring done", "ring done"),
+             "run twice": RING_OUTPUT.replace("ring code 96", "ring code 240"),
+             "end": RING_OUTPUT.replace("ring done", "ring code 1"),
+             "outside": "tper = 1e-9\n" + RING_OUTPUT}
+    for match, text in cases.items():
+        with pytest.raises(CharacterisationError, match=match):
+            characterise.ring_periods(text, "ring")
+
