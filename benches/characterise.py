@@ -87,6 +87,10 @@ SPD_TAP_EDGE = 100e-12
 SPD_BRACKET = 600e-12
 SPD_ITERATIONS = 8
 DECISION_DESKEW_CODE = 0
+# The bisections replay their clock edge, recorded once through the deskew with its load, from
+# this long before its mid-rail crossing, where it still sits at its low level.
+REPLAY_LEAD = 400e-12
+RECORD_TRAN_STEP = " 0 5.000e-12"
 DECISION_SWING = 0.2
 DECISION_ITERATIONS = 7
 JITTER_RMS = 6e-12
@@ -859,16 +863,21 @@ def deskew_runs(corner, codes, stem):
     return delays, spd_delays, spd[min(codes)]
 
 
-def decision_deck(corner, mode, ref):
-    """One slicer clock edge through deskew, and an input step from a 50 ohm source."""
+def decision_clock(corner):
+    """One lane clock edge from the bench through deskew onto sclk and sclkb."""
     vdd = corner.vdd
-    lines = deck_prologue(corner, "slicer decision instant", mode) + supplies(vdd)
-    lines += [f"Vlin lin_s 0 PWL(0 0 0.3n 0 0.35n {vdd})", "Rlin lin_s lclk 100",
-              f"Vlinb linb_s 0 PWL(0 {vdd} 0.3n {vdd} 0.35n 0)", "Rlinb linb_s lclkb 100"]
+    lines = [f"Vlin lin_s 0 PWL(0 0 0.3n 0 0.35n {vdd})", "Rlin lin_s lclk 100",
+             f"Vlinb linb_s 0 PWL(0 {vdd} 0.3n {vdd} 0.35n 0)", "Rlinb linb_s lclkb 100"]
     lines += lane_clock_load(LANE_LOAD_FARADS)
     bits, bit_lines = control_bits("dsk", DECISION_DESKEW_CODE, 7)
     lines += bit_lines
-    lines.append(f"Xdsk lclk lclkb {' '.join(bits)} sclk sclkb vdd_lane 0 deskew")
+    return lines + [f"Xdsk lclk lclkb {' '.join(bits)} sclk sclkb vdd_lane 0 deskew"]
+
+
+def decision_deck(corner, mode, ref, clock_lines):
+    """The slicers on the given clock lines, and an input step from a 50 ohm source."""
+    vdd = corner.vdd
+    lines = deck_prologue(corner, "slicer decision instant", mode) + supplies(vdd) + clock_lines
     low, high = ref - DECISION_SWING, ref + DECISION_SWING
     lines += [f"Vin in_s 0 PULSE({low:.4f} {high:.4f} 20n {EDGE:.3e} {EDGE:.3e} 20n 40n)",
               "Rin in_s rxin 50"]
@@ -876,16 +885,13 @@ def decision_deck(corner, mode, ref):
     return lines, low, high
 
 
-def decision_control(corner, low, high):
+def decision_control(low, high, clock):
     """Bisection, for a rising and a falling input step, of the latest step that the even
-    slicer still takes, around its clock's one rising edge."""
-    half = corner.vdd / 2
+    slicer still takes, around its clock's one rising edge at the given time."""
     control = [".control", "set num_threads=1"]
     names = ["tc", "tread", "tstop", "lo", "hi", "ts", "vp", "vn", "out", "polarity", "step"]
     control += [f"let {name} = 0" for name in names]
-    control += [f"tran 5p {DESKEW_RUN:.3e} 0 10p",
-                f"meas tran tc when v(sclk)={half} rise=1",
-                "let tread = tc + 500p", "let tstop = tc + 700p",
+    control += [f"let tc = {clock:.6e}", "let tread = tc + 500p", "let tstop = tc + 700p",
                 "echo clock $&tc"]
     for polarity, (first, second) in ((1, (low, high)), (-1, (high, low))):
         control += [f"let polarity = {polarity}",
@@ -902,6 +908,37 @@ def decision_control(corner, low, high):
             "if out > 0", "let lo = ts", "else", "let hi = ts", "end", "end"]
     control += [".endc", ".end"]
     return control
+
+
+def record_clock(corner, stem, lines, nodes):
+    """Clock waveforms of one recorded edge, run to DESKEW_RUN, and the time at which the first
+    node rises through mid-rail."""
+    save = [f"v({node})" for node in nodes]
+    lines = lines + [line.replace(TRAN_STEP_TEXT, RECORD_TRAN_STEP) if line.startswith(".tran")
+                     else line for line in deck_epilogue(DESKEW_RUN, save, f"{stem}.txt")]
+    wave = run_ngspice(corner, stem, lines, f"{stem}.txt", save)
+    crossings = rising_times(wave["time"], wave[save[0]], corner.vdd / 2)
+    if len(crossings) != 1:
+        fail(f"{stem}: {nodes[0]} rises {len(crossings)} times")
+    return wave, float(crossings[0])
+
+
+def replay_sources(wave, nodes, start, stop):
+    """Ideal PWL sources that replay the recorded nodes from start to stop, shifted to begin at
+    time 0."""
+    time = np.asarray(wave["time"], dtype=float)
+    if start < time[0] or stop > time[-1] or stop <= start:
+        fail(f"the recorded clock spans {time[0] * 1e9:.2f} to {time[-1] * 1e9:.2f} ns, not "
+             f"{start * 1e9:.2f} to {stop * 1e9:.2f} ns")
+    inside = time[(time > start) & (time < stop)]
+    times = np.concatenate(([start], inside, [stop]))
+    lines = []
+    for node in nodes:
+        volts = np.interp(times, time, wave[f"v({node})"])
+        lines.append(f"Vreplay_{node} {node} 0 PWL(")
+        lines += [f"+ {t - start:.6e} {v:.6f}" for t, v in zip(times, volts)]
+        lines.append("+ )")
+    return lines
 
 
 def decision_instant(clock, rows, edge=EDGE):
@@ -925,8 +962,15 @@ def decision_instant(clock, rows, edge=EDGE):
 
 def slicer_decision(corner, mode):
     stem = "slicer_decision"
-    lines, low, high = decision_deck(corner, mode, MODE_REF_VOLTS[mode])
-    stdout = ngspice(corner, stem, lines + decision_control(corner, low, high))
+    ref = MODE_REF_VOLTS[mode]
+
+    # record the loaded clock edge once, then bisect on its copy
+    lines, _, _ = decision_deck(corner, mode, ref, decision_clock(corner))
+    wave, crossing = record_clock(corner, f"{stem}_clock", lines, ["sclk", "sclkb"])
+    replay = replay_sources(wave, ["sclk", "sclkb"], crossing - REPLAY_LEAD,
+                            crossing + 700e-12)
+    lines, low, high = decision_deck(corner, mode, ref, replay)
+    stdout = ngspice(corner, stem, lines + decision_control(low, high, REPLAY_LEAD))
     clocks = [line.split() for line in stdout.splitlines() if line.startswith("clock ")]
     if len(clocks) != 1:
         fail(f"{stem}: {len(clocks)} clock lines")
@@ -953,16 +997,21 @@ def spd_present():
     return re.search(r"(?im)^\.subckt\s+spd\s", netlist.read_text()) is not None
 
 
-def spd_deck(corner):
-    """The SPD clocked through its own deskew at code 0 from one bench edge, its tap input
-    stepped from a 200 ohm source as a ring tap would drive it."""
+def spd_clock(corner):
+    """One bench edge through the SPD's own deskew at code 0 onto spd clk."""
     vdd = corner.vdd
-    lines = deck_prologue(corner, "spd sampling instants", "long") + supplies(vdd)
-    lines += [f"Vsin sin_s 0 PWL(0 0 0.3n 0 0.35n {vdd})", "Rsin sin_s sin 100",
-              f"Vsinb sinb_s 0 PWL(0 {vdd} 0.3n {vdd} 0.35n 0)", "Rsinb sinb_s sinb 100"]
+    lines = [f"Vsin sin_s 0 PWL(0 0 0.3n 0 0.35n {vdd})", "Rsin sin_s sin 100",
+             f"Vsinb sinb_s 0 PWL(0 {vdd} 0.3n {vdd} 0.35n 0)", "Rsinb sinb_s sinb 100"]
     bits, bit_lines = control_bits("sdk", SPD_CODE, 7)
     lines += bit_lines
-    lines.append(f"Xsdk sin sinb {' '.join(bits)} spdclk spdclkb vdd_clk 0 deskew")
+    return lines + [f"Xsdk sin sinb {' '.join(bits)} spdclk spdclkb vdd_clk 0 deskew"]
+
+
+def spd_deck(corner, clock_lines):
+    """The SPD on the given clock lines, its tap input stepped from a 200 ohm source as a ring
+    tap would drive it."""
+    vdd = corner.vdd
+    lines = deck_prologue(corner, "spd sampling instants", "long") + supplies(vdd) + clock_lines
     lines += [f"Vtap tap_s 0 PULSE(0 {vdd} 20n {SPD_TAP_EDGE:.3e} {SPD_TAP_EDGE:.3e} 20n 40n)",
               "Rtap tap_s tap 200",
               "Xspd spdclk tap spd_early spd_late vdd_clk 0 spd",
@@ -971,9 +1020,9 @@ def spd_deck(corner):
     return lines
 
 
-def spd_control(corner):
+def spd_control(corner, clock):
     """Bisection of the latest tap step that each sampler still takes, for a rising and a
-    falling step, around the spd clk's one rising edge.
+    falling step, around the spd clk's one rising edge at the given time.
 
     A rising step well before the clock gives the sampler's taken state, so the reading does not
     depend on the output's polarity, and a falling step is taken in the other state.
@@ -982,9 +1031,7 @@ def spd_control(corner):
     control = [".control", "set num_threads=1"]
     names = ["tc", "tread", "tstop", "lo", "hi", "ts", "vo", "out", "sense", "polarity", "which"]
     control += [f"let {name} = 0" for name in names]
-    control += [f"tran 5p {DESKEW_RUN:.3e} 0 10p",
-                f"meas tran tc when v(spdclk)={half} rise=1",
-                "let tread = tc + 1n", "let tstop = tc + 1.1n",
+    control += [f"let tc = {clock:.6e}", "let tread = tc + 1n", "let tstop = tc + 1.1n",
                 "echo clock $&tc"]
     for which, node in ((0, "spd_early"), (1, "spd_late")):
         for polarity, (first, second) in ((1, (0, corner.vdd)), (-1, (corner.vdd, 0))):
@@ -1020,7 +1067,12 @@ def spd_instants(clock, rows, edge=SPD_TAP_EDGE):
 
 def spd_sampling(corner):
     stem = "spd_sampling"
-    stdout = ngspice(corner, stem, spd_deck(corner) + spd_control(corner))
+
+    # record the loaded clock edge once, then bisect on its copy
+    wave, crossing = record_clock(corner, f"{stem}_clock", spd_deck(corner, spd_clock(corner)),
+                                  ["spdclk"])
+    replay = replay_sources(wave, ["spdclk"], crossing - REPLAY_LEAD, crossing + 1.1e-9)
+    stdout = ngspice(corner, stem, spd_deck(corner, replay) + spd_control(corner, REPLAY_LEAD))
     clocks = [line.split() for line in stdout.splitlines() if line.startswith("clock ")]
     if len(clocks) != 1:
         fail(f"{stem}: {len(clocks)} clock lines")

@@ -710,3 +710,31 @@ def test_ring_periods_garbled_fails():
         with pytest.raises(CharacterisationError, match=match):
             characterise.ring_periods(text, "ring")
 
+
+# Recorded clock edges
+
+def test_replay_sources_shift_the_record_and_parse(tmp_path):
+    wave = {"time": np.array([0.0, 1e-9, 1.1e-9, 3e-9]),
+            "v(clk)": np.array([0.0, 0.0, 1.8, 1.8])}
+    lines = characterise.replay_sources(wave, ["clk"], 0.5e-9, 2e-9)
+    print("replay_sources: " + " ".join(lines))
+    points = [float(x) for line in lines[1:-1] for x in line.split()[1:]]
+    assert lines[0].startswith("Vreplay_clk clk 0 PWL(") and lines[-1] == "+ )"
+    assert points == pytest.approx([0.0, 0.0, 0.5e-9, 0.0, 0.6e-9, 1.8, 1.5e-9, 1.8])
+
+    # ngspice reads the source and replays the edge at 0.55 ns
+    deck = ["replay", *lines, "Rload clk 0 1k", ".control", "tran 10p 1.4n",
+            "meas tran tc when v(clk)=0.9 rise=1", "echo result $&tc", ".endc", ".end"]
+    (tmp_path / "replay.sp").write_text("\n".join(deck) + "\n")
+    code, stdout, _ = lanedeck.run_counted(["ngspice", "-b", "replay.sp"], tmp_path,
+                                           tmp_path / "replay")
+    result = [line.split() for line in stdout.splitlines() if line.startswith("result ")]
+    print(f"replay_sources: ngspice gives {result}")
+    assert code == 0 and float(result[0][1]) == pytest.approx(0.55e-9, abs=1e-12)
+
+
+def test_replay_sources_outside_the_record_fail():
+    wave = {"time": np.array([0.0, 1e-9, 2e-9]), "v(clk)": np.array([0.0, 1.8, 1.8])}
+    for start, stop in ((-1e-10, 1e-9), (0.5e-9, 2.5e-9), (1e-9, 0.5e-9)):
+        with pytest.raises(CharacterisationError, match="recorded clock"):
+            characterise.replay_sources(wave, ["clk"], start, stop)
