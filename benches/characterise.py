@@ -96,8 +96,7 @@ DECISION_ITERATIONS = 7
 JITTER_RMS = 6e-12
 # the slicer works with ref from 0.3 to 0.55 V, so a short-route eye centred higher is cut there
 SLICER_REF_RANGE = (0.3, 0.55)
-# DAC code of the ring that loads clk_rx where the ring's lock does not matter
-INJECTION_CODE = 128
+RING_INJECTION_FARADS = 4.0e-15
 
 
 # Lane code choice runs
@@ -817,17 +816,27 @@ def deskew_deck(corner, stem):
               f"Rckp ckp_s cp_rx {BENCH_CLOCK_OHMS}",
               f"Vckn ckn_s 0 PWL(0 {low} 0.3n {low} 0.36n {high} 1.3n {high} 1.36n {low})",
               f"Rckn ckn_s cn_rx {BENCH_CLOCK_OHMS}", CLOCK_RECEIVER]
-    dac, dac_lines = control_bits("dac", INJECTION_CODE, 8)
-    lines += dac_lines + [f"Xdac {' '.join(dac)} ibias vdd_clk 0 ring_dac",
-                          "Xring injp injn ibias p0 p1 p2 p3 p4 p5 p6 p7 vdd_clk 0 ilo_ring"]
+    lines += ring_injection_load()
     spd_bits, spd_lines = code_sources("sdk", 0, 7, vdd)
     lines += spd_lines
     lines.append(f"Xsdk injp injn {' '.join(spd_bits)} spdclk spdclkb vdd_clk 0 deskew")
     if spd_present():
-        lines += [f"Xspd spdclk p{SPD_TAP} spd_early spd_late vdd_clk 0 spd",
+        lines += ["Vspdtap spdtap 0 DC 0",
+                  "Xspd spdclk spdtap spd_early spd_late vdd_clk 0 spd",
                   "Xld_early spd_early 0 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6",
                   "Xld_late spd_late 0 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6"]
     return lines
+
+
+def ring_injection_load():
+    """The ring's injection inputs on clk_rx's outputs, as capacitors.
+
+    Each input gates one 1.5/0.15 um nfet (about 2 fF) and carries 0.6 to 0.7 fF of extracted
+    wiring, and the pair couples by 0.69 fF, which counts twice on a differential edge.
+    """
+    side = math.sqrt(RING_INJECTION_FARADS / 2.0e-15)
+    return [f"Xring_injp injp 0 sky130_fd_pr__cap_mim_m3_1 w={side:.2f} l={side:.2f}",
+            f"Xring_injn injn 0 sky130_fd_pr__cap_mim_m3_1 w={side:.2f} l={side:.2f}"]
 
 
 def deskew_runs(corner, codes, stem):
