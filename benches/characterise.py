@@ -71,9 +71,11 @@ LOCK_PERIOD_ERROR = 0.02
 DAC_STEP_CODES = (96, 160)
 DAC_STEP_AT = 8e-9
 # Switching bit 7 on kicks the ring far above its new frequency for a few ns, and a slow tail of
-# about 20 ns follows; the fit starts after the kick, since the tail sets the settling time.
+# about 20 ns follows; the fit starts after the kick, since the tail sets the settling time. The
+# fit needs about 40 ns of that tail: the fitted time constant moves by at most 2.7% from 80 to
+# 60 ns of run, but by up to 8% at 50 ns.
 DAC_FIT_DELAY = 10e-9
-DAC_STEP_RUN = 80e-9
+DAC_STEP_RUN = 60e-9
 # The clock pair's level at the pads follows the route's skin tail, and clk_rx's output edge
 # follows it, so the run lasts until that tail has faded to about 1 ps.
 CLOCK_PATH_RUN = 24e-9
