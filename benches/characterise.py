@@ -17,10 +17,10 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 from lanedeck import (CLOCK_RECEIVER, CONTROL_OHMS, DESKEW_INPUT_FARADS, EDGE,  # noqa: E402
-                      EYE_THRESHOLD, LANE_LOAD_FARADS, MODES, NEIGHBOUR_STATES, PERIOD, ROOT,
-                      SPD_TAP, T0, TRAN_STEP_TEXT, UI, VICTIM_STATE, Corner, Session, alter_code,
-                      circular_mean,
-                      code_sources, constant_sources, control_bits, data_sources, deck_epilogue,
+                      EYE_THRESHOLD, KLU_OPTION, LANE_LOAD_FARADS, MODES, NEIGHBOUR_STATES,
+                      PERIOD, ROOT, SPARSE_OPTION, SPD_TAP, T0, TRAN_STEP_TEXT, UI, VICTIM_STATE,
+                      Corner, Session, alter_code, circular_mean, code_sources,
+                      constant_sources, control_bits, data_sources, deck_epilogue,
                       deck_prologue, far_end, lane_clock_load, link_deck, log, ngspice,
                       ring_with_mux, rising_times, route_line, run_control, run_ngspice, slicers,
                       supplies, tap_loads, thread_cpu_seconds, transmitter, tx_clock_sources)
@@ -201,6 +201,10 @@ class CharacterisationError(Exception):
     """A run or a figure that cannot give a parameter."""
 
 
+class RunStopped(CharacterisationError):
+    """A run that ngspice ended before its stop time."""
+
+
 def fail(message):
     raise CharacterisationError(message)
 
@@ -351,7 +355,7 @@ def ring_core(corner, dac_lines, dac_nodes):
     lines.append(f"Xpmux p0 p1 p2 p3 p4 p5 p6 p7 {' '.join(select)} lclk lclkb vdd_clk 0 phase_mux")
     lines += lane_clock_load(LANE_LOAD_FARADS + DESKEW_INPUT_FARADS)
 
-    # the lane's tap loads, a dummy standing for the SPD on its own tap
+    # load the taps as the lane does, a dummy in place of the SPD
     lines += tap_loads()
 
     # the SPD deskew's input as a load, to keep the long ring runs short
@@ -563,9 +567,13 @@ def lock_run(session, corner, code, stem):
     session.send([f"let code = {code}"] + alter_code("dac", 8, "code", corner.vdd) + [
         f"tran 5p {LOCK_RUN:.4e} 0 25p", f"wrdata {wavefile} " + " ".join(LOCK_SAVE),
         "destroy all"])
-    wave = measure.read_wrdata(corner.workdir / wavefile, LOCK_SAVE)
+    try:
+        wave = measure.read_wrdata(corner.workdir / wavefile, LOCK_SAVE)
+    except measure.MeasureError as error:
+        raise RunStopped(f"{stem}: the run at DAC code {code} wrote no waveform ({error})")
     if wave["time"][-1] < LOCK_RUN * (1 - 1e-6):
-        fail(f"{stem}: the run at DAC code {code} stopped at {wave['time'][-1] * 1e9:.2f} ns")
+        raise RunStopped(f"{stem}: the run at DAC code {code} stopped at "
+                         f"{wave['time'][-1] * 1e9:.2f} ns")
     states = [lock_state(rising_times(wave["time"], wave[name], half), T0, LOCK_RUN)
               for name in LOCK_SAVE]
     if not states[1][0]:
@@ -593,7 +601,7 @@ def lock_walk(codes, frequencies, target, direction, probe):
             seen[code] = bool(probe(code))
         return seen[code]
 
-    # outwards in equal detuning
+    # step outwards in equal detuning
     inside, outside = None, None
     step = 0 if direction < 0 else 1
     while outside is None:
@@ -620,19 +628,38 @@ def lock_walk(codes, frequencies, target, direction, probe):
     return seen
 
 
+def lock_session(corner, stem, lines):
+    session = Session(corner, stem, lines)
+    session.send(["set wr_singlescale", "set wr_vecnames", "option numdgt=9"])
+    return session
+
+
 def lock_sweep(corner, mode, codes, frequencies, target, direction, stem):
-    """Lock sweep entries of one side of zero detuning, {code: latencies of LOCK_SAVE}."""
+    """Lock sweep entries of one side of zero detuning, {code: latencies of LOCK_SAVE}.
+
+    The codes run in one session under KLU. A code whose run KLU gives up on runs again in a
+    session of its own under Sparse 1.3, as ngspice() does for a whole deck.
+    """
     entries = {}
-    lines = lock_deck(corner, mode, "ring locked to a bench clock into clk_rx")
+    lines = lock_deck(corner, mode, "ring locked to a bench clock into clk_rx") + [".end"]
+    sessions = [lock_session(corner, stem, lines)]
 
-    with Session(corner, stem, lines + [".end"]) as session:
-        session.send(["set wr_singlescale", "set wr_vecnames", "option numdgt=9"])
+    def probe(code):
+        try:
+            entries[code] = lock_run(sessions[0], corner, code, stem)
+        except (RunStopped, SystemExit) as error:
+            log(f"characterise: {error}; DAC code {code} runs again under Sparse 1.3")
+            sparse = [line.replace(KLU_OPTION, SPARSE_OPTION) for line in lines]
+            with lock_session(corner, f"{stem}_sparse_{code}", sparse) as session:
+                entries[code] = lock_run(session, corner, code, f"{stem}_sparse")
+            if sessions[0].process.returncode is not None:
+                sessions[0] = lock_session(corner, f"{stem}_after_{code}", lines)
+        return entries[code][0] is not None
 
-        def probe(code):
-            entries[code] = lock_run(session, corner, code, stem)
-            return entries[code][0] is not None
-
+    try:
         walked = lock_walk(codes, frequencies, target, direction, probe)
+    finally:
+        sessions[0].close()
     log(f"characterise: {stem} ran codes " + " ".join(
         f"{code}{'' if walked[code] else ' (unlocked)'}" for code in walked))
     return entries

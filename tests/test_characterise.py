@@ -281,6 +281,58 @@ def test_lock_walk_brackets_each_edge():
             assert len(probed) <= edge / characterise.LOCK_DETUNING_STEP + 5
 
 
+class FakeSession:
+    opened = []
+
+    def __init__(self, corner, stem, lines):
+        self.stem, self.sparse = stem, characterise.SPARSE_OPTION in lines
+        self.process = type("Process", (), {"returncode": None})()
+        FakeSession.opened.append(self)
+
+    def send(self, commands):
+        return ""
+
+    def close(self):
+        self.process.returncode = 0
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        self.close()
+
+
+def test_lock_sweep_runs_a_stopped_code_again_under_sparse(monkeypatch):
+    window = lock_window(60e6, 60e6)
+
+    def run(session, corner, code, stem):
+        if code == 117 and not session.sparse:
+            raise characterise.RunStopped(f"{stem}: the run at DAC code {code} stopped")
+        return [1e-9 if window(code) else None, 0.5e-9] + [0.0] * 8
+
+    FakeSession.opened = []
+    monkeypatch.setattr(characterise, "Session", FakeSession)
+    monkeypatch.setattr(characterise, "lock_run", run)
+    monkeypatch.setattr(characterise, "lock_deck", lambda corner, mode, title: [
+        characterise.KLU_OPTION])
+    entries = characterise.lock_sweep(SessionCorner(None), "long", RING_CODES, RING_FREQUENCIES,
+                                      600e6, -1, "down")
+    print(f"lock_sweep: codes {sorted(entries)}, sessions "
+          f"{[(s.stem, s.sparse) for s in FakeSession.opened]}")
+    assert 117 in entries and entries[117][0] is not None
+    assert [s.sparse for s in FakeSession.opened] == [False, True]
+    assert all(s.process.returncode == 0 for s in FakeSession.opened)
+
+    # fail the sweep when Sparse stops too
+    def stopped(session, corner, code, stem):
+        raise characterise.RunStopped(f"{stem}: the run at DAC code {code} stopped")
+
+    monkeypatch.setattr(characterise, "lock_run", stopped)
+    with pytest.raises(CharacterisationError, match="stopped"):
+        characterise.lock_sweep(SessionCorner(None), "long", RING_CODES, RING_FREQUENCIES, 600e6,
+                                -1, "down")
+
+
 def test_lock_walk_stops_at_the_end_of_the_range():
     probed, seen, inside, outside = walk_edges(1, 100e6, 400e6)
     print(f"lock_walk: codes {probed}")
@@ -397,9 +449,9 @@ def test_run_counted_keeps_each_threads_own_cpu(tmp_path):
         code, _, _ = lanedeck.run_counted(command, tmp_path, tmp_path / scratch)
         return code, lanedeck.thread_cpu_seconds()
 
-    # a busy child and an idle one side by side, in both orders
-    for first, second in ((busy_child(0.6), [sys.executable, "-c", "import time; time.sleep(0.6)"]),
-                          ([sys.executable, "-c", "import time; time.sleep(0.6)"], busy_child(0.6))):
+    # run a busy child beside an idle one, in both orders
+    idle = [sys.executable, "-c", "import time; time.sleep(0.6)"]
+    for first, second in ((busy_child(0.6), idle), (idle, busy_child(0.6))):
         with ThreadPoolExecutor(2) as pool:
             counts = list(pool.map(run, (first, second), ("a", "b")))
         print(f"run_counted: {counts}")
@@ -722,7 +774,7 @@ def test_replay_sources_shift_the_record_and_parse(tmp_path):
     assert lines[0].startswith("Vreplay_clk clk 0 PWL(") and lines[-1] == "+ )"
     assert points == pytest.approx([0.0, 0.0, 0.5e-9, 0.0, 0.6e-9, 1.8, 1.5e-9, 1.8])
 
-    # ngspice reads the source and replays the edge at 0.55 ns
+    # replay the edge through ngspice, crossing at 0.55 ns
     deck = ["replay", *lines, "Rload clk 0 1k", ".control", "tran 10p 1.4n",
             "meas tran tc when v(clk)=0.9 rise=1", "echo result $&tc", ".endc", ".end"]
     (tmp_path / "replay.sp").write_text("\n".join(deck) + "\n")
