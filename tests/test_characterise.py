@@ -790,3 +790,16 @@ def test_replay_sources_outside_the_record_fail():
     for start, stop in ((-1e-10, 1e-9), (0.5e-9, 2.5e-9), (1e-9, 0.5e-9)):
         with pytest.raises(CharacterisationError, match="recorded clock"):
             characterise.replay_sources(wave, ["clk"], start, stop)
+
+
+def test_record_clock_finds_its_one_crossing(tmp_path):
+    corner = type("RecordCorner", (), {"workdir": tmp_path, "vdd": 1.8})()
+    once = ["record", "Vclk clk 0 PWL(0 0 1n 0 1.1n 1.8)", "Rclk clk 0 1k"]
+    wave, crossing = characterise.record_clock(corner, "once", once, ["clk"])
+    print(f"record_clock: crossing at {crossing * 1e12:.2f} ps, {len(wave['time'])} points")
+    assert crossing == pytest.approx(1.05e-9, abs=1e-13)
+
+    twice = ["record", "Vclk clk 0 PWL(0 0 1n 0 1.1n 1.8 2n 1.8 2.1n 0 3n 0 3.1n 1.8)",
+             "Rclk clk 0 1k"]
+    with pytest.raises(CharacterisationError, match="rises 2 times"):
+        characterise.record_clock(corner, "twice", twice, ["clk"])
