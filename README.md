@@ -251,9 +251,9 @@ tolerance is what the model can take without a visible change. For a time it is 
 step at the corner (4.7 ps at ff_cold, 5.8 ps at tt, 7.5 ps at ss_hot), below which no trained
 code moves by more than one step. For the ring table it is 0.1%, since 0.6 MHz moves the locked
 phase by about 1 ps. A lock edge must stay inside the uncut sweep's own bracket, which was up to
-35 MHz wide, and the DAC's settling time constant within 10% (2 ns, under a sixth of a word clock).
-The CPU figures come from a machine shared with other work, where the same deck took 39 s in one
-run and 59 s in another, so you should read them to about 20%.
+35 MHz wide, and the DAC's settling time constant within 10% (2 to 3 ns, about a fifth of one
+13.3 ns period of clk_word). The CPU figures come from a machine shared with other work, where the
+same deck took 39 s in one run and 59 s in another, so you should read them to about 20%.
 
 | Cut | ngspice CPU of the block a run, uncut, then cut | Largest parameter change | Adopted |
 |---|---|---|---|
