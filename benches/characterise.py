@@ -4,7 +4,6 @@
 import math
 import os
 import re
-import resource
 import sys
 import time
 from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
@@ -15,13 +14,13 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 from lanedeck import (CLOCK_RECEIVER, CONTROL_OHMS, DESKEW_INPUT_FARADS, EDGE,  # noqa: E402
-                      EYE_THRESHOLD, LANE_LOAD_FARADS, MODES, NEIGHBOUR_STATES, PERIOD, ROOT,
-                      SPD_TAP, T0, TRAN_STEP_TEXT, UI, VICTIM_STATE, Corner, alter_code,
-                      circular_mean,
-                      code_sources, constant_sources, control_bits, data_sources, deck_epilogue,
+                      EYE_THRESHOLD, KLU_OPTION, LANE_LOAD_FARADS, MODES, NEIGHBOUR_STATES,
+                      PERIOD, ROOT, SPARSE_OPTION, SPD_TAP, T0, TRAN_STEP_TEXT, UI, VICTIM_STATE,
+                      Corner, Session, alter_code, circular_mean, code_sources,
+                      constant_sources, control_bits, data_sources, deck_epilogue,
                       deck_prologue, far_end, lane_clock_load, link_deck, log, ngspice,
                       ring_with_mux, rising_times, route_line, run_control, run_ngspice, slicers,
-                      supplies, transmitter, tx_clock_sources)
+                      supplies, tap_loads, thread_cpu_seconds, transmitter, tx_clock_sources)
 
 # ring search: run length and the two codes that set the slope
 RING_RUN = 18e-9
@@ -46,18 +45,19 @@ RING_SESSIONS = 3
 # the ring starts at the operating point, and its second period is settled within 0.01%
 RING_SETTLE_EDGES = 1
 RING_MEASURED_PERIODS = 2
-# A ring session runs its codes from the top down, so the run for each code is set from the code
-# before it, 48 codes higher. At ss, 1.71 V, -40 C code 0 runs at 0.57 of code 48 (203 against
-# 360 MHz), which a ratio of 1.5 cut off.
-RING_FAST_SLOWEST = 500e6
-RING_STEP_RATIO = 2.0
+# Each ring run stops at its own last measured edge. The run's end is only a bound, long enough
+# for 150 MHz, since code 0 runs at 203 MHz at ss, 1.71 V, -40 C.
+RING_SLOWEST = 150e6
 # bench clock into clk_rx for the lock sweep, close to the long route's clock at the pads
 BENCH_CLOCK = {"long": (0.37, 0.3), "short": (0.9, 0.8)}
 BENCH_CLOCK_OHMS = 50
-# The lock sweep takes every eighth code, its detuning interpolated in the ring table as the
-# model does, and runs outwards from the target on each side until a code fails to lock.
+# The lock sweep steps outwards from the target on each side by codes of about equal detuning,
+# interpolated in the ring table as the model does, to the first code that fails to lock, and
+# then bisects that edge. LOCK_CODE_STEP only marks an end of the DAC's range as reached.
 LOCK_CODE_STEP = 8
-LOCK_DETUNING = 0.3
+LOCK_DETUNING_STEP = 25e6
+# three halvings of a 25 MHz step
+LOCK_EDGE_RESOLUTION = 3.5e6
 LOCK_RUN = 28e-9
 LOCK_WINDOW = 5e-9
 # a locked lane clock wanders by up to 4 ps from edge to edge at ff_cold on the 25 ps time step
@@ -65,13 +65,14 @@ LOCK_SPREAD = 8e-12
 LOCK_DRIFT = 3e-12
 # a gross check only, since edge wander of 4 ps over two periods is already 0.2%
 LOCK_PERIOD_ERROR = 0.02
-LOCK_STOP_ERROR = 3e-3
 DAC_STEP_CODES = (96, 160)
 DAC_STEP_AT = 8e-9
 # Switching bit 7 on kicks the ring far above its new frequency for a few ns, and a slow tail of
-# about 20 ns follows; the fit starts after the kick, since the tail sets the settling time.
+# about 20 ns follows; the fit starts after the kick, since the tail sets the settling time. The
+# fit needs about 40 ns of that tail: the fitted time constant moves by at most 2.7% from 80 to
+# 60 ns of run, but by up to 8% at 50 ns.
 DAC_FIT_DELAY = 10e-9
-DAC_STEP_RUN = 80e-9
+DAC_STEP_RUN = 60e-9
 # The clock pair's level at the pads follows the route's skin tail, and clk_rx's output edge
 # follows it, so the run lasts until that tail has faded to about 1 ps.
 CLOCK_PATH_RUN = 24e-9
@@ -85,13 +86,16 @@ SPD_TAP_EDGE = 100e-12
 SPD_BRACKET = 600e-12
 SPD_ITERATIONS = 8
 DECISION_DESKEW_CODE = 0
+# The bisections replay their clock edge, recorded once through the deskew with its load, from
+# this long before its mid-rail crossing, where it still sits at its low level.
+REPLAY_LEAD = 400e-12
+RECORD_TRAN_STEP = " 0 5.000e-12"
 DECISION_SWING = 0.2
 DECISION_ITERATIONS = 7
 JITTER_RMS = 6e-12
 # the slicer works with ref from 0.3 to 0.55 V, so a short-route eye centred higher is cut there
 SLICER_REF_RANGE = (0.3, 0.55)
-# DAC code of the ring that loads clk_rx where the ring's lock does not matter
-INJECTION_CODE = 128
+RING_INJECTION_FARADS = 4.0e-15
 
 
 # Lane code choice runs
@@ -192,6 +196,10 @@ def bench_slicer_clocks(vdd):
 
 class CharacterisationError(Exception):
     """A run or a figure that cannot give a parameter."""
+
+
+class RunStopped(CharacterisationError):
+    """A run that ngspice ended before its stop time."""
 
 
 def fail(message):
@@ -343,6 +351,10 @@ def ring_core(corner, dac_lines, dac_nodes):
     lines += select_lines
     lines.append(f"Xpmux p0 p1 p2 p3 p4 p5 p6 p7 {' '.join(select)} lclk lclkb vdd_clk 0 phase_mux")
     lines += lane_clock_load(LANE_LOAD_FARADS + DESKEW_INPUT_FARADS)
+
+    # load the taps as the lane does, a dummy in place of the SPD
+    lines += tap_loads()
+
     # the SPD deskew's input as a load, to keep the long ring runs short
     side = math.sqrt(DESKEW_INPUT_FARADS / 2.0e-15)
     return lines + [f"Xload_injp injp 0 sky130_fd_pr__cap_mim_m3_1 w={side:.2f} l={side:.2f}",
@@ -364,36 +376,61 @@ def ring_run_length(period):
 def ring_free(corner, mode, codes, stem):
     """Free-running frequency at each code, clk_rx idle, in one ngspice session.
 
-    Codes run from the highest down, and each run lasts long enough for RING_STEP_RATIO times
-    the period of the code before it. The first lasts long enough for RING_FAST_SLOWEST, below
-    f(255) at every corner.
+    The period is a measurement of the deck, so that ngspice stops each run once it has the
+    period's last edge.
     """
     half = corner.vdd / 2
     first, last = RING_SETTLE_EDGES + 1, RING_SETTLE_EDGES + 1 + RING_MEASURED_PERIODS
     lines = ring_deck(corner, mode, "ring free-running frequency, clk_rx idle")
-    control = [".control", "set num_threads=1", "let code = 0", "let tper = -1",
-               f"let tstop = {ring_run_length(1 / RING_FAST_SLOWEST):.4e}"]
+    lines += [".option autostop",
+              f".meas tran tper trig v(p0) val={half} rise={first} targ v(p0) val={half} "
+              f"rise={last}"]
+    control = [".control", "set num_threads=1", "let code = 0"]
     for code in sorted(codes, reverse=True):
         control += [f"let code = {code}"] + alter_code("dac", 8, "code", corner.vdd) + [
-            "tran 5p $&tstop 0 25p",
-            "let tper = -1",
-            f"meas tran tper trig v(p0) val={half} rise={first} targ v(p0) val={half} rise={last}",
-            "echo result $&code $&tper",
-            "if tper > 0",
-            f"let tstop = {ring_run_length(0):.4e} + {RING_STEP_RATIO} * "
-            f"{RING_SETTLE_EDGES + RING_MEASURED_PERIODS + 1} * tper / {RING_MEASURED_PERIODS}",
-            "end",
-        ]
-    control += [".endc", ".end"]
+            f"echo ring code {code}",
+            f"tran 5p {ring_run_length(1 / RING_SLOWEST):.4e} 0 25p"]
+    control += ["echo ring done", ".endc", ".end"]
+    periods = ring_periods(ngspice(corner, stem, lines + control), stem)
     frequencies = {}
-    for row in run_control(corner, stem, lines + control):
-        code, period = read_result(row, 2, stem)
+    for code, period in periods.items():
         if period <= 0:
-            fail(f"{stem}: the ring gives no {last} edges at DAC code {int(code)}")
-        frequencies[int(code)] = RING_MEASURED_PERIODS / period
+            fail(f"{stem}: the ring gives no {last} edges at DAC code {code}")
+        frequencies[code] = RING_MEASURED_PERIODS / period
     if sorted(frequencies) != sorted(codes):
         fail(f"{stem}: measured codes {sorted(frequencies)} against {sorted(codes)}")
     return frequencies
+
+
+def ring_periods(stdout, stem):
+    """{code: measured period} from the output of a ring session, each code's lines between its
+    own marker and the next, a failed measurement as -1.
+
+    ngspice prints the last run's measurement once more after the control block, so the lines
+    after the closing marker are left out.
+    """
+    periods, code, closed = {}, None, False
+    for line in stdout.splitlines():
+        words = line.split()
+        if line.startswith(("ring code ", "ring done")):
+            if code is not None and code not in periods:
+                fail(f"{stem}: no period measured at DAC code {code}")
+            if words[1] == "done":
+                closed = True
+                break
+            code = int(words[2])
+            if code in periods:
+                fail(f"{stem}: DAC code {code} run twice")
+        elif words[:2] == ["tper", "="] or ("tper" in words and "failed!" in words):
+            if code is None or code in periods:
+                fail(f"{stem}: a period outside a code's run: {line.strip()}")
+            try:
+                periods[code] = float(words[2]) if words[1] == "=" else -1.0
+            except ValueError:
+                periods[code] = -1.0
+    if not closed:
+        fail(f"{stem}: the ring session did not run to its end")
+    return periods
 
 
 def read_result(row, count, stem):
@@ -498,22 +535,6 @@ def dac_settle(corner, mode):
     return tau
 
 
-def lock_codes(codes, frequencies, target):
-    """Every LOCK_CODE_STEP-th code within LOCK_DETUNING of the target by interpolated
-    free-running frequency, split into the codes from the one nearest the target downwards and
-    those above it upwards."""
-    every = np.arange(0, 256, LOCK_CODE_STEP)
-    free = np.interp(every, codes, frequencies)
-    inside = np.abs(free - target) <= LOCK_DETUNING * target
-    if np.count_nonzero(inside) < 5:
-        fail(f"only {np.count_nonzero(inside)} ring codes lie within {LOCK_DETUNING:.0%} of "
-             f"{target / 1e6:.0f} MHz")
-    nearest = int(np.argmin(np.abs(free - target)))
-    down = [int(c) for c in every[:nearest + 1][inside[:nearest + 1]][::-1]]
-    up = [int(c) for c in every[nearest + 1:][inside[nearest + 1:]]]
-    return down, up
-
-
 def bench_clock(mode):
     common, amplitude = BENCH_CLOCK[mode]
     sine = f"{common} {amplitude} {1 / PERIOD:.6e} {T0:.4e}"
@@ -535,41 +556,110 @@ def lock_deck(corner, mode, title):
 LOCK_SAVE = ["v(lclk)", "v(injp)"] + [f"v(p{k})" for k in range(8)]
 
 
-def lock_sweep(corner, mode, codes, stem):
-    """Lane clock, clk_rx output and ring taps against the bench clock at each code in turn, in
-    one ngspice session, which stops after the first code whose lane clock runs off the bench
-    clock's period by more than LOCK_STOP_ERROR over its last three periods."""
+def lock_run(session, corner, code, stem):
+    """Lane clock, clk_rx output and ring taps against the bench clock at one code, each as its
+    latency if locked or None."""
     half = corner.vdd / 2
-    lines = lock_deck(corner, mode, "ring locked to a bench clock into clk_rx")
-    control = [".control", "set num_threads=1", "let code = 0", "let going = 1", "let ta = -1",
-               "let tb = -1", "set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
-    late = LOCK_RUN - 4.5 * PERIOD
-    for code in codes:
-        control += ["if going > 0", f"let code = {code}"]
-        control += alter_code("dac", 8, "code", corner.vdd) + [
-            f"tran 5p {LOCK_RUN:.4e} 0 25p",
-            f"wrdata {stem}_{code}.txt " + " ".join(LOCK_SAVE),
-            "echo ran $&code",
-            "let ta = -1", "let tb = -1",
-            f"meas tran ta when v(lclk)={half} rise=1 td={late:.4e}",
-            f"meas tran tb when v(lclk)={half} rise=4 td={late:.4e}",
-            f"if abs((tb - ta) / 3 - {PERIOD:.6e}) > {LOCK_STOP_ERROR * PERIOD:.4e}",
-            "let going = 0", "end", "end"]
-    control += [".endc", ".end"]
-    stdout = ngspice(corner, stem, lines + control)
-    ran = [int(read_result(line.split(), 1, stem)[0]) for line in stdout.splitlines()
-           if line.startswith("ran ")]
-    if not ran or ran != codes[:len(ran)]:
-        fail(f"{stem}: ran codes {ran} against {codes}")
-    result = {}
-    for code in ran:
-        wave = measure.read_wrdata(corner.workdir / f"{stem}_{code}.txt", LOCK_SAVE)
-        states = [lock_state(rising_times(wave["time"], wave[name], half), T0, LOCK_RUN)
-                  for name in LOCK_SAVE]
-        if not states[1][0]:
-            fail(f"{stem}: clk_rx does not follow the bench clock at DAC code {code}")
-        result[code] = [latency if locked else None for locked, latency in states]
-    return result
+    wavefile = f"{stem}_{code}.txt"
+    session.send([f"let code = {code}"] + alter_code("dac", 8, "code", corner.vdd) + [
+        f"tran 5p {LOCK_RUN:.4e} 0 25p", f"wrdata {wavefile} " + " ".join(LOCK_SAVE),
+        "destroy all"])
+    try:
+        wave = measure.read_wrdata(corner.workdir / wavefile, LOCK_SAVE)
+    except measure.MeasureError as error:
+        raise RunStopped(f"{stem}: the run at DAC code {code} wrote no waveform ({error})")
+    if wave["time"][-1] < LOCK_RUN * (1 - 1e-6):
+        raise RunStopped(f"{stem}: the run at DAC code {code} stopped at "
+                         f"{wave['time'][-1] * 1e9:.2f} ns")
+    states = [lock_state(rising_times(wave["time"], wave[name], half), T0, LOCK_RUN)
+              for name in LOCK_SAVE]
+    if not states[1][0]:
+        fail(f"{stem}: clk_rx does not follow the bench clock at DAC code {code}")
+    return [latency if locked else None for locked, latency in states]
+
+
+def lock_walk(codes, frequencies, target, direction, probe):
+    """Codes that probe(code) calls locked or not on one side of zero detuning, as {code: locked}.
+
+    The walk steps by LOCK_DETUNING_STEP from zero detuning (downwards) or one step above it
+    (upwards) to the first unlocked code or the end of the DAC's range, and then bisects the
+    edge in detuning until it is bracketed within LOCK_EDGE_RESOLUTION or by neighbouring codes.
+    """
+    every = np.arange(256)
+    free = np.interp(every, codes, frequencies)
+    end = 0 if direction < 0 else 255
+    seen = {}
+
+    def code_at(frequency):
+        return int(every[np.argmin(np.abs(free - frequency))])
+
+    def locked(code):
+        if code not in seen:
+            seen[code] = bool(probe(code))
+        return seen[code]
+
+    # step outwards in equal detuning
+    inside, outside = None, None
+    step = 0 if direction < 0 else 1
+    while outside is None:
+        code = code_at(target + direction * step * LOCK_DETUNING_STEP)
+        if not locked(code):
+            outside = code
+        elif code == end:
+            break
+        else:
+            inside = code
+        step += 1
+
+    # bisect the edge
+    while inside is not None and outside is not None:
+        if abs(free[outside] - free[inside]) <= LOCK_EDGE_RESOLUTION:
+            break
+        middle = code_at(0.5 * (free[inside] + free[outside]))
+        if middle in (inside, outside):
+            break
+        if locked(middle):
+            inside = middle
+        else:
+            outside = middle
+    return seen
+
+
+def lock_session(corner, stem, lines):
+    session = Session(corner, stem, lines)
+    session.send(["set wr_singlescale", "set wr_vecnames", "option numdgt=9"])
+    return session
+
+
+def lock_sweep(corner, mode, codes, frequencies, target, direction, stem):
+    """Lock sweep entries of one side of zero detuning, {code: latencies of LOCK_SAVE}.
+
+    The codes run in one session under KLU. A code whose run KLU gives up on runs again in a
+    session of its own under Sparse 1.3, as ngspice() does for a whole deck.
+    """
+    entries = {}
+    lines = lock_deck(corner, mode, "ring locked to a bench clock into clk_rx") + [".end"]
+    sessions = [lock_session(corner, stem, lines)]
+
+    def probe(code):
+        try:
+            entries[code] = lock_run(sessions[0], corner, code, stem)
+        except (RunStopped, SystemExit) as error:
+            log(f"characterise: {error}; DAC code {code} runs again under Sparse 1.3")
+            sparse = [line.replace(KLU_OPTION, SPARSE_OPTION) for line in lines]
+            with lock_session(corner, f"{stem}_sparse_{code}", sparse) as session:
+                entries[code] = lock_run(session, corner, code, f"{stem}_sparse")
+            if sessions[0].process.returncode is not None:
+                sessions[0] = lock_session(corner, f"{stem}_after_{code}", lines)
+        return entries[code][0] is not None
+
+    try:
+        walked = lock_walk(codes, frequencies, target, direction, probe)
+    finally:
+        sessions[0].close()
+    log(f"characterise: {stem} ran codes " + " ".join(
+        f"{code}{'' if walked[code] else ' (unlocked)'}" for code in walked))
+    return entries
 
 
 def lock_state(edges, reference, stop, window=LOCK_WINDOW):
@@ -752,17 +842,27 @@ def deskew_deck(corner, stem):
               f"Rckp ckp_s cp_rx {BENCH_CLOCK_OHMS}",
               f"Vckn ckn_s 0 PWL(0 {low} 0.3n {low} 0.36n {high} 1.3n {high} 1.36n {low})",
               f"Rckn ckn_s cn_rx {BENCH_CLOCK_OHMS}", CLOCK_RECEIVER]
-    dac, dac_lines = control_bits("dac", INJECTION_CODE, 8)
-    lines += dac_lines + [f"Xdac {' '.join(dac)} ibias vdd_clk 0 ring_dac",
-                          "Xring injp injn ibias p0 p1 p2 p3 p4 p5 p6 p7 vdd_clk 0 ilo_ring"]
+    lines += ring_injection_load()
     spd_bits, spd_lines = code_sources("sdk", 0, 7, vdd)
     lines += spd_lines
     lines.append(f"Xsdk injp injn {' '.join(spd_bits)} spdclk spdclkb vdd_clk 0 deskew")
     if spd_present():
-        lines += [f"Xspd spdclk p{SPD_TAP} spd_early spd_late vdd_clk 0 spd",
+        lines += ["Vspdtap spdtap 0 DC 0",
+                  "Xspd spdclk spdtap spd_early spd_late vdd_clk 0 spd",
                   "Xld_early spd_early 0 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6",
                   "Xld_late spd_late 0 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6"]
     return lines
+
+
+def ring_injection_load():
+    """The ring's injection inputs on clk_rx's outputs, as capacitors.
+
+    Each input gates one 1.5/0.15 um nfet (about 2 fF) and carries 0.6 to 0.7 fF of extracted
+    wiring, and the pair couples by 0.69 fF, which counts twice on a differential edge.
+    """
+    side = math.sqrt(RING_INJECTION_FARADS / 2.0e-15)
+    return [f"Xring_injp injp 0 sky130_fd_pr__cap_mim_m3_1 w={side:.2f} l={side:.2f}",
+            f"Xring_injn injn 0 sky130_fd_pr__cap_mim_m3_1 w={side:.2f} l={side:.2f}"]
 
 
 def deskew_runs(corner, codes, stem):
@@ -798,16 +898,21 @@ def deskew_runs(corner, codes, stem):
     return delays, spd_delays, spd[min(codes)]
 
 
-def decision_deck(corner, mode, ref):
-    """One slicer clock edge through deskew, and an input step from a 50 ohm source."""
+def decision_clock(corner):
+    """One lane clock edge from the bench through deskew onto sclk and sclkb."""
     vdd = corner.vdd
-    lines = deck_prologue(corner, "slicer decision instant", mode) + supplies(vdd)
-    lines += [f"Vlin lin_s 0 PWL(0 0 0.3n 0 0.35n {vdd})", "Rlin lin_s lclk 100",
-              f"Vlinb linb_s 0 PWL(0 {vdd} 0.3n {vdd} 0.35n 0)", "Rlinb linb_s lclkb 100"]
+    lines = [f"Vlin lin_s 0 PWL(0 0 0.3n 0 0.35n {vdd})", "Rlin lin_s lclk 100",
+             f"Vlinb linb_s 0 PWL(0 {vdd} 0.3n {vdd} 0.35n 0)", "Rlinb linb_s lclkb 100"]
     lines += lane_clock_load(LANE_LOAD_FARADS)
     bits, bit_lines = control_bits("dsk", DECISION_DESKEW_CODE, 7)
     lines += bit_lines
-    lines.append(f"Xdsk lclk lclkb {' '.join(bits)} sclk sclkb vdd_lane 0 deskew")
+    return lines + [f"Xdsk lclk lclkb {' '.join(bits)} sclk sclkb vdd_lane 0 deskew"]
+
+
+def decision_deck(corner, mode, ref, clock_lines):
+    """The slicers on the given clock lines, and an input step from a 50 ohm source."""
+    vdd = corner.vdd
+    lines = deck_prologue(corner, "slicer decision instant", mode) + supplies(vdd) + clock_lines
     low, high = ref - DECISION_SWING, ref + DECISION_SWING
     lines += [f"Vin in_s 0 PULSE({low:.4f} {high:.4f} 20n {EDGE:.3e} {EDGE:.3e} 20n 40n)",
               "Rin in_s rxin 50"]
@@ -815,16 +920,13 @@ def decision_deck(corner, mode, ref):
     return lines, low, high
 
 
-def decision_control(corner, low, high):
+def decision_control(low, high, clock):
     """Bisection, for a rising and a falling input step, of the latest step that the even
-    slicer still takes, around its clock's one rising edge."""
-    half = corner.vdd / 2
+    slicer still takes, around its clock's one rising edge at the given time."""
     control = [".control", "set num_threads=1"]
     names = ["tc", "tread", "tstop", "lo", "hi", "ts", "vp", "vn", "out", "polarity", "step"]
     control += [f"let {name} = 0" for name in names]
-    control += [f"tran 5p {DESKEW_RUN:.3e} 0 10p",
-                f"meas tran tc when v(sclk)={half} rise=1",
-                "let tread = tc + 500p", "let tstop = tc + 700p",
+    control += [f"let tc = {clock:.6e}", "let tread = tc + 500p", "let tstop = tc + 700p",
                 "echo clock $&tc"]
     for polarity, (first, second) in ((1, (low, high)), (-1, (high, low))):
         control += [f"let polarity = {polarity}",
@@ -841,6 +943,37 @@ def decision_control(corner, low, high):
             "if out > 0", "let lo = ts", "else", "let hi = ts", "end", "end"]
     control += [".endc", ".end"]
     return control
+
+
+def record_clock(corner, stem, lines, nodes):
+    """Clock waveforms of one recorded edge, run to DESKEW_RUN, and the time at which the first
+    node rises through mid-rail."""
+    save = [f"v({node})" for node in nodes]
+    lines = lines + [line.replace(TRAN_STEP_TEXT, RECORD_TRAN_STEP) if line.startswith(".tran")
+                     else line for line in deck_epilogue(DESKEW_RUN, save, f"{stem}.txt")]
+    wave = run_ngspice(corner, stem, lines, f"{stem}.txt", save)
+    crossings = rising_times(wave["time"], wave[save[0]], corner.vdd / 2)
+    if len(crossings) != 1:
+        fail(f"{stem}: {nodes[0]} rises {len(crossings)} times")
+    return wave, float(crossings[0])
+
+
+def replay_sources(wave, nodes, start, stop):
+    """Ideal PWL sources that replay the recorded nodes from start to stop, shifted to begin at
+    time 0."""
+    time = np.asarray(wave["time"], dtype=float)
+    if start < time[0] or stop > time[-1] or stop <= start:
+        fail(f"the recorded clock spans {time[0] * 1e9:.2f} to {time[-1] * 1e9:.2f} ns, not "
+             f"{start * 1e9:.2f} to {stop * 1e9:.2f} ns")
+    inside = time[(time > start) & (time < stop)]
+    times = np.concatenate(([start], inside, [stop]))
+    lines = []
+    for node in nodes:
+        volts = np.interp(times, time, wave[f"v({node})"])
+        lines.append(f"Vreplay_{node} {node} 0 PWL(")
+        lines += [f"+ {t - start:.6e} {v:.6f}" for t, v in zip(times, volts)]
+        lines.append("+ )")
+    return lines
 
 
 def decision_instant(clock, rows, edge=EDGE):
@@ -864,8 +997,15 @@ def decision_instant(clock, rows, edge=EDGE):
 
 def slicer_decision(corner, mode):
     stem = f"slicer_decision_{mode}"
-    lines, low, high = decision_deck(corner, mode, MODE_REF_VOLTS[mode])
-    stdout = ngspice(corner, stem, lines + decision_control(corner, low, high))
+    ref = MODE_REF_VOLTS[mode]
+
+    # record the loaded clock edge once, then bisect on its copy
+    lines, _, _ = decision_deck(corner, mode, ref, decision_clock(corner))
+    wave, crossing = record_clock(corner, f"{stem}_clock", lines, ["sclk", "sclkb"])
+    replay = replay_sources(wave, ["sclk", "sclkb"], crossing - REPLAY_LEAD,
+                            crossing + 700e-12)
+    lines, low, high = decision_deck(corner, mode, ref, replay)
+    stdout = ngspice(corner, stem, lines + decision_control(low, high, REPLAY_LEAD))
     clocks = [line.split() for line in stdout.splitlines() if line.startswith("clock ")]
     if len(clocks) != 1:
         fail(f"{stem}: {len(clocks)} clock lines")
@@ -892,16 +1032,21 @@ def spd_present():
     return re.search(r"(?im)^\.subckt\s+spd\s", netlist.read_text()) is not None
 
 
-def spd_deck(corner):
-    """The SPD clocked through its own deskew at code 0 from one bench edge, its tap input
-    stepped from a 200 ohm source as a ring tap would drive it."""
+def spd_clock(corner):
+    """One bench edge through the SPD's own deskew at code 0 onto spd clk."""
     vdd = corner.vdd
-    lines = deck_prologue(corner, "spd sampling instants", "long") + supplies(vdd)
-    lines += [f"Vsin sin_s 0 PWL(0 0 0.3n 0 0.35n {vdd})", "Rsin sin_s sin 100",
-              f"Vsinb sinb_s 0 PWL(0 {vdd} 0.3n {vdd} 0.35n 0)", "Rsinb sinb_s sinb 100"]
+    lines = [f"Vsin sin_s 0 PWL(0 0 0.3n 0 0.35n {vdd})", "Rsin sin_s sin 100",
+             f"Vsinb sinb_s 0 PWL(0 {vdd} 0.3n {vdd} 0.35n 0)", "Rsinb sinb_s sinb 100"]
     bits, bit_lines = control_bits("sdk", SPD_CODE, 7)
     lines += bit_lines
-    lines.append(f"Xsdk sin sinb {' '.join(bits)} spdclk spdclkb vdd_clk 0 deskew")
+    return lines + [f"Xsdk sin sinb {' '.join(bits)} spdclk spdclkb vdd_clk 0 deskew"]
+
+
+def spd_deck(corner, clock_lines):
+    """The SPD on the given clock lines, its tap input stepped from a 200 ohm source as a ring
+    tap would drive it."""
+    vdd = corner.vdd
+    lines = deck_prologue(corner, "spd sampling instants", "long") + supplies(vdd) + clock_lines
     lines += [f"Vtap tap_s 0 PULSE(0 {vdd} 20n {SPD_TAP_EDGE:.3e} {SPD_TAP_EDGE:.3e} 20n 40n)",
               "Rtap tap_s tap 200",
               "Xspd spdclk tap spd_early spd_late vdd_clk 0 spd",
@@ -910,9 +1055,9 @@ def spd_deck(corner):
     return lines
 
 
-def spd_control(corner):
+def spd_control(corner, clock):
     """Bisection of the latest tap step that each sampler still takes, for a rising and a
-    falling step, around the spd clk's one rising edge.
+    falling step, around the spd clk's one rising edge at the given time.
 
     A rising step well before the clock gives the sampler's taken state, so the reading does not
     depend on the output's polarity, and a falling step is taken in the other state.
@@ -921,9 +1066,7 @@ def spd_control(corner):
     control = [".control", "set num_threads=1"]
     names = ["tc", "tread", "tstop", "lo", "hi", "ts", "vo", "out", "sense", "polarity", "which"]
     control += [f"let {name} = 0" for name in names]
-    control += [f"tran 5p {DESKEW_RUN:.3e} 0 10p",
-                f"meas tran tc when v(spdclk)={half} rise=1",
-                "let tread = tc + 1n", "let tstop = tc + 1.1n",
+    control += [f"let tc = {clock:.6e}", "let tread = tc + 1n", "let tstop = tc + 1.1n",
                 "echo clock $&tc"]
     for which, node in ((0, "spd_early"), (1, "spd_late")):
         for polarity, (first, second) in ((1, (0, corner.vdd)), (-1, (corner.vdd, 0))):
@@ -959,7 +1102,12 @@ def spd_instants(clock, rows, edge=SPD_TAP_EDGE):
 
 def spd_sampling(corner):
     stem = "spd_sampling"
-    stdout = ngspice(corner, stem, spd_deck(corner) + spd_control(corner))
+
+    # record the loaded clock edge once, then bisect on its copy
+    wave, crossing = record_clock(corner, f"{stem}_clock", spd_deck(corner, spd_clock(corner)),
+                                  ["spdclk"])
+    replay = replay_sources(wave, ["spdclk"], crossing - REPLAY_LEAD, crossing + 1.1e-9)
+    stdout = ngspice(corner, stem, spd_deck(corner, replay) + spd_control(corner, REPLAY_LEAD))
     clocks = [line.split() for line in stdout.splitlines() if line.startswith("clock ")]
     if len(clocks) != 1:
         fail(f"{stem}: {len(clocks)} clock lines")
@@ -984,12 +1132,15 @@ class Job:
         self.after, self.priority = set(after), priority
 
 
-def run_jobs(jobs, results, threads=CHARACTERISATION_THREADS):
+def run_jobs(jobs, results, threads=None, cpu=None):
     """Run jobs side by side, at most threads at once, each once the jobs it needs are done.
 
     A job's arguments may be callables of the results so far, resolved when it starts. The
-    first job to fail ends the whole run.
+    first job to fail ends the whole run. Each job's ngspice CPU is logged and, given a cpu
+    dictionary, kept there by job name.
     """
+    threads = CHARACTERISATION_THREADS if threads is None else threads
+    cpu = {} if cpu is None else cpu
     pending = {job.name: job for job in jobs}
     running = {}
     with ThreadPoolExecutor(max_workers=threads) as pool:
@@ -998,7 +1149,7 @@ def run_jobs(jobs, results, threads=CHARACTERISATION_THREADS):
                            key=lambda job: -job.priority)
             for job in ready[:threads - len(running)]:
                 arguments = [a(results) if callable(a) else a for a in job.arguments]
-                running[pool.submit(job.function, *arguments)] = job.name
+                running[pool.submit(counted, job.function, arguments)] = job.name
                 del pending[job.name]
             if not running:
                 fail("jobs wait on each other: " + ", ".join(sorted(pending)))
@@ -1010,8 +1161,16 @@ def run_jobs(jobs, results, threads=CHARACTERISATION_THREADS):
                     for other in running:
                         other.cancel()
                     raise error
-                results[name] = future.result()
+                results[name], cpu[name] = future.result()
+                log(f"characterise: {name} took {cpu[name]:.1f} s of ngspice CPU")
     return results
+
+
+def counted(function, arguments):
+    """A job's result and the CPU seconds of the ngspice runs that it made."""
+    before = thread_cpu_seconds()
+    result = function(*arguments)
+    return result, thread_cpu_seconds() - before
 
 
 # Whole characterisation
@@ -1032,10 +1191,6 @@ def characterise(corner, modes):
     sessions = ring_sessions(RING_CODES, RING_SESSIONS)
     ring_stems = [f"ring_free_{k}" for k in range(len(sessions))]
 
-    def sweep_codes(results, index):
-        codes, values = ring_table(results, ring_stems)
-        return lock_codes(codes, values, target)[index]
-
     # Only the lock sweeps and clock paths wait, for the ring table. The rest starts longest
     # first, with the ring table among the first, so that the lock sweep is not left to the end.
     jobs = [Job(stem, ring_free, corner, first, codes, stem, priority=5.5)
@@ -1051,19 +1206,20 @@ def characterise(corner, modes):
         jobs.append(Job(f"clock_path_{mode}", clock_path_run, corner, mode, f"clock_path_{mode}",
                         lambda results: nearest_code(*ring_table(results, ring_stems), target),
                         after=ring_stems, priority=4.5))
-        for index, stem in enumerate(lock_stems(mode)):
+        for direction, stem in zip((-1, 1), lock_stems(mode)):
             jobs.append(Job(stem, lock_sweep, corner, mode,
-                            lambda results, index=index: sweep_codes(results, index), stem,
-                            after=ring_stems, priority=4.4))
+                            lambda results: ring_table(results, ring_stems)[0],
+                            lambda results: ring_table(results, ring_stems)[1], target,
+                            direction, stem, after=ring_stems, priority=4.4))
         jobs.append(Job(f"slicer_decision_{mode}", slicer_decision, corner, mode, priority=3.8))
         for kind in ("rise", "fall", "n1", "n2"):
             jobs.append(Job(step_stem(mode, kind), run_step, corner, mode, kind,
                             priority=3 if mode == "long" else 1))
-    results = run_jobs(jobs, {})
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log(f"characterise: {', '.join(modes)} route{'s' if len(modes) > 1 else ''} at "
+    cpu = {}
+    results = run_jobs(jobs, {}, cpu=cpu)
+    log(f"characterise: {' and '.join(modes)} route{'s' if len(modes) > 1 else ''} at "
         f"{corner.name}, runs done in {time.monotonic() - started:.0f} s, "
-        f"{cpu.ru_utime + cpu.ru_stime:.0f} s of ngspice CPU")
+        f"{sum(cpu.values()):.0f} s of ngspice CPU over {len(cpu)} runs")
     return collect(corner, modes, results, ring_stems, target)
 
 

@@ -4,6 +4,7 @@ import math
 import os
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -229,15 +230,106 @@ def ngspice(corner, stem, lines):
     attempts.append(("sparse", text.replace(KLU_OPTION, SPARSE_OPTION)))
     for number, (solver, body) in enumerate(attempts, 1):
         deck.write_text(body)
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.workdir,
-                                capture_output=True, text=True)
-        logfile.write_text(result.stdout + result.stderr)
-        if result.returncode == 0:
-            return result.stdout
+        returncode, stdout, stderr = run_counted(["ngspice", "-b", deck.name], corner.workdir,
+                                                 corner.workdir / f"{stem}.out")
+        logfile.write_text(stdout + stderr)
+        if returncode == 0:
+            return stdout
         logfile.rename(corner.workdir / f"{stem}.attempt{number}.log")
-        log(f"lane: ngspice gave up on {stem} under {solver} (exit {result.returncode}), "
+        log(f"lane: ngspice gave up on {stem} under {solver} (exit {returncode}), "
             f"its log kept as {stem}.attempt{number}.log")
     raise SystemExit(f"lane: ngspice failed on {deck}, see {logfile}")
+
+
+_usage = threading.local()
+
+
+def thread_cpu_seconds():
+    """CPU seconds of the child processes that this thread has run and reaped through
+    run_counted."""
+    return getattr(_usage, "seconds", 0.0)
+
+
+def run_counted(command, cwd, scratch):
+    """Run a command to its end and return its exit code, stdout and stderr, adding its own CPU
+    time to this thread's count.
+
+    The child is reaped by wait4 so that its rusage is its own: RUSAGE_CHILDREN mixes the
+    children of every thread."""
+    out, err = Path(f"{scratch}.stdout"), Path(f"{scratch}.stderr")
+    with open(out, "w") as stdout, open(err, "w") as stderr:
+        process = subprocess.Popen(command, cwd=cwd, stdin=subprocess.DEVNULL, stdout=stdout,
+                                   stderr=stderr)
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        except BaseException:
+            process.kill()
+            process.wait()
+            raise
+        process.returncode = os.waitstatus_to_exitcode(status)
+    _usage.seconds = thread_cpu_seconds() + usage.ru_utime + usage.ru_stime
+    texts = out.read_text(errors="replace"), err.read_text(errors="replace")
+    out.unlink()
+    err.unlink()
+    return (process.returncode,) + texts
+
+
+class Session:
+    """An interactive ngspice session on one deck, fed commands through a pipe, for loops whose
+    next step Python decides. The deck is parsed once, which at about 2.5 s with the kit's
+    models is half the cost of a short run."""
+
+    def __init__(self, corner, stem, lines):
+        self.stem = stem
+        self.deck = corner.workdir / f"{stem}.sp"
+        self.logfile = open(corner.workdir / f"{stem}.log", "w")
+        self.deck.write_text("\n".join(lines) + "\n")
+        self.process = subprocess.Popen(["ngspice", "-p", self.deck.name], cwd=corner.workdir,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, text=True)
+        self.batches = 0
+        self.send(["set num_threads=1"])
+
+    def send(self, commands):
+        """Run commands and return what ngspice printed for them."""
+        self.batches += 1
+        marker = f"end of batch {self.batches}"
+        try:
+            self.process.stdin.write("\n".join(commands) + f"\necho {marker}\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            self.close()
+            raise SystemExit(f"lane: ngspice stopped in {self.stem}, see {self.logfile.name}")
+        output = []
+        for line in self.process.stdout:
+            self.logfile.write(line)
+            if line.strip() == marker:
+                return "".join(output)
+            output.append(line)
+        self.close()
+        raise SystemExit(f"lane: ngspice stopped in {self.stem}, see {self.logfile.name}")
+
+    def close(self):
+        """End the session and count its CPU to this thread."""
+        if self.process.returncode is not None:
+            return
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+        except BrokenPipeError:
+            pass
+        for line in self.process.stdout:
+            self.logfile.write(line)
+        _, status, usage = os.wait4(self.process.pid, 0)
+        self.process.returncode = os.waitstatus_to_exitcode(status)
+        self.logfile.close()
+        _usage.seconds = thread_cpu_seconds() + usage.ru_utime + usage.ru_stime
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        self.close()
 
 
 def run_ngspice(corner, stem, lines, wavefile, names):

@@ -2,6 +2,7 @@
 
 import math
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -10,6 +11,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import characterise  # noqa: E402
+import lanedeck  # noqa: E402
 from characterise import CharacterisationError  # noqa: E402
 
 PERIOD = characterise.PERIOD
@@ -240,17 +242,106 @@ def test_adler_parameters_rejects_thin_or_one_sided_data():
         characterise.adler_parameters(df - 25e6, np.zeros(4), 0.0, 50e6)
 
 
-def test_lock_codes_split_at_the_target():
-    codes = [0, 128, 255]
-    frequencies = [250e6, 600e6, 880e6]
-    down, up = characterise.lock_codes(codes, frequencies, 600e6)
-    print(f"lock_codes: down {down}, up {up}")
-    assert down[0] == 128 and down == sorted(down, reverse=True)
-    assert up[0] == 136 and up == sorted(up)
-    # 30% either side: 420 MHz lies at code 62.2 and 780 MHz at 209.6
-    assert down[-1] == 64 and up[-1] == 208
-    with pytest.raises(CharacterisationError):
-        characterise.lock_codes(codes, [250e6, 300e6, 350e6], 600e6)
+RING_CODES = [0, 128, 255]
+RING_FREQUENCIES = [300e6, 600e6, 900e6]
+
+
+def lock_window(below, above):
+    free = np.interp(np.arange(256), RING_CODES, RING_FREQUENCIES)
+    return lambda code: -below < free[code] - 600e6 < above
+
+
+def walk_edges(direction, below, above):
+    probed = []
+    window = lock_window(below, above)
+
+    def probe(code):
+        probed.append(code)
+        return window(code)
+
+    seen = characterise.lock_walk(RING_CODES, RING_FREQUENCIES, 600e6, direction, probe)
+    free = np.interp(np.arange(256), RING_CODES, RING_FREQUENCIES) - 600e6
+    inside = max((abs(free[c]) for c in seen if seen[c]), default=None)
+    outside = min((abs(free[c]) for c in seen if not seen[c]), default=None)
+    return probed, seen, inside, outside
+
+
+def test_lock_walk_brackets_each_edge():
+    # unequal ranges, each side walked
+    for below, above in ((110e6, 70e6), (70e6, 110e6)):
+        for direction, edge in ((-1, below), (1, above)):
+            probed, seen, inside, outside = walk_edges(direction, below, above)
+            print(f"lock_walk {direction:+d}: -{below / 1e6:.0f}/+{above / 1e6:.0f} MHz, codes "
+                  f"{probed}, edge between {inside / 1e6:.1f} and {outside / 1e6:.1f} MHz")
+            assert len(probed) == len(set(probed))
+            assert inside < edge <= outside
+            assert outside - inside <= characterise.LOCK_EDGE_RESOLUTION
+            assert probed[0] == (128 if direction < 0 else 139)
+            assert len(probed) <= edge / characterise.LOCK_DETUNING_STEP + 5
+
+
+class FakeSession:
+    opened = []
+
+    def __init__(self, corner, stem, lines):
+        self.stem, self.sparse = stem, characterise.SPARSE_OPTION in lines
+        self.process = type("Process", (), {"returncode": None})()
+        FakeSession.opened.append(self)
+
+    def send(self, commands):
+        return ""
+
+    def close(self):
+        self.process.returncode = 0
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        self.close()
+
+
+def test_lock_sweep_runs_a_stopped_code_again_under_sparse(monkeypatch):
+    window = lock_window(60e6, 60e6)
+
+    def run(session, corner, code, stem):
+        if code == 117 and not session.sparse:
+            raise characterise.RunStopped(f"{stem}: the run at DAC code {code} stopped")
+        return [1e-9 if window(code) else None, 0.5e-9] + [0.0] * 8
+
+    FakeSession.opened = []
+    monkeypatch.setattr(characterise, "Session", FakeSession)
+    monkeypatch.setattr(characterise, "lock_run", run)
+    monkeypatch.setattr(characterise, "lock_deck", lambda corner, mode, title: [
+        characterise.KLU_OPTION])
+    entries = characterise.lock_sweep(SessionCorner(None), "long", RING_CODES, RING_FREQUENCIES,
+                                      600e6, -1, "down")
+    print(f"lock_sweep: codes {sorted(entries)}, sessions "
+          f"{[(s.stem, s.sparse) for s in FakeSession.opened]}")
+    assert 117 in entries and entries[117][0] is not None
+    assert [s.sparse for s in FakeSession.opened] == [False, True]
+    assert all(s.process.returncode == 0 for s in FakeSession.opened)
+
+    # fail the sweep when Sparse stops too
+    def stopped(session, corner, code, stem):
+        raise characterise.RunStopped(f"{stem}: the run at DAC code {code} stopped")
+
+    monkeypatch.setattr(characterise, "lock_run", stopped)
+    with pytest.raises(CharacterisationError, match="stopped"):
+        characterise.lock_sweep(SessionCorner(None), "long", RING_CODES, RING_FREQUENCIES, 600e6,
+                                -1, "down")
+
+
+def test_lock_walk_stops_at_the_end_of_the_range():
+    probed, seen, inside, outside = walk_edges(1, 100e6, 400e6)
+    print(f"lock_walk: codes {probed}")
+    assert probed[-1] == 255 and all(seen.values()) and outside is None
+
+
+def test_lock_walk_takes_an_unlocked_first_code():
+    probed, seen, _, _ = walk_edges(-1, -5e6, 100e6)
+    print(f"lock_walk: codes {probed}")
+    assert probed == [128] and seen == {128: False}
 
 
 def test_lock_brackets_known_and_garbled():
@@ -345,6 +436,51 @@ def test_run_jobs_order_and_failure():
         characterise.run_jobs([characterise.Job("x", broken)], {})
     with pytest.raises(CharacterisationError, match="wait"):
         characterise.run_jobs([characterise.Job("y", note, "y", 1, after=["z"])], {})
+
+
+def busy_child(seconds):
+    return [sys.executable, "-c", f"import time\nend = time.process_time() + {seconds}\n"
+            "while time.process_time() < end: pass"]
+
+
+def test_run_counted_keeps_each_threads_own_cpu(tmp_path):
+    def run(command, scratch):
+        code, _, _ = lanedeck.run_counted(command, tmp_path, tmp_path / scratch)
+        return code, lanedeck.thread_cpu_seconds()
+
+    # run a busy child beside an idle one, in both orders
+    idle = [sys.executable, "-c", "import time; time.sleep(0.6)"]
+    for first, second in ((busy_child(0.6), idle), (idle, busy_child(0.6))):
+        with ThreadPoolExecutor(2) as pool:
+            counts = list(pool.map(run, (first, second), ("a", "b")))
+        print(f"run_counted: {counts}")
+        busy = 0 if first[-1].endswith("pass") else 1
+        assert counts[busy][0] == 0 and counts[1 - busy][0] == 0
+        assert 0.5 < counts[busy][1] < 1.2
+        assert counts[1 - busy][1] < 0.3
+
+
+def test_run_counted_gives_exit_code_and_output(tmp_path):
+    code, stdout, stderr = lanedeck.run_counted(
+        [sys.executable, "-c", "import sys; print('result 1'); sys.exit(3)"], tmp_path,
+        tmp_path / "x")
+    print(f"run_counted: exit {code}, {stdout!r}")
+    assert code == 3 and stdout == "result 1\n"
+    assert not list(tmp_path.iterdir())
+    with pytest.raises(FileNotFoundError):
+        lanedeck.run_counted([str(tmp_path / "no_such_tool")], tmp_path, tmp_path / "y")
+
+
+def test_run_jobs_counts_cpu_per_job(tmp_path):
+    def child(seconds, scratch):
+        return lanedeck.run_counted(busy_child(seconds), tmp_path, tmp_path / scratch)[0]
+
+    cpu = {}
+    jobs = [characterise.Job("long", child, 0.8, "l"), characterise.Job("short", child, 0.2, "s")]
+    results = characterise.run_jobs(jobs, {}, threads=2, cpu=cpu)
+    print(f"run_jobs: cpu {cpu}")
+    assert results == {"long": 0, "short": 0}
+    assert 0.7 < cpu["long"] < 1.3 and 0.1 < cpu["short"] < 0.6
 
 
 # Parameter file
@@ -512,3 +648,107 @@ def test_clock_side_names_each_route():
     # the lane clock of each route gives its own mux delay, 200 ps apart
     assert long["long_mux_delay"][1][0] - short["short_mux_delay"][1][0] == pytest.approx(200e-12)
     assert long["long_mux_delay"][0] == "clock_path_long"
+
+
+# ngspice sessions
+
+class SessionCorner:
+    def __init__(self, workdir):
+        self.workdir = workdir
+
+
+def test_session_runs_commands_in_turn_and_counts_cpu(tmp_path):
+    lines = ["divider", "Vin in 0 DC 1", "R1 in out 1k", "R2 out 0 3k", ".end"]
+    before = lanedeck.thread_cpu_seconds()
+    with lanedeck.Session(SessionCorner(tmp_path), "divider", lines) as session:
+        levels = []
+        for volts in (1.0, 2.0):
+            text = session.send([f"alter Vin dc = {volts}", "op", "echo result $&v(out)"])
+            levels += [float(line.split()[1]) for line in text.splitlines()
+                       if line.startswith("result ")]
+    print(f"session: levels {levels}, {lanedeck.thread_cpu_seconds() - before:.2f} s CPU")
+    assert levels == pytest.approx([0.75, 1.5])
+    assert session.process.returncode == 0
+    assert lanedeck.thread_cpu_seconds() > before
+    assert "end of batch" in (tmp_path / "divider.log").read_text()
+
+
+def test_session_that_stops_fails(tmp_path):
+    lines = ["divider", "Vin in 0 DC 1", "R1 in out 1k", ".end"]
+    with pytest.raises(SystemExit, match="stopped"):
+        with lanedeck.Session(SessionCorner(tmp_path), "gone", lines) as session:
+            session.send(["quit"])
+            session.send(["op"])
+
+
+# Ring session output
+
+RING_OUTPUT = """ring code 240
+tper                =  2.290786e-09 targ=  5.090401e-09 trig=  2.799616e-09
+ring code 0
+Error: measure  tper  trig(TARG) : out of interval
+ .meas tran tper trig v(p0) val=0.9 rise=2 targ v(p0) val=0.9 rise=4 failed!
+ring code 96
+tper                =  3.05713e-09 targ=  9.7e-09 trig=  3.3e-09
+ring done
+tper                =  3.05713e-09 targ=  9.7e-09 trig=  3.3e-09
+"""
+
+
+def test_ring_periods_known_answer():
+    periods = characterise.ring_periods(RING_OUTPUT, "ring")
+    print(f"ring_periods: {periods}")
+    assert periods == {240: 2.290786e-09, 0: -1.0, 96: 3.05713e-09}
+
+
+def test_ring_periods_garbled_fails():
+    cases = {"no period": RING_OUTPUT.replace("tper                =  3.05713e-09 targ=  9.7e-09 "
+                                              "trig=  3.3e-09\nring done", "ring done"),
+             "run twice": RING_OUTPUT.replace("ring code 96", "ring code 240"),
+             "end": RING_OUTPUT.replace("ring done", "ring code 1"),
+             "outside": "tper = 1e-9\n" + RING_OUTPUT}
+    for match, text in cases.items():
+        with pytest.raises(CharacterisationError, match=match):
+            characterise.ring_periods(text, "ring")
+
+
+# Recorded clock edges
+
+def test_replay_sources_shift_the_record_and_parse(tmp_path):
+    wave = {"time": np.array([0.0, 1e-9, 1.1e-9, 3e-9]),
+            "v(clk)": np.array([0.0, 0.0, 1.8, 1.8])}
+    lines = characterise.replay_sources(wave, ["clk"], 0.5e-9, 2e-9)
+    print("replay_sources: " + " ".join(lines))
+    points = [float(x) for line in lines[1:-1] for x in line.split()[1:]]
+    assert lines[0].startswith("Vreplay_clk clk 0 PWL(") and lines[-1] == "+ )"
+    assert points == pytest.approx([0.0, 0.0, 0.5e-9, 0.0, 0.6e-9, 1.8, 1.5e-9, 1.8])
+
+    # replay the edge through ngspice, crossing at 0.55 ns
+    deck = ["replay", *lines, "Rload clk 0 1k", ".control", "tran 10p 1.4n",
+            "meas tran tc when v(clk)=0.9 rise=1", "echo result $&tc", ".endc", ".end"]
+    (tmp_path / "replay.sp").write_text("\n".join(deck) + "\n")
+    code, stdout, _ = lanedeck.run_counted(["ngspice", "-b", "replay.sp"], tmp_path,
+                                           tmp_path / "replay")
+    result = [line.split() for line in stdout.splitlines() if line.startswith("result ")]
+    print(f"replay_sources: ngspice gives {result}")
+    assert code == 0 and float(result[0][1]) == pytest.approx(0.55e-9, abs=1e-12)
+
+
+def test_replay_sources_outside_the_record_fail():
+    wave = {"time": np.array([0.0, 1e-9, 2e-9]), "v(clk)": np.array([0.0, 1.8, 1.8])}
+    for start, stop in ((-1e-10, 1e-9), (0.5e-9, 2.5e-9), (1e-9, 0.5e-9)):
+        with pytest.raises(CharacterisationError, match="recorded clock"):
+            characterise.replay_sources(wave, ["clk"], start, stop)
+
+
+def test_record_clock_finds_its_one_crossing(tmp_path):
+    corner = type("RecordCorner", (), {"workdir": tmp_path, "vdd": 1.8})()
+    once = ["record", "Vclk clk 0 PWL(0 0 1n 0 1.1n 1.8)", "Rclk clk 0 1k"]
+    wave, crossing = characterise.record_clock(corner, "once", once, ["clk"])
+    print(f"record_clock: crossing at {crossing * 1e12:.2f} ps, {len(wave['time'])} points")
+    assert crossing == pytest.approx(1.05e-9, abs=1e-13)
+
+    twice = ["record", "Vclk clk 0 PWL(0 0 1n 0 1.1n 1.8 2n 1.8 2.1n 0 3n 0 3.1n 1.8)",
+             "Rclk clk 0 1k"]
+    with pytest.raises(CharacterisationError, match="rises 2 times"):
+        characterise.record_clock(corner, "twice", twice, ["clk"])
