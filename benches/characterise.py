@@ -28,8 +28,9 @@ RING_FIRST_CODES = (96, 160)
 # deskew delays: the timed edge leaves the phase mux at 1.3 ns, and code 127 adds up to 4.1 ns
 DESKEW_RUN = 6.5e-9
 
-# parameter file runs, side by side
-CHARACTERISATION_THREADS = 4
+# Parameter file runs, two side by side: inside a sign-off run the flow's threads and the other
+# benches already fill the cores
+CHARACTERISATION_THREADS = 2
 STEP_DT = UI / 32
 STEP_LEAD_BITS = 4
 # the long route's skin tail moves the level by about 2 mV over the eight bits after bit 36 at tt
@@ -42,9 +43,11 @@ MODE_REF_VOLTS = {"long": 0.37, "short": 0.5}
 EYE_BITS = 254
 RING_CODES = tuple(range(0, 256, 16)) + (255,)
 RING_SESSIONS = 3
-# the ring starts at the operating point, and its second period is settled within 0.01%
-RING_SETTLE_EDGES = 1
-RING_MEASURED_PERIODS = 2
+# The ring starts at the operating point and takes several periods to reach its own swing: its
+# second period was up to 0.9% fast or slow, and the ninth lies within 0.03% of the seventeenth
+# at every corner, on the merged extraction with the tap loads.
+RING_SETTLE_EDGES = 7
+RING_MEASURED_PERIODS = 4
 # Each ring run stops at its own last measured edge. The run's end is only a bound, long enough
 # for 150 MHz, since code 0 runs at 203 MHz at ss, 1.71 V, -40 C.
 RING_SLOWEST = 150e6
@@ -1175,9 +1178,9 @@ def counted(function, arguments):
 
 # Whole characterisation
 
-def characterise(corner, modes):
+def characterise(corner, modes, cpu=None):
     """Every parameter of the parameter file at this corner for the given routes, as
-    {name: (run, values)}.
+    {name: (run, values)}, with each run's ngspice CPU seconds put in cpu if given.
 
     The clock-path, lock and decision runs take each route's own clock pair, route and pads; the
     ring table, DAC settling, deskew and SPD runs take the first route's.
@@ -1215,7 +1218,7 @@ def characterise(corner, modes):
         for kind in ("rise", "fall", "n1", "n2"):
             jobs.append(Job(step_stem(mode, kind), run_step, corner, mode, kind,
                             priority=3 if mode == "long" else 1))
-    cpu = {}
+    cpu = {} if cpu is None else cpu
     results = run_jobs(jobs, {}, cpu=cpu)
     log(f"characterise: {' and '.join(modes)} route{'s' if len(modes) > 1 else ''} at "
         f"{corner.name}, runs done in {time.monotonic() - started:.0f} s, "
@@ -1446,10 +1449,12 @@ def commit_params(source, destination, made_by=None):
 
 def characterise_into(corner, path, modes):
     """Characterise the given routes at the corner in this run folder and write the parameter
-    file to path."""
-    params = characterise(corner, modes)
+    file to path; return the runs' ngspice CPU seconds."""
+    cpu = {}
+    params = characterise(corner, modes, cpu)
     write_params(path, params, corner.name)
     check_complete(params, modes)
+    return sum(cpu.values())
 
 
 def main():

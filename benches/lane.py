@@ -127,7 +127,7 @@ def main():
         log("lane: behavioural stand-ins for " + ", ".join(corner.stand_ins))
 
     # train on the model of this route at this corner
-    params_path, binary, seconds = training.prepare(corner, (mode,))
+    params_path, binary, seconds, cpu = training.prepare(corner, (mode,))
     trained = training.train(binary, corner.workdir, params_path, route=mode)
     if "repair_word_clocks" not in trained:
         raise SystemExit("lane: the logic did not train on the model, so the lane has no codes")
@@ -159,6 +159,7 @@ def main():
         "spd_code": codes["spd"],
         "ref_mv": ref * 1e3,
         "characterisation_s": seconds,
+        "characterisation_cpu_min": cpu / 60,
     })
     summary = dict(figures, mode=mode, corner=corner.name, tx_duty=args.tx_duty, ui=UI,
                    t_first=T0 + PERIOD,

@@ -43,7 +43,7 @@ def main():
     lanedeck.log(f"model: {corner.name}, {corner.vdd} V")
     # Characterise the long route that the bench trains on; make params asks for both routes
     routes = tuple(os.environ.get("BENILO_MODEL_ROUTES", "long").split(","))
-    params, binary, seconds = training.prepare(corner, routes)
+    params, binary, seconds, cpu = training.prepare(corner, routes)
 
     # train 17 lanes with lane 3 open
     trained = training.train(binary, corner.workdir, params)
@@ -69,6 +69,7 @@ def main():
                      f"{terms['margin_right_s'] * 1e12:.0f} ps right, drift term "
                      f"{drift * 1e12:.0f} ps")
     print(f"characterisation_s = {seconds:.1f}")
+    print(f"characterisation_cpu_min = {cpu / 60:.2f}")
 
 
 if __name__ == "__main__":

@@ -101,7 +101,8 @@ def require(figures, names, source):
 
 def prepare(corner, routes):
     """Characterise the given routes at the corner in the bench's own run folder while the bench
-    builds; return the parameter file, the binary and the seconds until the parameters were there.
+    builds; return the parameter file, the binary, the seconds until the parameters were there
+    and the characterisation's ngspice CPU seconds.
 
     The build needs no parameter, since the model reads its file when it starts.
     """
@@ -110,14 +111,14 @@ def prepare(corner, routes):
         building = pool.submit(build, corner.workdir)
         path = corner.workdir / "params.txt"
         try:
-            characterise.characterise_into(corner, path, routes)
+            cpu = characterise.characterise_into(corner, path, routes)
         except (characterise.CharacterisationError, measure.MeasureError) as error:
             raise SystemExit(f"training: characterisation failed: {error}") from None
         seconds = time.monotonic() - started
         log(f"training: parameters of the {' and '.join(routes)} route characterised in this "
-            f"run folder, {path}, after {seconds:.0f} s")
+            f"run folder, {path}, after {seconds:.0f} s and {cpu / 60:.2f} CPU-minutes")
         binary = building.result()
-    return path, binary, seconds
+    return path, binary, seconds, cpu
 
 
 def train(binary, workdir, params, trace="trace.txt", route="long"):

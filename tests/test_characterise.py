@@ -591,7 +591,7 @@ class FakeCorner:
 def test_bench_characterises_its_own_routes_in_its_folder(tmp_path, monkeypatch):
     calls = []
 
-    def fake(corner, modes):
+    def fake(corner, modes, cpu=None):
         calls.append((str(corner.workdir), modes))
         return {name: ("fake", [1.0]) for name in characterise.param_order(modes)}
     monkeypatch.setattr(characterise, "characterise", fake)
@@ -607,7 +607,7 @@ def test_bench_characterises_its_own_routes_in_its_folder(tmp_path, monkeypatch)
 
 
 def test_incomplete_characterisation_fails(tmp_path, monkeypatch):
-    def fake(corner, modes):
+    def fake(corner, modes, cpu=None):
         params = {name: ("fake", [1.0]) for name in characterise.param_order(modes)}
         del params["long_mux_delay"]
         return params
