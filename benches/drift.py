@@ -13,7 +13,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import crossed  # noqa: E402
 import measure  # noqa: E402
-from characterise import bench_slicer_clocks, search_dac_code  # noqa: E402
+from characterisation.ring import search_dac_code  # noqa: E402
+from characterisation.slicer import bench_slicer_clocks  # noqa: E402
 from lanedeck import (EDGE, LANE_LOAD_FARADS, PERIOD, T0, UI, circular_mean,  # noqa: E402
                       deck_epilogue, deck_prologue, link_deck, receive_clock, ring_with_mux,
                       run_control, run_ngspice, slicers, supplies)

@@ -11,9 +11,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import characterise  # noqa: E402
 import measure  # noqa: E402
 import training  # noqa: E402
+from characterisation import parameter_file  # noqa: E402
 from lanedeck import (EYE_THRESHOLD, LANE_LOAD_FARADS, MODES, NEIGHBOUR_STATES, PERIOD,  # noqa: E402
                       T0, UI, VICTIM_STATE, Corner, lane_deck, log, run_ngspice)
 
@@ -131,7 +131,7 @@ def main():
     trained = training.train(binary, corner.workdir, params_path, route=mode)
     if "repair_word_clocks" not in trained:
         raise SystemExit("lane: the logic did not train on the model, so the lane has no codes")
-    params, _ = characterise.read_params(params_path, (mode,))
+    params, _ = parameter_file.read_params(params_path, (mode,))
     ref = params[f"{mode}_ref"][1][0]
     decision = params[f"{mode}_slicer_decision"][1][0]
     codes = {"dac": int(trained["dac_code"]), "phase": int(trained["phase_sel"]),

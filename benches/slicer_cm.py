@@ -12,7 +12,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import crossed  # noqa: E402
 import measure  # noqa: E402
-from characterise import STEP_DT, CharacterisationError, run_step  # noqa: E402
+from characterisation.common import CharacterisationError  # noqa: E402
+from characterisation.steps import STEP_DT, run_step  # noqa: E402
 from drift import corner_at  # noqa: E402
 from lanedeck import PERIOD, UI, run_ngspice, slicers  # noqa: E402
 

@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import characterise  # noqa: E402
 import measure  # noqa: E402
+from characterisation import common  # noqa: E402
 
 BENCH_TOP = "benilo_tb"
 BENCH_SOURCE = ROOT / "benches" / "logic" / "benilo_tb.sv"
@@ -112,7 +113,7 @@ def prepare(corner, routes):
         path = corner.workdir / "params.txt"
         try:
             cpu = characterise.characterise_into(corner, path, routes)
-        except (characterise.CharacterisationError, measure.MeasureError) as error:
+        except (common.CharacterisationError, measure.MeasureError) as error:
             raise SystemExit(f"training: characterisation failed: {error}") from None
         seconds = time.monotonic() - started
         log(f"training: parameters of the {' and '.join(routes)} route characterised in this "

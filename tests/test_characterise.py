@@ -12,11 +12,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import characterise  # noqa: E402
 import lanedeck  # noqa: E402
-from characterise import CharacterisationError  # noqa: E402
+from characterisation import (clock_path, common, lock, parameter_file, ring,  # noqa: E402
+                              slicer, spd, steps)
+from characterisation.common import CharacterisationError  # noqa: E402
 
-PERIOD = characterise.PERIOD
-UI = characterise.UI
-DT = characterise.STEP_DT
+PERIOD = lanedeck.PERIOD
+UI = lanedeck.UI
+DT = steps.STEP_DT
 
 
 def first_order_step(time, start, tau, level, swing):
@@ -30,7 +32,7 @@ def test_step_response_rise_known_answer():
     time = np.arange(0, 60 * UI, 5e-12)
     launch = 4 * UI
     wave = first_order_step(time, launch + 100e-12, 200e-12, 0.05, 0.7)
-    level, samples = characterise.step_response(time, wave, launch, DT, 44 * 32)
+    level, samples = steps.step_response(time, wave, launch, DT, 44 * 32)
     print(f"step_response: level {level * 1e3:.2f} mV, final {samples[-1] * 1e3:.2f} mV")
     assert level == pytest.approx(0.05, abs=1e-6)
     # one time constant after the 100 ps delay, sample 12 sits at 312.5 ps
@@ -43,7 +45,7 @@ def test_step_response_rise_known_answer():
 def test_step_response_fall_is_a_magnitude():
     time = np.arange(0, 60 * UI, 5e-12)
     wave = first_order_step(time, 4 * UI + 100e-12, 150e-12, 0.7, -0.6)
-    level, samples = characterise.step_response(time, wave, 4 * UI, DT, 44 * 32, falling=True)
+    level, samples = steps.step_response(time, wave, 4 * UI, DT, 44 * 32, falling=True)
     print(f"step_response: falling from {level * 1e3:.1f} mV by {samples[-1] * 1e3:.1f} mV")
     assert level == pytest.approx(0.7, abs=1e-6)
     assert samples[-1] == pytest.approx(0.6, abs=1e-4)
@@ -54,24 +56,24 @@ def test_step_response_rejects_a_moving_start():
     time = np.arange(0, 60 * UI, 5e-12)
     wave = first_order_step(time, 4 * UI, 150e-12, 0.0, 0.7) + 0.01 * time / time[-1] * 30
     with pytest.raises(CharacterisationError, match="before the step"):
-        characterise.step_response(time, wave, 4 * UI, DT, 44 * 32)
+        steps.step_response(time, wave, 4 * UI, DT, 44 * 32)
 
 
 def test_step_response_rejects_an_unsettled_tail():
     time = np.arange(0, 60 * UI, 5e-12)
     wave = first_order_step(time, 4 * UI, 15e-9, 0.0, 0.7)
     with pytest.raises(CharacterisationError, match="still moves"):
-        characterise.step_response(time, wave, 4 * UI, DT, 44 * 32)
+        steps.step_response(time, wave, 4 * UI, DT, 44 * 32)
 
 
 def test_step_response_rejects_short_or_garbled_waves():
     time = np.arange(0, 20 * UI, 5e-12)
     wave = first_order_step(time, 4 * UI, 150e-12, 0.0, 0.7)
     with pytest.raises(CharacterisationError, match="span"):
-        characterise.step_response(time, wave, 4 * UI, DT, 44 * 32)
+        steps.step_response(time, wave, 4 * UI, DT, 44 * 32)
     wave[100] = np.nan
     with pytest.raises(characterise.measure.MeasureError):
-        characterise.step_response(time, wave, 4 * UI, DT, 8 * 32)
+        steps.step_response(time, wave, 4 * UI, DT, 8 * 32)
 
 
 # Reference choice
@@ -85,7 +87,7 @@ def ideal_responses(swing=0.6, tau=120e-12, delay=200e-12):
 def test_choose_ref_midway_between_levels():
     step = ideal_responses()
     quiet = np.zeros_like(step)
-    scan = characterise.choose_ref(0.05, step, step, [quiet, quiet], DT)
+    scan = steps.choose_ref(0.05, step, step, [quiet, quiet], DT)
     print(f"choose_ref: ref {scan['ref'] * 1e3:.1f} mV, width {scan['width_ui']:.2f} UI")
     assert scan["ref"] == pytest.approx(0.05 + 0.3, abs=2e-3)
     assert scan["width_ui"] > 0.8
@@ -95,8 +97,8 @@ def test_choose_ref_follows_the_worst_one_and_zero():
     # a slower fall leaves ones low after a zero and zeros high after a one
     rise, fall = ideal_responses(tau=80e-12), ideal_responses(tau=300e-12)
     quiet = np.zeros_like(rise)
-    both = characterise.choose_ref(0.0, rise, fall, [quiet, quiet], DT)
-    swapped = characterise.choose_ref(0.0, fall, rise, [quiet, quiet], DT)
+    both = steps.choose_ref(0.0, rise, fall, [quiet, quiet], DT)
+    swapped = steps.choose_ref(0.0, fall, rise, [quiet, quiet], DT)
     print(f"choose_ref: {both['ref'] * 1e3:.1f} and {swapped['ref'] * 1e3:.1f} mV")
     assert both["ref"] > 0.3 + 5e-3
     assert swapped["ref"] < 0.3 - 5e-3
@@ -107,9 +109,9 @@ def test_choose_ref_crosstalk_in_either_neighbour():
     pulse = np.where((np.arange(step.size) * DT > 200e-12) & (np.arange(step.size) * DT < 600e-12),
                      0.05, 0.0)
     quiet = np.zeros_like(step)
-    clean = characterise.choose_ref(0.0, step, step, [quiet, quiet], DT)
-    first = characterise.choose_ref(0.0, step, step, [pulse, quiet], DT)
-    second = characterise.choose_ref(0.0, step, step, [quiet, pulse], DT)
+    clean = steps.choose_ref(0.0, step, step, [quiet, quiet], DT)
+    first = steps.choose_ref(0.0, step, step, [pulse, quiet], DT)
+    second = steps.choose_ref(0.0, step, step, [quiet, pulse], DT)
     print(f"choose_ref: widths {clean['width_ui']:.2f}, {first['width_ui']:.2f}, "
           f"{second['width_ui']:.2f} UI")
     assert first["width_ui"] < clean["width_ui"]
@@ -120,7 +122,7 @@ def test_choose_ref_fails_on_a_closed_eye():
     step = ideal_responses(swing=0.05)
     quiet = np.zeros_like(step)
     with pytest.raises(CharacterisationError):
-        characterise.choose_ref(0.0, step, step, [quiet, quiet], DT)
+        steps.choose_ref(0.0, step, step, [quiet, quiet], DT)
 
 
 # Decision instant
@@ -141,14 +143,14 @@ def bisection_rows(instant, clock, polarity):
 def test_decision_instant_known_answer():
     clock = 2.77e-9
     rows = bisection_rows(95e-12, clock, 1) + bisection_rows(85e-12, clock, -1)
-    instant, both = characterise.decision_instant(clock, rows, edge=50e-12)
+    instant, both = slicer.decision_instant(clock, rows, edge=50e-12)
     print(f"decision_instant: {instant * 1e12:.2f} ps from {both[0] * 1e12:.2f} and "
           f"{both[1] * 1e12:.2f} ps")
     assert both[0] == pytest.approx(95e-12, abs=1e-12)
     assert both[1] == pytest.approx(85e-12, abs=1e-12)
     assert instant == pytest.approx(90e-12, abs=1e-12)
     # the order of the rows does not matter
-    again, _ = characterise.decision_instant(clock, list(reversed(rows)), edge=50e-12)
+    again, _ = slicer.decision_instant(clock, list(reversed(rows)), edge=50e-12)
     assert again == pytest.approx(instant)
 
 
@@ -157,16 +159,16 @@ def test_decision_instant_rejects_a_non_monotonic_slicer():
     rows = bisection_rows(95e-12, clock, 1) + bisection_rows(95e-12, clock, -1)
     rows.append((1, clock + 200e-12, 1.0))
     with pytest.raises(CharacterisationError, match="monotonic"):
-        characterise.decision_instant(clock, rows)
+        slicer.decision_instant(clock, rows)
 
 
 def test_decision_instant_needs_a_bracket():
     clock = 2e-9
     rows = [(1, clock + k * 1e-12, 1.0) for k in range(5)] + bisection_rows(95e-12, clock, -1)
     with pytest.raises(CharacterisationError, match="bracket"):
-        characterise.decision_instant(clock, rows)
+        slicer.decision_instant(clock, rows)
     with pytest.raises(CharacterisationError):
-        characterise.decision_instant(clock, [])
+        slicer.decision_instant(clock, [])
 
 
 def test_spd_instants_known_answer_and_order():
@@ -175,23 +177,23 @@ def test_spd_instants_known_answer_and_order():
              for row in bisection_rows(40e-12, clock, 1) + bisection_rows(36e-12, clock, -1)]
     late = [(1,) + row
             for row in bisection_rows(82e-12, clock, 1) + bisection_rows(80e-12, clock, -1)]
-    first, second = characterise.spd_instants(clock, early + late, edge=50e-12)
+    first, second = spd.spd_instants(clock, early + late, edge=50e-12)
     print(f"spd_instants: early {first * 1e12:.2f} ps, late {second * 1e12:.2f} ps")
     assert first == pytest.approx(38e-12, abs=1e-12)
     assert second == pytest.approx(81e-12, abs=1e-12)
     # a late sampler ahead of the early one is an error
     swapped = [(1 - row[0],) + row[1:] for row in early + late]
     with pytest.raises(CharacterisationError, match="before the early"):
-        characterise.spd_instants(clock, swapped, edge=50e-12)
+        spd.spd_instants(clock, swapped, edge=50e-12)
     with pytest.raises(CharacterisationError):
-        characterise.spd_instants(clock, early, edge=50e-12)
+        spd.spd_instants(clock, early, edge=50e-12)
 
 
 def test_read_result_rejects_garbled_lines():
-    assert characterise.read_result(["result", "3", "1.5e-9"], 2, "run") == [3.0, 1.5e-9]
+    assert common.read_result(["result", "3", "1.5e-9"], 2, "run") == [3.0, 1.5e-9]
     for row in (["result", "3"], ["result", "3", "x"], ["result", "3", "nan"]):
         with pytest.raises(CharacterisationError):
-            characterise.read_result(row, 2, "run")
+            common.read_result(row, 2, "run")
 
 
 # Lock and the Adler fit
@@ -206,12 +208,12 @@ def test_adler_parameters_known_answer(sign):
     below, above, centre = 95e6, 80e6, 1.62e-9
     df = np.array([-90, -70, -46, -23, 0, 23, 46, 70]) * 1e6
     latency = adler_latency(df, centre, sign, below, above)
-    fit = characterise.adler_parameters(df, latency, below, above)
+    fit = lock.adler_parameters(df, latency, below, above)
     print(f"adler_parameters: centre {fit['centre'] * 1e12:.2f} ps, sign {fit['sign']:+d}, "
           f"misfit {fit['rms'] * 1e12:.3f} ps")
     assert fit["sign"] == sign
     # the centre wraps around PERIOD
-    assert abs(characterise.wrap(fit["centre"] - centre)) < 0.01e-12
+    assert abs(lock.wrap(fit["centre"] - centre)) < 0.01e-12
     assert fit["rms"] < 0.01e-12
 
 
@@ -219,8 +221,8 @@ def test_adler_parameters_centre_between_codes_in_either_order():
     # zero detuning falls between two codes, and half the points run the other way round
     df = np.array([-80, -55, -30, -8.6, 12.6, 34, 55]) * 1e6
     latency = 1.0e-9 - 0.84e-12 * df / 1e6
-    fit = characterise.adler_parameters(df, latency, 107e6, 104e6)
-    backwards = characterise.adler_parameters(df[::-1], latency[::-1], 107e6, 104e6)
+    fit = lock.adler_parameters(df, latency, 107e6, 104e6)
+    backwards = lock.adler_parameters(df[::-1], latency[::-1], 107e6, 104e6)
     print(f"adler_parameters: centre {fit['centre'] * 1e12:.2f} ps, misfit "
           f"{fit['rms'] * 1e12:.1f} ps")
     assert fit["centre"] == pytest.approx(1.0e-9, abs=0.01e-12)
@@ -233,13 +235,13 @@ def test_adler_parameters_centre_between_codes_in_either_order():
 def test_adler_parameters_rejects_thin_or_one_sided_data():
     df = np.array([10, 20, 30, 40]) * 1e6
     with pytest.raises(CharacterisationError, match="both sides"):
-        characterise.adler_parameters(df, np.zeros(4), 50e6, 50e6)
+        lock.adler_parameters(df, np.zeros(4), 50e6, 50e6)
     with pytest.raises(CharacterisationError, match="four"):
-        characterise.adler_parameters(df[:3] - 15e6, np.zeros(3), 50e6, 50e6)
+        lock.adler_parameters(df[:3] - 15e6, np.zeros(3), 50e6, 50e6)
     with pytest.raises(CharacterisationError, match="four"):
-        characterise.adler_parameters(df - 25e6, np.array([0, np.nan, 0, 0]), 50e6, 50e6)
+        lock.adler_parameters(df - 25e6, np.array([0, np.nan, 0, 0]), 50e6, 50e6)
     with pytest.raises(CharacterisationError, match="positive"):
-        characterise.adler_parameters(df - 25e6, np.zeros(4), 0.0, 50e6)
+        lock.adler_parameters(df - 25e6, np.zeros(4), 0.0, 50e6)
 
 
 RING_CODES = [0, 128, 255]
@@ -259,7 +261,7 @@ def walk_edges(direction, below, above):
         probed.append(code)
         return window(code)
 
-    seen = characterise.lock_walk(RING_CODES, RING_FREQUENCIES, 600e6, direction, probe)
+    seen = lock.lock_walk(RING_CODES, RING_FREQUENCIES, 600e6, direction, probe)
     free = np.interp(np.arange(256), RING_CODES, RING_FREQUENCIES) - 600e6
     inside = max((abs(free[c]) for c in seen if seen[c]), default=None)
     outside = min((abs(free[c]) for c in seen if not seen[c]), default=None)
@@ -275,16 +277,16 @@ def test_lock_walk_brackets_each_edge():
                   f"{probed}, edge between {inside / 1e6:.1f} and {outside / 1e6:.1f} MHz")
             assert len(probed) == len(set(probed))
             assert inside < edge <= outside
-            assert outside - inside <= characterise.LOCK_EDGE_RESOLUTION
+            assert outside - inside <= lock.LOCK_EDGE_RESOLUTION
             assert probed[0] == (128 if direction < 0 else 139)
-            assert len(probed) <= edge / characterise.LOCK_DETUNING_STEP + 5
+            assert len(probed) <= edge / lock.LOCK_DETUNING_STEP + 5
 
 
 class FakeSession:
     opened = []
 
     def __init__(self, corner, stem, lines):
-        self.stem, self.sparse = stem, characterise.SPARSE_OPTION in lines
+        self.stem, self.sparse = stem, lanedeck.SPARSE_OPTION in lines
         self.process = type("Process", (), {"returncode": None})()
         FakeSession.opened.append(self)
 
@@ -306,16 +308,15 @@ def test_lock_sweep_runs_a_stopped_code_again_under_sparse(monkeypatch):
 
     def run(session, corner, code, stem):
         if code == 117 and not session.sparse:
-            raise characterise.RunStopped(f"{stem}: the run at DAC code {code} stopped")
+            raise lock.RunStopped(f"{stem}: the run at DAC code {code} stopped")
         return [1e-9 if window(code) else None, 0.5e-9] + [0.0] * 8
 
     FakeSession.opened = []
-    monkeypatch.setattr(characterise, "Session", FakeSession)
-    monkeypatch.setattr(characterise, "lock_run", run)
-    monkeypatch.setattr(characterise, "lock_deck", lambda corner, mode, title: [
-        characterise.KLU_OPTION])
-    entries = characterise.lock_sweep(SessionCorner(None), "long", RING_CODES, RING_FREQUENCIES,
-                                      600e6, -1, "down")
+    monkeypatch.setattr(lock, "Session", FakeSession)
+    monkeypatch.setattr(lock, "lock_run", run)
+    monkeypatch.setattr(lock, "lock_deck", lambda corner, mode, title: [lanedeck.KLU_OPTION])
+    entries = lock.lock_sweep(SessionCorner(None), "long", RING_CODES, RING_FREQUENCIES, 600e6,
+                              -1, "down")
     print(f"lock_sweep: codes {sorted(entries)}, sessions "
           f"{[(s.stem, s.sparse) for s in FakeSession.opened]}")
     assert 117 in entries and entries[117][0] is not None
@@ -324,11 +325,11 @@ def test_lock_sweep_runs_a_stopped_code_again_under_sparse(monkeypatch):
 
     # fail the sweep when Sparse stops too
     def stopped(session, corner, code, stem):
-        raise characterise.RunStopped(f"{stem}: the run at DAC code {code} stopped")
+        raise lock.RunStopped(f"{stem}: the run at DAC code {code} stopped")
 
-    monkeypatch.setattr(characterise, "lock_run", stopped)
+    monkeypatch.setattr(lock, "lock_run", stopped)
     with pytest.raises(CharacterisationError, match="stopped"):
-        characterise.lock_sweep(SessionCorner(None), "long", RING_CODES, RING_FREQUENCIES, 600e6,
+        lock.lock_sweep(SessionCorner(None), "long", RING_CODES, RING_FREQUENCIES, 600e6,
                                 -1, "down")
 
 
@@ -347,71 +348,71 @@ def test_lock_walk_takes_an_unlocked_first_code():
 def test_lock_brackets_known_and_garbled():
     df = [-120e6, -95e6, -70e6, 0.0, 60e6, 85e6]
     locked = [False, True, True, True, True, False]
-    below, above = characterise.lock_brackets(df, locked)
+    below, above = lock.lock_brackets(df, locked)
     print(f"lock_brackets: {below}, {above}")
     assert below == (95e6, 120e6)
     assert above == (60e6, 85e6)
     with pytest.raises(CharacterisationError, match="inside"):
-        characterise.lock_brackets(df, [False, True, False, True, True, False])
+        lock.lock_brackets(df, [False, True, False, True, True, False])
     with pytest.raises(CharacterisationError, match="not bounded"):
-        characterise.lock_brackets(df, [True, True, True, True, True, False])
+        lock.lock_brackets(df, [True, True, True, True, True, False])
 
 
 def test_lock_state_locked_drifting_and_off_frequency():
     stop = 28e-9
     count = 17
     edges = 0.2e-9 + 0.4e-9 + np.arange(count) * PERIOD
-    locked, latency = characterise.lock_state(edges, 0.2e-9, stop)
+    locked, latency = lock.lock_state(edges, 0.2e-9, stop)
     print(f"lock_state: locked {locked}, latency {latency * 1e12:.1f} ps")
     assert locked and latency == pytest.approx(0.4e-9, abs=1e-13)
     # edges wandering by 4 ps are locked, a phase still moving 2 ps a period is not
     wander = np.tile([4e-12, -4e-12], count)[:count]
-    assert characterise.lock_state(edges + wander, 0.2e-9, stop)[0]
-    assert not characterise.lock_state(edges + np.arange(count) * 2e-12, 0.2e-9, stop)[0]
+    assert lock.lock_state(edges + wander, 0.2e-9, stop)[0]
+    assert not lock.lock_state(edges + np.arange(count) * 2e-12, 0.2e-9, stop)[0]
     # a ring 1% off the TX clock, or 3% off, is not locked
-    assert not characterise.lock_state(0.6e-9 + np.arange(count) * PERIOD * 1.01, 0.2e-9, stop)[0]
-    assert not characterise.lock_state(0.6e-9 + np.arange(count) * PERIOD * 1.03, 0.2e-9, stop)[0]
-    assert not characterise.lock_state(np.array([]), 0.2e-9, stop)[0]
+    assert not lock.lock_state(0.6e-9 + np.arange(count) * PERIOD * 1.01, 0.2e-9, stop)[0]
+    assert not lock.lock_state(0.6e-9 + np.arange(count) * PERIOD * 1.03, 0.2e-9, stop)[0]
+    assert not lock.lock_state(np.array([]), 0.2e-9, stop)[0]
 
 
 def test_tap_spacing_wraps_and_checks_order():
     taps = [(1.5e-9 + k * PERIOD / 8) % PERIOD for k in range(8)]
-    spacing = characterise.tap_spacing(taps)
+    spacing = clock_path.tap_spacing(taps)
     print("tap_spacing: " + " ".join(f"{s * 1e12:.0f}" for s in spacing))
     assert spacing == pytest.approx([k * PERIOD / 8 for k in range(8)], abs=1e-15)
     taps[2], taps[3] = taps[3], taps[2]
     with pytest.raises(CharacterisationError):
-        characterise.tap_spacing(taps)
+        clock_path.tap_spacing(taps)
 
 
 def test_fit_first_order_known_answer():
     times = np.arange(0, 100e-9, 1.6e-9)
     values = 700e6 + (520e6 - 700e6) * np.exp(-np.clip(times - 8e-9, 0, None) / 20e-9)
-    tau, final, initial = characterise.fit_first_order(times, values, 8e-9)
+    tau, final, initial = ring.fit_first_order(times, values, 8e-9)
     print(f"fit_first_order: tau {tau * 1e9:.2f} ns, {initial / 1e6:.1f} to {final / 1e6:.1f} MHz")
     assert tau == pytest.approx(20e-9, rel=0.01)
     assert final == pytest.approx(700e6, rel=1e-4)
     assert initial == pytest.approx(520e6, rel=1e-4)
     with pytest.raises(CharacterisationError):
-        characterise.fit_first_order(times[:3], values[:3], 0.0)
+        ring.fit_first_order(times[:3], values[:3], 0.0)
 
 
 def test_ring_sessions_cover_every_code_once():
-    sessions = characterise.ring_sessions(characterise.RING_CODES, 4)
+    sessions = ring.ring_sessions(ring.RING_CODES, 4)
     print(f"ring_sessions: {[len(s) for s in sessions]} codes")
     merged = sorted(c for session in sessions for c in session)
-    assert merged == sorted(characterise.RING_CODES)
+    assert merged == sorted(ring.RING_CODES)
     assert all(session == sorted(session) for session in sessions)
 
 
 def test_check_ring_table():
     table = {0: 250e6, 128: 590e6, 255: 880e6}
-    codes, values = characterise.check_ring_table(table)
+    codes, values = ring.check_ring_table(table)
     assert codes == [0, 128, 255]
     with pytest.raises(CharacterisationError, match="rise"):
-        characterise.check_ring_table({0: 250e6, 128: 590e6, 255: 580e6})
+        ring.check_ring_table({0: 250e6, 128: 590e6, 255: 580e6})
     with pytest.raises(CharacterisationError, match="0 to 255"):
-        characterise.check_ring_table({8: 250e6, 255: 880e6})
+        ring.check_ring_table({8: 250e6, 255: 880e6})
 
 
 # Scheduling
@@ -486,7 +487,7 @@ def test_run_jobs_counts_cpu_per_job(tmp_path):
 # Parameter file
 
 def sample_params():
-    params = {name: ("specification", [1.0]) for name in characterise.param_order(("long",
+    params = {name: ("specification", [1.0]) for name in parameter_file.param_order(("long",
                                                                                       "short"))}
     params["long_step_rise"] = ("long_step_rise", [0.0, 0.25, 0.6125])
     params["ring_codes"] = ("ring_free_0", [0.0, 128.0, 255.0])
@@ -496,13 +497,13 @@ def sample_params():
 
 def test_write_and_read_params(tmp_path):
     path = tmp_path / "params.txt"
-    characterise.write_params(path, sample_params(), "tt")
+    parameter_file.write_params(path, sample_params(), "tt")
     text = path.read_text().splitlines()
     print("write_params: " + " | ".join(text[:3]))
     assert text[0].startswith("# ") and "benches/characterise.py" in text[0]
     assert "# corner tt" in text
     assert "long_step_rise long_step_rise 3 0 0.25 0.6125" in text
-    params, comments = characterise.read_params(path, ("long", "short"))
+    params, comments = parameter_file.read_params(path, ("long", "short"))
     assert params["long_latency_centre"] == ("clock_path_long",
                                              [pytest.approx(1.2345678912e-9, rel=1e-9)])
     assert "corner tt" in comments
@@ -514,7 +515,7 @@ def test_write_params_rejects_bad_entries(tmp_path):
         params = sample_params()
         params[name] = entry
         with pytest.raises(CharacterisationError):
-            characterise.write_params(tmp_path / "params.txt", params, "tt")
+            parameter_file.write_params(tmp_path / "params.txt", params, "tt")
 
 
 @pytest.mark.parametrize("line, message", [
@@ -525,58 +526,58 @@ def test_write_params_rejects_bad_entries(tmp_path):
 ])
 def test_read_params_rejects_garbled_lines(tmp_path, line, message):
     path = tmp_path / "params.txt"
-    characterise.write_params(path, sample_params(), "tt")
+    parameter_file.write_params(path, sample_params(), "tt")
     lines = [line if text.startswith("vdd ") else text for text in path.read_text().splitlines()]
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(CharacterisationError, match=message):
-        characterise.read_params(path)
+        parameter_file.read_params(path)
 
 
 def test_read_params_needs_every_name(tmp_path):
     path = tmp_path / "params.txt"
     params = sample_params()
     del params["dac_settle"]
-    characterise.write_params(path, params, "tt")
+    parameter_file.write_params(path, params, "tt")
     with pytest.raises(CharacterisationError, match="dac_settle"):
-        characterise.read_params(path, ("long",))
+        parameter_file.read_params(path, ("long",))
     with pytest.raises(CharacterisationError, match="cannot read"):
-        characterise.read_params(tmp_path / "missing.txt")
+        parameter_file.read_params(tmp_path / "missing.txt")
     # a committed copy names what it lacks
-    characterise.commit_params(path, tmp_path / "params_tt.txt")
+    parameter_file.commit_params(path, tmp_path / "params_tt.txt")
     text = (tmp_path / "params_tt.txt").read_text()
     assert "# not measured, so the model stops on this file: dac_settle" in text
 
 
 def test_commit_params_names_corner_and_command(tmp_path):
     source, destination = tmp_path / "params.txt", tmp_path / "params_tt.txt"
-    characterise.write_params(source, sample_params(), "tt")
-    characterise.commit_params(source, destination)
+    parameter_file.write_params(source, sample_params(), "tt")
+    parameter_file.commit_params(source, destination)
     head = destination.read_text().splitlines()[:3]
     print("commit_params: " + " | ".join(head))
     assert "benches/characterise.py" in head[0] and head[1] == "# corner tt"
     assert "model --corner tt" in head[2]
-    assert characterise.read_params(destination)[0] == characterise.read_params(source)[0]
+    assert parameter_file.read_params(destination)[0] == parameter_file.read_params(source)[0]
 
 
 def test_nearest_code_interpolates_the_ring_table():
     codes = [0, 128, 255]
     frequencies = [200e6, 600e6, 900e6]
-    assert characterise.nearest_code(codes, frequencies, 600e6) == 128
+    assert ring.nearest_code(codes, frequencies, 600e6) == 128
     # 400 MHz lies halfway between codes 0 and 128
-    assert characterise.nearest_code(codes, frequencies, 400e6) == 64
-    assert characterise.nearest_code(codes, frequencies, 1e9) == 255
+    assert ring.nearest_code(codes, frequencies, 400e6) == 64
+    assert ring.nearest_code(codes, frequencies, 1e9) == 255
 
 
 def test_centre_latency_undoes_the_adler_shift_on_either_side():
-    lock = {"above": 100e6, "below": 50e6, "sign": -1}
-    period = characterise.PERIOD
+    fit = {"above": 100e6, "below": 50e6, "sign": -1}
+    period = lanedeck.PERIOD
     # at +50 MHz the shift is -PERIOD/12 (asin 0.5 = pi/6), so the centre lies PERIOD/12 later
-    assert characterise.centre_latency(500e-12, 50e6, lock) == pytest.approx(
+    assert lock.centre_latency(500e-12, 50e6, fit) == pytest.approx(
         500e-12 + period / 12, abs=1e-15)
     # below zero the lower lock range applies: -25 MHz of 50 is asin(-0.5) again
-    assert characterise.centre_latency(500e-12, -25e6, lock) == pytest.approx(
+    assert lock.centre_latency(500e-12, -25e6, fit) == pytest.approx(
         500e-12 - period / 12, abs=1e-15)
-    assert characterise.centre_latency(500e-12, 0.0, dict(lock, sign=1)) == pytest.approx(500e-12)
+    assert lock.centre_latency(500e-12, 0.0, dict(fit, sign=1)) == pytest.approx(500e-12)
 
 
 # Characterisation of a bench
@@ -593,22 +594,22 @@ def test_bench_characterises_its_own_routes_in_its_folder(tmp_path, monkeypatch)
 
     def fake(corner, modes, cpu=None):
         calls.append((str(corner.workdir), modes))
-        return {name: ("fake", [1.0]) for name in characterise.param_order(modes)}
+        return {name: ("fake", [1.0]) for name in parameter_file.param_order(modes)}
     monkeypatch.setattr(characterise, "characterise", fake)
     short = FakeCorner(tmp_path / "lane_short" / "tt")
     characterise.characterise_into(short, short.workdir / "params.txt", ("short",))
-    params, _ = characterise.read_params(short.workdir / "params.txt", ("short",))
+    params, _ = parameter_file.read_params(short.workdir / "params.txt", ("short",))
     print(f"characterise_into: {calls}")
     assert calls == [(str(short.workdir), ("short",))]
-    assert characterise.file_routes(params) == ("short",)
+    assert parameter_file.file_routes(params) == ("short",)
     assert "short_lock_below" in params and "long_lock_below" not in params
     with pytest.raises(CharacterisationError, match="long_level_low"):
-        characterise.read_params(short.workdir / "params.txt", ("long",))
+        parameter_file.read_params(short.workdir / "params.txt", ("long",))
 
 
 def test_incomplete_characterisation_fails(tmp_path, monkeypatch):
     def fake(corner, modes, cpu=None):
-        params = {name: ("fake", [1.0]) for name in characterise.param_order(modes)}
+        params = {name: ("fake", [1.0]) for name in parameter_file.param_order(modes)}
         del params["long_mux_delay"]
         return params
     monkeypatch.setattr(characterise, "characterise", fake)
@@ -626,7 +627,7 @@ def test_routes_must_be_known_and_given_once(tmp_path):
 
 def test_clock_side_names_each_route():
     codes, values = [0.0, 128.0, 255.0], [400e6, 600e6, 800e6]
-    taps = [k * characterise.PERIOD / 8 for k in range(8)]
+    taps = [k * lanedeck.PERIOD / 8 for k in range(8)]
     results = {"deskew_delay": ([0.0], [0.0], 50e-12)}
     for mode, lane in (("long", 700e-12), ("short", 500e-12)):
         results[f"clock_path_{mode}"] = {"code": 128.0, "injection": 100e-12, "lane": lane,
@@ -640,7 +641,7 @@ def test_clock_side_names_each_route():
     long = characterise.clock_side("long", results, codes, values, 600e6)
     short = characterise.clock_side("short", results, codes, values, 600e6)
     print(f"clock_side: long {long['long_mux_delay']}, short {short['short_mux_delay']}")
-    assert set(long) == {f"long_{n}" for n in characterise.ROUTE_PARAMS} - {
+    assert set(long) == {f"long_{n}" for n in parameter_file.ROUTE_PARAMS} - {
         "long_level_low", "long_step_rise", "long_step_fall", "long_xtalk_n1", "long_xtalk_n2",
         "long_ref"}
     assert long["long_slicer_decision"] == ("slicer_decision_long", [90e-12])
@@ -696,7 +697,7 @@ tper                =  3.05713e-09 targ=  9.7e-09 trig=  3.3e-09
 
 
 def test_ring_periods_known_answer():
-    periods = characterise.ring_periods(RING_OUTPUT, "ring")
+    periods = ring.ring_periods(RING_OUTPUT, "ring")
     print(f"ring_periods: {periods}")
     assert periods == {240: 2.290786e-09, 0: -1.0, 96: 3.05713e-09}
 
@@ -709,7 +710,7 @@ def test_ring_periods_garbled_fails():
              "outside": "tper = 1e-9\n" + RING_OUTPUT}
     for match, text in cases.items():
         with pytest.raises(CharacterisationError, match=match):
-            characterise.ring_periods(text, "ring")
+            ring.ring_periods(text, "ring")
 
 
 # Recorded clock edges
@@ -717,7 +718,7 @@ def test_ring_periods_garbled_fails():
 def test_replay_sources_shift_the_record_and_parse(tmp_path):
     wave = {"time": np.array([0.0, 1e-9, 1.1e-9, 3e-9]),
             "v(clk)": np.array([0.0, 0.0, 1.8, 1.8])}
-    lines = characterise.replay_sources(wave, ["clk"], 0.5e-9, 2e-9)
+    lines = slicer.replay_sources(wave, ["clk"], 0.5e-9, 2e-9)
     print("replay_sources: " + " ".join(lines))
     points = [float(x) for line in lines[1:-1] for x in line.split()[1:]]
     assert lines[0].startswith("Vreplay_clk clk 0 PWL(") and lines[-1] == "+ )"
@@ -738,17 +739,17 @@ def test_replay_sources_outside_the_record_fail():
     wave = {"time": np.array([0.0, 1e-9, 2e-9]), "v(clk)": np.array([0.0, 1.8, 1.8])}
     for start, stop in ((-1e-10, 1e-9), (0.5e-9, 2.5e-9), (1e-9, 0.5e-9)):
         with pytest.raises(CharacterisationError, match="recorded clock"):
-            characterise.replay_sources(wave, ["clk"], start, stop)
+            slicer.replay_sources(wave, ["clk"], start, stop)
 
 
 def test_record_clock_finds_its_one_crossing(tmp_path):
     corner = type("RecordCorner", (), {"workdir": tmp_path, "vdd": 1.8})()
     once = ["record", "Vclk clk 0 PWL(0 0 1n 0 1.1n 1.8)", "Rclk clk 0 1k"]
-    wave, crossing = characterise.record_clock(corner, "once", once, ["clk"])
+    wave, crossing = slicer.record_clock(corner, "once", once, ["clk"])
     print(f"record_clock: crossing at {crossing * 1e12:.2f} ps, {len(wave['time'])} points")
     assert crossing == pytest.approx(1.05e-9, abs=1e-13)
 
     twice = ["record", "Vclk clk 0 PWL(0 0 1n 0 1.1n 1.8 2n 1.8 2.1n 0 3n 0 3.1n 1.8)",
              "Rclk clk 0 1k"]
     with pytest.raises(CharacterisationError, match="rises 2 times"):
-        characterise.record_clock(corner, "twice", twice, ["clk"])
+        slicer.record_clock(corner, "twice", twice, ["clk"])

@@ -8,8 +8,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
-import characterise  # noqa: E402
 import lanedeck  # noqa: E402
+from characterisation import ring  # noqa: E402
 
 PERIOD = lanedeck.PERIOD
 UI = lanedeck.UI
@@ -49,18 +49,18 @@ def test_corner_needs_signoff_environment(monkeypatch):
 
 def test_choose_dac_code_nearest_bracketed():
     measured = {96: 532.4e6, 160: 700.1e6, 118: 596.8e6, 119: 599.7e6, 120: 602.6e6}
-    code, frequency = characterise.choose_dac_code(measured, 600e6)
+    code, frequency = ring.choose_dac_code(measured, 600e6)
     print(f"choose_dac_code: {code} at {frequency / 1e6:.1f} MHz")
     assert code == 119
     # the nearer code above wins when it is nearer
     measured[120] = 600.2e6
-    assert characterise.choose_dac_code(measured, 600e6)[0] == 120
+    assert ring.choose_dac_code(measured, 600e6)[0] == 120
 
 
 def test_choose_dac_code_needs_a_bracket():
     with pytest.raises(SystemExit):
-        characterise.choose_dac_code({96: 532.4e6, 160: 700.1e6, 119: 599.7e6}, 600e6)
+        ring.choose_dac_code({96: 532.4e6, 160: 700.1e6, 119: 599.7e6}, 600e6)
     with pytest.raises(SystemExit):
-        characterise.choose_dac_code({}, 600e6)
+        ring.choose_dac_code({}, 600e6)
     # the end of the code range needs none
-    assert characterise.choose_dac_code({200: 560e6, 255: 590e6}, 600e6)[0] == 255
+    assert ring.choose_dac_code({200: 560e6, 255: 590e6}, 600e6)[0] == 255

@@ -1,0 +1,1 @@
+"""Characterisation of the lane's blocks for the model, one module a block"""
