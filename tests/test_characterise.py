@@ -753,3 +753,11 @@ def test_record_clock_finds_its_one_crossing(tmp_path):
              "Rclk clk 0 1k"]
     with pytest.raises(CharacterisationError, match="rises 2 times"):
         slicer.record_clock(corner, "twice", twice, ["clk"])
+
+
+def test_read_clock_takes_its_one_positive_crossing():
+    assert common.read_clock("x\nclock 1.25e-9\nresult 1 2 3\n", "run", "spd clk") == 1.25e-9
+    for stdout, message in (("clock 1e-9\nclock 2e-9\n", "2 clock lines"), ("", "0 clock lines"),
+                            ("clock -1\n", "never rises"), ("clock x\n", "non-number")):
+        with pytest.raises(CharacterisationError, match=message):
+            common.read_clock(stdout, "run", "spd clk")

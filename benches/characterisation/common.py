@@ -32,3 +32,14 @@ def spd_present():
     if not netlist.is_file():
         return False
     return re.search(r"(?im)^\.subckt\s+spd\s", netlist.read_text()) is not None
+
+
+def read_clock(stdout, stem, name):
+    """The one clock crossing that a bisection session echoes, which must be positive."""
+    clocks = [line.split() for line in stdout.splitlines() if line.startswith("clock ")]
+    if len(clocks) != 1:
+        fail(f"{stem}: {len(clocks)} clock lines")
+    clock = read_result(clocks[0], 1, stem)[0]
+    if clock <= 0:
+        fail(f"{stem}: the {name} never rises")
+    return clock

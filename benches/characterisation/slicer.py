@@ -4,7 +4,7 @@ import time
 
 import numpy as np
 
-from characterisation.common import fail, read_result
+from characterisation.common import fail, read_clock, read_result
 from characterisation.deskew import DESKEW_RUN
 from lanedeck import (EDGE, LANE_LOAD_FARADS, PERIOD, T0, TRAN_STEP_TEXT, control_bits,
                       deck_epilogue, deck_prologue, lane_clock_load, log, ngspice, rising_times,
@@ -151,12 +151,7 @@ def slicer_decision(corner, mode):
                             crossing + 700e-12)
     lines, low, high = decision_deck(corner, mode, ref, replay)
     stdout = ngspice(corner, stem, lines + decision_control(low, high, REPLAY_LEAD))
-    clocks = [line.split() for line in stdout.splitlines() if line.startswith("clock ")]
-    if len(clocks) != 1:
-        fail(f"{stem}: {len(clocks)} clock lines")
-    clock = read_result(clocks[0], 1, stem)[0]
-    if clock <= 0:
-        fail(f"{stem}: the slicer clock never rises")
+    clock = read_clock(stdout, stem, "slicer clock")
     rows = [tuple(read_result(line.split(), 3, stem)) for line in stdout.splitlines()
             if line.startswith("result ")]
     if len(rows) != 2 * DECISION_ITERATIONS:

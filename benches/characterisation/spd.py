@@ -1,7 +1,7 @@
 """SPD sampling instants"""
 
 
-from characterisation.common import fail, read_result
+from characterisation.common import fail, read_clock, read_result
 from characterisation.slicer import REPLAY_LEAD, decision_instant, record_clock, replay_sources
 from lanedeck import control_bits, deck_prologue, log, ngspice, supplies
 
@@ -97,12 +97,7 @@ def spd_sampling(corner):
                                   ["spdclk"])
     replay = replay_sources(wave, ["spdclk"], crossing - REPLAY_LEAD, crossing + 1.1e-9)
     stdout = ngspice(corner, stem, spd_deck(corner, replay) + spd_control(corner, REPLAY_LEAD))
-    clocks = [line.split() for line in stdout.splitlines() if line.startswith("clock ")]
-    if len(clocks) != 1:
-        fail(f"{stem}: {len(clocks)} clock lines")
-    clock = read_result(clocks[0], 1, stem)[0]
-    if clock <= 0:
-        fail(f"{stem}: the spd clk never rises")
+    clock = read_clock(stdout, stem, "spd clk")
     rows = [read_result(line.split(), 4, stem) for line in stdout.splitlines()
             if line.startswith("result ")]
     if len(rows) != 2 * (2 * SPD_ITERATIONS + 1):
