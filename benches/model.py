@@ -70,6 +70,7 @@ def main():
                      f"{drift * 1e12:.0f} ps")
     print(f"characterisation_s = {seconds:.1f}")
     print(f"characterisation_cpu_min = {cpu / 60:.2f}")
+    print(f"bench_cpu_min = {training.cpu_seconds() / 60:.2f}")
 
 
 if __name__ == "__main__":

@@ -1,6 +1,7 @@
 """Training of the logic on the real-number model"""
 
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -20,6 +21,13 @@ EYE_TOP = "model_eye"
 EYE_TOP_SOURCE = ROOT / "model" / "model_eye.sv"
 BUILD_JOBS = 2
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+def cpu_seconds():
+    """CPU seconds of this process and of every child process that it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def log(message):
