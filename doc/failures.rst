@@ -410,6 +410,12 @@ Ring run cut short at ss, 1.71 V, -40 C
 Lock range not bounded at the top of the DAC
   At ss, 1.71 V, -40 C every swept code above the centre locked, up to code 248 at +77.1 MHz of detuning (f(255) 681.6 MHz), so the lock sweep had no unlocked code on that side and the characterisation stopped. Where the sweep reaches the end of the DAC's range and every code there locks, the largest locked detuning is now taken as the lock range on that side, a lower bound of it.
 
+Ring table taken before the ring settled
+  The ring table timed the ring's second and third periods after it started from the operating point. On the merged extraction of the drawn ring with the lane's tap loads, that period was up to 0.9% off the settled one (686.7 against 692.9 MHz at code 255 at ss_hot, 736.8 against 731.1 MHz at code 128 at tt), and Magic's unmerged netlist, which starts from a slightly different point, gave another answer. The table now times four periods after seven rising edges, which lie within 0.03% of four periods after fifteen at every corner.
+
+Model held to both routes
+  The model required the long and the short route's parameters in every file, and every clock-side parameter carried no route, so a bench that characterised only its own route could not train, and the short route's model took the long route's clock. The clock-side parameters and the slicer's decision instant now carry their route's name, the model loads only the routes that +routes names, and a bench with one route runs it in either mode. Verilator 5.046 failed to compile a function call inside the arguments of a class's new() (phase_mux), so the delay is now read into a variable first.
+
 Benches
 -------
 
