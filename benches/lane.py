@@ -14,13 +14,19 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import characterise  # noqa: E402
 import measure  # noqa: E402
 import training  # noqa: E402
-from lanedeck import (EYE_THRESHOLD, LANE_LOAD_FARADS, MODES, NEIGHBOUR_STATES, PERIOD,  # noqa: E402
-                      T0, UI, VICTIM_STATE, Corner, lane_deck, log, run_ngspice)
+from lanedeck import (EYE_THRESHOLD, KLU_OPTION, LANE_LOAD_FARADS, MODES,  # noqa: E402
+                      NEIGHBOUR_STATES, PERIOD, T0, UI, VICTIM_STATE, Corner, lane_deck, log,
+                      run_ngspice)
 
 LANES_SHARING_CLOCK = 16
-# The lane clock settles within 10 ns of the operating point; 24 bits are 20 ns
-SETTLE_BITS = 24
-COMPARED_BITS = 134
+# From bit 20 on, the lane clock's phase is within 0.3 ps of its phase at bit 24 on the long route
+# at every corner; at bit 18 it is 2 ps further off at ff_cold
+SETTLE_BITS = 20
+# The bits in flight add three (131 compared at every corner), so at least one PRBS7 period
+COMPARED_BITS = 128
+# Twice the default relative tolerance, for the lane transient alone. At ff_cold it takes about a
+# quarter fewer time points and moves the decisions 3 ps against the eye centre.
+LANE_OPTION = ".option reltol=2e-3"
 # Lane 8 of the model stands for the transistor slice
 SLICE_LANE = 8
 
@@ -40,7 +46,13 @@ def run_lane(corner, mode, codes, decision, duty=0.5):
         title += f", TX clock high {duty * 100:g}% of its period"
     lines = lane_deck(corner, mode, title, victim, neighbours, codes, stop, save, f"{stem}.txt",
                       duty=duty)
-    wave = run_ngspice(corner, stem, lines, f"{stem}.txt", save)
+    lines.insert(lines.index(KLU_OPTION) + 1, LANE_OPTION)
+    lines.insert(lines.index("run") + 1, "rusage all")
+    cpu = []
+    wave = run_ngspice(corner, stem, lines, f"{stem}.txt", save, cpu)
+    log(f"lane: {len(cpu)} ngspice attempt{'s' if len(cpu) > 1 else ''}, "
+        + ", ".join(f"{seconds / 60:.2f}" for seconds in cpu) + " CPU-minutes")
+    log(f"lane_transient_cpu_min = {sum(cpu) / 60:.2f}")
     time = wave["time"]
     vdd = corner.vdd
     t_first = T0 + PERIOD

@@ -4,6 +4,7 @@ import math
 import os
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 import numpy as np
@@ -213,12 +214,13 @@ def deck_epilogue(stop, save, wavefile):
     ]
 
 
-def ngspice(corner, stem, lines):
+def ngspice(corner, stem, lines, cpu=None):
     """Run a deck under KLU; where KLU gives up, again with half the largest time step, and last
     under Sparse 1.3.
 
     KLU is about twice as fast as Sparse 1.3 on the lane, but at ff_cold it stopped on a time step
     too small at one point of a run, where the same deck with a 10 ps largest step runs through.
+    The CPU seconds of each attempt are appended to cpu when it is given.
     """
     deck = corner.workdir / f"{stem}.sp"
     logfile = corner.workdir / f"{stem}.log"
@@ -229,19 +231,37 @@ def ngspice(corner, stem, lines):
     attempts.append(("sparse", text.replace(KLU_OPTION, SPARSE_OPTION)))
     for number, (solver, body) in enumerate(attempts, 1):
         deck.write_text(body)
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.workdir,
-                                capture_output=True, text=True)
-        logfile.write_text(result.stdout + result.stderr)
-        if result.returncode == 0:
-            return result.stdout
+        returncode, stdout, stderr, seconds = run_counted(["ngspice", "-b", deck.name],
+                                                          corner.workdir)
+        if cpu is not None:
+            cpu.append(seconds)
+        logfile.write_text(stdout + stderr)
+        if returncode == 0:
+            return stdout
         logfile.rename(corner.workdir / f"{stem}.attempt{number}.log")
-        log(f"lane: ngspice gave up on {stem} under {solver} (exit {result.returncode}), "
+        log(f"lane: ngspice gave up on {stem} under {solver} (exit {returncode}), "
             f"its log kept as {stem}.attempt{number}.log")
     raise SystemExit(f"lane: ngspice failed on {deck}, see {logfile}")
 
 
-def run_ngspice(corner, stem, lines, wavefile, names):
-    ngspice(corner, stem, lines)
+def run_counted(command, cwd):
+    """Run a command to its end: exit code, standard output, standard error and its CPU seconds.
+
+    The CPU is taken from the child's own resource usage, since the process's total over its
+    children also holds builds that run beside it.
+    """
+    with tempfile.TemporaryFile() as out, tempfile.TemporaryFile() as err:
+        process = subprocess.Popen(command, cwd=cwd, stdout=out, stderr=err)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        out.seek(0)
+        err.seek(0)
+        return (process.returncode, out.read().decode(errors="replace"),
+                err.read().decode(errors="replace"), usage.ru_utime + usage.ru_stime)
+
+
+def run_ngspice(corner, stem, lines, wavefile, names, cpu=None):
+    ngspice(corner, stem, lines, cpu)
     return measure.read_wrdata(corner.workdir / wavefile, names)
 
 

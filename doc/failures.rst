@@ -434,6 +434,52 @@ Idle ring without its load
 Supply-drift deck stopped at a neighbour's clamp
    The first drift deck held the victim's data and the whole clock path, and at tt it stopped on "timestep too small" at an idle neighbour pad's clamp under all three solver attempts, before the clamp's sidewall was folded into its area. The clock and data paths now run as separate decks.
 
+Lane transient over its CPU budget
+   The lane_long transient took 10.1 CPU-minutes at ff_cold, 7.7 at tt and 6.8 at ss_hot, against a
+   budget of 10 a corner, and 12 to 16 in CI with every bench running at once. These are runs of
+   the lane deck alone from commit d6985b6, with each change in turn, two at a time on a shared
+   8-core machine, each on a parameter file characterised at its corner and the codes of the
+   logic's training on it (schematic, extracted ring). At ff_cold ngspice spent 1.5 to 1.9 minutes
+   reading and expanding the deck, 0.3 on the operating point (after dynamic gmin stepping) and 8.3
+   in the transient, three quarters of it loading the device models. The transient took 15,219 time
+   points, 3,362 of them rejected, against 12,500 and 2,093 at tt and 11,155 and 1,416 at ss_hot:
+   the fast, cold devices switch faster, so ngspice takes shorter steps and rejects more of them.
+   The same deck's reading took 56 to 111 s as the machine's load changed, so differences of less
+   than about 10% are noise.
+
+   Each change was compared with the lane as it was (first row) at ff_cold, long route. Offset is
+   the decisions against the eye centre, and clock the lane clock's phase at the first compared bit
+   against its final phase.
+
+   =============================================  ====  ========  =====  ======  ======  =====
+   Lane at ff_cold                                CPU   Errors    Eye    Offset  Energy  Clock
+                                                  min   of bits   UI     UI      pJ/bit  ps
+   =============================================  ====  ========  =====  ======  ======  =====
+   24 settling, 134 compared, reltol 1e-3, 20 ps  10.1  0 of 137  0.641  -0.046  17.04   +2.7
+   relative tolerance 2e-3                        7.2   0 of 137  0.641  -0.042  17.05   +2.2
+   40 ps largest step                             8.7   0 of 137  0.641  -0.040  17.04   +3.1
+   2e-3 and 40 ps                                 6.8   0 of 137  0.641  -0.026  17.05   +5.3
+   20 settling, 128 compared                      8.4   0 of 131  0.641  -0.046  16.91   +3.2
+   20 settling, 128 compared, 2e-3 (adopted)      6.8   0 of 131  0.641  -0.042  16.91   +3.9
+   =============================================  ====  ========  =====  ======  ======  =====
+
+   The bench now compares 128 bits and those still in flight (131 in every run, with 131 or 132
+   neighbour edges) after 20 settling bits, and runs the lane deck alone at a relative tolerance of
+   2e-3. The lane clock's phase was within 0.3 ps of its phase at bit 24 from bit 20 on at every
+   corner on the long route, and at bit 18 it was 2 ps further off at ff_cold, where the clock
+   pair's skin tail settles last. With both changes the lane took 6.0 CPU-minutes at tt (7.7
+   before; offset -0.038 UI against -0.041, clock +2.0 against +1.9 ps, energy 13.79 against 13.89
+   pJ/bit) and 6.1 at ss_hot (6.8; offset -0.022 against -0.022 UI, clock +1.6 against +1.0 ps,
+   energy 11.22 against 11.30 pJ/bit), with no error and the same eye width. On the short route at
+   ff_cold it took 7.9 CPU-minutes against 10.1 (0 errors in 131 bits, eye 0.875 UI as before,
+   offset -0.263 against -0.266 UI, clock +0.4 against -1.9 ps, energy 4.55 against 4.49 pJ/bit).
+   The 40 ps largest step was not adopted: together with the tolerance it moved the decisions by
+   0.020 UI. A second attempt with the 10 ps largest step costs 8.6 CPU-minutes at ff_cold on its
+   own (long route, 14,960 time points, 451 of them rejected), on top of the attempt that gave up,
+   so a lane that needs it stays over the budget. The bench logs the transient's CPU as
+   lane_transient_cpu_min on its standard error, from the ngspice process's own resource usage, and
+   ngspice's step and time statistics go to the deck's log.
+
 Logic flow
 ----------
 

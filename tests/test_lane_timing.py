@@ -64,3 +64,58 @@ def test_choose_dac_code_needs_a_bracket():
         characterise.choose_dac_code({}, 600e6)
     # the end of the code range needs none
     assert characterise.choose_dac_code({200: 560e6, 255: 590e6}, 600e6)[0] == 255
+
+
+def test_run_counted_reports_output_exit_and_cpu(tmp_path):
+    busy = "i=0; while [ $i -lt 300000 ]; do i=$((i+1)); done; echo out; echo err >&2; exit 3"
+    code, out, err, seconds = lanedeck.run_counted(["sh", "-c", busy], tmp_path)
+    print(f"run_counted: exit {code}, {seconds:.3f} CPU seconds")
+    assert (code, out, err) == (3, "out\n", "err\n")
+    assert seconds > 0.05
+
+
+def test_run_counted_leaves_out_its_own_cpu(tmp_path):
+    # the caller's own work before the child must not count
+    total = sum(i * i for i in range(3_000_000))
+    code, _, _, seconds = lanedeck.run_counted(["true"], tmp_path)
+    print(f"run_counted: {seconds:.3f} CPU seconds for true after {total:.3g}")
+    assert code == 0
+    assert seconds < 0.05
+
+
+def test_run_counted_fails_on_a_missing_program(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        lanedeck.run_counted(["no-such-simulator-here"], tmp_path)
+
+
+def test_ngspice_counts_every_attempt(tmp_path, monkeypatch):
+    class Place:
+        workdir = tmp_path
+    calls = []
+
+    def failing(command, cwd):
+        calls.append((tmp_path / command[-1]).read_text())
+        return 1, "", "timestep too small\n", 2.0
+
+    monkeypatch.setattr(lanedeck, "run_counted", failing)
+    lines = ["lane", lanedeck.KLU_OPTION, f".tran 2p 1e-9{lanedeck.TRAN_STEP_TEXT}", ".end"]
+    cpu = []
+    with pytest.raises(SystemExit):
+        lanedeck.ngspice(Place(), "deck", lines, cpu)
+    print(f"ngspice: {len(calls)} attempts, {cpu} CPU seconds")
+    assert cpu == [2.0, 2.0, 2.0]
+    assert lanedeck.TRAN_STEP_RETRY_TEXT in calls[1]
+    assert lanedeck.KLU_OPTION not in calls[2]
+    assert (tmp_path / "deck.attempt1.log").is_file()
+
+
+def test_ngspice_returns_the_first_run_through(tmp_path, monkeypatch):
+    class Place:
+        workdir = tmp_path
+    answers = iter([(1, "", "stopped\n", 3.0), (0, "result 1\n", "", 4.0)])
+    monkeypatch.setattr(lanedeck, "run_counted", lambda command, cwd: next(answers))
+    cpu = []
+    lines = ["lane", lanedeck.KLU_OPTION, f".tran 2p 1e-9{lanedeck.TRAN_STEP_TEXT}", ".end"]
+    assert lanedeck.ngspice(Place(), "deck", lines, cpu) == "result 1\n"
+    assert cpu == [3.0, 4.0]
+    assert (tmp_path / "deck.log").read_text() == "result 1\n"

@@ -106,7 +106,10 @@ figures for one bench at one corner.
 | Cell area of the logic after routing (reported) | none | 309,259 um2 | | | benilo_rx 271,354 and benilo_tx 37,905 um2, extracted routing, `flow` |
 
 The lane rows come from a transient of 164 bits (about 137 ns) after the operating point, of
-which 137 bits are compared after 24 settling bits; no error rate is claimed from it. The eye
+which 137 bits were compared after 24 settling bits; no error rate is claimed from it. The lane
+bench now runs 154 bits (about 128 ns), compares 131 after 20 settling bits and runs the lane at a
+relative tolerance of 2e-3, which no CI run has judged yet (Design failures, Lane transient over
+its CPU budget). The eye
 width counts every bit of the victim's waveform at rxin. The model's eye is taken over the same
 bits and neighbour streams, so the agreement row compares like with like. Figures outside the
 limit's corner (eye width at tt and ff_cold, energy at ss_hot and ff_cold) are printed for
