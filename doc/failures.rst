@@ -476,9 +476,11 @@ Lane transient over its CPU budget
    The 40 ps largest step was not adopted: together with the tolerance it moved the decisions by
    0.020 UI. A second attempt with the 10 ps largest step costs 8.6 CPU-minutes at ff_cold on its
    own (long route, 14,960 time points, 451 of them rejected), on top of the attempt that gave up,
-   so a lane that needs it stays over the budget. The bench logs the transient's CPU as
-   lane_transient_cpu_min on its standard error, from the ngspice process's own resource usage, and
-   ngspice's step and time statistics go to the deck's log.
+   so a lane that needs it stays over the budget. The whole lane_long bench at tt, characterising
+   for itself, printed the same figures with the model's eye 2.4% from the transistors' and 7.0
+   CPU-minutes for the transient. The bench logs the transient's CPU as lane_transient_cpu_min on
+   its standard error, from the ngspice process's own resource usage, and ngspice's step and time
+   statistics go to the deck's log.
 
 Logic flow
 ----------
