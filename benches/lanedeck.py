@@ -214,12 +214,13 @@ def deck_epilogue(stop, save, wavefile):
     ]
 
 
-def ngspice(corner, stem, lines):
+def ngspice(corner, stem, lines, cpu=None):
     """Run a deck under KLU; where KLU gives up, again with half the largest time step, and last
     under Sparse 1.3.
 
     KLU is about twice as fast as Sparse 1.3 on the lane, but at ff_cold it stopped on a time step
     too small at one point of a run, where the same deck with a 10 ps largest step runs through.
+    The CPU seconds of each attempt are appended to cpu when it is given.
     """
     deck = corner.workdir / f"{stem}.sp"
     logfile = corner.workdir / f"{stem}.log"
@@ -230,8 +231,11 @@ def ngspice(corner, stem, lines):
     attempts.append(("sparse", text.replace(KLU_OPTION, SPARSE_OPTION)))
     for number, (solver, body) in enumerate(attempts, 1):
         deck.write_text(body)
+        before = thread_cpu_seconds()
         returncode, stdout, stderr = run_counted(["ngspice", "-b", deck.name], corner.workdir,
                                                  corner.workdir / f"{stem}.out")
+        if cpu is not None:
+            cpu.append(thread_cpu_seconds() - before)
         logfile.write_text(stdout + stderr)
         if returncode == 0:
             return stdout
@@ -332,8 +336,8 @@ class Session:
         self.close()
 
 
-def run_ngspice(corner, stem, lines, wavefile, names):
-    ngspice(corner, stem, lines)
+def run_ngspice(corner, stem, lines, wavefile, names, cpu=None):
+    ngspice(corner, stem, lines, cpu)
     return measure.read_wrdata(corner.workdir / wavefile, names)
 
 

@@ -64,3 +64,45 @@ def test_choose_dac_code_needs_a_bracket():
         ring.choose_dac_code({}, 600e6)
     # the end of the code range needs none
     assert ring.choose_dac_code({200: 560e6, 255: 590e6}, 600e6)[0] == 255
+
+
+def counted_answers(answers):
+    """A stand-in for run_counted that gives the answers in turn, each (exit code, stdout,
+    stderr, CPU seconds), and counts the seconds to this thread as run_counted does."""
+    answers = iter(answers)
+    calls = []
+
+    def run(command, cwd, scratch):
+        calls.append((Path(cwd) / command[-1]).read_text())
+        code, out, err, seconds = next(answers)
+        lanedeck._usage.seconds = lanedeck.thread_cpu_seconds() + seconds
+        return code, out, err
+    return run, calls
+
+
+def test_ngspice_counts_every_attempt(tmp_path, monkeypatch):
+    class Place:
+        workdir = tmp_path
+    run, calls = counted_answers([(1, "", "timestep too small\n", 2.0)] * 3)
+    monkeypatch.setattr(lanedeck, "run_counted", run)
+    lines = ["lane", lanedeck.KLU_OPTION, f".tran 2p 1e-9{lanedeck.TRAN_STEP_TEXT}", ".end"]
+    cpu = []
+    with pytest.raises(SystemExit):
+        lanedeck.ngspice(Place(), "deck", lines, cpu)
+    print(f"ngspice: {len(calls)} attempts, {cpu} CPU seconds")
+    assert cpu == pytest.approx([2.0, 2.0, 2.0])
+    assert lanedeck.TRAN_STEP_RETRY_TEXT in calls[1]
+    assert lanedeck.KLU_OPTION not in calls[2]
+    assert (tmp_path / "deck.attempt1.log").is_file()
+
+
+def test_ngspice_returns_the_first_run_through(tmp_path, monkeypatch):
+    class Place:
+        workdir = tmp_path
+    run, _ = counted_answers([(1, "", "stopped\n", 3.0), (0, "result 1\n", "", 4.0)])
+    monkeypatch.setattr(lanedeck, "run_counted", run)
+    cpu = []
+    lines = ["lane", lanedeck.KLU_OPTION, f".tran 2p 1e-9{lanedeck.TRAN_STEP_TEXT}", ".end"]
+    assert lanedeck.ngspice(Place(), "deck", lines, cpu) == "result 1\n"
+    assert cpu == pytest.approx([3.0, 4.0])
+    assert (tmp_path / "deck.log").read_text() == "result 1\n"
