@@ -33,6 +33,7 @@ KEPT = {
         "coarse_lane_q": LANES,
         "fine_left_lane_q": LANES,
         "fine_right_lane_q": LANES,
+        "apply_lane_q": LANES,
         "check_aligned_lane_q": LANES,
     },
 }

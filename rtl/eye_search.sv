@@ -163,9 +163,15 @@ module eye_search (
   logic fine_left_lane_q [17];
   logic fine_right_lane_q [17];
 
+  // Per-lane strobe of the apply word, set from the centre word, so that the state's decode does
+  // not drive the result registers of all 17 lanes
+  logic apply_next;
+  logic apply_lane_q [17];
+
   assign coarse_next     = !start_i && state_q == StCoarse && dwell_q == DwellWords - 4'd2;
   assign fine_left_next  = !start_i && state_q == StFineLeft && dwell_q == DwellWords - 4'd2;
   assign fine_right_next = !start_i && state_q == StFineRight && dwell_q == DwellWords - 4'd2;
+  assign apply_next      = !start_i && state_q == StCentre;
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
@@ -175,6 +181,7 @@ module eye_search (
         coarse_lane_q[lane]     <= 1'b0;
         fine_left_lane_q[lane]  <= 1'b0;
         fine_right_lane_q[lane] <= 1'b0;
+        apply_lane_q[lane]      <= 1'b0;
       end
     end else begin
       for (int lane = 0; lane < 17; lane++) begin
@@ -183,6 +190,7 @@ module eye_search (
         coarse_lane_q[lane]     <= coarse_next;
         fine_left_lane_q[lane]  <= fine_left_next;
         fine_right_lane_q[lane] <= fine_right_next;
+        apply_lane_q[lane]      <= apply_next;
       end
     end
   end
@@ -413,18 +421,21 @@ module eye_search (
           state_q     <= StApply;
         end
 
-        // Apply the centres and report the broken lanes
+        // Apply the centres and report the broken lanes, on each lane's apply strobe below
         StApply: begin
-          for (int lane = 0; lane < 17; lane++) begin
-            broken_o[lane]      <= !any_pass_q[lane] || !any_fail_q[lane] || !centre_ok_q[lane];
-            deskew_code_o[lane] <= centre_ok_q[lane] ? 7'(centre_q[lane]) : 7'd0;
-          end
           done_o  <= 1'b1;
           state_q <= StIdle;
         end
 
         default: state_q <= StIdle;
       endcase
+
+      for (int lane = 0; lane < 17; lane++) begin
+        if (apply_lane_q[lane]) begin
+          broken_o[lane]      <= !any_pass_q[lane] || !any_fail_q[lane] || !centre_ok_q[lane];
+          deskew_code_o[lane] <= centre_ok_q[lane] ? 7'(centre_q[lane]) : 7'd0;
+        end
+      end
 
       if (start_i) begin
         state_q            <= StPhase;
