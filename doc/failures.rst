@@ -488,6 +488,9 @@ Lane transient over its CPU budget
    its standard error, from the ngspice process's own resource usage, and ngspice's step and time
    statistics go to the deck's log.
 
+Planted SPD-lock bug no longer caught
+  With the parameter file made on each route's own clock, the tap loads and the cuts, the logic bench passed all 27 cases with the planted bug that takes a disagreement of the SPD's samplers as lock (tests/faults/logic_spd_lock.patch). The cases that had caught it (fwd_fast, ring_hold_738 and the three clock-path latencies) did so only where the old file's ring table and clock path happened to leave the samplers apart at the end of a count. A case now holds the ring at 738 MHz with 300 ps rms on each sampler's instant, so that they disagree in many words, and the lock test must still go by the count; with the bug applied it fails.
+
 Logic flow
 ----------
 

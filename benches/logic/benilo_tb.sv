@@ -464,12 +464,13 @@ module benilo_tb;
   endtask
 
   // A ring held away from the injection must never count as locked
-  task automatic case_ring_hold(input real hold_hz);
+  task automatic case_ring_hold(input real hold_hz, input real spd_jitter_s = -1.0);
     bit  trained;
     bit  declared = 1'b0;
     real start_ps;
     u_model.ring_hold    = 1'b1;
     u_model.ring_hold_hz = hold_hz;
+    if (spd_jitter_s >= 0.0) u_model.spd_jitter_s = spd_jitter_s;
     reset_both(1'b0);
     start_ps = $realtime;
     while (($realtime - start_ps) / WordPs < 4000.0 && !rx_flags()[FlagAcquire]) begin
@@ -790,6 +791,9 @@ module benilo_tb;
       "clock_absent":                         case_clock_absent();
       "clock_stop":                           case_clock_stop();
       "ring_hold_505", "ring_hold_738":       case_ring_hold(name.substr(10, 12).atoreal() * 1.0e6);
+      // The samplers of a beating SPD disagree in many words when their instants wander by
+      // far more than the dead band; the lock test must still go by the count alone
+      "ring_hold_spd_split":                  case_ring_hold(738.0e6, 300.0e-12);
       "detect_540", "detect_606", "detect_660",
       "detect_194":                           case_detect_free(name.substr(7, 9).atoreal() * 1.0e6);
       "band_edge":                            case_band_edge();
@@ -810,7 +814,7 @@ module benilo_tb;
                          "detect_540", "detect_606", "detect_660", "detect_194", "latency_low",
                          "latency_mid", "latency_high", "word_latency", "band_edge", "spd_track",
                          "spd_step", "clock_gap", "restart_frame", "mode_change", "band_cut",
-                         "sideband_reset", "train", "out_of_range"};
+                         "sideband_reset", "train", "out_of_range", "ring_hold_spd_split"};
 
   initial begin
     string name;

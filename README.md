@@ -89,7 +89,7 @@ figures for one bench at one corner.
 | Reset to trained, lane 3 open and repaired | at most 3,000 clocks | 1733 | 1609 | 1666 | model, `model` |
 | Margin each side at 1e-12 (stretch) | at least 0.15 UI | 0.171 | 0.151 | 0.163 | model estimate, `model` |
 | Forwarded clock at 0.8 x f(0) flagged | flag set | 1 | 1 | 1 | model, `model` |
-| Logic bench failures, cases | 0 failures, at least 5 cases | 0 of 27 | | | model on `model/params_tt.txt`, `logic` |
+| Logic bench failures, cases | 0 failures, at least 5 cases | 0 of 28 | | | model on `model/params_tt.txt`, `logic` |
 | Unknown outputs after reset, both tops | 0 | 0 | | | Icarus, `logic` |
 | Slicer offset, untrimmed, sigma of 30 samples (reported) | sigma at most 20 mV (plan) | 8.20 mV | | | schematic, `slicer` (tt only) |
 | Long route loss at 600 MHz | 6.0 to 6.5 dB | 6.25 | same | same | route model, `route_long` |
@@ -687,7 +687,7 @@ else that CI uses and calls `make test`.
 | model | command, every block | characterises, trains 17 lanes with lane 3 open, prints phase_error_ui, repair_word_clocks, margin_ui, the codes found and out_of_range_flag |
 | lane_long | command, every block | the model bench's training, then the whole transistor lane on its codes: bit_errors, bits_checked, aggressor_edges, eye_width_ui, energy_pj_per_bit, eye_width_error_pct, sampling_offset_ui, clock_phase_step_ps |
 | lane_short | command, every block | the same on the short route: the logic trains on the model of the short route (term_en 0, seg_en 0x03), then the lane runs unterminated with two segments and ref 0.55 V, and prints the same figures |
-| logic | command, no corner | the 27 cases of the self-checking bench on `model/params_tt.txt`, then the Icarus reset test: failures, cases, unknown_outputs |
+| logic | command, no corner | the 28 cases of the self-checking bench on `model/params_tt.txt`, then the Icarus reset test: failures, cases, unknown_outputs |
 | flow | command, no corner | both logic tops through ORFS on sky130hd (Logic implementation): setup_slack_slow_ns, hold_slack_slow_ns, setup_slack_fast_ns, hold_slack_fast_ns, derate_pct, period_ns, drc_violations, antenna_violations, core_area_um2 |
 | ring_top (signoff/ilo_ring.toml) | deck, -40 and 105 C at every corner | fmax_mhz, the extracted ring at DAC code 255, with the DAC, phase mux and tap loads included from their schematics as its fixture |
 
