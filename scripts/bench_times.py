@@ -12,14 +12,15 @@ NGSPICE_CPU = re.compile(r"^Total (?:CPU|analysis) time \(seconds\) = ([0-9.eE+-
 
 
 def run_times(folder):
-    """{(bench, corner): (wall minutes, {figure: value})} for every run folder below folder."""
+    """{(bench, corner): (wall minutes, {figure: value})} for every run folder below folder: a
+    command bench's (command.log) or a deck bench's (run.log)."""
     times = {}
-    for command in sorted(folder.glob("*/*/command.log")):
-        run = command.parent
+    runs = sorted({log.parent for name in ("command.log", "run.log")
+                   for log in folder.glob(f"*/*/{name}")})
+    for run in runs:
         stamps = [p.stat().st_mtime for p in run.rglob("*") if p.is_file()]
-        if not stamps:
-            continue
-        text = command.read_text(errors="replace")
+        command = run / "command.log"
+        text = command.read_text(errors="replace") if command.is_file() else ""
         figures = {name: float(value) for name, value in FIGURE.findall(text)}
         spice = [float(v) for log in run.glob("*.log") for v in NGSPICE_CPU.findall(
             log.read_text(errors="replace"))]
@@ -39,7 +40,7 @@ def main():
         raise SystemExit(f"bench_times: no folder {folder}")
     times = run_times(folder)
     if not times:
-        raise SystemExit(f"bench_times: no run folder with a command.log below {folder}")
+        raise SystemExit(f"bench_times: no run folder with a command.log or run.log below {folder}")
     print("| Bench | Corner | Wall minutes | CPU-minutes printed |")
     print("|---|---|---|---|")
     for (bench, corner), (wall, figures) in sorted(times.items()):

@@ -25,6 +25,12 @@ def test_wall_from_first_and_last_file_and_printed_cpu(tmp_path):
              "lane: start\ncharacterisation_cpu_min = 3.25\nbench_cpu_min = 14.5\n")
     make_run(tmp_path, "model", "ss_hot", 500.0, 500.0 + 90, "characterisation_cpu_min = 3.0\n")
     make_run(tmp_path, "ring", "tt", 0.0, 300.0, "no figures\n")
+    deck = tmp_path / "deskew" / "ss_hot"
+    deck.mkdir(parents=True)
+    (deck / "run.log").write_text("ngspice output\n")
+    (deck / "run.sp").write_text("* deck\n")
+    os.utime(deck / "run.sp", (0.0, 0.0))
+    os.utime(deck / "run.log", (600.0, 600.0))
     spice_log = tmp_path / "ring" / "tt" / "ring.log"
     spice_log.write_text("Total analysis time (seconds) = 120\n")
     os.utime(spice_log, (100.0, 100.0))
@@ -34,6 +40,7 @@ def test_wall_from_first_and_last_file_and_printed_cpu(tmp_path):
                                                  "bench_cpu_min": 14.5})
     assert times[("model", "ss_hot")] == (1.5, {"characterisation_cpu_min": 3.0})
     assert times[("ring", "tt")] == (5.0, {"ngspice_cpu_min": 2.0})
+    assert times[("deskew", "ss_hot")] == (10.0, {})
 
 
 def test_missing_or_empty_folder_fails(tmp_path):
