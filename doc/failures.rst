@@ -521,6 +521,9 @@ Eye-search state decode at the cold corner (attempt 5)
 Antenna passes of detailed routing (flow time)
   benilo_rx's detailed routing is most of the flow's time: in the recorded make flow on commit 4b69b52 it took 47 minutes on four threads (10,150 s of CPU), 23 of them for the route itself and the rest for five antenna passes, each a whole detailed-routing call after new diodes (7, 2, 2, 1 and 0 nets left after them). To spare passes, the global route's antenna repair was run a second time with a 30% ratio margin on the routed database of that run, alone on 8 threads: it repaired 185 more nets with 266 jumpers and 205 diodes, the route itself took 12.7 minutes, and 3 nets were left after the first antenna pass, each pass about 3 minutes. The run was stopped there, so how many passes it saves is not known, and the margin was not adopted: the flow bench keeps the stock antenna repair.
 
+Strobes split, the state's decode and the lane select late at the cold corner (attempts 6 and 7)
+  With the eye search's three strobe copies as unpacked arrays (17 flops each, where synthesis had merged each set into one), the CI run of the change missed setup at ss, 1.60 V, -40 C by 0.312 ns: the state register's decode of the apply word drove the broken flags and deskew codes of all 17 lanes. Those results are now taken on an apply strobe copied into every lane, and the next flow run missed by 0.010 ns on the register port's lane select, whose clamp and compare fed the 17-way status selection. The clamped select is now registered, and the selected lane's status reads one word later after a change of lane_sel.
+
 Flow time against the CI aim (three more attempts)
   In the CI run of commit ccbdbb2, benilo_rx used 188 CPU-minutes (150 of them in detailed routing and its antenna passes) and benilo_tx 11, and the other benches about 200 (their runs' wall times, less the time the lane benches waited for a shared characterisation). On 8 cores that is at least 50 minutes for the spec check however the runs are packed, and with the faults (7.1) and unit tests (1.8) at least 59 minutes for .ci/run, against 74.1 measured in that run and 66.9 in the CI run of commit cd41f9f; the benches other than the flow alone come to at least 25 minutes. Three changes of the flow's settings were tried on benilo_rx, each from the same RTL and constraints, alone or two at a time on four threads each, and none was adopted:
   (1) The stock repair after detailed routing replaced by the same loop with a 20% antenna ratio margin, from the global route of that CI run: it took 167 nets and inserted 326 diodes in the first pass (against 67 nets and 96 diodes), the detailed route after it started from 5,734 violations (2,566), and 18 nets were left (7). Stopped there.

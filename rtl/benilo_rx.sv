@@ -326,17 +326,20 @@ module benilo_rx
   // Status registers, selected lane where it applies
   // The selected lane's words are registered before the read mux, because the 17-way selection
   // and the read mux do not fit one word clock at the cold slow corner; they read one word late.
-  logic [4:0]       lane;
+  // The clamped lane select is registered too, so that the selection starts from its own flops
+  // and not from the register port's compare, and a new select reads one more word late.
+  logic [4:0]       lane_q;
   logic [1:0][15:0] lane_status_q;
-
-  assign lane = (lane_sel > 5'd16) ? 5'd16 : lane_sel;
 
   always_ff @(posedge clk_word_i or negedge rst_n) begin
     if (!rst_n) begin
+      lane_q        <= 5'd0;
       lane_status_q <= '0;
     end else begin
-      lane_status_q[0] <= {2'd0, delay[lane], slip[lane], broken[lane], deskew_code_o[lane]};
-      lane_status_q[1] <= check_count_value[lane];
+      lane_q           <= (lane_sel > 5'd16) ? 5'd16 : lane_sel;
+      lane_status_q[0] <= {2'd0, delay[lane_q], slip[lane_q], broken[lane_q],
+                           deskew_code_o[lane_q]};
+      lane_status_q[1] <= check_count_value[lane_q];
     end
   end
 

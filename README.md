@@ -369,7 +369,7 @@ Each controller has a small synchronous register port: `reg_we_i`, `reg_addr_i[3
 controller's word clock (`clk_word_i` on benilo_rx, `clk_tx_word_i` on benilo_tx). Read data
 is registered: the word of the address present at one rising edge appears after that edge, so
 you hold the address for one clock before you sample the data. On benilo_rx the selected lane's
-words (0x8 and 0x9) pass one more register and follow a change of the lane by one clock more.
+words (0x8 and 0x9) pass two more registers and follow a change of lane_sel two clocks later.
 Addresses that are not listed read as zero. Flags are sticky: any event sets its bit, and you clear
 it by writing a one to it.
 
