@@ -266,7 +266,8 @@ Review of the long-route lane on the schematic
        tt, ss_hot and ff_cold in the characterisation runs). lane_long prints
        sampling_offset_ui, held to 0.08 UI by the project row sampling_offset
        at every corner: -0.021, +0.011 and -0.043 UI at tt, ss_hot and
-       ff_cold in the last CI run. The first training at tt decided 0.086 UI late, because the
+       ff_cold in the last CI run. The first training at tt decided
+       0.086 UI late, because the
        model's clock latency came from a bench-driven lock sweep; the
        characterisation now takes it from the real clock path (noted among
        the design failures).
@@ -586,7 +587,10 @@ waveforms).
        other than lanes times width flops.
      - The flow bench. ORFS synthesis of benilo_rx now keeps 17 flops in
        each strobe set, 85 step and 68 state flops; the old RTL gave 1, 1
-       and 1, which the count rejects. @@FLOW39
+       and 1, which the count rejects. In the CI run of commit c908ce4
+       the flow bench counted 17 flops in each strobe set and in the
+       apply strobe set of attempt 6 (Design failures, Logic flow), and
+       met every flow row. Closed.
    * - 40
      - The first model or lane bench at a corner characterised, and the
        others copied its parameter file from a folder above their own.
@@ -594,7 +598,9 @@ waveforms).
      - Every model and lane bench characterises for itself in its own run
        folder, and only the routes that its figures use.
      - The CI run: each model and lane bench's log names the routes it
-       characterised in its own folder. @@CI40
+       characterised in its own folder. In the CI run of commit c908ce4
+       each of the nine model and lane benches logged its own
+       characterisation. Closed.
    * - 41
      - A characterisation cost 13 to 15 CPU-minutes against the plan's 2,
        and the extracted ring held 251 devices against the schematic's 75.
@@ -603,7 +609,11 @@ waveforms).
        the datasheet), and the ring's parallel fingers merged in the netlist
        that every bench simulates.
      - Characterisation CPU printed by each bench, and CI wall time.
-       @@CI41
+       In the CI run of commit c908ce4 one route's characterisation took
+       5.2 to 7.8 CPU-minutes (3.2 to 5.1 in the less loaded CI run of
+       commit 1342d8c) against 6, and the whole run 43.1 minutes. Open
+       in part: the 6 CPU-minutes are missed at six of nine
+       characterisations when the machine is oversubscribed.
    * - 42
      - The model's locked phase against detuning follows Adler's asin with
        the measured lock range; the transistor points lie about three times
@@ -612,13 +622,14 @@ waveforms).
      - The measured latency against detuning as a table, with the misfit
        printed by the model bench.
      - Open, later work with data-mode tracking (model-locked-phase). The
-       characterisation still prints its Adler misfit (116 ps rms at tt).
+       characterisation still prints its Adler misfit (127 to 140 ps rms).
    * - 43
      - The characterisation's ring decks carried no SPD or dummy on the
        taps, which the ring bench and the lane carry.
      - Minor
      - The lane's tap loads in those decks.
-     - The parameter comparison. @@TAP43
+     - The parameter comparison. The tap loads slow the ring table by
+       about 4% at code 128, as the lane runs it. Closed.
    * - 44
      - The fast session printed slacks but not the period that it timed.
      - Minor
@@ -627,7 +638,7 @@ waveforms).
        (benilo_tx).
      - The flow bench, whose parser has unit tests with a wrong and a
        missing period. A benilo_tx fast session rerun at 10.8 ns fails the
-       check. @@FLOW44
+       check. The CI run of commit c908ce4 read 6.0 and 13.333 ns. Closed.
    * - 45
      - fclk_div takes the raw reset with its release untimed, which the
        constraints did not say.
@@ -659,7 +670,8 @@ last CI run's figures.
      - A target that cannot be met
      - The whole run at most 70 minutes, aim 60; the flow starts first and
        is named as the remaining pool.
-     - The CI run's wall time. @@CI46
+     - The CI run's wall time. The CI run of commit c908ce4 took 43.1
+       minutes on 8 cores (36.8 for commit 1342d8c). Closed.
    * - 47
      - Limits of twice each bench's last wall time would fail a model bench
        that characterises for itself, and ring and deskew have taken 28 and
@@ -668,7 +680,8 @@ last CI run's figures.
      - Limits from the worst wall time under full load, at least three times
        the bench's CPU budget.
      - The limits in the sign-off configuration (model 45, lanes 60, ring
-       and deskew 45, flow 80 minutes). @@CI47
+       and deskew 45, flow 80 minutes). No bench of the CI run of commit
+       c908ce4 came near its limit (lanes at most 27.1 minutes). Closed.
    * - 48
      - One-route parameter files stopped the model: it required every long
        and short parameter, and the clock-side names carried no route.
@@ -680,7 +693,8 @@ last CI run's figures.
      - The model's unit tests (a short-only file trains the short route,
        and a route the file lacks fails), the lane and model benches, and
        the logic bench's mode-change case on the committed two-route file.
-       @@CI48
+       Each lane and model bench of the CI run of commit c908ce4 trained
+       on its own route's file. Closed.
    * - 49
      - A locked-phase table from the lock sweep's absolute latencies would
        move the lane clock by about 50 ps.
@@ -696,4 +710,6 @@ last CI run's figures.
      - A full characterisation of each route on its own clock as the
        baseline, each cut compared with it alone, circuit changes apart, and
        each lock edge bisected.
-     - The parameter comparison in the datasheet. @@CMP50
+     - The parameter comparison in the datasheet (Model and
+       characterisation), with the circuit changes in a table of their
+       own; each lock edge is bisected to 3.5 MHz. Closed.

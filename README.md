@@ -53,30 +53,31 @@ lanes on the model. `signoff/pending` lists every row and part that is not met o
 ### Results
 
 Every figure in this table comes from the whole `signoff run` of both configurations in one run of
-`.ci/run` on a clean clone of commit ccbdbb2, on 21 December 2026 (started 19:19 UTC, alone on 8
-cores, 74.1 minutes), unless its row says otherwise. Extracted means the ring's capacitance extraction from its drawn
+`.ci/run` on a clean clone of commit c908ce4, on 22 December 2026 (started 17:14 UTC, alone on 8
+cores, 43.1 minutes), unless its row says otherwise. Extracted means the ring's capacitance extraction from its drawn
 layout, with the DAC, phase mux and tap loads as schematics. Schematic means ngspice on the
 transistor schematics, with junction areas and estimated wire loads; every lane and model row
-runs the other blocks as schematics and the ring as its extraction (signoff labels such mixed
+runs the other blocks as schematics and the ring as its extraction with the parallel fingers
+merged (signoff labels such mixed
 runs "schematic"). Model means the real-number model under Verilator, on parameters that the
-same bench characterised at that corner from those transistor runs. `signoff sim` prints the same
+same bench characterised at that corner, for its own route, from those transistor runs. `signoff sim` prints the same
 figures for one bench at one corner.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source, run |
 |---|---|---|---|---|---|
 | PRBS7 errors, long route, both neighbours, logic's codes | 0 (tt alone, and every corner) | 0 | 0 | 0 | schematic, extracted ring, `lane_long` |
-| Bits compared after lock, long route | at least 127 | 137 | 137 | 137 | schematic, extracted ring, `lane_long` |
-| Neighbour edges in the compared window, long route | at least 100 | 141 | 141 | 141 | schematic, extracted ring, `lane_long` |
+| Bits compared after lock, long route | at least 127 | 131 | 131 | 131 | schematic, extracted ring, `lane_long` |
+| Neighbour edges in the compared window, long route | at least 100 | 131 | 131 | 131 | schematic, extracted ring, `lane_long` |
 | Eye width at the slicer input, opening over 120 mV, long route | at least 0.55 UI, at ss_hot | 0.641 | 0.641 | 0.641 | schematic, extracted ring, `lane_long` |
-| Energy, lane supply plus the clock path's over 16, long route | at most 40 pJ/bit, at tt | 13.9 | 11.3 | 17.0 | schematic, extracted ring, `lane_long` |
+| Energy, lane supply plus the clock path's over 16, long route | at most 40 pJ/bit, at tt | 13.8 | 11.3 | 16.8 | schematic, extracted ring, `lane_long` |
 | Model eye width against the transistors', same bits | at most 20% | 2.4 | 0.0 | 9.8 | model and schematic, extracted ring, `lane_long` |
-| Decision instant against the transistor eye centre, long route (project row) | within +/-0.08 UI | -0.021 | +0.011 | -0.043 | schematic, extracted ring, `lane_long` |
+| Decision instant against the transistor eye centre, long route (project row) | within +/-0.08 UI | -0.021 | -0.003 | -0.036 | schematic, extracted ring, `lane_long` |
 | PRBS7 errors, short route, unterminated, logic's codes | 0 at every corner | 0 | 0 | 0 | schematic, extracted ring, `lane_short` |
-| Bits compared after lock, short route | at least 127 | 137 | 137 | 137 | schematic, extracted ring, `lane_short` |
-| Energy in short mode (stretch) | at most 8 pJ/bit, at tt | 4.12 | 3.73 | 4.49 | schematic, extracted ring, `lane_short` |
+| Bits compared after lock, short route | at least 127 | 131 | 131 | 131 | schematic, extracted ring, `lane_short` |
+| Energy in short mode (stretch) | at most 8 pJ/bit, at tt | 4.22 | 3.71 | 4.61 | schematic, extracted ring, `lane_short` |
 | Eye width at 120 mV, short route | printed | 0.844 | 0.797 | 0.875 | schematic, extracted ring, `lane_short` |
 | Model eye width against the transistors', short route | printed | 1.9 | 3.9 | 1.8 | model and schematic, extracted ring, `lane_short` |
-| Ring at DAC code 0 | at most 540 MHz | 329.1 | 268.5 | 413.9 | extracted, `ring` |
+| Ring at DAC code 0 | at most 540 MHz | 329.1 | 268.5 | 413.8 | extracted, `ring` |
 | Ring at DAC code 255 | at least 660 MHz | 934.0 | 718.6 | 1208.7 | extracted, `ring` |
 | Ring at DAC code 255, -40 C and 105 C (ring's own configuration) | at least 660 MHz | 956.9, 905.6 | 738.7, 719.1 | 1211.6, 1126.5 | extracted, `ring_top` |
 | Largest DAC step in 540 to 660 MHz | at most 1.0% | 0.64 | 0.34 | 0.81 | extracted, `ring` |
@@ -85,9 +86,9 @@ figures for one bench at one corner.
 | Deskew range | at least 260 ps | 1475 | 1873 | 1189 | schematic, `deskew` |
 | SPD dead band (project row) | 35 to 50 ps | 41.0 | 39.2 | 41.2 | schematic, `spd` |
 | SPD dead band at -40 C (project row) | 35 to 50 ps | 44.0 | 48.3 | 41.2 | schematic, `spd` at -40 C |
-| Sampling phase after training, worst of 16 lanes, long route | at most 0.08 UI | 0.046 | 0.056 | 0.056 | model, `model` |
-| Reset to trained, lane 3 open and repaired | at most 3,000 clocks | 1733 | 1609 | 1666 | model, `model` |
-| Margin each side at 1e-12 (stretch) | at least 0.15 UI | 0.171 | 0.151 | 0.163 | model estimate, `model` |
+| Sampling phase after training, worst of 16 lanes, long route | at most 0.08 UI | 0.050 | 0.049 | 0.053 | model, `model` |
+| Reset to trained, lane 3 open and repaired | at most 3,000 clocks | 1740 | 1715 | 1681 | model, `model` |
+| Margin each side at 1e-12 (stretch) | at least 0.15 UI | 0.168 | 0.158 | 0.166 | model estimate, `model` |
 | Forwarded clock at 0.8 x f(0) flagged | flag set | 1 | 1 | 1 | model, `model` |
 | Logic bench failures, cases | 0 failures, at least 5 cases | 0 of 28 | | | model on `model/params_tt.txt`, `logic` |
 | Unknown outputs after reset, both tops | 0 | 0 | | | Icarus, `logic` |
@@ -97,19 +98,17 @@ figures for one bench at one corner.
 | Short route loss at 600 MHz | 1.2 to 1.4 dB | 1.30 | same | same | route model, `route_short` |
 | Short route FEXT, each neighbour | -30 to -29 dB | -29.51 | same | same | route model, `route_short` |
 | Drawn area of the ring (reported) | none | 1258 um2 | | | layout, LVS of both configurations |
-| Logic flow: setup slack, worse of ss, 1.60 V at 100 C and -40 C, 10.8 ns, 5% derate | at least 0 ns | +0.237 | | | both tops, ORFS sky130hd, extracted routing, `flow` |
-| Logic flow: hold slack at those corners | at least 0 ns | +0.115 | | | both tops, extracted routing, `flow` |
-| Logic flow: setup slack at ff, 1.95 V, -40 C, 6.0 ns | at least 0 ns | +1.287 | | | both tops, extracted routing, `flow` |
-| Logic flow: hold slack at ff, 1.95 V, -40 C | at least 0 ns | +0.101 | | | both tops, extracted routing, `flow` |
+| Logic flow: setup slack, worse of ss, 1.60 V at 100 C and -40 C, 10.8 ns, 5% derate | at least 0 ns | +0.009 | | | both tops, ORFS sky130hd, extracted routing, `flow` |
+| Logic flow: hold slack at those corners | at least 0 ns | +0.154 | | | both tops, extracted routing, `flow` |
+| Logic flow: setup slack at ff, 1.95 V, -40 C, 6.0 ns | at least 0 ns | +1.284 | | | both tops, extracted routing, `flow` |
+| Logic flow: hold slack at ff, 1.95 V, -40 C | at least 0 ns | +0.113 | | | both tops, extracted routing, `flow` |
 | Logic flow: derate, longest word-clock period | at least 5%, at most 13.333 ns | 5%, 13.333 ns | | | both tops, extracted routing, `flow` |
 | Logic flow: DRC and antenna violations after routing | 0 | 0, 0 | | | both tops, extracted routing, `flow` |
-| Cell area of the logic after routing (reported) | none | 309,259 um2 | | | benilo_rx 271,354 and benilo_tx 37,905 um2, extracted routing, `flow` |
+| Cell area of the logic after routing (reported) | none | 309,719 um2 | | | benilo_rx 271,814 and benilo_tx 37,905 um2, extracted routing, `flow` |
 
-The lane rows come from a transient of 164 bits (about 137 ns) after the operating point, of
-which 137 bits were compared after 24 settling bits; no error rate is claimed from it. The lane
-bench now runs 154 bits (about 128 ns), compares 131 after 20 settling bits and runs the lane at a
-relative tolerance of 2e-3, which no CI run has judged yet (Design failures, Lane transient over
-its CPU budget). The eye
+The lane rows come from a transient of 154 bits (about 128 ns) after the operating point, run at a
+relative tolerance of 2e-3, of which 131 bits were compared after 20 settling bits; no error rate
+is claimed from it. The eye
 width counts every bit of the victim's waveform at rxin. The model's eye is taken over the same
 bits and neighbour streams, so the agreement row compares like with like. Figures outside the
 limit's corner (eye width at tt and ff_cold, energy at ss_hot and ff_cold) are printed for
@@ -299,6 +298,21 @@ on three threads. Its parameters moved from the uncut ones by no more than the b
 had shown. Both sides of the lock sweep together are now the largest cost at every corner (71 to
 124 s), followed by the clock path (19 to 30 s).
 
+Three changes of the circuit or of a measurement, not cuts, were compared apart, each on the ring
+table's runs at codes 0, 128 and 255 outside the sign-off (schematic blocks, the drawn ring's
+extraction):
+
+| Change | Compared with | Effect |
+|---|---|---|
+| The lane's tap loads (the SPD and seven dummies) on the ring decks of the characterisation | the same decks without them, Magic's netlist, periods 10 to 20 | the ring 4.0% slower at code 128 at tt (731.2 against 761.5 MHz) and 3.9% at ss_hot (583.8 against 607.3 MHz), as the lane runs it |
+| The ring's merged extraction (75 devices, 279.2 fF of wiring, `make ring-merged`) in every bench that holds the ring | Magic's netlist (251 devices, the same capacitance) | the ring bench's f(0), f(128), f(255) and largest step equal to 0.001 MHz at tt and ss_hot, at about half the CPU (38 against 73 s at tt, 75 against 144 s at ss_hot) |
+| The ring table timed over four periods after seven rising edges, in place of two after one | four periods after fifteen edges | the old timing up to 0.9% off (686.7 against 692.9 MHz at code 255 at ss_hot), the new one within 0.03% at every corner |
+
+With all of these, a characterisation of one route cost 3.2 to 5.1 CPU-minutes in the CI run of
+commit 1342d8c (every bench at once, two runs side by side) and 5.2 to 7.8 in the more loaded CI
+run of commit c908ce4, against the 6 that the plan allows; the lane transient cost 4.9 to 7.7 and
+7.1 to 11.0 CPU-minutes against 10 (Benches).
+
 ### Logic implementation
 
 Both controllers go through the kit's stock OpenROAD flow (ORFS, sky130hd) by one short script,
@@ -324,39 +338,40 @@ is built. The script's slow figures are the worse of the slow and cold corners.
 
 Some registers of benilo_rx are copied into every lane to split a 17-lane fanout, and
 `flow/keep.tcl` keeps the copies apart in synthesis. They are the eye search's step (5 bits),
-state (4 bits) and three strobes of its last words, and the checkers' source select. The one-bit
+state (4 bits), three strobes of its last words and the strobe of its apply word, and the
+checkers' source select. The one-bit
 sets are unpacked arrays, because the keep attribute holds a cell but not its width, and
 synthesis merged a packed vector of 17 equal bits into one flop. After synthesis the script counts
 the flops of every set in the netlist and stops the flow when a set does not hold one flop for
-each lane and bit (85, 68, and 17 for each of the four one-bit sets). The fast session writes the
+each lane and bit (85, 68, and 17 for each of the five one-bit sets). The fast session writes the
 period of every clock that it timed, and the script fails when clk_word is not at 6.0 ns or
 clk_tx_word not at 13.333 ns.
 
-The figures under Results come from the `flow` bench of the CI run of commit ccbdbb2 (Results),
-which ran both tops at once, benilo_rx on eight threads (40.8 minutes, 23.6 of them in detailed
-routing and its five antenna passes) and benilo_tx on two (8.4 minutes). Both tops are extracted
-after detailed routing (OpenRCX) and timed on that extraction:
+The figures under Results come from the `flow` bench of the CI run of commit c908ce4 (Results),
+which ran both tops at once, benilo_rx on eight threads (36.4 minutes, beside every other bench)
+and benilo_tx on two. Both tops are extracted after detailed routing (OpenRCX) and timed on that
+extraction:
 
 | Top | Setup, ss 100 C / -40 C (ns) | Hold, ss 100 C / -40 C (ns) | Setup, hold at ff (ns) | DRC, antenna | Cells' area (um2), utilisation |
 |---|---|---|---|---|---|
-| benilo_rx, clk_word 10.8 ns (6.0 ns at ff) | +0.369 / +0.237 | +0.219 / +0.115 | +1.287, +0.101 | 0, 0 | 271,354, 49% of a 752.5 um die |
+| benilo_rx, clk_word 10.8 ns (6.0 ns at ff) | +0.327 / +0.009 | +0.221 / +0.154 | +1.284, +0.113 | 0, 0 | 271,814, 48% of a 756.1 um die |
 | benilo_tx, clk_tx_word 13.333 ns | +4.578 / +3.340 | +0.297 / +0.179 | +7.740, +0.127 | 0, 0 | 37,905, 42% of a 305.8 um die |
 
-benilo_rx's worst setup path at ss, 1.60 V, -40 C runs from the register port's control word into
-a lane-status register (+0.237 ns), and its worst hold check is the reset's removal at a ring-tune
-register (+0.115 ns); the clk_fwd divider's toggle flop meets 1.667 ns with +0.266 ns there. Six
-attempts led to this close (Design failures, Logic flow). Every figure of this table equals that
-of the recorded `make flow` run on commit 4b69b52, whose RTL and flow settings are the same and
-whose benilo_rx ran on four threads; the detailed router's violation counts that were compared
-(its first three passes, and the nets left after each of the five antenna passes: 7, 2, 2, 1, 0)
-are the same in both runs.
+benilo_rx's worst setup path at ss, 1.60 V, -40 C runs from the eye search's registered reference
+width into a lane's centre (+0.009 ns), and its worst hold check is the reset's removal at the
+fclk synchroniser (+0.154 ns); the clk_fwd divider's toggle flop meets 1.667 ns with +0.225 ns
+there. Eight attempts led to this close (Design failures, Logic flow): with the eye search's
+strobe copies kept as 17 flops each, the apply word's results and the status lane select needed a
+register of their own. The cold corner's setup margin is thin, and a change of benilo_rx can lose
+it.
 
 ![Routed benilo_rx](doc/routed_benilo_rx.png)
 
 ![Routed benilo_tx](doc/routed_benilo_tx.png)
 
 The pictures are drawn from the GDS of the recorded `make flow` run on commit 4b69b52 by
-`scripts/plot_routed.py` with the klayout module.
+`scripts/plot_routed.py` with the klayout module, before the strobe copies were split; they were
+not drawn again.
 
 The package routes in `package/` are models of the package, not IP: coupled RLGC ladders of
 0.5 mm sections (victim between two neighbours, and a clock pair) with a skin branch and a
@@ -631,7 +646,8 @@ the decision stays on the eye centre, and the eye loses about the 83 ps of the e
 `signoff run --release` was run on both configurations from a clean clone of commit ccbdbb2 with
 an empty HOME (started 20:33 UTC on 21 December 2026, beside `make lane` for its first 26
 minutes, 81.3 minutes in all). Neither a pending item of the sign-off nor an error may stand at a
-release.
+release. It was not run again on commit c908ce4, whose CI run ended both configurations with
+SIGNOFF PASS.
 
 | Configuration | Verdict | What failed |
 |---|---|---|
@@ -684,9 +700,9 @@ else that CI uses and calls `make test`.
 | deskew | deck | step_min_ps, step_max_ps, range_ps over all 128 codes |
 | spd | deck | early_ps, late_ps and dead_band_ps, by a tap step swept in time against the SPD clock |
 | slicer | deck, 30 mismatch samples at tt | offset_mv of one sample, by bisection of the input against ref |
-| model | command, every block | characterises, trains 17 lanes with lane 3 open, prints phase_error_ui, repair_word_clocks, margin_ui, the codes found and out_of_range_flag |
-| lane_long | command, every block | the model bench's training, then the whole transistor lane on its codes: bit_errors, bits_checked, aggressor_edges, eye_width_ui, energy_pj_per_bit, eye_width_error_pct, sampling_offset_ui, clock_phase_step_ps |
-| lane_short | command, every block | the same on the short route: the logic trains on the model of the short route (term_en 0, seg_en 0x03), then the lane runs unterminated with two segments and ref 0.55 V, and prints the same figures |
+| model | command, every block | characterises the long route in its own folder, trains 17 lanes with lane 3 open, prints phase_error_ui, repair_word_clocks, margin_ui, the codes found, out_of_range_flag, characterisation_cpu_min and bench_cpu_min |
+| lane_long | command, every block | its own characterisation of the long route and the model bench's training, then the whole transistor lane on its codes: bit_errors, bits_checked, aggressor_edges, eye_width_ui, energy_pj_per_bit, eye_width_error_pct, sampling_offset_ui, clock_phase_step_ps, and the CPU-minutes of the characterisation, the lane transient and the bench |
+| lane_short | command, every block | the same on the short route, characterised on its own clock: the logic trains on the model of the short route alone (term_en 0, seg_en 0x03), then the lane runs unterminated with two segments and ref 0.55 V, and prints the same figures |
 | logic | command, no corner | the 28 cases of the self-checking bench on `model/params_tt.txt`, then the Icarus reset test: failures, cases, unknown_outputs |
 | flow | command, no corner | both logic tops through ORFS on sky130hd (Logic implementation): setup_slack_slow_ns, hold_slack_slow_ns, setup_slack_fast_ns, hold_slack_fast_ns, derate_pct, period_ns, drc_violations, antenna_violations, core_area_um2 |
 | ring_top (signoff/ilo_ring.toml) | deck, -40 and 105 C at every corner | fmax_mhz, the extracted ring at DAC code 255, with the DAC, phase mux and tap loads included from their schematics as its fixture |
@@ -708,51 +724,50 @@ both simulate the ring's extraction, which they take from `signoff extract`. For
 behavioural stand-ins from `benches/standin/` for the named cells and prints how many it used as
 `behavioural_blocks`; sign-off runs set none.
 
-Wall time of each bench in the whole sign-off run under Results (alone on 8 cores, every bench,
-corner and mismatch sample in parallel), from the first and last files of its run folder, in
-minutes. The whole of `.ci/run` took 74.1 minutes, against an aim of 30: the unit tests took 1.8,
-the spec check of signoff/benilo.toml 64.4, its faults 7.1 and signoff/ilo_ring.toml under 1
-(DRC, LVS, extraction, its six ring_top runs and its layout fault).
+Wall time of each bench in the CI run of commit c908ce4 under Results (`.ci/run` on a clean clone
+with an empty HOME, alone on 8 cores, every bench, corner and mismatch sample at once), from the
+first and last files of its run folder, in minutes, and the CPU-minutes that the model and lane
+benches print: the whole bench (`bench_cpu_min`), its characterisation of its own route
+(`characterisation_cpu_min`, the sum of its ngspice runs) and the lane transient (`lane_cpu_min`).
+`scripts/bench_times.py` reads them from a run folder. The whole of `.ci/run` took 43.1 minutes
+and 295 CPU-minutes: the unit tests about 2, the spec check of signoff/benilo.toml 36.4, its
+faults 4.5 and signoff/ilo_ring.toml under 1.
 
 | Bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | route_long, route_short | under 0.1 | under 0.1 | under 0.1 |
-| ring | 8.8 | 12.5 | 3.3 |
-| deskew | 10.0 | 12.5 | 9.0 |
-| spd, and at -40 C | 3.0, 2.8 | 3.0, 2.4 | 2.7, 2.4 |
+| ring | 3.9 | 6.4 | 1.7 |
+| deskew | 7.6 | 13.9 | 11.7 |
+| spd, and at -40 C | 3.6, 3.0 | 3.4, 2.1 | 2.9, 1.8 |
 | slicer, each of 30 samples | 0.1 | | |
-| model | 0.9 | 0.9 | 0.9 |
-| lane_long, whole | 23.0 | 22.1 | 27.6 |
-| lane_short, whole | 22.3 | 20.8 | 26.9 |
-| characterisation of the corner, in the first lane bench to ask | 6.8 | 8.1 | 7.5 |
-| logic (no corner) | 1.5 | | |
-| flow (no corner): benilo_rx, benilo_tx | 40.8, 8.4 | | |
+| model: wall; CPU of the bench, of its characterisation | 6.3; 6.5, 5.6 | 6.0; 6.0, 5.2 | 7.3; 7.8, 6.8 |
+| lane_long: wall; CPU of the bench, of its characterisation, of the lane transient | 22.6; 17.7, 6.6, 9.7 | 21.1; 16.6, 6.1, 9.1 | 27.1; 20.2, 7.8, 11.0 |
+| lane_short: the same | 19.6; 15.9, 6.0, 8.5 | 17.5; 14.2, 5.8, 7.1 | 24.2; 18.5, 7.0, 10.1 |
+| logic (no corner) | 1.7 | | |
+| flow (no corner): both tops, benilo_rx alone | 36.4, 36.4 | | |
 
-The characterisation runs once a corner in a sign-off run: the first of the model and lane benches
-to ask for it characterises under a lock, and the others, which hold the same cells at the same
-corner with the same scripts, wait and copy its parameter file (`benches/characterise.py`); a
-bench outside a sign-off run characterises on its own. Each bench's log says which it did, and
-`characterisation_s` is the time until its parameters were there. This run's lane and model benches
-printed the same figures and codes as the CI run of commit 4b69b52, in which each of the nine
-characterised for itself (14 to 16 minutes each, every bench at once).
+Every bench characterises for itself: nine characterisations a run, each of one route, two ngspice
+runs side by side. Against the plan's 6 CPU-minutes for a characterisation and 10 for a lane
+transient, this run measured 5.2 to 7.8 and 7.1 to 11.0. The CI run of commit 1342d8c, whose
+benches differ from these only by the logic bench's new case and two registers of benilo_rx,
+measured 3.2 to 5.1 and 4.9 to 7.7 on the same machine, in 36.8 minutes and 242 CPU-minutes for
+the whole of `.ci/run`; its ngspice runs took about a quarter more CPU in the later run for the
+same decks, because more of them ran beside the flow's eight threads. The characterisation is
+therefore within its budget when the machine is not oversubscribed and up to 30% over it when it
+is, and the lane transient at ff_cold is at its limit. Bench limits follow the worst wall time
+under this load and at least three times each bench's CPU: 45 minutes for the model, ring and
+deskew benches, 60 for each lane and 80 for the flow.
 
-Every bench but the flow had ended 29.9 minutes into the spec check. The sign-off starts runs in
-the order of the rows that need them, and the flow's rows come after the logic bench's, so the
-flow started at 23.6 minutes and its 40.8 minutes alone set the end of the run; the faults
-follow it. CI therefore misses its aim of 30 minutes by more than half: the flow alone, with
-benilo_rx's detailed routing and antenna passes at 23.6 minutes on eight threads, is longer than
-the aim. In that run benilo_rx used 188 CPU-minutes and benilo_tx 11, and the other benches about
-200, so the spec check needs at least 50 minutes on 8 cores however its runs are packed, and
-.ci/run at least 59 with the faults and unit tests; the CI run of commit cd41f9f took 66.9
-minutes. Three changes of benilo_rx's flow settings were tried and not adopted (Design failures,
-Flow time against the CI aim): an antenna ratio margin after detailed routing and 50% utilisation
-made its routing dearer, and 32% utilisation saved about a third of its CPU at the cost of a die
-25% larger. Reaching the aim would take a much smaller benilo_rx and cheaper lane transients.
-The ring deck at ss_hot took 27.7 minutes in an earlier run and passed the 30-minute limit of a deck in the release check of commit 93c8377, so the ring
-bench's limit is 45 minutes, as the deskew bench's. The ring runs inside the characterisation last twice the
-period of the code before them, so that the run at code 0 holds four edges at ss, 1.71 V,
--40 C. ngspice runs each lane deck under KLU and, where it stops on a time step too small, once
-more with a 10 ps largest step and last under Sparse 1.3. No deck of that run needed a second attempt.
+The flow starts first, since its rows come first. In this run benilo_rx took 36.4 minutes on
+eight threads and ended the spec check; the other benches had ended 31.7 minutes into it. A
+benilo_rx of half its 24,435 cells would roughly halve its detailed routing and antenna passes,
+which are most of its time (Design failures, Flow time against the CI aim), and would bring the
+spec check near the 32 minutes of the other benches, which the sign-off starts in its own order
+(the deskew and spd benches started 18 to 30 minutes in). The deskew_short_units fault reruns the model bench at three corners, each
+characterising the long route for itself; the three faults together took 4.5 minutes after the
+spec check. ngspice runs each lane deck under KLU at a relative tolerance of 2e-3 and, where it
+stops on a time step too small, once more with a 10 ps largest step and last under Sparse 1.3,
+each attempt with its own CPU in the bench's log. No deck of that run needed a second attempt.
 
 ### Documents
 
