@@ -488,18 +488,21 @@ ran on, from the sign-off run under Results:
 
 | | Long, tt | Long, ss_hot | Long, ff_cold | Short, tt | Short, ss_hot | Short, ff_cold |
 |---|---|---|---|---|---|---|
-| DAC code | 72 | 143 | 44 | 72 | 142 | 44 |
-| Phase | 3 | 3 | 1 | 2 | 2 | 1 |
-| Lane 8 deskew code | 38 | 36 | 62 | 42 | 42 | 44 |
-| SPD deskew code | 58 | 3 | 27 | 58 | 3 | 27 |
+| DAC code | 81 | 168 | 50 | 81 | 168 | 50 |
+| Phase | 3 | 3 | 2 | 3 | 0 | 2 |
+| Lane 8 deskew code | 43 | 40 | 45 | 47 | 27 | 51 |
+| SPD deskew code | 55 | 57 | 25 | 54 | 57 | 25 |
 | ref (mV), from the characterisation | 380 | 369 | 394 | 550 | 550 | 550 |
-| Lane supply, clock path supply (pJ/bit) | 12.1, 29.3 | 9.8, 24.2 | 14.8, 34.8 | 3.25, 13.9 | 2.98, 11.9 | 3.53, 15.3 |
-| Decision against the centre of the 120 mV eye (UI) | -0.021 | +0.011 | -0.043 | -0.247 | -0.174 | -0.275 |
-| Characterisation inside the lane bench (s) | 827 | 964 | 904 | 823 | 977 | 904 |
+| Lane supply, clock path supply (pJ/bit) | 12.0, 29.4 | 9.75, 24.6 | 14.6, 34.8 | 3.35, 14.0 | 2.94, 12.4 | 3.65, 15.3 |
+| Decision against the centre of the 120 mV eye (UI) | -0.021 | -0.003 | -0.036 | +0.009 | +0.060 | +0.001 |
+| Characterisation of the bench's own route, until its parameters were there (s) | 489 | 449 | 564 | 431 | 422 | 508 |
 
 The clock path's energy is shared by 16 lanes in the energy rows. On the short route the
-reference sits at 0.55 V in a swing of the full supply, so the error-free window at ref lies
-before the centre of the 120 mV eye, and no row judges that offset there.
+reference sits at 0.55 V in a swing of the full supply, so the error-free window at ref need not
+lie at the centre of the 120 mV eye, and no row judges that offset there; with the short route
+characterised on its own clock the trained decision now lies within 0.06 UI of that centre at
+every corner, where it lay 0.17 to 0.28 UI before it when the short route took the long route's
+clock.
 
 ### Plots
 
@@ -515,11 +518,12 @@ before the centre of the 120 mV eye, and no row judges that offset there.
 
 ![Bathtub at ss_hot, model](doc/bathtub_ss_hot.png)
 
-The long-route eye at tt and the training trace are from the main job (`make lane`, tt,
-schematic blocks with the extracted ring, on the model's codes), drawn by `scripts/plot_eye.py`
-and `scripts/plot_trace.py`. The other three eyes are from `signoff sim` runs of lane_short at tt
-and ss_hot and lane_long at ss_hot on commit ee42225, whose circuits and benches are those of the
-sign-off run (same figures). The bathtub is an estimate by `model/budget.py` from the ss_hot
+The long-route eye at tt and the training trace are from the main job (`make lane` on commit
+c908ce4, tt, schematic blocks with the extracted ring, on the model's codes), drawn by
+`scripts/plot_eye.py` and `scripts/plot_trace.py`. The other three eyes are from `signoff sim`
+runs of lane_short at tt and ss_hot and lane_long at ss_hot on commit ee42225, before each route
+was characterised on its own clock and the lane transient was shortened; they were not drawn
+again. The bathtub, also from commit ee42225, is an estimate by `model/budget.py` from the ss_hot
 parameters and trained sampling point of the model bench, with 6 ps rms of random jitter and
 25 ps of supply drift assumed.
 
@@ -672,19 +676,19 @@ stand in `signoff/pending` the verdict is `SIGNOFF OPEN`, which is not a sign-of
 ### Quick start
 
 Train the logic on the model at the typical corner, run the long-route lane on the codes it
-found, and draw the eye and the training trace (about 20 minutes on 8 cores):
+found, and draw the eye and the training trace (about 10 minutes on 8 cores):
 
     make lane
 
 The job prints the lane's figures and the rows that are still open. It fails only on a failed
-simulation or a bit error, not on an open row. Both commands were run in a fresh clone with an
-empty HOME on 21 December 2026 on commit ccbdbb2: `make test` (through `.ci/run`) passed in
-74.1 minutes alone on 8 cores with the verdicts under Results, and `make lane` finished with exit
-0 in 26.1 minutes beside the release check above, printed the same tt figures as the sign-off
-run and drew both plots, byte for byte the ones in `doc/`.
+simulation or a bit error, not on an open row. Both commands were run in fresh clones with an
+empty HOME on 22 December 2026 on commit c908ce4: `make test` (through `.ci/run`) passed in
+43.1 minutes alone on 8 cores with the verdicts under Results, and `make lane`, run after it,
+finished with exit 0 in 8.4 minutes, printed the same tt figures as the sign-off run and drew
+both plots, which are the ones in `doc/`.
 
-Run the project's tests and the whole sign-off of both configurations (about 75
-minutes on 8 cores, the last 35 of them the logic flow alone):
+Run the project's tests and the whole sign-off of both configurations (about 45
+minutes on 8 cores, most of them beside the logic flow):
 
     make test
 
