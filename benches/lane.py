@@ -52,7 +52,6 @@ def run_lane(corner, mode, codes, decision, duty=0.5):
     wave = run_ngspice(corner, stem, lines, f"{stem}.txt", save, cpu)
     log(f"lane: {len(cpu)} ngspice attempt{'s' if len(cpu) > 1 else ''}, "
         + ", ".join(f"{seconds / 60:.2f}" for seconds in cpu) + " CPU-minutes")
-    log(f"lane_transient_cpu_min = {sum(cpu) / 60:.2f}")
     time = wave["time"]
     vdd = corner.vdd
     t_first = T0 + PERIOD

@@ -254,6 +254,11 @@ def thread_cpu_seconds():
     return getattr(_usage, "seconds", 0.0)
 
 
+def count_usage(usage):
+    """Add a reaped child's own CPU seconds to this thread's count."""
+    _usage.seconds = thread_cpu_seconds() + usage.ru_utime + usage.ru_stime
+
+
 def run_counted(command, cwd, scratch):
     """Run a command to its end and return its exit code, stdout and stderr, adding its own CPU
     time to this thread's count.
@@ -271,7 +276,7 @@ def run_counted(command, cwd, scratch):
             process.wait()
             raise
         process.returncode = os.waitstatus_to_exitcode(status)
-    _usage.seconds = thread_cpu_seconds() + usage.ru_utime + usage.ru_stime
+    count_usage(usage)
     texts = out.read_text(errors="replace"), err.read_text(errors="replace")
     out.unlink()
     err.unlink()
@@ -327,7 +332,7 @@ class Session:
         _, status, usage = os.wait4(self.process.pid, 0)
         self.process.returncode = os.waitstatus_to_exitcode(status)
         self.logfile.close()
-        _usage.seconds = thread_cpu_seconds() + usage.ru_utime + usage.ru_stime
+        count_usage(usage)
 
     def __enter__(self):
         return self

@@ -484,8 +484,8 @@ Lane transient over its CPU budget
    own (long route, 14,960 time points, 451 of them rejected), on top of the attempt that gave up,
    so a lane that needs it stays over the budget. The whole lane_long bench at tt, characterising
    for itself, printed the same figures with the model's eye 2.4% from the transistors' and 7.0
-   CPU-minutes for the transient. The bench logs the transient's CPU as lane_transient_cpu_min on
-   its standard error, from the ngspice process's own resource usage, and ngspice's step and time
+   CPU-minutes for the transient. The bench prints the transient's CPU as lane_cpu_min and logs
+   each attempt's, from the ngspice process's own resource usage, and ngspice's step and time
    statistics go to the deck's log.
 
 Planted SPD-lock bug no longer caught
