@@ -54,15 +54,15 @@ params: deps
 
 # Recorded runs outside the sign-off
 crossed:
-	$(PYTHON) benches/crossed.py
+	$(PYTHON) sweeps/crossed.py
 
 drift:
-	$(PYTHON) benches/drift.py
+	$(PYTHON) sweeps/drift.py
 
 # Slicer common-mode sweep at ss, 1.71 V, -40 C, then the short-route lane there; the lane runs
 # even when a sweep point fails, and both results count
 slicer-cm:
-	python3 benches/slicer_cm.py; sweep=$$?; python3 benches/lane_at.py short --corner ss_cold --workdir build/slicer_cm/lane && exit $$sweep
+	python3 sweeps/slicer_cm.py; sweep=$$?; python3 sweeps/lane_at.py short --corner ss_cold --workdir build/slicer_cm/lane && exit $$sweep
 
 # Error-free window of both slicer clocks about the trained point at ss_hot, on both routes: each
 # route's lane bench, its pad and clock waveforms replayed into the slicers with the clocks moved,
@@ -70,11 +70,11 @@ slicer-cm:
 # measured on lane runs made before).
 # MARGIN_ARGS="--long FOLDER --short FOLDER" reads lane runs at ss_hot made before
 margin: deps
-	$(PYTHON) benches/margin.py $(MARGIN_ARGS)
+	$(PYTHON) sweeps/margin.py $(MARGIN_ARGS)
 
 # Long-route lane at tt with the TX serialiser clock at 45/55 and 55/45 duty cycle
 tx-duty:
-	python3 benches/lane_at.py long --corner tt --tx-duty 0.45,0.55 --workdir build/tx_duty
+	python3 sweeps/lane_at.py long --corner tt --tx-duty 0.45,0.55 --workdir build/tx_duty
 
 # Both logic tops through ORFS on sky130hd, as the sign-off's flow bench does, then pictures of
 # the routed tops (benilo_rx took 40.8 minutes on eight threads in CI)

@@ -12,7 +12,7 @@ import training  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 # Slicer clock against data for a common supply step, worst direction, from the recorded
-# supply-drift run (benches/drift.py, schematic blocks and the extracted ring); the budget assumes
+# supply-drift run (sweeps/drift.py, schematic blocks and the extracted ring); the budget assumes
 # 5 mV of supply wander after training, because the deskew's drift is not tracked by the SPD loop.
 DRIFT_S_PER_MV = {"tt": 3.59e-12, "ss_hot": 5.05e-12, "ff_cold": 2.57e-12}
 SUPPLY_WANDER_MV = 5.0

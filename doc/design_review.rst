@@ -279,7 +279,7 @@ Review of the long-route lane on the schematic
      - Measure the clock path's delay against a common supply step at each
        corner, and carry it in the budget. A lower-delay deskew or a
        regulated clock-path supply is later work.
-     - Recorded run benches/drift.py (schematic blocks and the extracted
+     - Recorded run sweeps/drift.py (schematic blocks and the extracted
        ring, make drift): slicer clock against data +71.7/-66.1 ps at tt,
        +101.0/-93.2 ps at ss_hot and +50.0/-51.3 ps at ff_cold for
        -20/+20 mV, of which the deskew carries 29 to 61 ps. model/budget.py
@@ -317,7 +317,7 @@ Review of the long-route lane on the schematic
      - Characterise the ring's free-running frequency in the idle state that
        the chip really has. A defined idle state of clk_rx is not yet
        designed.
-     - Recorded run (benches/crossed.py, clk_idle): after the clock stops one
+     - Recorded run (sweeps/crossed.py, clk_idle): after the clock stops one
        output stays at the supply and the ring runs 1.6 to 9.8% slow; with no
        clock ever both outputs rest at a middle level (0.73 V and 570 uA at
        ff_cold). The characterisation measures f(code) in that idle state. On

@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "sweeps"))
 
 import margin  # noqa: E402
 from measure import MeasureError, error_free_window, grid_bit_errors, prbs7  # noqa: E402

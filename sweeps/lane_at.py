@@ -8,6 +8,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import crossed  # noqa: E402
 from drift import corner_at  # noqa: E402

@@ -634,9 +634,9 @@ crossing of the slicer's outputs.
 | 550 | 4 of 4 | 4 of 4 | 2 of 2 | 2 of 2 | 564 | 17.2 |
 
 Every point of the specified range passes. Beyond it, ref 600 mV still passes (667 ps), and from
-650 mV a 1 is not resolved within the UI (`benches/slicer_cm.py --refs 0.6,0.65,0.7,0.9`).
+650 mV a 1 is not resolved within the UI (`sweeps/slicer_cm.py --refs 0.6,0.65,0.7,0.9`).
 Kickback leaves 15.6 to 17.2 mV of the 20 mV at the decision. The same target then runs the
-short-route lane bench at that crossing (`benches/lane_at.py`), so the logic trains on the model
+short-route lane bench at that crossing (`sweeps/lane_at.py`), so the logic trains on the model
 characterised there and the lane runs on its codes:
 
 | Short lane at ss, 1.71 V, -40 C | Value |
@@ -766,7 +766,7 @@ both route benches. `make layout` rebuilds the ring's layout into `build/layout`
 compares it with the committed `layout/ilo_ring.mag`), and `make ring-plot` draws its picture.
 `make slicer-cm` sweeps the slicer's reference from 0.30 to 0.55 V at ss, 1.71 V, -40 C and
 runs the short-route lane there, and `make tx-duty` runs the long-route lane at tt with the TX
-serialiser clock at 45/55 and 55/45 duty cycle (`benches/lane_at.py` runs a lane bench at any
+serialiser clock at 45/55 and 55/45 duty cycle (`sweeps/lane_at.py` runs a lane bench at any
 corner outside the sign-off). `make margin` measures the error-free window of the slicer clocks
 about the trained point at ss_hot on both routes: it runs each lane bench there (or reads the run
 folders given in `MARGIN_ARGS`), replays the pad and slicer-clock waveforms into both slicers with
