@@ -6,7 +6,7 @@ PYTHON ?= python3
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: deps test unit signoff layout ring-merged ring-plot lane params crossed drift slicer-cm tx-duty margin flow ring deskew spd slicer model logic routes clean
+.PHONY: deps test unit signoff layout ring-merged ring-plot lane params crossed drift slicer-cm tx-duty margin convergence flow ring deskew spd slicer model logic routes clean
 
 # Project tests, then the whole sign-off run of every configuration
 test: unit signoff
@@ -75,6 +75,11 @@ margin: deps
 # Long-route lane at tt with the TX serialiser clock at 45/55 and 55/45 duty cycle
 tx-duty:
 	python3 sweeps/lane_at.py long --corner tt --tx-duty 0.45,0.55 --workdir build/tx_duty
+
+# Largest time step and relative tolerance of the lane and clock-path decks against a finer run,
+# long route at tt, on the codes that the logic trains at the present settings
+convergence: deps
+	$(PYTHON) sweeps/convergence.py long --corner tt --output doc/convergence_tt.md
 
 # Both logic tops through ORFS on sky130hd, as the sign-off's flow bench does, then pictures of
 # the routed tops (benilo_rx took 40.8 minutes on eight threads in CI)

@@ -21,6 +21,10 @@ CLOCK_PATH_RUN = 24e-9
 CLOCK_SAVE = ["v(injp)", "v(lclk)"] + [f"v(p{k})" for k in range(8)]
 
 
+# ngspice's default relative tolerance, stated so that the convergence sweep can set it
+CLOCK_OPTION = ".option reltol=1e-3"
+
+
 # periods at the run's end over which each tap's duty cycle is taken
 DUTY_PERIODS = 3
 
@@ -39,7 +43,7 @@ def clock_path_run(corner, mode, stem, code):
     """
     vdd = corner.vdd
     segments = MODES[mode]["segments"]
-    lines = deck_prologue(corner, "clock path latency", mode) + supplies(vdd)
+    lines = deck_prologue(corner, "clock path latency", mode) + [CLOCK_OPTION] + supplies(vdd)
     lines += tx_clock_sources(vdd)
     lines += [f"Ridle_{name} tx_{name} 0 {MODES[mode]['source_ohms']}" for name in ("v", "n1", "n2")]
     lines += constant_sources("cp", 1, 0, vdd) + transmitter("cp", "vdd_clk", segments)

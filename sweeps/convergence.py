@@ -1,0 +1,219 @@
+#!/usr/bin/env python3
+"""Solver convergence of the lane and clock-path decks"""
+
+import argparse
+import json
+import os
+import subprocess
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import crossed  # noqa: E402
+import lane  # noqa: E402
+import lane_at  # noqa: E402
+import lanedeck  # noqa: E402
+import measure  # noqa: E402
+from characterisation import clock_path, parameter_file  # noqa: E402
+from characterisation.common import CharacterisationError  # noqa: E402
+from drift import corner_at  # noqa: E402
+
+ROOT = crossed.ROOT
+# largest time steps and relative tolerances of the grid; the last of each is the reference
+STEPS = (20e-12, 10e-12, 5e-12)
+RELTOLS = (2e-3, 1e-3)
+# settings are adopted where every clock's edges lie this close to the reference run's
+EDGE_GOAL = 2e-12
+CLOCKS = ("v(sclk)", "v(sclkb)", "v(spdclk)")
+WORKERS = 6
+
+
+def log(message):
+    print(message, file=sys.stderr, flush=True)
+
+
+def settings_name(step, reltol):
+    return f"step{step * 1e12:g}ps_reltol{reltol:g}"
+
+
+def clock_edges(wave, name, vdd, start, stop):
+    """Rising mid-rail crossings of a clock inside [start, stop]."""
+    edges = lanedeck.rising_times(wave["time"], wave[name], vdd / 2)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 8:
+        raise measure.MeasureError(f"{name} has {edges.size} rising edges in the compared window")
+    return edges
+
+
+def run_setting(step, reltol, mode, corner_name, workdir, cells, codes, decision):
+    """The lane deck and the clock-path deck at one solver setting, each in its own folder."""
+    lanedeck.TRAN_STEP_TEXT = f" 0 {step:.3e}"
+    lanedeck.TRAN_STEP_RETRY_TEXT = f" 0 {step / 2:.3e}"
+    lane.LANE_OPTION = f".option reltol={reltol:g}"
+    clock_path.CLOCK_OPTION = f".option reltol={reltol:g}"
+    name = settings_name(step, reltol)
+    folder = workdir / name
+    corner = corner_at(corner_name, crossed.CORNERS[corner_name]["vdd"], folder, cells)
+    log(f"convergence: {name}, lane deck")
+
+    # lane on the trained codes
+    figures, _ = lane.run_lane(corner, mode, codes, decision)
+    wave = measure.read_wrdata(folder / f"lane_{mode}.txt", ["time"] + lanedeck.LANE_SAVE)
+    start = lanedeck.T0 + lanedeck.PERIOD + lane.SETTLE_BITS * lanedeck.UI
+    stop = wave["time"][-1] - lanedeck.PERIOD
+    edges = {clock: clock_edges(wave, clock, corner.vdd, start, stop).tolist()
+             for clock in CLOCKS}
+
+    # clock path at the trained DAC code
+    log(f"convergence: {name}, clock-path deck")
+    before = lanedeck.thread_cpu_seconds()
+    path = clock_path.clock_path_run(corner, mode, f"clock_path_{mode}", codes["dac"])
+    clock_cpu = lanedeck.thread_cpu_seconds() - before
+    result = {"step": step, "reltol": reltol, "lane": figures, "edges": edges,
+              "clock_path": {"injection": path["injection"], "lane": path["lane"],
+                             "tap0": path["taps"][0], "cpu_min": clock_cpu / 60}}
+    (folder / "convergence.json").write_text(json.dumps(result, indent=1))
+    return result
+
+
+def edge_shift(edges, reference):
+    """Mean and largest shift of a clock's edges against the reference run's, paired by time."""
+    edges, reference = np.asarray(edges), np.asarray(reference)
+    index = np.clip(np.searchsorted(reference, edges), 1, reference.size - 1)
+    nearest = np.where(np.abs(reference[index] - edges) < np.abs(reference[index - 1] - edges),
+                       reference[index], reference[index - 1])
+    shift = edges - nearest
+    if np.max(np.abs(shift)) > lanedeck.PERIOD / 4:
+        raise measure.MeasureError("a clock edge has no partner in the reference run")
+    return float(np.mean(shift)), float(shift[np.argmax(np.abs(shift))])
+
+
+def compare(results, reference):
+    """Rows of the table, each setting against the reference setting."""
+    rows = []
+    for result in results:
+        shifts = {clock: edge_shift(result["edges"][clock], reference["edges"][clock])
+                  for clock in CLOCKS}
+        path = {key: result["clock_path"][key] - reference["clock_path"][key]
+                for key in ("injection", "lane", "tap0")}
+        worst = max(max(abs(mean), abs(largest)) for mean, largest in shifts.values())
+        worst = max(worst, max(abs(value) for value in path.values()))
+        rows.append({"step": result["step"], "reltol": result["reltol"], "shifts": shifts,
+                     "path": path, "worst": worst, "lane": result["lane"],
+                     "clock_cpu_min": result["clock_path"]["cpu_min"]})
+    return rows
+
+
+def table(rows, mode, corner_name, commit):
+    lines = [
+        f"Made by sweeps/convergence.py (`make convergence`) on commit {commit}: the {mode}-route "
+        f"lane deck and its clock-path deck at {corner_name}, schematic blocks with the extracted "
+        f"ring, on the codes that the logic trained on the model at the present settings. Each "
+        f"shift is against the run at a {STEPS[-1] * 1e12:g} ps largest step and reltol "
+        f"{RELTOLS[-1]:g}, as the mean over the compared window and the largest single edge.",
+        "",
+        "| Largest step (ps) | reltol | sclk (ps) | sclkb (ps) | SPD clock (ps) | clock path: "
+        "clk_rx, lane clock, tap 0 (ps) | Eye (UI) | Decision (UI) | Eye at ref (UI) | "
+        "Decision at ref (UI) | SPD split | Pad high, low (V) | Errors | Lane CPU (min) | "
+        "Clock path CPU (min) |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for row in rows:
+        lane_figures = row["lane"]
+        shifts = [f"{mean * 1e12:+.1f}, {largest * 1e12:+.1f}"
+                  for mean, largest in (row["shifts"][clock] for clock in CLOCKS)]
+        path = ", ".join(f"{row['path'][key] * 1e12:+.1f}" for key in ("injection", "lane", "tap0"))
+        lines.append(
+            f"| {row['step'] * 1e12:g} | {row['reltol']:g} | " + " | ".join(shifts)
+            + f" | {path} | {lane_figures['eye_width_ui']:.3f} | "
+            f"{lane_figures['sampling_offset_ui']:+.3f} | {lane_figures['eye_width_ref_ui']:.3f} | "
+            f"{lane_figures['sampling_offset_ref_ui']:+.3f} | "
+            f"{lane_figures['spd_split_fraction']:.2f} | {lane_figures['pad_max_v']:.3f}, "
+            f"{lane_figures['pad_min_v']:.3f} | {lane_figures['bit_errors']} of "
+            f"{lane_figures['bits_checked']} | {lane_figures['lane_cpu_min']:.2f} | "
+            f"{row['clock_cpu_min']:.2f} |")
+    passing = [row for row in rows if row["worst"] <= EDGE_GOAL]
+    lines.append("")
+    if passing:
+        cheapest = min(passing, key=lambda row: row["lane"]["lane_cpu_min"])
+        lines.append(f"Cheapest setting with every clock edge within {EDGE_GOAL * 1e12:g} ps of the "
+                     f"reference: {cheapest['step'] * 1e12:g} ps and reltol {cheapest['reltol']:g}.")
+    else:
+        lines.append(f"No setting keeps every clock edge within {EDGE_GOAL * 1e12:g} ps of the "
+                     "reference.")
+    return "\n".join(lines) + "\n"
+
+
+def head_commit():
+    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                            capture_output=True, text=True)
+    commit = result.stdout.strip() or "unknown"
+    changed = subprocess.run(["git", "status", "--porcelain", "--", "circuits", "benches",
+                              "package", "sweeps"], cwd=ROOT, capture_output=True, text=True)
+    return commit + (" with uncommitted changes" if changed.stdout.strip() else "")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Solver convergence of the lane decks")
+    parser.add_argument("mode", nargs="?", default="long", choices=sorted(lanedeck.MODES))
+    parser.add_argument("--corner", default="tt", help="one of " + ", ".join(crossed.CORNERS))
+    parser.add_argument("--lane", help="a lane bench's run folder at that corner to take the "
+                                       "codes from, in place of a run of its own")
+    parser.add_argument("--workdir", default=str(ROOT / "build" / "convergence"))
+    parser.add_argument("--output", help="markdown file for the table")
+    args = parser.parse_args()
+    if args.corner not in crossed.CORNERS:
+        raise SystemExit(f"convergence: unknown corner {args.corner}")
+    if "PDK_ROOT" not in os.environ:
+        raise SystemExit("convergence: PDK_ROOT is not set")
+    workdir = Path(args.workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    try:
+        cells = crossed.cells_file(workdir)
+    except crossed.BenchError as error:
+        raise SystemExit(f"convergence: {error}") from None
+
+    # codes from a lane bench at the present settings
+    folder = Path(args.lane).resolve() if args.lane else workdir / "bench"
+    if not args.lane:
+        if lane_at.run_lane(args.mode, args.corner, folder, cells) is None:
+            raise SystemExit("convergence: the lane bench failed, so there are no codes")
+    summary_path = folder / f"lane_{args.mode}.json"
+    if not summary_path.is_file():
+        raise SystemExit(f"convergence: {summary_path} is missing")
+    summary = json.loads(summary_path.read_text())
+    params, _ = parameter_file.read_params(folder / "params.txt", (args.mode,))
+    decision = params[f"{args.mode}_slicer_decision"][1][0]
+    codes = {"dac": int(summary["dac_code"]), "phase": int(summary["phase_sel"]),
+             "deskew": int(summary["deskew_code"]), "spd": int(summary["spd_code"]),
+             "load": lanedeck.LANE_LOAD_FARADS, "ref": params[f"{args.mode}_ref"][1][0]}
+    log(f"convergence: codes DAC {codes['dac']}, phase {codes['phase']}, deskew "
+        f"{codes['deskew']}, SPD deskew {codes['spd']}, ref {codes['ref']:.3f} V")
+
+    # every setting in its own process, since each sets the deck modules' solver settings
+    grid = [(step, reltol) for reltol in RELTOLS for step in STEPS]
+    with ProcessPoolExecutor(max_workers=WORKERS) as pool:
+        futures = [pool.submit(run_setting, step, reltol, args.mode, args.corner, workdir, cells,
+                               codes, decision) for step, reltol in grid]
+        results = []
+        for (step, reltol), future in zip(grid, futures):
+            try:
+                results.append(future.result())
+            except (SystemExit, CharacterisationError, measure.MeasureError) as error:
+                raise SystemExit(f"convergence: {settings_name(step, reltol)} failed: "
+                                 f"{error}") from None
+    reference = results[-1]
+    rows = compare(results, reference)
+    text = table(rows, args.mode, args.corner, head_commit())
+    (workdir / "convergence.md").write_text(text)
+    if args.output:
+        Path(args.output).write_text(text)
+    print(text)
+
+
+if __name__ == "__main__":
+    main()

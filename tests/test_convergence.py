@@ -1,0 +1,63 @@
+"""Convergence sweep measurements"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "sweeps"))
+import convergence  # noqa: E402
+from lanedeck import PERIOD  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+VDD = 1.8
+
+
+def square_clock(delay, stop=40e-9, step=1e-12):
+    time = np.arange(0, stop, step)
+    phase = ((time - delay) % PERIOD) / PERIOD
+    return {"time": time, "v(sclk)": np.where(phase < 0.5, VDD, 0.0)}
+
+
+def test_edges_of_a_known_clock():
+    wave = square_clock(100e-12)
+    edges = convergence.clock_edges(wave, "v(sclk)", VDD, 5e-9, 35e-9)
+    print(f"{edges.size} edges, first at {edges[0] * 1e9:.4f} ns")
+    assert np.allclose(np.diff(edges), PERIOD, atol=2e-12)
+    assert abs((edges[0] - 100e-12) % PERIOD) < 2e-12 or \
+        abs((edges[0] - 100e-12) % PERIOD - PERIOD) < 2e-12
+
+
+def test_too_few_edges_fail():
+    wave = square_clock(100e-12, stop=4e-9)
+    with pytest.raises(MeasureError):
+        convergence.clock_edges(wave, "v(sclk)", VDD, 0, 4e-9)
+
+
+def test_shift_has_its_sign_and_size():
+    reference = 1e-9 + PERIOD * np.arange(20)
+    later = reference + 3e-12
+    mean, largest = convergence.edge_shift(later, reference)
+    print(f"later by 3 ps: mean {mean * 1e12:+.2f} ps, largest {largest * 1e12:+.2f} ps")
+    assert mean == pytest.approx(3e-12, abs=1e-14)
+    mean, _ = convergence.edge_shift(reference - 3e-12, reference)
+    assert mean == pytest.approx(-3e-12, abs=1e-14)
+
+
+def test_largest_edge_is_found_in_either_order():
+    reference = 1e-9 + PERIOD * np.arange(20)
+    for index, sign in ((2, 1), (17, -1)):
+        moved = reference.copy()
+        moved[index] += sign * 5e-12
+        moved[10] -= sign * 1e-12
+        _, largest = convergence.edge_shift(moved, reference)
+        print(f"edge {index} moved by {sign * 5:+d} ps: largest {largest * 1e12:+.2f} ps")
+        assert largest == pytest.approx(sign * 5e-12, abs=1e-14)
+
+
+def test_edge_without_partner_fails():
+    reference = 1e-9 + PERIOD * np.arange(20)
+    with pytest.raises(MeasureError):
+        convergence.edge_shift(reference + PERIOD / 2, reference)
