@@ -49,9 +49,15 @@ ac lin 1 600meg 600meg
 
 * S21 = 2 V(far) / V(source), so a 1 V source gives S21 = 2 V(far)
 let loss = -db(2*v(v_far1))
+echo "loss_db = $&loss"
+
+* near end of the victim, beside the driven neighbour's source, and its far end
+let next1 = db(2*v(v_near2))
+let next2 = db(2*v(v_near3))
 let fext1 = db(2*v(v_far2))
 let fext2 = db(2*v(v_far3))
-echo "loss_db = $&loss"
+echo "next_db = $&next1"
+echo "next_db = $&next2"
 echo "fext_db = $&fext1"
 echo "fext_db = $&fext2"
 .endc

@@ -4,19 +4,27 @@
 .subckt long_route_section v_a v_b n1_a n1_b n2_a n2_b cp_a cp_b cn_a cn_b
 
 * per-unit-length values, per mm
-.param seg = 0.5  ; mm, 50 sections of 3.34 ps each (lossless delay)
+.param seg = 0.5  ; mm, 50 sections of 4.09 ps each (lossless delay)
 .param rdc = 0.8  ; ohm/mm, 20 ohm at dc over 25 mm
-.param lext = 0.3336n  ; H/mm, 50 ohm and er_eff 4 above the skin corners
-.param c11 = 0.1334p  ; F/mm, self capacitance for the same 50 ohm and er_eff
-.param kc = 0.3684  ; Cm/C11 per neighbour, fitted to -19.5 dB far-end crosstalk at 600 MHz
-.param kl = 0.0921  ; Lm/L per neighbour, a quarter of kc, since it cancels kc at the far end
+.param z0 = 50  ; ohm above the skin corners, matched to the 50 ohm ports
+.param er_eff = 6  ; sets the delay that the far-end crosstalk grows with; at 4 no kc below 0.5 fits
+.param light_speed = 2.99792458e11  ; mm/s, in vacuum
+.param lext = {z0*sqrt(er_eff)/light_speed}  ; H/mm, external inductance
+.param c11 = {sqrt(er_eff)/(z0*light_speed)}  ; F/mm, self capacitance
 
-* skin cells, fitted to rdc*sqrt(1 + f/27.2 MHz) within 5% from 1 MHz to 30 GHz
-* the onset at 27.2 MHz sets 6.25 dB insertion loss at 600 MHz
-.param rs1 = 0.4949  ; ohm/mm, resistance added above fc1
-.param rs2 = 2.0300  ; ohm/mm, resistance added above fc2
-.param rs3 = 7.1245  ; ohm/mm, resistance added above fc3
-.param rs4 = 23.5020  ; ohm/mm, resistance added above fc4
+* Only the external inductance couples, and at 600 MHz the skin cells add 0.77 nH/mm of
+* uncoupled internal inductance to its 0.41 nH/mm. The far-end crosstalk is therefore
+* capacitive even with kl above kc, and it grows with kc.
+* scripts/fit_routes.py fits kc and the skin onset together on the route bench's deck.
+.param kc = 0.4446  ; Cm/C11 per neighbour, fitted to -19.5 dB far-end crosstalk at 600 MHz
+.param kl = {1.1*kc}  ; Lm/L per neighbour, 10% above kc, since no line couples less by inductance
+
+* skin cells, fitted to rdc*sqrt(1 + f/34.5 MHz) within 5% from 1 MHz to 30 GHz
+* the onset at 34.5 MHz sets 6.25 dB insertion loss at 600 MHz
+.param rs1 = 0.3983  ; ohm/mm, resistance added above fc1
+.param rs2 = 1.7702  ; ohm/mm, resistance added above fc2
+.param rs3 = 6.3084  ; ohm/mm, resistance added above fc3
+.param rs4 = 20.8586  ; ohm/mm, resistance added above fc4
 .param fc1 = 20meg  ; Hz, cell corners one decade apart
 .param fc2 = 200meg  ; Hz, cell corners one decade apart
 .param fc3 = 2g  ; Hz, cell corners one decade apart

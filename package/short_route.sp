@@ -6,17 +6,25 @@
 * per-unit-length values, per mm
 .param seg = 0.5  ; mm, 10 sections of 3.34 ps each (lossless delay)
 .param rdc = 0.8  ; ohm/mm, 4 ohm at dc over 5 mm
-.param lext = 0.2335n  ; H/mm, 35 ohm at er_eff 4, as 50 ohm would need kc >= 0.5 for the crosstalk
-.param c11 = 0.1906p  ; F/mm, self capacitance for the same 35 ohm and er_eff
-.param kc = 0.4110  ; Cm/C11 per neighbour, fitted to -29.5 dB far-end crosstalk at 600 MHz
-.param kl = 0.1027  ; Lm/L per neighbour, a quarter of kc, since it cancels kc at the far end
+.param z0 = 35  ; ohm above the skin corners, the line that the short lane's driver was set on
+.param er_eff = 4  ; effective permittivity
+.param light_speed = 2.99792458e11  ; mm/s, in vacuum
+.param lext = {z0*sqrt(er_eff)/light_speed}  ; H/mm, external inductance
+.param c11 = {sqrt(er_eff)/(z0*light_speed)}  ; F/mm, self capacitance
 
-* skin cells, fitted to rdc*sqrt(1 + f/40.4 MHz) within 5% from 1 MHz to 30 GHz
-* the onset at 40.4 MHz sets 1.3 dB insertion loss at 600 MHz
-.param rs1 = 0.3439  ; ohm/mm, resistance added above fc1
-.param rs2 = 1.6121  ; ohm/mm, resistance added above fc2
-.param rs3 = 5.8206  ; ohm/mm, resistance added above fc3
-.param rs4 = 19.2716  ; ohm/mm, resistance added above fc4
+* Only the external inductance couples, and at 600 MHz the skin cells add 0.72 nH/mm of
+* uncoupled internal inductance to its 0.23 nH/mm. With kl at kc or above, the far-end
+* crosstalk stays below -31 dB, so the near end is the worse and sets kc.
+* scripts/fit_routes.py fits kc and the skin onset together on the route bench's deck.
+.param kc = 0.2738  ; Cm/C11 per neighbour, fitted to -29.5 dB near-end crosstalk at 600 MHz
+.param kl = {1.1*kc}  ; Lm/L per neighbour, 10% above kc, since no line couples less by inductance
+
+* skin cells, fitted to rdc*sqrt(1 + f/39.4 MHz) within 5% from 1 MHz to 30 GHz
+* the onset at 39.4 MHz sets 1.3 dB insertion loss at 600 MHz
+.param rs1 = 0.3521  ; ohm/mm, resistance added above fc1
+.param rs2 = 1.6365  ; ohm/mm, resistance added above fc2
+.param rs3 = 5.8953  ; ohm/mm, resistance added above fc3
+.param rs4 = 19.5171  ; ohm/mm, resistance added above fc4
 .param fc1 = 20meg  ; Hz, cell corners one decade apart
 .param fc2 = 200meg  ; Hz, cell corners one decade apart
 .param fc3 = 2g  ; Hz, cell corners one decade apart

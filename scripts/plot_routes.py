@@ -23,7 +23,7 @@ PORTS = ["v_near", "v_far", "n1_near", "n1_far", "n2_near", "n2_far",
          "cp_near", "cp_far", "cn_near", "cn_far"]
 
 # One copy of the route per driven line, every other port on 50 ohm
-DECK_HEAD = """{name} loss and far-end crosstalk
+DECK_HEAD = """{name} loss and crosstalk
 .include {root}/package/{name}.sp
 """
 DECK_TAIL = """.control
@@ -32,14 +32,19 @@ set wr_singlescale
 set wr_vecnames
 ac dec 50 10meg 5g
 let s21 = 2*v(v_far_v)
+let next1 = 2*v(v_near_n1)
+let next2 = 2*v(v_near_n2)
 let fext1 = 2*v(v_far_n1)
 let fext2 = 2*v(v_far_n2)
 wrdata s21.txt s21
+wrdata next1.txt next1
+wrdata next2.txt next2
 wrdata fext1.txt fext1
 wrdata fext2.txt fext2
 .endc
 .end
 """
+CURVES = ["s21", "next1", "next2", "fext1", "fext2"]
 
 
 def copy_driven(name, line):
@@ -62,54 +67,64 @@ def simulate(name, folder):
                          text=True, timeout=300)
     if run.returncode != 0:
         sys.exit(f"ngspice failed on {name}:\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
-    freq, s21 = read_s21(folder / "s21.txt")
-    _, fext1 = read_s21(folder / "fext1.txt")
-    _, fext2 = read_s21(folder / "fext2.txt")
-    return freq, s21, fext1, fext2
+    curves = {}
+    for curve in CURVES:
+        freq, curves[curve] = read_s21(folder / f"{curve}.txt")
+    return freq, curves
 
 
 def db(values):
     return 20 * np.log10(np.abs(values))
 
 
+def mark(axis, freq, values, colour):
+    value = float(np.interp(MARK, freq, values))
+    axis.plot(MARK, value, "o", color=colour, markersize=4)
+    axis.annotate(f"{value:.2f} dB", (MARK, value), textcoords="offset points",
+                  xytext=(6, -12), fontsize=7)
+    return value
+
+
 def main():
-    figure, (loss_axis, fext_axis) = plt.subplots(1, 2, figsize=(8, 3.4), dpi=90)
+    figure, axes = plt.subplots(1, 3, figsize=(10.5, 3.5), dpi=90)
+    loss_axis, next_axis, fext_axis = axes
     colours = {"long_route": "tab:blue", "short_route": "tab:orange"}
 
     # simulate and draw each route
     for name, colour in colours.items():
         print(f"plot_routes: simulating {name}")
         with tempfile.TemporaryDirectory() as folder:
-            freq, s21, fext1, fext2 = simulate(name, Path(folder))
+            freq, curves = simulate(name, Path(folder))
         label = name.replace("_", " ")
-        loss_axis.semilogx(freq, -db(s21), color=colour, label=label)
-        fext_axis.semilogx(freq, db(fext1), color=colour, label=f"{label}, from n1")
-        fext_axis.semilogx(freq, db(fext2), color=colour, linestyle=":",
-                           label=f"{label}, from n2")
+        loss_axis.semilogx(freq, -db(curves["s21"]), color=colour, label=label)
+        for axis, end in ((next_axis, "next"), (fext_axis, "fext")):
+            axis.semilogx(freq, db(curves[f"{end}1"]), color=colour, label=label)
+
+            # draw one neighbour, since the ladder couples both alike
+            spread = np.max(np.abs(db(curves[f"{end}1"]) - db(curves[f"{end}2"])))
+            print(f"plot_routes: {name} {end} from n1 and n2 differ by at most {spread:.3f} dB")
+            if spread > 0.01:
+                sys.exit(f"plot_routes: {name} couples its neighbours unequally")
 
         # mark the clock frequency
-        loss = float(np.interp(MARK, freq, -db(s21)))
-        fext = float(np.interp(MARK, freq, db(fext1)))
-        loss_axis.plot(MARK, loss, "o", color=colour)
-        fext_axis.plot(MARK, fext, "o", color=colour)
-        loss_axis.annotate(f"{loss:.2f} dB", (MARK, loss), textcoords="offset points",
-                           xytext=(6, -12), fontsize=7)
-        fext_axis.annotate(f"{fext:.1f} dB", (MARK, fext), textcoords="offset points",
-                           xytext=(6, -12), fontsize=7)
-        print(f"plot_routes: {name} at 600 MHz: loss {loss:.2f} dB, FEXT {fext:.2f} dB")
+        loss = mark(loss_axis, freq, -db(curves["s21"]), colour)
+        near = mark(next_axis, freq, db(curves["next1"]), colour)
+        far = mark(fext_axis, freq, db(curves["fext1"]), colour)
+        print(f"plot_routes: {name} at 600 MHz: loss {loss:.2f} dB, NEXT {near:.2f} dB, "
+              f"FEXT {far:.2f} dB")
 
-    loss_axis.set_title("Insertion loss, 50 ohm ports", fontsize=9)
-    loss_axis.set_ylabel("dB")
-    fext_axis.set_title("Far-end crosstalk at the victim", fontsize=9)
-    fext_axis.set_ylabel("dB")
-    for axis in (loss_axis, fext_axis):
-        axis.set_xlabel("Frequency (Hz)")
+    loss_axis.set_title("Insertion loss", fontsize=9)
+    next_axis.set_title("Near-end crosstalk from either neighbour", fontsize=9)
+    fext_axis.set_title("Far-end crosstalk from either neighbour", fontsize=9)
+    for axis in axes:
+        axis.set_xlabel("Frequency (Hz)", fontsize=8)
+        axis.set_ylabel("dB", fontsize=8)
         axis.axvline(MARK, color="grey", linewidth=0.6)
         axis.grid(True, which="both", linewidth=0.3)
-        axis.legend(fontsize=7)
+        axis.legend(fontsize=6.5)
         axis.tick_params(labelsize=7)
-    figure.suptitle("Package routes (made by scripts/plot_routes.py from ngspice .ac)",
-                    fontsize=9)
+    figure.suptitle("Package route models in ngspice .ac, 50 ohm at every port, grey line at "
+                    "600 MHz (drawn by scripts/plot_routes.py)", fontsize=9)
     figure.tight_layout()
 
     OUTPUT.parent.mkdir(exist_ok=True)

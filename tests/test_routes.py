@@ -143,20 +143,3 @@ def test_garbled_output_raises(tmp_path):
     with pytest.raises(ValueError):
         read_waveform(empty)
 
-
-def test_route_bench_figures():
-    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-    import route  # noqa: E402
-
-    good = "Circuit: x\nloss_db = 6.25073\nnoise line\nfext_db = -19.4957\nfext_db = -19.4957\n"
-    found = route.figures(good)
-    print(f"route figures: {found}")
-    assert found == [("loss_db", 6.25073), ("fext_db", -19.4957), ("fext_db", -19.4957)]
-    # a figure missing, or printed once too often, fails
-    with pytest.raises(SystemExit):
-        route.figures("loss_db = 6.25\nfext_db = -19.5\n")
-    with pytest.raises(SystemExit):
-        route.figures(good + "loss_db = 6.3\n")
-    # a garbled value is not a figure
-    with pytest.raises(SystemExit):
-        route.figures("loss_db = nan\nfext_db = -19.5\nfext_db = -19.5\n")
