@@ -247,6 +247,22 @@ Short route at 50 ohm could not reach its crosstalk
 Equal capacitive and inductive coupling gave too little crosstalk
    A first long route with kl = kc (homogeneous, stripline-like) gave only -24.9 dB at kc = 0.3, and reaching -19.5 dB would have needed kc above 0.5. The loss target makes the line resistive at 600 MHz (R about 4 ohm/mm against an external reactance of 1.3 ohm/mm), where inductive coupling cancels part of the capacitive far-end coupling. kl was set to a quarter of kc, and kc = 0.368 gives -19.50 dB.
 
+Capacitive coupling four times the inductive
+   Both first ladders coupled with kl = kc/4 (short route kc 0.411 and kl 0.103, long route
+   0.368 and 0.092), the short route's to meet its -30 dB as a far-end figure and the long
+   route's to reach -19.5 dB with kc below 0.5. No microstrip or stripline has capacitive
+   coupling above its inductive coupling, so every lane figure rested on an unphysical channel.
+   With kl at or above kc on the external inductance, a 5 mm line reaches at most -31.1 dB at its
+   far end (kc = kl = 0.49), so the short route's row now takes the worse of its near-end and
+   far-end figures, and its kc of 0.274 is fitted to -29.5 dB at the near end. On the long
+   route at er_eff 4, kc = kl = 0.45 gave -19.98 dB at 6.52 dB of loss, and trimming the skin
+   onset for 6.25 dB took the far end to about -20.1 dB, because the line then has less internal
+   inductance; with kl = 1.1 kc the fit needed kc 0.49 and still stopped at -20.0 dB. Coupling
+   mostly through the inductance (kc 0.05 to 0.1, kl 0.7) gave at most -25 dB, since the
+   uncoupled internal inductance of the skin cells dilutes kl to about a third at 600 MHz. The
+   long route was moved to er_eff 6, where kc = 0.445 and kl = 1.1 kc give -19.50 dB with the
+   onset at 34.5 MHz for 6.25 dB.
+
 Route rows errored in the whole sign-off run
    As deck benches, route_long and route_short ran at each corner, and the whole sign-off run
    stopped the four route rows with an error because the decks never use the corner's supply.

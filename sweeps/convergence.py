@@ -30,6 +30,8 @@ RELTOLS = (2e-3, 1e-3)
 EDGE_GOAL = 2e-12
 CLOCKS = ("v(sclk)", "v(sclkb)", "v(spdclk)")
 WORKERS = 6
+# the ring as the sign-off simulates it, Magic's extraction with its parallel fingers merged
+RING_EXTRACTION = ROOT / "layout" / "ilo_ring_merged.spice"
 
 
 def log(message):
@@ -38,6 +40,18 @@ def log(message):
 
 def settings_name(step, reltol):
     return f"step{step * 1e12:g}ps_reltol{reltol:g}"
+
+
+def cells_file(workdir):
+    """Every circuit of the project in one file, the ring as its merged extraction."""
+    sources = sorted((ROOT / "circuits").glob("*.sp"))
+    if not sources or not RING_EXTRACTION.is_file():
+        raise SystemExit("convergence: the circuits or the ring's merged extraction are missing")
+    texts = [(RING_EXTRACTION if source.stem == "ilo_ring" else source).read_text()
+             for source in sources]
+    path = workdir / "cells.spice"
+    path.write_text("\n".join(texts) + "\n")
+    return path
 
 
 def clock_edges(wave, name, vdd, start, stop):
@@ -112,7 +126,7 @@ def table(rows, mode, corner_name, commit):
     lines = [
         f"Made by sweeps/convergence.py (`make convergence`) on commit {commit}: the {mode}-route "
         f"lane deck and its clock-path deck at {corner_name}, schematic blocks with the extracted "
-        f"ring, on the codes that the logic trained on the model at the present settings. Each "
+        f"ring (parallel fingers merged, as in the sign-off), on the codes that the logic trained on the model at the present settings. Each "
         f"shift is against the run at a {STEPS[-1] * 1e12:g} ps largest step and reltol "
         f"{RELTOLS[-1]:g}, as the mean over the compared window and the largest single edge.",
         "",
@@ -172,10 +186,7 @@ def main():
         raise SystemExit("convergence: PDK_ROOT is not set")
     workdir = Path(args.workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
-    try:
-        cells = crossed.cells_file(workdir)
-    except crossed.BenchError as error:
-        raise SystemExit(f"convergence: {error}") from None
+    cells = cells_file(workdir)
 
     # codes from a lane bench at the present settings
     folder = Path(args.lane).resolve() if args.lane else workdir / "bench"

@@ -152,6 +152,45 @@ about 200 fF. rx_pad adds a switchable 50 ohm poly termination and feeds both sl
 slicer is a PMOS-input StrongARM latch with a NAND latch behind it, and samples on the rising
 edge of its own clock. It decides about 94 ps after its clock crosses mid-rail at tt.
 
+### Package routes
+
+Each route is a ladder of 0.5 mm sections of five coupled lines (the victim, its two neighbours
+and the clock pair), with a dc resistance, four skin cells and one Debye dielectric branch in
+every section (`package/long_route.sp`, `package/short_route.sp`). Only the external inductance
+is coupled, with kl at 1.1 times kc as in any microstrip or stripline, and the skin cells'
+internal inductance is not. At 600 MHz that internal inductance is about twice the external
+(0.77 against 0.41 nH/mm on the long route), so the far-end crosstalk stays capacitive even with
+kl above kc, and it grows with kc and with the line's delay. `scripts/fit_routes.py` fits the skin
+cells to rdc sqrt(1 + f/f_onset) within 5% from 1 MHz to 30 GHz, sets the onset for the loss and
+kc for the crosstalk on the bench's own deck, and reproduces the committed values.
+
+| Route | z0 above the skin corners | er_eff | rdc | Skin onset | kc | kl | Fitted to |
+|---|---|---|---|---|---|---|---|
+| long, 25 mm, terminated | 50 ohm | 6 | 0.8 ohm/mm | 34.5 MHz | 0.4446 | 0.4891 | 6.25 dB loss, -19.5 dB far end |
+| short, 5 mm, open | 35 ohm | 4 | 0.8 ohm/mm | 39.4 MHz | 0.2738 | 0.3012 | 1.30 dB loss, -29.5 dB near end |
+
+The route benches run the ladder in ngspice's .ac at 600 MHz with 50 ohm at every port, and read
+kc and kl back from the elements of the simulated netlist. Both routes print the same figures:
+
+| Figure at 600 MHz | Long route | Short route |
+|---|---|---|
+| Loss (loss_db) | 6.25 dB | 1.30 dB |
+| Near-end crosstalk, each neighbour (next_db) | -14.55 dB | -29.50 dB |
+| Far-end crosstalk, each neighbour (fext_db) | -19.50 dB | -36.57 dB |
+| Worse of the two ends (xtalk_db) | -14.55 dB | -29.50 dB |
+| kl/kc, lowest of both neighbours and the pair (kl_over_kc) | 1.10 | 1.10 |
+
+The long route is judged on its far end, where its terminated receiver sees crosstalk. The short
+route is judged on the worse of its two ends, since its open far end returns the near-end wave
+to the receiver. A 5 mm line with kl at or above kc reaches at most about -31 dB at its far end,
+which is why the far end alone cannot be the short route's figure. The long route needs er_eff 6
+(8.2 ps/mm) to reach -19.5 dB with kc below 0.45, which keeps 11% of the self capacitance to
+ground. That is a higher permittivity than a typical organic build-up film's, and it is what the
+specification's -20 dB over 25 mm asks of a line whose inductive coupling is at least its
+capacitive. `tests/test_routes.py` checks each route's pulse response against an inverse FFT of
+its S21 (peak error 5.5e-4 and 3.9e-3 of a 1 V pulse, peak within 2 and 3 ps). The route plot
+under Plots shows loss and both ends' crosstalk of both models over frequency.
+
 ### Clock path
 
 The forwarded clock is a lane that sends 1010 (and 0101 on its complement), so its launch
@@ -553,7 +592,7 @@ parameters and trained sampling point of the model bench, with 6 ps rms of rando
 
 ![Loss and crosstalk of both routes](doc/route_loss.png)
 
-The route plot is drawn by `scripts/plot_routes.py` from ngspice AC runs of both package models.
+The route plot is drawn by `scripts/plot_routes.py` from ngspice AC runs of both package models, refitted with kl at 1.1 kc.
 
 ### Block figures
 
