@@ -104,7 +104,6 @@ set vh = $&half
 * code.
 set code = 0
 set stop = 8n
-set failed = 0
 set started = 0
 while $code < 128
   * apply the code, bit 0 first
@@ -131,55 +130,63 @@ while $code < 128
   let bits = floor(bits/2)
   alter @vc6[pwl] = [ 0 0 20p $&level ]
 
-  * time both outputs, a failed measure leaves its -1
+  * time both outputs
+  * A failed meas leaves its vector as it was, so each vector is set to -1 first and the deck
+  * stops if it is still -1.
   tran 5p $stop 0 12p
   let dout = -1
-  let doutb = -1
-  let tinb = -1
   meas tran dout trig v(in) val=$vh rise=1 targ v(out) val=$vh rise=1
-  meas tran doutb trig v(inb) val=$vh rise=1 targ v(outb) val=$vh rise=1
-  meas tran tinb when v(inb)=$vh rise=1
-
-  if dout < 0 | doutb < 0 | tinb < 0
-    echo deskew: no output edge in the run window at code $code
-    set failed = 1
-    set stop = 8n
-  else
-    let dps = dout*1e12
-    let dbps = doutb*1e12
-    echo code $code out_ps $&dps outb_ps $&dbps
-    if $code = 0
-      set first = $&dps
-      set firstb = $&dbps
-    else
-      * keep the smallest and largest step of either path
-      let step = dps - $last
-      let stepb = dbps - $lastb
-      if $started = 0
-        set low = $&step
-        set high = $&step
-        set started = 1
-      end
-      if step < $low
-        set low = $&step
-      end
-      if stepb < $low
-        set low = $&stepb
-      end
-      if step > $high
-        set high = $&step
-      end
-      if stepb > $high
-        set high = $&stepb
-      end
-    end
-    set last = $&dps
-    set lastb = $&dbps
-
-    * end the next run 100 ps after this code's outb edge
-    let next = tinb + doutb + 0.1e-9
-    set stop = $&next
+  if dout = -1
+    echo "deskew.sp: measure dout failed, no output edge in the run window at code $code"
+    quit 1
   end
+  let doutb = -1
+  meas tran doutb trig v(inb) val=$vh rise=1 targ v(outb) val=$vh rise=1
+  if doutb = -1
+    echo "deskew.sp: measure doutb failed, no output edge in the run window at code $code"
+    quit 1
+  end
+  let tinb = -1
+  meas tran tinb when v(inb)=$vh rise=1
+  if tinb = -1
+    echo "deskew.sp: measure tinb failed, no inb edge in the run window at code $code"
+    quit 1
+  end
+
+  let dps = dout*1e12
+  let dbps = doutb*1e12
+  echo code $code out_ps $&dps outb_ps $&dbps
+  if $code = 0
+    set first = $&dps
+    set firstb = $&dbps
+  else
+    * keep the smallest and largest step of either path
+    let step = dps - $last
+    let stepb = dbps - $lastb
+    if $started = 0
+      set low = $&step
+      set high = $&step
+      set started = 1
+    end
+    if step < $low
+      set low = $&step
+    end
+    if stepb < $low
+      set low = $&stepb
+    end
+    if step > $high
+      set high = $&step
+    end
+    if stepb > $high
+      set high = $&stepb
+    end
+  end
+  set last = $&dps
+  set lastb = $&dbps
+
+  * end the next run 100 ps after this code's outb edge
+  let next = tinb + doutb + 0.1e-9
+  set stop = $&next
   destroy all
   let code = $code + 1
   set code = $&code
@@ -194,34 +201,66 @@ alter @vc2[pwl] = [ 0 0 20p 0 ]
 alter @vc1[pwl] = [ 0 0 20p 0 ]
 alter @vc0[pwl] = [ 0 0 20p 0 ]
 tran 5p 8e-9 0 12p
+
+* stop on a run that ended short, since the windows below would be cut to it without a report
+let tlast = time[length(time)-1]
+if tlast < 7.99e-9
+  echo "deskew.sp: the run at code 64 stopped at $&tlast s, short of 8 ns"
+  quit 1
+end
 let tbegin = 8e-9 - 2/600e6
 let lower = 0.1*$vs
 let upper = 0.9*$vs
-let idut = 1
-let imux = 1
-let trise = -1
-let tclk = -1
-let tedge = -1
+
+* A supply current or a charge of -100 is as far out of reach as a time of -1, so either marks
+* a failed meas.
+let idut = -100
 meas tran idut avg i(vdddut) from=$&tbegin to=8e-9
+if idut = -100
+  echo "deskew.sp: measure idut failed at code 64"
+  quit 1
+end
+let imux = -100
 meas tran imux avg i(vddmux) from=$&tbegin to=8e-9
+if imux = -100
+  echo "deskew.sp: measure imux failed at code 64"
+  quit 1
+end
+let trise = -1
 meas tran trise when v(in)=$vh rise=3
+if trise = -1
+  echo "deskew.sp: measure trise failed at code 64"
+  quit 1
+end
+let tclk = -1
 meas tran tclk trig v(p0) val=$vh rise=3 targ v(in) val=$vh rise=3
+if tclk = -1
+  echo "deskew.sp: measure tclk failed at code 64"
+  quit 1
+end
+let tedge = -1
 meas tran tedge trig v(in) val=$&lower rise=3 targ v(in) val=$&upper rise=3
+if tedge = -1
+  echo "deskew.sp: measure tedge failed at code 64"
+  quit 1
+end
+let qfrom = trise - 0.3e-9
+let qto = trise + 0.5e-9
+let qin = -100
+meas tran qin integ i(vsense) from=$&qfrom to=$&qto
+if qin = -100
+  echo "deskew.sp: measure qin failed at code 64"
+  quit 1
+end
 if idut < 0 & imux < 0
   let idut_ua = -idut*1e6
   let imux_ua = -imux*1e6
   echo deskew: supply current at code 64 $&idut_ua uA
   echo phase_mux: supply current with 17 lanes $&imux_ua uA
 end
-if trise > 0
-  let qfrom = trise - 0.3e-9
-  let qto = trise + 0.5e-9
-  let qin = -1
-  meas tran qin integ i(vsense) from=$&qfrom to=$&qto
-  if qin > 0
-    let cin_ff = qin/$vs*1e15
-    echo deskew: input capacitance of in $&cin_ff fF
-  end
+if qin > 0
+  let cin_ff = qin/$vs*1e15
+  echo deskew: input capacitance of in $&cin_ff fF
 end
 if tclk > 0 & tedge > 0
   let tclk_ps = tclk*1e12
@@ -230,16 +269,14 @@ if tclk > 0 & tedge > 0
   echo phase_mux: clk rise time from 10 to 90 percent $&tedge_ps ps
 end
 
-* print the figures only when every code was timed
-if $failed = 0
-  let span = $last - $first
-  let spanb = $lastb - $firstb
-  if spanb < span
-    let span = spanb
-  end
-  echo step_min_ps = $low
-  echo step_max_ps = $high
-  echo range_ps = $&span
+* print the figures
+let span = $last - $first
+let spanb = $lastb - $firstb
+if spanb < span
+  let span = spanb
 end
+echo step_min_ps = $low
+echo step_max_ps = $high
+echo range_ps = $&span
 .endc
 .end

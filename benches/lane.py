@@ -19,8 +19,8 @@ from lanedeck import (EYE_THRESHOLD, KLU_OPTION, LANE_LOAD_FARADS, LANE_SAVE, MO
                       run_ngspice)
 
 LANES_SHARING_CLOCK = 16
-# From bit 20 on, the lane clock's phase is within 0.3 ps of its phase at bit 24 on the long route
-# at every corner; at bit 18 it is 2 ps further off at ff_cold
+# At bit 20 the lane clock is within a few ps of its final phase (clock_phase_step_ps, at most
+# +3.9 ps at ff_cold on the long route); at bit 18 it is 2 ps further off at ff_cold
 SETTLE_BITS = 20
 # The bits in flight add three (131 compared at every corner), so at least one PRBS7 period
 COMPARED_BITS = 128

@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import subprocess
 import sys
 import threading
@@ -219,6 +220,62 @@ def deck_epilogue(stop, save, wavefile):
     ]
 
 
+# Failed measures
+
+# A meas that fails leaves its vector as it was and ngspice still exits 0, so in a loop of runs it
+# would give the value of the run before. Each measure of a control block starts from a value that
+# it can never give, a time of -1 s or a level of -100 V or A, and its deck stops on that value.
+IMPOSSIBLE_TIME = -1
+IMPOSSIBLE_LEVEL = -100
+
+# ngspice 45's reports of a failed measure, and the line that measure_lines prints
+FAILED_MEASURE = [re.compile(pattern, re.IGNORECASE) for pattern in (
+    r"^\s*Error: meas\w*\s+(?P<name>[^\s:]+)",
+    r"syntax error in meas line|syntax error for measure statement|incomplete measurement "
+    r"statement|for the following \.meas statement",
+    r"^\s*\.?meas\w*\s+\w+\s+(?P<name>\S+).*\sfailed!\s*$",
+    r"\bmeasure\s+'?(?P<name>[^\s']+?)'?\s+failed\b",
+)]
+STOPPED_SHORT = re.compile(r"simulation\(s\) aborted|timestep too small", re.IGNORECASE)
+# commands that an interactive session prints back after its prompt
+COMMAND_ECHO = re.compile(r"^(ngspice \d+ -> |> )")
+
+
+def measure_lines(name, measure, impossible=IMPOSSIBLE_TIME):
+    """Control lines of one tran measure that end the deck, naming the measure, if it fails."""
+    return [f"let {name} = {impossible}",
+            f"meas tran {name} {measure}",
+            f"if {name} = {impossible}",
+            f"echo \"measure {name} failed\"",
+            "quit 1",
+            "end"]
+
+
+def failed_measures(text):
+    """(name, line) of every line of ngspice output that reports a failed measure."""
+    failed = []
+    for line in text.splitlines():
+        if COMMAND_ECHO.match(line):
+            continue
+        for pattern in FAILED_MEASURE:
+            match = pattern.search(line)
+            if match:
+                failed.append((match.groupdict().get("name") or "unnamed", line.strip()))
+                break
+    return failed
+
+
+def check_measures(text, deck, logfile):
+    """Stop the bench on the first failed measure that ngspice reports in its output."""
+    failed = failed_measures(text)
+    if not failed:
+        return
+    name, line = failed[0]
+    short = [row.strip() for row in text.splitlines() if STOPPED_SHORT.search(row)]
+    cause = f", after a run that stopped short ({short[0]})" if short else ""
+    raise SystemExit(f"lane: measure {name} failed in {deck} ({line}){cause}, see {logfile}")
+
+
 def ngspice(corner, stem, lines, cpu=None):
     """Run a deck under KLU; where KLU gives up, again with half the largest time step, and last
     under Sparse 1.3.
@@ -242,7 +299,13 @@ def ngspice(corner, stem, lines, cpu=None):
         if cpu is not None:
             cpu.append(thread_cpu_seconds() - before)
         logfile.write_text(stdout + stderr)
+
+        # a run that stopped short is tried again under the next solver before its measures count
+        if returncode == 0 or not STOPPED_SHORT.search(stdout + stderr):
+            check_measures(stdout + stderr, deck, logfile)
         if returncode == 0:
+            if not stdout.strip():
+                raise SystemExit(f"lane: ngspice printed nothing for {deck}, see {logfile}")
             return stdout
         logfile.rename(corner.workdir / f"{stem}.attempt{number}.log")
         log(f"lane: ngspice gave up on {stem} under {solver} (exit {returncode}), "
@@ -318,9 +381,11 @@ class Session:
         for line in self.process.stdout:
             self.logfile.write(line)
             if line.strip() == marker:
+                check_measures("".join(output), self.deck, self.logfile.name)
                 return "".join(output)
             output.append(line)
         self.close()
+        check_measures("".join(output), self.deck, self.logfile.name)
         raise SystemExit(f"lane: ngspice stopped in {self.stem}, see {self.logfile.name}")
 
     def close(self):

@@ -68,7 +68,6 @@ set vhalf = "$&half"
 setplot const
 let freq = vector(256)*0
 let measured = vector(256)*0
-let failed = 0
 let fguess = 100e6
 let code = 0
 let state = 1
@@ -78,10 +77,6 @@ let start = 0
 let first = 0
 let last = 0
 let fullscan = 0
-
-* A failed meas leaves the edge at these values, so a stale edge is never used.
-let ring_edge_a = -1
-let ring_edge_b = -1
 
 * Measure every 32nd code and 255 (state 1), then step down from the code estimated
 * for 540 MHz until one lies below 540 MHz (state 2), then up until one lies above
@@ -103,24 +98,31 @@ while state < 4
     let tstop = 0.4e-9 + 5/fguess
     set tstopv = "$&tstop"
     tran 20p $tstopv
+
+    * time two edges three periods apart
+    * A failed meas leaves its vector as it was, so each edge is set to -1 first and the deck
+    * stops if it is still -1.
+    let ring_edge_a = -1
     meas tran ring_edge_a when v(p0)=$vhalf rise=2
-    meas tran ring_edge_b when v(p0)=$vhalf rise=5
-    if (ring_edge_a > 0) and (ring_edge_b > ring_edge_a)
-      let freq[code] = 3/(ring_edge_b - ring_edge_a)
-      let fmhz = freq[code]/1e6
-      echo "code $&code: $&fmhz MHz"
-    else
-      let failed = failed + 1
-      echo "code $&code: the ring does not run"
+    if ring_edge_a = -1
+      echo "ring.sp: measure ring_edge_a failed, the ring does not run at code $&code"
+      quit 1
     end
+    let ring_edge_b = -1
+    meas tran ring_edge_b when v(p0)=$vhalf rise=5
+    if ring_edge_b = -1
+      echo "ring.sp: measure ring_edge_b failed, the ring does not run at code $&code"
+      quit 1
+    end
+    let freq[code] = 3/(ring_edge_b - ring_edge_a)
+    let fmhz = freq[code]/1e6
+    echo "code $&code: $&fmhz MHz"
     let measured[code] = 1
   end
 
   if state = 1
     if code < 255
-      if freq[code] > 0
-        let fguess = freq[code]
-      end
+      let fguess = freq[code]
       let code = code + 32
       if code > 255
         let code = 255
@@ -174,9 +176,6 @@ while state < 4
         let start = 0
       end
       let state = 2
-      if failed > 0
-        let state = 4
-      end
       let code = start
       let fguess = freq[lo]
     end
@@ -224,17 +223,13 @@ end
 * report
 let fmin = freq[0]/1e6
 let fmax = freq[255]/1e6
-if failed > 0
-  echo "the ring did not run at $&failed codes, no figures"
+echo "codes $&first to $&last were measured one by one"
+echo "fmin_mhz = $&fmin"
+echo "fmax_mhz = $&fmax"
+if pairs > 0
+  echo "step_max_pct = $&step_max"
 else
-  echo "codes $&first to $&last were measured one by one"
-  echo "fmin_mhz = $&fmin"
-  echo "fmax_mhz = $&fmax"
-  if pairs > 0
-    echo "step_max_pct = $&step_max"
-  else
-    echo "no two adjacent codes inside 540 to 660 MHz, no step figure"
-  end
+  echo "no two adjacent codes inside 540 to 660 MHz, no step figure"
 end
 .endc
 

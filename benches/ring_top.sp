@@ -55,16 +55,22 @@ set num_threads=1
 * ten periods after three to settle, f(255) is above 600 MHz at every corner
 tran 5p 20n 0 10p
 let half = v(vdd)[0]/2
+
+* time the third and thirteenth edge, each set to -1 first so that a failed meas shows
 let tstart = -1
-let tstop = -1
 meas tran tstart when v(p0)=$&half rise=3
-meas tran tstop when v(p0)=$&half rise=13
-if (tstart > 0) and (tstop > tstart)
-  let fmax_mhz = 10/(tstop - tstart)/1e6
-  echo "fmax_mhz = $&fmax_mhz"
-else
-  echo "the ring does not run at code 255, no figure"
+if tstart = -1
+  echo "ring_top.sp: measure tstart failed, the ring does not run at code 255"
+  quit 1
 end
+let tstop = -1
+meas tran tstop when v(p0)=$&half rise=13
+if tstop = -1
+  echo "ring_top.sp: measure tstop failed, the ring does not run at code 255"
+  quit 1
+end
+let fmax_mhz = 10/(tstop - tstart)/1e6
+echo "fmax_mhz = $&fmax_mhz"
 .endc
 
 .end

@@ -51,7 +51,9 @@ let decided = 0
 
 * bisect the input against ref = 0.37 V
 * The decision is read at the end of the third period, after three decisions at the same input.
-* The first two runs check that 100 mV below ref reads zero and 100 mV above reads one.
+* The first two runs check that 100 mV below ref reads zero and 100 mV above reads one. A failed
+* meas leaves its vector as it was, so each output starts from -100 V and the deck stops if it
+* still reads that.
 let tread = 300p + 3*per - 50p
 let tstop = tread + 50p
 set tread = $&tread
@@ -66,8 +68,18 @@ while n < 16
   end
   alter vin dc = $&mid
   tran 2p $tstop 0 10p
+  let vp = -100
   meas tran vp find v(outp) at=$tread
+  if vp = -100
+    echo "slicer.sp: measure vp failed at run $&n"
+    quit 1
+  end
+  let vn = -100
   meas tran vn find v(outn) at=$tread
+  if vn = -100
+    echo "slicer.sp: measure vn failed at run $&n"
+    quit 1
+  end
   set level_p = $&vp
   set level_n = $&vn
   setplot const

@@ -54,7 +54,6 @@ set vh = $&half
 setplot const
 let failed = 0
 let per = 1/600e6
-let tedge = -1
 let tclk = -1
 let tstop = 0
 let k = 0
@@ -77,9 +76,10 @@ let late_fall_ps = 0
 
 * time the sampling edge with the tap held low
 tran 2p 7n 0 10p
+let tedge = -1
 meas tran tedge when v(clk)=$vh rise=3
-if tedge < 0
-  echo spd: no third clk edge in the run
+if tedge = -1
+  echo "spd.sp: measure tedge failed, no third clk edge in the run"
   quit 1
 end
 set edge_time = $&tedge
@@ -92,10 +92,20 @@ set tstop = $&tstop
 * find each sampler's instant for a rising and a falling tap step by bisecting the step time
 * The first two runs of a search check that a step 200 ps before the edge is taken and one 600 ps
 * after it is not. A falling step starts from a high tap, so it is taken when the output reads zero.
+* A failed meas leaves its vector as it was, so each measure starts from a time of -1 or a level of
+* -100 V and the deck stops if it still holds that value.
 let falling = 0
 while falling < 2
+  set tap_edge = rise
+  if falling = 1
+    set tap_edge = fall
+  end
   let k = 0
   while k < 2
+    set sampler = early
+    if k = 1
+      set sampler = late
+    end
     let lo = tclk - 0.2e-9
     let hi = tclk + 0.6e-9
     let tone = -1
@@ -120,17 +130,23 @@ while falling < 2
       let hold = tclk + per - 0.05e-9
       set after = $&after
       set hold = $&hold
-      if falling = 0
-        meas tran tcross when v(tap)=$vh rise=1
-      else
-        meas tran tcross when v(tap)=$vh fall=1
+      let tcross = -1
+      meas tran tcross when v(tap)=$vh $tap_edge=1
+      if tcross = -1
+        echo "spd.sp: measure tcross failed, edge $&falling sampler $&k run $&n"
+        quit 1
       end
-      if k = 0
-        meas tran vafter find v(early) at=$after
-        meas tran vhold find v(early) at=$hold
-      else
-        meas tran vafter find v(late) at=$after
-        meas tran vhold find v(late) at=$hold
+      let vafter = -100
+      meas tran vafter find v($sampler) at=$after
+      if vafter = -100
+        echo "spd.sp: measure vafter failed, edge $&falling sampler $&k run $&n"
+        quit 1
+      end
+      let vhold = -100
+      meas tran vhold find v($sampler) at=$hold
+      if vhold = -100
+        echo "spd.sp: measure vhold failed, edge $&falling sampler $&k run $&n"
+        quit 1
       end
       set cross_time = $&tcross
       set level_after = $&vafter

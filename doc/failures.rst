@@ -282,6 +282,18 @@ Neighbour capacitance in the design calculation
 Lane bench
 ----------
 
+Failed measures kept the previous run's value
+   In ngspice a meas that fails leaves its vector as it was and the run still exits 0. The
+   characterisation's slicer and SPD bisections set each vector once and then looped tran and
+   meas, so a run that stopped short (a time step too small, seen at ff_cold) would have moved the
+   slicer's decision instant or the SPD instants with no message, and the ring deck's comment that
+   a stale edge is never used was untrue. Every measure in a control block now starts from a value
+   that it cannot give (-1 s for a time, -100 for a level) and ends its deck with quit 1 when it
+   keeps it, and the Python runners stop a bench on any line of ngspice's output that reports a
+   failed measure ("failed!" and "Error: measure" in their forms). A run that stopped short is
+   tried again under the next solver first. Windows of avg, integ, max and min that reach past the
+   end of a run are cut short by ngspice without a report, so they are not caught this way.
+
 Stand-in slicer that never sampled
    The first behavioural slicer tracked its input through a switch controlled by vss minus clk,
    which is never positive, so both slicers held 0 and the lane read 73 errors in 155 bits at
@@ -486,7 +498,7 @@ Ring bench measured twice
    The first ring_top deck held .meas lines and a run in its control block, so batch mode ran the transient twice and the second measure failed. The measures now live in the control block alone, and the supply is read from v(vdd), since {vdd} is not replaced inside .control.
 
 Silent pass on a failed differential measure
-   In the crossed-corner slicer deck, v(a,b) is not supported inside .control, so every measure failed while the error count stayed at 0. The deck now measures a difference vector and counts a failed measure as a wrong decision.
+   In the crossed-corner slicer deck, v(a,b) is not supported inside .control, so every measure failed while the error count stayed at 0. The deck now measures a difference vector and stops on a failed measure, which would otherwise keep the previous decision's value.
 
 Idle ring without its load
    The first clk_rx idle deck left the ring taps without the phase mux, and f(255) at ss, 1.71 V, -40 C read 830 MHz instead of 700 MHz. The taps are now loaded as in the ring bench.
@@ -525,9 +537,9 @@ Lane transient over its CPU budget
 
    The bench now compares 128 bits and those still in flight (131 in every run, with 131 or 132
    neighbour edges) after 20 settling bits, and runs the lane deck alone at a relative tolerance of
-   2e-3. The lane clock's phase was within 0.3 ps of its phase at bit 24 from bit 20 on at every
-   corner on the long route, and at bit 18 it was 2 ps further off at ff_cold, where the clock
-   pair's skin tail settles last. With both changes the lane took 6.0 CPU-minutes at tt (7.7
+   2e-3. At the first compared bit the lane clock's phase was still 2.2 to 5.3 ps from its final
+   phase at ff_cold (last column above), where the clock pair's skin tail settles last, and it
+   was 2 ps further off at bit 18; the lane benches print that step as clock_phase_step_ps. With both changes the lane took 6.0 CPU-minutes at tt (7.7
    before; offset -0.038 UI against -0.041, clock +2.0 against +1.9 ps, energy 13.79 against 13.89
    pJ/bit) and 6.1 at ss_hot (6.8; offset -0.022 against -0.022 UI, clock +1.6 against +1.0 ps,
    energy 11.22 against 11.30 pJ/bit), with no error and the same eye width. On the short route at

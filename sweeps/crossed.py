@@ -11,6 +11,9 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+from lanedeck import IMPOSSIBLE_LEVEL, failed_measures, measure_lines  # noqa: E402
+
 PERIOD = 1.0 / 600e6
 
 # The four crossings come first; the locked corners serve reruns of single benches.
@@ -143,29 +146,24 @@ def slicer_deck():
                   f"Xld_n_{name} outn_{name} 0 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6", ""]
     stop = first + len(pattern) * PERIOD
     control = [".control", "set num_threads=1", f"tran 2p {stop:.6e} 0 10p",
-               "let half = v(vdd)[0]/2", "let errors = 0", "let delay_max = 0", "let missing = 0",
+               "let half = v(vdd)[0]/2", "let errors = 0", "let delay_max = 0",
                "let diff_lo = v(outp_lo) - v(outn_lo)", "let diff_hi = v(outp_hi) - v(outn_hi)"]
-    # a failed measure leaves level at 0, which counts as a wrong decision
     for name in ("lo", "hi"):
         for k, bit in enumerate(pattern):
             read = first + k * PERIOD + PERIOD / 2
             wrong = "level < half" if bit else "level > -half"
-            control += [f"* cycle {k} of ref {name}",
-                        "let level = 0",
-                        f"meas tran level find diff_{name} at={read:.6e}",
-                        f"if {wrong}", "let errors = errors + 1", "end"]
+            control += [f"* cycle {k} of ref {name}"]
+            control += measure_lines("level", f"find diff_{name} at={read:.6e}", IMPOSSIBLE_LEVEL)
+            control += [f"if {wrong}", "let errors = errors + 1", "end"]
             if k and pattern[k - 1] != bit:
                 clock = first + k * PERIOD
-                control += ["let tdec = -1",
-                            f"meas tran tdec when diff_{name}=0 "
-                            f"td={clock - 0.1e-9:.6e} cross=1",
-                            "if tdec < 0", "let missing = missing + 1", "else",
-                            f"let delay = tdec - {clock + 25e-12:.6e}",
-                            "if delay > delay_max", "let delay_max = delay", "end", "end"]
+                control += measure_lines("tdec", f"when diff_{name}=0 td={clock - 0.1e-9:.6e} "
+                                         "cross=1")
+                control += [f"let delay = tdec - {clock + 25e-12:.6e}",
+                            "if delay > delay_max", "let delay_max = delay", "end"]
     control += ["let decision_ps = delay_max*1e12",
                 "echo \"resolution_errors = $&errors\"",
-                "if missing = 0", "echo \"decision_max_ps = $&decision_ps\"", "end",
-                ".endc", ".end"]
+                "echo \"decision_max_ps = $&decision_ps\"", ".endc", ".end"]
     return "\n".join(lines + control) + "\n"
 
 
@@ -235,22 +233,22 @@ def clk_rx_deck():
     for mode in ("long", "short"):
         for side in ("p", "n"):
             node = f"in{side}_{mode}"
+            control += measure_lines("t1", f"when v({node})=$&half rise=1 td={start:.4e}")
+            control += measure_lines("th", f"when v({node})=$&half fall=1 td={start:.4e}")
+            control += measure_lines("t2", f"when v({node})=$&half rise={periods + 1} "
+                                     f"td={start:.4e}")
+            control += measure_lines("vmax", f"max v({node}) from={start:.4e} to={stop:.4e}",
+                                     IMPOSSIBLE_LEVEL)
+            control += measure_lines("vmin", f"min v({node}) from={start:.4e} to={stop:.4e}",
+                                     IMPOSSIBLE_LEVEL)
             control += [
-                "let t1 = -1", "let t2 = -1", "let th = -1",
-                f"meas tran t1 when v({node})=$&half rise=1 td={start:.4e}",
-                f"meas tran th when v({node})=$&half fall=1 td={start:.4e}",
-                f"meas tran t2 when v({node})=$&half rise={periods + 1} td={start:.4e}",
-                f"meas tran vmax max v({node}) from={start:.4e} to={stop:.4e}",
-                f"meas tran vmin min v({node}) from={start:.4e} to={stop:.4e}",
-                "if t1 > 0 & t2 > t1 & th > 0",
                 "if th < t1", f"let th = th + (t2 - t1)/{periods}", "end",
                 f"let duty = (th - t1)/((t2 - t1)/{periods})*100",
                 f"let freq = {periods}/(t2 - t1)/1e6",
                 "let swing = (vmax - vmin)/v(vdd)[0]*100",
                 f"echo \"duty_{mode}_{side}_pct = $&duty\"",
                 f"echo \"freq_{mode}_{side}_mhz = $&freq\"",
-                f"echo \"swing_{mode}_{side}_pct = $&swing\"",
-                "end"]
+                f"echo \"swing_{mode}_{side}_pct = $&swing\""]
     control += [".endc", ".end"]
     return "\n".join(lines + control) + "\n"
 
@@ -294,22 +292,23 @@ def clk_idle_deck():
             control.append(f"alter vcode{k} dc = {level}")
         # about seven periods of the slowest ring at code 0 (138 MHz at ss, 1.71 V, -40 C)
         stop = settle + (8 / 150e6 if code == 0 else 12 / 600e6)
-        control += [f"tran 10p {stop:.6e} 0 20p", "let half = v(vdd)[0]/2",
-                    f"meas tran held_outp avg v(inp_idle) from={settle:.4e} to={stop:.4e}",
-                    f"meas tran held_outn avg v(inn_idle) from={settle:.4e} to={stop:.4e}",
-                    f"meas tran held_supply avg i(vs_idle) from={settle:.4e} to={stop:.4e}",
-                    "let held_ua = held_supply*1e6"]
+        control += [f"tran 10p {stop:.6e} 0 20p", "let half = v(vdd)[0]/2"]
+        for name, node in (("held_outp", "v(inp_idle)"), ("held_outn", "v(inn_idle)"),
+                           ("held_supply", "i(vs_idle)")):
+            control += measure_lines(name, f"avg {node} from={settle:.4e} to={stop:.4e}",
+                                     IMPOSSIBLE_LEVEL)
+        control += ["let held_ua = held_supply*1e6"]
         for ring in ("idle", "ref"):
-            control += [f"let ta_{ring} = -1", f"let tb_{ring} = -1",
-                        f"meas tran ta_{ring} when v({ring}_p0)=$&half rise=1 td={settle:.4e}",
-                        f"meas tran tb_{ring} when v({ring}_p0)=$&half rise=4 td={settle:.4e}"]
-        control += ["if ta_idle > 0 & tb_idle > ta_idle & ta_ref > 0 & tb_ref > ta_ref",
-                    "let f_idle = 3/(tb_idle - ta_idle)/1e6",
+            control += measure_lines(f"ta_{ring}", f"when v({ring}_p0)=$&half rise=1 "
+                                     f"td={settle:.4e}")
+            control += measure_lines(f"tb_{ring}", f"when v({ring}_p0)=$&half rise=4 "
+                                     f"td={settle:.4e}")
+        control += ["let f_idle = 3/(tb_idle - ta_idle)/1e6",
                     "let f_ref = 3/(tb_ref - ta_ref)/1e6",
                     "let shift = (f_idle - f_ref)/f_ref*100",
                     f"echo \"ring_idle_{code}_mhz = $&f_idle\"",
                     f"echo \"ring_gates_low_{code}_mhz = $&f_ref\"",
-                    f"echo \"ring_shift_{code}_pct = $&shift\"", "end",
+                    f"echo \"ring_shift_{code}_pct = $&shift\"",
                     f"echo \"held_outp_{code}_v = $&held_outp\"",
                     f"echo \"held_outn_{code}_v = $&held_outn\"",
                     f"echo \"held_supply_{code}_ua = $&held_ua\""]
@@ -373,17 +372,17 @@ def phase_mux_deck():
     begin = start + 3 * PERIOD - PERIOD / 4
     stop = begin + 5 * PERIOD
     control = [".control", "set num_threads=1", f"tran 2p {stop:.6e} 0 10p",
-               "let half = v(vdd)[0]/2",
-               f"meas tran p0_rise when v(p0)=$&half rise=1 td={begin:.4e}",
-               "meas tran clk_rise when v(clk)=$&half rise=1 td=p0_rise",
-               f"meas tran p0_fall when v(p0)=$&half fall=1 td={begin:.4e}",
-               "meas tran clk_fall when v(clk)=$&half fall=1 td=p0_fall",
-               "let trise = clk_rise - p0_rise", "let tfall = clk_fall - p0_fall"]
+               "let half = v(vdd)[0]/2"]
+    control += measure_lines("p0_rise", f"when v(p0)=$&half rise=1 td={begin:.4e}")
+    control += measure_lines("clk_rise", "when v(clk)=$&half rise=1 td=p0_rise")
+    control += measure_lines("p0_fall", f"when v(p0)=$&half fall=1 td={begin:.4e}")
+    control += measure_lines("clk_fall", "when v(clk)=$&half fall=1 td=p0_fall")
+    control += ["let trise = clk_rise - p0_rise", "let tfall = clk_fall - p0_fall"]
     for node in ("clk", "clkb"):
-        control += [f"meas tran {node}_a when v({node})=$&half rise=1 td={begin:.4e}",
-                    f"meas tran {node}_h when v({node})=$&half fall=1 td={node}_a",
-                    f"meas tran {node}_b when v({node})=$&half rise=4 td={begin:.4e}",
-                    f"let duty_{node} = ({node}_h - {node}_a)/(({node}_b - {node}_a)/3)*100",
+        control += measure_lines(f"{node}_a", f"when v({node})=$&half rise=1 td={begin:.4e}")
+        control += measure_lines(f"{node}_h", f"when v({node})=$&half fall=1 td={node}_a")
+        control += measure_lines(f"{node}_b", f"when v({node})=$&half rise=4 td={begin:.4e}")
+        control += [f"let duty_{node} = ({node}_h - {node}_a)/(({node}_b - {node}_a)/3)*100",
                     f"echo \"duty_{node}_pct = $&duty_{node}\""]
     control += ["let rise_ps = trise*1e12", "let fall_ps = tfall*1e12",
                 "echo \"delay_rise_ps = $&rise_ps\"", "echo \"delay_fall_ps = $&fall_ps\"",
@@ -510,6 +509,10 @@ def run_one(bench, corner_name, workdir, pdk_root, cells):
                             text=True)
     (folder / "run.log").write_text(result.stdout + result.stderr)
     seconds = time.monotonic() - began
+    failed = failed_measures(result.stdout + result.stderr)
+    if failed:
+        name, line = failed[0]
+        raise BenchError(f"measure {name} failed in {deck} ({line}), see {folder / 'run.log'}")
     if result.returncode != 0:
         raise BenchError(f"ngspice exit {result.returncode}, see {folder / 'run.log'}")
     try:

@@ -17,8 +17,8 @@ import measure  # noqa: E402
 from characterisation.ring import search_dac_code  # noqa: E402
 from characterisation.slicer import bench_slicer_clocks  # noqa: E402
 from lanedeck import (EDGE, LANE_LOAD_FARADS, PERIOD, T0, UI, circular_mean,  # noqa: E402
-                      deck_epilogue, deck_prologue, link_deck, receive_clock, ring_with_mux,
-                      run_control, run_ngspice, slicers, supplies)
+                      deck_epilogue, deck_prologue, link_deck, measure_lines, receive_clock,
+                      ring_with_mux, run_control, run_ngspice, slicers, supplies)
 
 CORNERS = ("tt", "ss_hot", "ff_cold")
 STEP_VOLTS = 0.020
@@ -184,10 +184,10 @@ def ring_sensitivity(corner, dac_code):
         half = vdd / 2
         control += [f"alter {source} dc = {vdd:.4f}" for source in ("vlane", "vclk", "vagg",
                                                                      "vctl")]
-        control += [f"tran 5p {RING_RUN:.3e} 0 10p", "let tper = -1",
-                    f"meas tran tper trig v(p0) val={half:.4f} rise=3 targ v(p0) "
-                    f"val={half:.4f} rise=7",
-                    f"echo result {step * 1e3:.0f} $&tper"]
+        control += [f"tran 5p {RING_RUN:.3e} 0 10p"]
+        control += measure_lines("tper", f"trig v(p0) val={half:.4f} rise=3 targ v(p0) "
+                                 f"val={half:.4f} rise=7")
+        control += [f"echo result {step * 1e3:.0f} $&tper"]
     control += [".endc", ".end"]
     results = run_control(corner, "ring_supply", lines + control)
     frequency = {}

@@ -7,7 +7,7 @@ import numpy as np
 from characterisation.common import fail, read_result, spd_present
 from characterisation.lock import BENCH_CLOCK, BENCH_CLOCK_OHMS
 from lanedeck import (CLOCK_RECEIVER, LANE_LOAD_FARADS, alter_code, code_sources, control_bits,
-                      deck_prologue, lane_clock_load, log, run_control, supplies)
+                      deck_prologue, lane_clock_load, log, measure_lines, run_control, supplies)
 
 
 # deskew delays: the timed edge leaves the phase mux at 1.3 ns, and code 127 adds up to 4.1 ns
@@ -82,13 +82,12 @@ def deskew_runs(corner, codes, stem):
     for code in codes:
         control += [f"let code = {code}"] + alter_code("dsk", 7, "code", corner.vdd)
         control += alter_code("sdk", 7, "code", corner.vdd) + [
-            f"tran 5p {DESKEW_RUN:.3e} 0 20p",
-            "let delay = -1",
-            "let spd = -1",
-            f"meas tran delay trig v(lclk) val={half} rise=1 targ v(sclk) val={half} rise=1",
-            f"meas tran spd trig v(injp) val={half} rise=1 targ v(spdclk) val={half} rise=1",
-            "echo result $&code $&delay $&spd",
-        ]
+            f"tran 5p {DESKEW_RUN:.3e} 0 20p"]
+        control += measure_lines("delay", f"trig v(lclk) val={half} rise=1 targ v(sclk) "
+                                 f"val={half} rise=1")
+        control += measure_lines("spd", f"trig v(injp) val={half} rise=1 targ v(spdclk) "
+                                 f"val={half} rise=1")
+        control += ["echo result $&code $&delay $&spd"]
     control += [".endc", ".end"]
     lane, spd = {}, {}
     for row in run_control(corner, stem, lines + control):

@@ -7,8 +7,8 @@ import numpy as np
 from characterisation.common import fail
 from lanedeck import (CLOCK_RECEIVER, CONTROL_OHMS, DESKEW_INPUT_FARADS, EDGE, LANE_LOAD_FARADS,
                       MODES, PERIOD, TRAN_STEP_TEXT, alter_code, code_sources, control_bits,
-                      deck_epilogue, deck_prologue, lane_clock_load, log, ngspice, rising_times,
-                      run_control, run_ngspice, supplies, tap_loads)
+                      deck_epilogue, deck_prologue, lane_clock_load, log, measure_lines, ngspice,
+                      rising_times, run_control, run_ngspice, supplies, tap_loads)
 
 
 # ring search: run length and the two codes that set the slope
@@ -77,13 +77,10 @@ def search_dac_code(corner, load):
 
     def measure_code(vector, frequency):
         # four periods after two to settle; the seventh edge came by 14.5 ns at ss_hot, 440 MHz
-        return alter_code("dac", 8, vector, corner.vdd) + [
-            f"tran 5p {RING_RUN:.3e} 0 10p",
-            "let tper = -1",
-            f"meas tran tper trig v(p0) val={half} rise=3 targ v(p0) val={half} rise=7",
-            f"echo result $&{vector} $&tper",
-            f"let {frequency} = 4 / tper",
-        ]
+        period = f"trig v(p0) val={half} rise=3 targ v(p0) val={half} rise=7"
+        return (alter_code("dac", 8, vector, corner.vdd) + [f"tran 5p {RING_RUN:.3e} 0 10p"]
+                + measure_lines("tper", period)
+                + [f"echo result $&{vector} $&tper", f"let {frequency} = 4 / tper"])
 
     def clamp(vector):
         return [f"if {vector} < 0", f"let {vector} = 0", "end",

@@ -6,9 +6,9 @@ import numpy as np
 
 from characterisation.common import fail, read_clock, read_result
 from characterisation.deskew import DESKEW_RUN
-from lanedeck import (EDGE, LANE_LOAD_FARADS, PERIOD, T0, TRAN_STEP_TEXT, control_bits,
-                      deck_epilogue, deck_prologue, lane_clock_load, log, ngspice, rising_times,
-                      run_ngspice, slicers, supplies)
+from lanedeck import (EDGE, IMPOSSIBLE_LEVEL, LANE_LOAD_FARADS, PERIOD, T0, TRAN_STEP_TEXT,
+                      control_bits, deck_epilogue, deck_prologue, lane_clock_load, log,
+                      measure_lines, ngspice, rising_times, run_ngspice, slicers, supplies)
 
 
 MODE_REF_VOLTS = {"long": 0.37, "short": 0.5}
@@ -78,11 +78,10 @@ def decision_control(low, high, clock):
                     "let lo = tc", "let hi = tc + 200p", "let step = 0"]
         body = [f"alter @vin[pulse] = [ {first:.4f} {second:.4f} $&ts {EDGE:.3e} {EDGE:.3e} "
                 "20n 40n ]",
-                "tran 5p $&tstop 0 10p",
-                "meas tran vp find v(se_p) at=$&tread",
-                "meas tran vn find v(se_n) at=$&tread",
-                "let out = (vp - vn) * polarity",
-                "echo result $&polarity $&ts $&out"]
+                "tran 5p $&tstop 0 10p"]
+        body += measure_lines("vp", "find v(se_p) at=$&tread", IMPOSSIBLE_LEVEL)
+        body += measure_lines("vn", "find v(se_n) at=$&tread", IMPOSSIBLE_LEVEL)
+        body += ["let out = (vp - vn) * polarity", "echo result $&polarity $&ts $&out"]
         # a bracket that misses the instant shows as every step taken or none
         control += [f"repeat {DECISION_ITERATIONS}", "let ts = (lo + hi) / 2"] + body + [
             "if out > 0", "let lo = ts", "else", "let hi = ts", "end", "end"]

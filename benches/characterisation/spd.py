@@ -3,7 +3,8 @@
 
 from characterisation.common import fail, read_clock, read_result
 from characterisation.slicer import REPLAY_LEAD, decision_instant, record_clock, replay_sources
-from lanedeck import control_bits, deck_prologue, log, ngspice, supplies
+from lanedeck import (IMPOSSIBLE_LEVEL, control_bits, deck_prologue, log, measure_lines,
+                      ngspice, supplies)
 
 
 SPD_CODE = 0
@@ -61,8 +62,8 @@ def spd_control(corner, clock):
         for polarity, (first, second) in ((1, (0, corner.vdd)), (-1, (corner.vdd, 0))):
             step = [f"alter @vtap[pulse] = [ {first} {second} $&ts {SPD_TAP_EDGE:.3e} "
                     f"{SPD_TAP_EDGE:.3e} 20n 40n ]",
-                    "tran 5p $&tstop 0 10p",
-                    f"meas tran vo find v({node}) at=$&tread"]
+                    "tran 5p $&tstop 0 10p"]
+            step += measure_lines("vo", f"find v({node}) at=$&tread", IMPOSSIBLE_LEVEL)
             report = [f"let out = (vo - {half}) * sense * polarity",
                       "echo result $&which $&polarity $&ts $&out"]
             control += [f"let which = {which}", f"let polarity = {polarity}",
