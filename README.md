@@ -246,6 +246,8 @@ both netlists to 0.01% (329.06, 772.04, 933.95 MHz and 0.640% at tt, 269.02, 605
 and 0.341% at ss_hot) in 38.4 and 75.2 s of CPU against 72.8 and 143.6 s. The characterisation's
 free-running ring deck at codes 0, 128 and 255, run for 100 ns and timed over its 10th to 20th
 rising edges, agreed to 0.01% at both corners in 27.1 and 21.9 s of CPU against 50.1 and 42.5 s.
+The merged netlist was not compared at ff_cold, where the free-running ring on both netlists
+differs by about 0.1%, which is the agreement to assume at that corner.
 
 The wire slows the ring by about a quarter, so its schematic, which now carries no wire
 estimate, runs far faster than the extraction. With the first sizes (a bias diode of 6 units) the
@@ -333,8 +335,8 @@ tolerance is what the model can take without a visible change. For a time it is 
 step at the corner (4.7 ps at ff_cold, 5.8 ps at tt, 7.5 ps at ss_hot), below which no trained
 code moves by more than one step. For the ring table it is 0.1%, since 0.6 MHz moves the locked
 phase by about 1 ps. A lock edge must stay inside the uncut sweep's own bracket, which was up to
-35 MHz wide, and the DAC's settling time constant within 10% (2 to 3 ns, about a fifth of one
-13.3 ns period of clk_word). The CPU figures come from a machine shared with other work, where the
+35 MHz wide, and the DAC's settling time constant within 10% of its value (21.0 ns at tt, 28.1
+at ss_hot and 15.7 at ff_cold, so within 2 to 3 ns). The CPU figures come from a machine shared with other work, where the
 same deck took 39 s in one run and 59 s in another, so you should read them to about 20%.
 
 | Cut | ngspice CPU of the block a run, uncut, then cut | Largest parameter change | Adopted |
