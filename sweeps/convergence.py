@@ -4,6 +4,7 @@
 import argparse
 import json
 import os
+import re
 import subprocess
 import sys
 from concurrent.futures import ProcessPoolExecutor
@@ -63,7 +64,30 @@ def clock_edges(wave, name, vdd, start, stop):
     return edges
 
 
-def run_setting(step, reltol, mode, corner_name, workdir, cells, codes, decision):
+def rusage_seconds(logfile):
+    """CPU seconds of a single-threaded ngspice run, from the rusage that the lane deck prints."""
+    found = re.findall(r"^Total elapsed time \(seconds\) = ([0-9.]+)", logfile.read_text(),
+                       re.MULTILINE)
+    if len(found) != 1:
+        raise SystemExit(f"convergence: {logfile} has {len(found)} rusage lines, expected 1")
+    return float(found[0])
+
+
+def saved_lane(folder, stem):
+    """A stand-in for the lane's ngspice run that reads the waveform of an earlier run of the
+    same deck in the folder, with its CPU from that run's log."""
+    def run(corner, stem_asked, lines, wavefile, names, cpu=None):
+        deck = folder / f"{stem}.sp"
+        if stem_asked != stem or deck.read_text() != "\n".join(lines) + "\n":
+            raise SystemExit(f"convergence: {deck} is not the deck of this setting")
+        if cpu is not None:
+            cpu.append(rusage_seconds(folder / f"{stem}.log"))
+        log(f"convergence: measuring the saved run in {folder}")
+        return measure.read_wrdata(folder / wavefile, names)
+    return run
+
+
+def run_setting(step, reltol, mode, corner_name, workdir, cells, codes, decision, reuse=False):
     """The lane deck and the clock-path deck at one solver setting, each in its own folder."""
     lanedeck.TRAN_STEP_TEXT = f" 0 {step:.3e}"
     lanedeck.TRAN_STEP_RETRY_TEXT = f" 0 {step / 2:.3e}"
@@ -72,11 +96,13 @@ def run_setting(step, reltol, mode, corner_name, workdir, cells, codes, decision
     name = settings_name(step, reltol)
     folder = workdir / name
     corner = corner_at(corner_name, crossed.CORNERS[corner_name]["vdd"], folder, cells)
+    if reuse and (folder / f"lane_{mode}.txt").is_file():
+        lane.run_ngspice = saved_lane(folder, f"lane_{mode}")
     log(f"convergence: {name}, lane deck")
 
     # lane on the trained codes
     figures, _ = lane.run_lane(corner, mode, codes, decision)
-    wave = measure.read_wrdata(folder / f"lane_{mode}.txt", ["time"] + lanedeck.LANE_SAVE)
+    wave = measure.read_wrdata(folder / f"lane_{mode}.txt", lanedeck.LANE_SAVE)
     start = lanedeck.T0 + lanedeck.PERIOD + lane.SETTLE_BITS * lanedeck.UI
     stop = wave["time"][-1] - lanedeck.PERIOD
     edges = {clock: clock_edges(wave, clock, corner.vdd, start, stop).tolist()
@@ -179,6 +205,9 @@ def main():
                                        "codes from, in place of a run of its own")
     parser.add_argument("--workdir", default=str(ROOT / "build" / "convergence"))
     parser.add_argument("--output", help="markdown file for the table")
+    parser.add_argument("--reuse", action="store_true",
+                        help="measure a setting's saved lane run where its folder holds one of "
+                             "the same deck, in place of running it again")
     args = parser.parse_args()
     if args.corner not in crossed.CORNERS:
         raise SystemExit(f"convergence: unknown corner {args.corner}")
@@ -209,7 +238,7 @@ def main():
     grid = [(step, reltol) for reltol in RELTOLS for step in STEPS]
     with ProcessPoolExecutor(max_workers=WORKERS) as pool:
         futures = [pool.submit(run_setting, step, reltol, args.mode, args.corner, workdir, cells,
-                               codes, decision) for step, reltol in grid]
+                               codes, decision, args.reuse) for step, reltol in grid]
         results = []
         for (step, reltol), future in zip(grid, futures):
             try:

@@ -61,3 +61,12 @@ def test_edge_without_partner_fails():
     reference = 1e-9 + PERIOD * np.arange(20)
     with pytest.raises(MeasureError):
         convergence.edge_shift(reference + PERIOD / 2, reference)
+
+
+def test_rusage_of_a_saved_run(tmp_path):
+    log = tmp_path / "lane_long.log"
+    log.write_text("Total analysis time (seconds) = 726.89\nTotal elapsed time (seconds) = 733.640 \n")
+    assert convergence.rusage_seconds(log) == pytest.approx(733.64)
+    log.write_text("Total analysis time (seconds) = 726.89\n")
+    with pytest.raises(SystemExit):
+        convergence.rusage_seconds(log)
