@@ -24,8 +24,8 @@ LANES_SHARING_CLOCK = 16
 SETTLE_BITS = 20
 # The bits in flight add three (131 compared at every corner), so at least one PRBS7 period
 COMPARED_BITS = 128
-# Twice the default relative tolerance, for the lane transient alone. At ff_cold it takes about a
-# quarter fewer time points and moves the decisions 3 ps against the eye centre.
+# Twice the default relative tolerance, for the lane transient alone. At the 5 ps largest step
+# every time point sits at the step, and it moves no clock edge by 0.1 ps against 1e-3.
 LANE_OPTION = ".option reltol=2e-3"
 # Lane 8 of the model stands for the transistor slice
 SLICE_LANE = 8

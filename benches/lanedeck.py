@@ -25,9 +25,11 @@ EYE_THRESHOLD = 0.12
 LANE_NAMES = ("v", "n1", "n2", "cp", "cn")
 KLU_OPTION = ".option method=gear klu"
 SPARSE_OPTION = ".option method=gear"
-# largest time step of the lane decks, and of their second attempt
-TRAN_STEP_TEXT = " 0 2.000e-11"
-TRAN_STEP_RETRY_TEXT = " 0 1.000e-11"
+# Largest time step of the lane and clock-path decks, and of their second attempt. Gear's phase
+# error builds up on the clocks at larger steps: at 20 ps the lane clocks ran 13 to 15 ps late
+# of the 5 ps run at tt, and at 10 ps 3 to 4 ps (doc/convergence_tt.md).
+TRAN_STEP_TEXT = " 0 5.000e-12"
+TRAN_STEP_RETRY_TEXT = " 0 2.500e-12"
 
 MODES = {
     "long": {
@@ -280,8 +282,9 @@ def ngspice(corner, stem, lines, cpu=None):
     """Run a deck under KLU; where KLU gives up, again with half the largest time step, and last
     under Sparse 1.3.
 
-    KLU is about twice as fast as Sparse 1.3 on the lane, but at ff_cold it stopped on a time step
-    too small at one point of a run, where the same deck with a 10 ps largest step runs through.
+    KLU is about twice as fast as Sparse 1.3 on the lane, but at ff_cold it once stopped on a time
+    step too small at one point of a run, where the same deck with half the largest step ran
+    through.
     The CPU seconds of each attempt are appended to cpu when it is given.
     """
     deck = corner.workdir / f"{stem}.sp"
@@ -289,7 +292,8 @@ def ngspice(corner, stem, lines, cpu=None):
     text = "\n".join(lines) + "\n"
     attempts = [("klu", text)]
     if TRAN_STEP_TEXT in text:
-        attempts.append(("klu, 10 ps step", text.replace(TRAN_STEP_TEXT, TRAN_STEP_RETRY_TEXT)))
+        attempts.append(("klu, half the largest step",
+                         text.replace(TRAN_STEP_TEXT, TRAN_STEP_RETRY_TEXT)))
     attempts.append(("sparse", text.replace(KLU_OPTION, SPARSE_OPTION)))
     for number, (solver, body) in enumerate(attempts, 1):
         deck.write_text(body)
