@@ -148,13 +148,16 @@ def compare(results, reference):
     return rows
 
 
-def table(rows, mode, corner_name, commit):
+def table(rows, mode, corner_name, commit, reused=False):
+    again = (" The lane runs were measured again from their saved waveforms, each of a deck equal "
+             "to the one that this commit writes for its setting." if reused else "")
     lines = [
         f"Made by sweeps/convergence.py (`make convergence`) on commit {commit}: the {mode}-route "
         f"lane deck and its clock-path deck at {corner_name}, schematic blocks with the extracted "
         f"ring (parallel fingers merged, as in the sign-off), on the codes that the logic trained on the model at the present settings. Each "
         f"shift is against the run at a {STEPS[-1] * 1e12:g} ps largest step and reltol "
-        f"{RELTOLS[-1]:g}, as the mean over the compared window and the largest single edge.",
+        f"{RELTOLS[-1]:g}, as the mean over the compared window and the largest single edge."
+        + again,
         "",
         "| Largest step (ps) | reltol | sclk (ps) | sclkb (ps) | SPD clock (ps) | clock path: "
         "clk_rx, lane clock, tap 0 (ps) | Eye (UI) | Decision (UI) | Eye at ref (UI) | "
@@ -248,7 +251,7 @@ def main():
                                  f"{error}") from None
     reference = results[-1]
     rows = compare(results, reference)
-    text = table(rows, args.mode, args.corner, head_commit())
+    text = table(rows, args.mode, args.corner, head_commit(), args.reuse)
     (workdir / "convergence.md").write_text(text)
     if args.output:
         Path(args.output).write_text(text)
