@@ -148,13 +148,15 @@ def compare(results, reference):
     return rows
 
 
-def table(rows, mode, corner_name, commit, reused=False):
+def table(rows, mode, corner_name, commit, codes, reused=False):
     again = (" The lane runs were measured again from their saved waveforms, each of a deck equal "
              "to the one that this commit writes for its setting." if reused else "")
     lines = [
         f"Made by sweeps/convergence.py (`make convergence`) on commit {commit}: the {mode}-route "
         f"lane deck and its clock-path deck at {corner_name}, schematic blocks with the extracted "
-        f"ring (parallel fingers merged, as in the sign-off), on the codes that the logic trained on the model at the present settings. Each "
+        f"ring (parallel fingers merged, as in the sign-off), on the codes that the logic trained "
+        f"on the model in one lane bench run (DAC {codes['dac']}, phase {codes['phase']}, deskew "
+        f"{codes['deskew']}, SPD deskew {codes['spd']}, ref {codes['ref'] * 1e3:.0f} mV). Each "
         f"shift is against the run at a {STEPS[-1] * 1e12:g} ps largest step and reltol "
         f"{RELTOLS[-1]:g}, as the mean over the compared window and the largest single edge."
         + again,
@@ -220,7 +222,7 @@ def main():
     workdir.mkdir(parents=True, exist_ok=True)
     cells = cells_file(workdir)
 
-    # codes from a lane bench at the present settings
+    # codes from one lane bench run
     folder = Path(args.lane).resolve() if args.lane else workdir / "bench"
     if not args.lane:
         if lane_at.run_lane(args.mode, args.corner, folder, cells) is None:
@@ -251,7 +253,7 @@ def main():
                                  f"{error}") from None
     reference = results[-1]
     rows = compare(results, reference)
-    text = table(rows, args.mode, args.corner, head_commit(), args.reuse)
+    text = table(rows, args.mode, args.corner, head_commit(), codes, args.reuse)
     (workdir / "convergence.md").write_text(text)
     if args.output:
         Path(args.output).write_text(text)
