@@ -24,9 +24,9 @@ from characterisation.common import CharacterisationError  # noqa: E402
 from drift import corner_at  # noqa: E402
 
 ROOT = crossed.ROOT
-# largest time steps and relative tolerances of the grid; the last of each is the reference
-STEPS = (20e-12, 10e-12, 5e-12)
-RELTOLS = (2e-3, 1e-3)
+# largest time steps (ps) and relative tolerances of the grid; the last of each is the reference
+STEPS = "20,10,5"
+RELTOLS = "2e-3,1e-3"
 # settings are adopted where every clock's edges lie this close to the reference run's
 EDGE_GOAL = 2e-12
 CLOCKS = ("v(sclk)", "v(sclkb)", "v(spdclk)")
@@ -148,6 +148,17 @@ def compare(results, reference):
     return rows
 
 
+def numbers(text, scale, name):
+    """A comma-separated list of positive numbers, scaled."""
+    try:
+        values = [float(item) * scale for item in text.split(",") if item.strip()]
+    except ValueError:
+        raise SystemExit(f"convergence: --{name} {text} is not a list of numbers") from None
+    if not values or min(values) <= 0:
+        raise SystemExit(f"convergence: --{name} needs positive numbers")
+    return values
+
+
 def table(rows, mode, corner_name, commit, codes, reused=False):
     again = (" The lane runs were measured again from their saved waveforms, each of a deck equal "
              "to the one that this commit writes for its setting." if reused else "")
@@ -157,8 +168,8 @@ def table(rows, mode, corner_name, commit, codes, reused=False):
         f"ring (parallel fingers merged, as in the sign-off), on the codes that the logic trained "
         f"on the model in one lane bench run (DAC {codes['dac']}, phase {codes['phase']}, deskew "
         f"{codes['deskew']}, SPD deskew {codes['spd']}, ref {codes['ref'] * 1e3:.0f} mV). Each "
-        f"shift is against the run at a {STEPS[-1] * 1e12:g} ps largest step and reltol "
-        f"{RELTOLS[-1]:g}, as the mean over the compared window and the largest single edge."
+        f"shift is against the run at a {rows[-1]['step'] * 1e12:g} ps largest step and reltol "
+        f"{rows[-1]['reltol']:g}, as the mean over the compared window and the largest single edge."
         + again,
         "",
         "| Largest step (ps) | reltol | sclk (ps) | sclkb (ps) | SPD clock (ps) | clock path: "
@@ -210,6 +221,8 @@ def main():
                                        "codes from, in place of a run of its own")
     parser.add_argument("--workdir", default=str(ROOT / "build" / "convergence"))
     parser.add_argument("--output", help="markdown file for the table")
+    parser.add_argument("--steps", default=STEPS, help="largest time steps in ps, the finest last")
+    parser.add_argument("--reltols", default=RELTOLS, help="relative tolerances, the finest last")
     parser.add_argument("--reuse", action="store_true",
                         help="measure a setting's saved lane run where its folder holds one of "
                              "the same deck, in place of running it again")
@@ -240,7 +253,9 @@ def main():
         f"{codes['deskew']}, SPD deskew {codes['spd']}, ref {codes['ref']:.3f} V")
 
     # every setting in its own process, since each sets the deck modules' solver settings
-    grid = [(step, reltol) for reltol in RELTOLS for step in STEPS]
+    steps = numbers(args.steps, 1e-12, "steps")
+    reltols = numbers(args.reltols, 1.0, "reltols")
+    grid = [(step, reltol) for reltol in reltols for step in steps]
     with ProcessPoolExecutor(max_workers=WORKERS) as pool:
         futures = [pool.submit(run_setting, step, reltol, args.mode, args.corner, workdir, cells,
                                codes, decision, args.reuse) for step, reltol in grid]

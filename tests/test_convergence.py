@@ -70,3 +70,10 @@ def test_rusage_of_a_saved_run(tmp_path):
     log.write_text("Total analysis time (seconds) = 726.89\n")
     with pytest.raises(SystemExit):
         convergence.rusage_seconds(log)
+
+
+def test_setting_lists():
+    assert convergence.numbers("20,10,5", 1e-12, "steps") == pytest.approx([20e-12, 10e-12, 5e-12])
+    for text in ("20,x", "", "5,-1"):
+        with pytest.raises(SystemExit):
+            convergence.numbers(text, 1e-12, "steps")
