@@ -596,6 +596,23 @@ parameters and trained sampling point of the model bench, with 6 ps rms of rando
 
 The route plot is drawn by `scripts/plot_routes.py` from ngspice AC runs of both package models, refitted with kl at 1.1 kc.
 
+### Solver settings
+
+The lane deck and the clock-path run of the characterisation simulate the clocks through the
+whole clock path, and their edges move with the solver's largest time step. `make convergence`
+ran both decks at tt on the long route on one set of trained codes, at largest steps of 20, 10
+and 5 ps and relative tolerances of 2e-3 and 1e-3 (schematic blocks with the extracted ring,
+merged as in the sign-off, on the refitted routes). Each shift is the mean over the compared
+window against the 5 ps run at 1e-3, with the largest single edge after it.
+
+CONVERGENCE_TABLE
+
+Gear's phase error builds up on the ring and the deskew at the larger steps, and every time
+point of the 5 ps runs sits at the step, so the relative tolerance moves nothing there. The lane
+and clock-path decks therefore run at a 5 ps largest step and ngspice's default relative
+tolerance of 1e-3 (a second attempt halves the step). FINE_STEP_SENTENCE The lane transient costs
+about twice the CPU of the 20 ps setting, and the budgets under Benches are restated at it.
+
 ### Block figures
 
 Block figures from block testbenches and recorded runs outside the sign-off (schematic, tt
@@ -789,7 +806,7 @@ else that CI uses and calls `make test`.
 
 | Bench | Kind | What it prints |
 |---|---|---|
-| route_long, route_short | command, no corner | loss_db, fext_db from each neighbour, at 600 MHz with 50 ohm ports |
+| route_long, route_short | command, no corner | loss_db, next_db and fext_db from each neighbour, xtalk_db (the worse of the two ends a neighbour) and kl_over_kc (read back from the simulated ladder), at 600 MHz with 50 ohm ports |
 | ring | deck | fmin_mhz, fmax_mhz, step_max_pct over all 256 DAC codes |
 | deskew | deck | step_min_ps, step_max_ps, range_ps over all 128 codes |
 | spd | deck | early_ps, late_ps and dead_band_ps for a rising tap step, early_fall_ps, late_fall_ps and dead_band_fall_ps for a falling one, and edge_skew_ps (the early instant, falling against rising), each by a tap step swept in time against the SPD clock |
@@ -819,7 +836,12 @@ of ss, 1.60 V, 100 C and ss, 1.60 V, -40 C), setup_slack_fast_ns, hold_slack_fas
 period_ns, drc_violations, antenna_violations and core_area_um2, each the worse or the sum of the
 two tops, and draws the routed tops. The script fails on a missing report or a line it cannot read. `make crossed` runs each block's bench at the crossed corners (ss, 1.71 V, -40 C; ff, 1.71 V,
 105 C; and the passives crossed against the transistors), and `make drift` the supply-drift runs;
-both simulate the ring's extraction, which they take from `signoff extract`. For bring-up, `BENILO_STAND_IN=cell,cell` makes the lane bench use
+both simulate the ring's extraction, which they take from `signoff extract`. `make convergence`
+runs the long-route lane bench at tt for its codes, then the lane deck and its clock-path deck at
+largest time steps of 20, 10 and 5 ps and relative tolerances of 2e-3 and 1e-3 on those codes,
+with the ring as the sign-off's merged extraction, and writes `doc/convergence_tt.md`. These
+recorded runs (crossed, drift, slicer-cm, margin, tx-duty and convergence) live in `sweeps/`, and
+`benches/` holds what the sign-off runs and the modules that it shares with them. For bring-up, `BENILO_STAND_IN=cell,cell` makes the lane bench use
 behavioural stand-ins from `benches/standin/` for the named cells and prints how many it used as
 `behavioural_blocks`; sign-off runs set none.
 
