@@ -752,3 +752,225 @@ last CI run's figures.
      - The parameter comparison in the datasheet (Model and
        characterisation), with the circuit changes in a table of their
        own; each lock edge is bisected to 3.5 MHz. Closed.
+
+Review of the SPD and the pads on transistors, and of the benches' numerics
+---------------------------------------------------------------------------
+
+The clean-clone CI run of commit 14c46c7 was read again with short runs of its own at tt on the
+long route: the clock-path deck with the real SPD at three DAC codes, the recorded ring tap
+replayed into the SPD and its deskew, the tap buffer on that tap beside the characterisation's
+step, the lane at two relative tolerances, and a reduced deck of three transmitters, the short
+route and the pads at tt and ff_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 26 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its state
+   * - 51
+     - On the trained codes both SPD samplers read the tap high in every
+       compared period at tt and ss_hot (spd_split 0.00). The ring tap's
+       edges are 119 ps rising and 188 ps falling (20-80%), while the
+       characterisation drives the SPD with a 60 ps step through 200 ohm
+       and the spd bench with a 1 kohm source; the tap buffer's first
+       inverter trips below mid-rail, so on the real tap the edge skew is
+       about 33 ps and the model's instants are about 46 ps late.
+     - Training unsound on transistors
+     - The tap buffer trips at mid-rail on the tap's own slopes; the spd
+       bench and the characterisation replay the ring's own tap; one pair
+       of instants for each tap edge in the model.
+     - spd_split rows at three corners on both routes, the spd bench on
+       its replayed tap, and a unit test of a slower synthetic edge. Open
+       (spd_split_long, spd_split_short, spd-own-tap).
+   * - 52
+     - The model holds tap 0's duty cycle at the clock-path run's code,
+       while the locked tap's falling edge moves 7.2 ps a DAC code and its
+       rising edge 3.1 ps.
+     - Model fidelity at the trained code
+     - The clock-path run at the code that training picks, and the tap's
+       edges against detuning from the lock sweep.
+     - The model bench's tap-edge figures. Open (spd-own-tap).
+   * - 53
+     - The lane runs fixed codes, so nothing sees the tracking loop walk:
+       at tt the samplers' agreement would step the DAC about five codes,
+       moving tap 0's rising edge about 16 ps after the eye was trained.
+     - Silent loss of timing margin in data mode
+     - Findings 51 and 52, and a logic-bench case in data mode on
+       parameters characterised with the replayed tap that checks that the
+       DAC holds its trained code.
+     - That logic-bench case. Open (spd-own-tap).
+   * - 54
+     - The lane and clock-path decks cap the time step at 20 ps and the
+       lane runs at reltol 2e-3; a finer replay puts the SPD clock 9.4 ps
+       earlier, and reltol 1e-3 moves the lane clock by 2.9 to 5.8 ps.
+     - Figures near their limits can move with the solver
+     - A convergence table of both decks at one corner, and settings
+       adopted where the clock edges move by at most 2 ps.
+     - The convergence table (README, Solver settings; doc/convergence_tt.md
+       from make convergence): at tt on the long route the lane and SPD
+       clocks of the 20 ps runs lie 10 to 16 ps and of the 10 ps runs 3 to 4
+       ps from the 5 ps run, and the relative tolerance moves nothing at 5
+       ps; a 2.5 ps run puts every edge of the 5 ps run within 1.2 ps. The
+       lane and clock-path decks run at 5 ps and reltol 1e-3, and every
+       row is judged at them in the CI run under Results. Closed.
+   * - 55
+     - A failed meas keeps its old value, and the characterisation's
+       slicer and SPD bisections looped tran and meas without resetting
+       it, so a run that stopped short would move a parameter with no
+       message. The ring deck's comment that a stale edge is never used
+       was untrue.
+     - A wrong parameter with no message
+     - Every measured vector of a control block starts from an impossible
+       value and ends its deck when it keeps it; the Python runners stop a
+       bench on any failed-measure line of ngspice's output.
+     - tests/test_failed_meas.py: a deck whose measure fails stops the
+       bench through the runners that the benches use, a loop whose second
+       measure fails never returns the first run's value, and every
+       measure of the block decks and the characterisation's control
+       blocks is guarded. The spd, slicer, ring and deskew benches at tt
+       then gave the figures of the CI run of commit f2b4cf1 to the digits
+       that the README prints. Closed.
+   * - 56
+     - Three figures for one dead band: 40.0 ps on the spd bench, 32.8 ps
+       in the typical parameter file, about 35 ps on the replayed tap.
+     - Two sources for one figure
+     - One tap source, the replayed ring edge, in the bench and in the
+       characterisation.
+     - The dead-band rows and the model's parameter within 2 ps at each
+       corner. Open (spd-own-tap).
+   * - 57
+     - Documents: the merged ring's agreement given as 0.01% where ff_cold
+       was not run; the DAC settling time constant given as 2 to 3 ns in
+       one place and 21.0, 28.1 and 15.7 ns in another; the codes table
+       against the pending list; the failure notes' lane-clock settling of
+       0.3 ps against their own table's +2.2 to +5.3 ps.
+     - Documents
+     - Each figure from one named run.
+     - The README states the agreement at tt and ss_hot and 0.1% at
+       ff_cold, gives 2 to 3 ns as the tolerance on the 21.0, 28.1 and
+       15.7 ns constants, and takes its codes and results from one CI run;
+       the failure notes and the lane bench's comment give the measured
+       lane-clock step. Closed.
+   * - 58
+     - Both route ladders coupled with kl = kc/4, which no microstrip or
+       stripline does; with kl >= kc a 5 mm line reaches at most about
+       -32 dB at its far end, so the short route's -30 dB was met only by
+       an unphysical ladder.
+     - The channel is unphysical, and a met row rests on it
+     - kl >= kc on both ladders' external inductance; the short route's
+       row takes the worse of its two ends; the route benches print both
+       ends and kl/kc, which the lock holds at 1 or more.
+     - The route benches: long route 6.25 dB, far end -19.50 dB, near end
+       -14.55 dB; short route 1.30 dB, near end -29.50 dB, far end -36.57
+       dB; kl/kc 1.10 on both, read back from the simulated ladder; the
+       pulse of each route against an inverse FFT of its S21. Every lane
+       row rerun on the refitted routes in the CI run under Results.
+       Closed.
+   * - 59
+     - The device that bears the pad's excursion is the slicer's PMOS
+       input pair (tail and bulk up to 2.30 V above its gate at ff_cold on
+       the short route), and the off termination switch sees 2.00 V; the
+       kit's ESD diodes clamp none of it.
+     - 1.8 V devices overstressed on every aggressor edge
+     - The stress figure per device across any two terminals; 5 V parts
+       where no gain is needed and a shielded 1.8 V input pair.
+     - The pad stress rows per device at three corners on both routes.
+       Open (short_pad_stress, long_pad_stress, device-stress-per-terminal).
+   * - 60
+     - No driver setting meets the pad row: the best was 1.949 V at tt and
+       2.070 V at ff_cold, and slower turn-on alone lets the victim float.
+     - The limit is not reachable from the driver
+     - The fix is on the receiver; edge-rate control may stand beside it,
+       never with the pad undriven.
+     - The lane rows. Open (short_pad_stress).
+   * - 61
+     - The victim's own transmitter pad reaches 2.072 V at tt and 2.194 V
+       at ff_cold on the short route, and no row holds it.
+     - Stress unmeasured on the core die
+     - The same per-device figure for the transmitter's pad devices.
+     - A transmitter pad stress row at three corners. Open
+       (tx-pad-stress).
+   * - 62
+     - The pad's extremes are judged on one PRBS alignment after 20
+       settling bits, so a fix can pass on a lucky pattern.
+     - A fix can pass on a lucky pattern
+     - A short bench of its own on a deliberate worst case.
+     - That bench's rows at three corners. Open (pad-stress-worst-case).
+
+Review of the plan's changes for the SPD, the routes and the pads
+-----------------------------------------------------------------
+
+The changes above, with the plan's new text for rx_pad, the SPD, the routes and the model, were
+read once more against the project as built, with an operating point of the kit's PMOS devices
+and a nodal model of the ladders, which reproduced finding 58's figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 26 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its state
+   * - 63
+     - A slicer input pair of the kit's 5 V PMOS carries 0.39 uA against
+       the 1.8 V device's 41 uA at ss, 1.71 V, -40 C with ref at 0.55 V,
+       so it cannot decide within a UI.
+     - A fix that would break the slicer rows
+     - The input pair stays a 1.8 V device and is shielded; 5 V parts only
+       where no gain is needed; the slicer bench reruns its ref range,
+       offset and aperture on the shielded input first.
+     - The slicer rows on the shielded input. Open (device-stress-per-terminal).
+   * - 64
+     - The spd bench is a deck bench at three corners and at -40 C, and no
+       bench records a ring tap at -40 C, so replaying the clock-path
+       run's tap cannot feed it.
+     - A work item that cannot be built as written
+     - spd becomes a command bench that runs its own extracted ring, DAC,
+       clk_rx and tap loads, locks at the band centre that it finds, and
+       replays that tap into the SPD.
+     - The spd bench's rows and the model bench's agreement figure. Open
+       (spd-own-tap).
+   * - 65
+     - The worst-case stress bench as first written held the victim at a
+       rail while both neighbours switched the other way, which pulls the
+       pad towards mid-rail, since the crosstalk at the pads has the sign
+       of the neighbours' edge.
+     - A check that cannot fail
+     - The victim at vss while both neighbours fall and at vdd while both
+       rise, edges aligned at the pad judged; a unit test fails on a
+       swapped sign.
+     - That bench's rows and its unit test. Open (pad-stress-worst-case).
+   * - 66
+     - Tap edges against DAC code from the ring table belong to a
+       free-running ring, which has no phase against the injection, and a
+       check against the clock-path run at the trained code reads zero by
+       construction.
+     - A check that cannot fail
+     - Both tap edges against detuning from the lock sweep, anchored at the
+       clock-path run and judged by one more clock-path run 8 codes from
+       the centre.
+     - The model bench's tap-edge misfit at that code. Open (spd-own-tap).
+   * - 67
+     - The route work would re-characterise and sign off rows at the
+       solver settings that finding 54 questions and with the bisection
+       that keeps a failed meas's value, and the lane CPU budget was
+       measured at the old settings.
+     - Figures signed off on numerics changed after them
+     - The convergence table and the failed-meas guard come first, with
+       the route work; the CPU budgets restated at the adopted settings,
+       the whole run within 70 minutes.
+     - FINDING67_STATE
+   * - 68
+     - The transmitter pad stress row has no design step behind it, and the
+       refitted long route's stronger near end raises it there.
+     - A row added with no way to meet it
+     - 5 V output devices or a cascode where the pad's excursions reach
+       the transmitter's devices.
+     - The transmitter pad stress row at three corners. Open
+       (tx-pad-stress).

@@ -602,15 +602,25 @@ The lane deck and the clock-path run of the characterisation simulate the clocks
 whole clock path, and their edges move with the solver's largest time step. `make convergence`
 ran both decks at tt on the long route on one set of trained codes, at largest steps of 20, 10
 and 5 ps and relative tolerances of 2e-3 and 1e-3 (schematic blocks with the extracted ring,
-merged as in the sign-off, on the refitted routes). Each shift is the mean over the compared
-window against the 5 ps run at 1e-3, with the largest single edge after it.
+merged as in the sign-off, on the refitted routes; the lane runs were simulated on commit
+9509d18 and measured again by the sweep of commit db78d72 on decks equal to its own, as
+`doc/convergence_tt.md` says). Each shift is the mean over the compared window against the 5 ps
+run at 1e-3, with the largest single edge after it. Lane CPU is that of one ngspice run beside
+five others.
 
-CONVERGENCE_TABLE
+| Largest step (ps) | reltol | sclk (ps) | sclkb (ps) | SPD clock (ps) | clock path: clk_rx, lane clock, tap 0 (ps) | Eye (UI) | Decision (UI) | Eye at ref (UI) | Decision at ref (UI) | SPD split | Pad high, low (V) | Errors | Lane CPU (min) | Clock path CPU (min) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 20 | 0.002 | +13.2, +14.4 | +12.4, +13.8 | +14.9, +15.8 | +4.8, +5.7, +2.7 | 0.647 | -0.012 | 0.626 | -0.014 | 0.00 | 0.819, -0.136 | 0 of 131 | 12.23 | 1.02 |
+| 10 | 0.002 | +4.1, +4.2 | +3.9, +4.2 | +3.6, +3.7 | +0.6, +1.4, +0.5 | 0.646 | -0.020 | 0.627 | -0.022 | 0.00 | 0.819, -0.136 | 0 of 131 | 16.06 | 1.34 |
+| 5 | 0.002 | +0.0, +0.0 | +0.0, +0.0 | +0.0, -0.0 | -0.0, -0.0, -0.0 | 0.646 | -0.024 | 0.626 | -0.026 | 0.00 | 0.819, -0.136 | 0 of 131 | 26.20 | 2.07 |
+| 20 | 0.001 | +9.5, +10.8 | +8.6, +9.7 | +11.6, +12.6 | +4.1, +5.4, +2.8 | 0.646 | -0.016 | 0.625 | -0.018 | 0.00 | 0.819, -0.136 | 0 of 131 | 14.45 | 1.16 |
+| 10 | 0.001 | +3.4, +3.6 | +3.2, +3.6 | +3.5, +3.7 | +0.7, +1.5, +0.5 | 0.646 | -0.021 | 0.627 | -0.023 | 0.00 | 0.819, -0.136 | 0 of 131 | 17.47 | 1.36 |
+| 5 | 0.001 | +0.0, +0.0 | +0.0, +0.0 | +0.0, +0.0 | +0.0, +0.0, +0.0 | 0.646 | -0.024 | 0.626 | -0.026 | 0.00 | 0.819, -0.136 | 0 of 131 | 25.91 | 1.97 |
 
 Gear's phase error builds up on the ring and the deskew at the larger steps, and every time
 point of the 5 ps runs sits at the step, so the relative tolerance moves nothing there. The lane
 and clock-path decks therefore run at a 5 ps largest step and ngspice's default relative
-tolerance of 1e-3 (a second attempt halves the step). FINE_STEP_SENTENCE The lane transient costs
+tolerance of 1e-3 (a second attempt halves the step). A run at 2.5 ps on the same codes (`doc/convergence_tt_fine.md`, made by the second step of `make convergence`) puts every clock edge of the 5 ps run within 1.2 ps of its own and the clock-path figures within 0.5 ps, at 42 CPU-minutes for the lane. The lane transient costs
 about twice the CPU of the 20 ps setting, and the budgets under Benches are restated at it.
 
 ### Block figures
