@@ -965,7 +965,13 @@ and a nodal model of the ladders, which reproduced finding 58's figures.
      - The convergence table and the failed-meas guard come first, with
        the route work; the CPU budgets restated at the adopted settings,
        the whole run within 70 minutes.
-     - FINDING67_STATE
+     - The failed-meas guard and the convergence table landed with the
+       refitted routes, before any row was signed off on them. The CI run
+       of commit 32fdf14 took 82.8 minutes, with characterisations of 9.4
+       to 12.7 CPU-minutes and lane transients of 21.4 to 26.6 at the 5 ps
+       step, restated in the README as budgets of 13 and 28. The 70-minute
+       whole run is missed on that run's machine, where the flow alone took
+       60.8 minutes (31.5 in the run of commit f2b4cf1). Open (ci-time).
    * - 68
      - The transmitter pad stress row has no design step behind it, and the
        refitted long route's stronger near end raises it there.

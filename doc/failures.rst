@@ -410,6 +410,16 @@ Dead band of matched stages came out negative
    at slow, hot corners and the pfet's at cold ones follow the plain chain. The dead band is 38.8
    to 45.6 ps at the three corners, 39.1 to 45.6 ps at the four crossed corners, and 38.6 to 48.1
    ps on a falling tap (spd bench, schematic).
+SPD split lost at ff_cold with the finer step
+   On the refitted long route at the 5 ps largest step, both SPD samplers read the tap alike in
+   all 65 compared periods at ff_cold on the trained codes (DAC 50, SPD deskew 30), where the
+   CI run of commit f2b4cf1 at 20 ps had them apart in every period. The 20 ps step put the SPD
+   clock about 15 ps late of the 5 ps run at tt (doc/convergence_tt.md), which at ff_cold had
+   happened to carry the tap's crossing into the dead band, while the model's instants still come
+   from a 60 ps tap step that the ring's own edges do not follow (design-review finding 51). The
+   split was never sound at that corner, so the row stays open at every corner until the SPD is
+   characterised on its own ring tap.
+
 Logic
 -----
 
