@@ -17,7 +17,7 @@ SHOWN = ("bit_errors", "bits_checked", "aggressor_edges", "eye_width_ui", "energ
 
 def main():
     # run the bench; signoff sim also fails on rows that stand open, which is no failure here
-    print("lane: signoff sim of lane_long at tt (about 20 minutes)", flush=True)
+    print("lane: signoff sim of lane_long at tt (about 30 minutes)", flush=True)
     status = subprocess.run(["signoff", "sim", CONFIG, "lane_long", "--corner", "tt"],
                             cwd=ROOT).returncode
     summary_path = RUN_FOLDER / "lane_long.json"

@@ -806,17 +806,17 @@ stand in `signoff/pending` the verdict is `SIGNOFF OPEN`, which is not a sign-of
 ### Quick start
 
 Train the logic on the model at the typical corner, run the long-route lane on the codes it
-found, and draw the eye and the training trace (about 10 minutes on 8 cores):
+found, and draw the eye and the training trace (about 30 minutes on 8 cores):
 
     make lane
 
 The job prints the lane's figures and the rows that are still open. It fails only on a failed
 simulation or a bit error, not on an open row. Both commands were run in fresh clones with an
-empty HOME on 22 December 2026: `make test` (through `.ci/run`) passed on commit f2b4cf1 in 38.5
-minutes alone on 8 cores with the verdicts under Results, and `make lane`, run after it on commit
-cf1e29b (which reads the lane's saved waveforms from one list for the eye plot), finished with
-exit 0 in 9.5 minutes, printed the same tt figures as the sign-off run and drew both plots, which
-are the ones in `doc/`.
+empty HOME on 23 December 2026: `make test` (through `.ci/run`) passed on commit 32fdf14 in 82.8
+minutes on 8 cores with the verdicts under Results, and `make lane`, run after it on commit
+9453e98 (which adds only documents and the convergence table), finished with exit 0 in 30.8
+minutes, printed the same tt figures as the sign-off run and drew both plots, which are the ones
+in `doc/`.
 
 Run the project's tests and the whole sign-off of both configurations (about 85
 minutes on 8 cores, most of them beside the logic flow):
