@@ -814,7 +814,7 @@ The job prints the lane's figures and the rows that are still open. It fails onl
 simulation or a bit error, not on an open row. Both commands were run in fresh clones with an
 empty HOME on 23 December 2026: `make test` (through `.ci/run`) passed on commit 32fdf14 in 82.8
 minutes on 8 cores with the verdicts under Results, and `make lane`, run after it on commit
-9453e98 (which adds only documents and the convergence table), finished with exit 0 in 30.8
+9453e98 (which adds documents, the convergence tables and their make target), finished with exit 0 in 30.8
 minutes, printed the same tt figures as the sign-off run and drew both plots, which are the ones
 in `doc/`.
 
