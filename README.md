@@ -184,7 +184,8 @@ kc for the crosstalk on the bench's own deck, and reproduces the committed value
 | short, 5 mm, open | 35 ohm | 4 | 0.8 ohm/mm | 39.4 MHz | 0.2738 | 0.3012 | 1.30 dB loss, -29.5 dB near end |
 
 The route benches run the ladder in ngspice's .ac at 600 MHz with 50 ohm at every port, and read
-kc and kl back from the elements of the simulated netlist. Both routes print the same figures:
+kc and kl back from the elements of the simulated netlist. Both routes print the same figures,
+here from the route models in the CI run of commit 32fdf14 (Results):
 
 | Figure at 600 MHz | Long route | Short route |
 |---|---|---|
