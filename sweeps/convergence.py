@@ -5,7 +5,6 @@ import argparse
 import json
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -204,15 +203,6 @@ def table(rows, mode, corner_name, commit, codes, reused=False):
     return "\n".join(lines) + "\n"
 
 
-def head_commit():
-    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
-                            capture_output=True, text=True)
-    commit = result.stdout.strip() or "unknown"
-    changed = subprocess.run(["git", "status", "--porcelain", "--", "circuits", "benches",
-                              "package", "sweeps"], cwd=ROOT, capture_output=True, text=True)
-    return commit + (" with uncommitted changes" if changed.stdout.strip() else "")
-
-
 def main():
     parser = argparse.ArgumentParser(description="Solver convergence of the lane decks")
     parser.add_argument("mode", nargs="?", default="long", choices=sorted(lanedeck.MODES))
@@ -244,6 +234,9 @@ def main():
     if not summary_path.is_file():
         raise SystemExit(f"convergence: {summary_path} is missing")
     summary = json.loads(summary_path.read_text())
+    if summary.get("corner") != args.corner or summary.get("mode") != args.mode:
+        raise SystemExit(f"convergence: {summary_path} is the {summary.get('mode')} route at "
+                         f"{summary.get('corner')}, not the {args.mode} route at {args.corner}")
     params, _ = parameter_file.read_params(folder / "params.txt", (args.mode,))
     decision = params[f"{args.mode}_slicer_decision"][1][0]
     codes = {"dac": int(summary["dac_code"]), "phase": int(summary["phase_sel"]),
@@ -268,7 +261,8 @@ def main():
                                  f"{error}") from None
     reference = results[-1]
     rows = compare(results, reference)
-    text = table(rows, args.mode, args.corner, head_commit(), codes, args.reuse)
+    commit = crossed.commit_label(("circuits", "benches", "package", "layout", "sweeps"))
+    text = table(rows, args.mode, args.corner, commit, codes, args.reuse)
     (workdir / "convergence.md").write_text(text)
     if args.output:
         Path(args.output).write_text(text)

@@ -461,6 +461,17 @@ ORDER = ("deskew", "ring", "spd", "clk_idle", "clk_rx", "slicer", "phase_mux", "
 
 
 # Drawn cells, simulated as their extraction in place of the schematic
+def commit_label(folders):
+    """HEAD, marked where the given folders differ from it."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                          text=True).stdout.strip()
+    if not head:
+        return "unknown"
+    changed = subprocess.run(["git", "status", "--porcelain", "--", *folders], cwd=ROOT,
+                             capture_output=True, text=True).stdout.strip()
+    return head + (" with local changes" if changed else "")
+
+
 DRAWN = {"ilo_ring": "signoff/ilo_ring.toml"}
 
 

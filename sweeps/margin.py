@@ -308,15 +308,8 @@ def route_margin(run, workdir):
 # Report
 
 def commit_of():
-    """HEAD, marked where the circuits, benches or package differ from it."""
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                          text=True).stdout.strip()
-    if not head:
-        return "unknown"
-    changed = subprocess.run(["git", "status", "--porcelain", "--", "circuits", "benches",
-                              "package", "layout"], cwd=ROOT, capture_output=True,
-                             text=True).stdout.strip()
-    return head + (" with local changes" if changed else "")
+    """HEAD, marked where the circuits, benches, package or layout differ from it."""
+    return crossed.commit_label(("circuits", "benches", "package", "layout"))
 
 
 def report(routes, commit):

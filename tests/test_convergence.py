@@ -77,3 +77,14 @@ def test_setting_lists():
     for text in ("20,x", "", "5,-1"):
         with pytest.raises(SystemExit):
             convergence.numbers(text, 1e-12, "steps")
+
+
+def test_lane_run_of_another_corner_is_refused(tmp_path, monkeypatch):
+    lane_run = tmp_path / "lane"
+    lane_run.mkdir()
+    (lane_run / "lane_long.json").write_text('{"corner": "ss_hot", "mode": "long"}')
+    monkeypatch.setenv("PDK_ROOT", "/nonexistent")
+    monkeypatch.setattr(sys, "argv", ["convergence.py", "long", "--corner", "tt", "--lane",
+                                      str(lane_run), "--workdir", str(tmp_path / "work")])
+    with pytest.raises(SystemExit, match="long route at ss_hot"):
+        convergence.main()
