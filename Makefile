@@ -77,12 +77,17 @@ tx-duty:
 	python3 sweeps/lane_at.py long --corner tt --tx-duty 0.45,0.55 --workdir build/tx_duty
 
 # Largest time step and relative tolerance of the lane and clock-path decks against a finer run,
-# long route at tt, on the codes of one lane bench run; then the adopted 5 ps step against 2.5 ps,
-# reusing the 5 ps run (about 1.5 hours on 8 cores)
+# long route at tt, on the codes of one lane bench run; then Gear at 5 ps against 2.5 ps, reusing
+# the 5 ps run; then trapezoidal integration at 20, 10 and 5 ps against Gear at 2.5 ps (about 2.5
+# hours on 8 cores)
 convergence: deps
 	$(PYTHON) sweeps/convergence.py long --corner tt --output doc/convergence_tt.md
 	$(PYTHON) sweeps/convergence.py long --corner tt --lane build/convergence/bench --reuse \
 	  --steps 5,2.5 --reltols 1e-3 --output doc/convergence_tt_fine.md
+	$(PYTHON) sweeps/convergence.py long --corner tt --lane build/convergence/bench \
+	  --workdir build/convergence_trap \
+	  --settings 20:1e-3:7:trap,10:1e-3:7:trap,5:1e-3:7:trap,5:1e-3:7,2.5:1e-3:7 \
+	  --output doc/convergence_tt_trap.md
 
 # Both logic tops through ORFS on sky130hd, as the sign-off's flow bench does, then pictures of
 # the routed tops (benilo_rx took 40.8 minutes on eight threads in CI)

@@ -88,3 +88,29 @@ def test_lane_run_of_another_corner_is_refused(tmp_path, monkeypatch):
                                       str(lane_run), "--workdir", str(tmp_path / "work")])
     with pytest.raises(SystemExit, match="long route at ss_hot"):
         convergence.main()
+
+
+def test_settings_list_reads_each_triple_in_order():
+    grid = convergence.settings_list("20:1e-3:1:trap,5:2e-3:7")
+    assert [setting[0] for setting in grid] == pytest.approx([20e-12, 5e-12])
+    assert [setting[1:] for setting in grid] == [(1e-3, 1.0, "trap"), (2e-3, 7.0, "gear")]
+
+
+@pytest.mark.parametrize("text", ["20:1e-3", "20:1e-3:x", "20:0:7", "10:1e-3:1:euler"])
+def test_garbled_setting_is_refused(text):
+    with pytest.raises(SystemExit):
+        convergence.settings_list(text)
+
+
+def test_given_codes_need_a_parameter_file():
+    with pytest.raises(SystemExit, match="needs --params"):
+        convergence.given_codes("81,3,43,54", None, "long")
+
+
+def test_given_codes_read_four_integers(tmp_path):
+    with pytest.raises(SystemExit, match="four integers"):
+        convergence.given_codes("81,3,43", tmp_path / "params.txt", "long")
+
+
+def test_solver_option_names_both_tolerances():
+    assert convergence.solver_option(1e-3, 3, "trap") == ".option reltol=0.001 trtol=3 method=trap"
