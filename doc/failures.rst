@@ -637,3 +637,6 @@ Flow time against the CI aim (three more attempts)
   (2) 50% utilisation and a placement density of 0.60 (a 673 um die against 752): 10 to 11% of the global placement's tiles overflowed (3%), the first detailed route took 87 CPU-minutes (72 on eight threads) and left 71 antenna nets (67). Stopped there.
   (3) 32% utilisation and a placement density of 0.42 (an 841 um die): global placement took 75 s (242), the first detailed route 56.5 CPU-minutes and 15.0 minutes on four threads with 80 antenna nets left (67), and two antenna passes (3 and 0 nets left) ended the route at 24.4 minutes on four threads and 90 CPU-minutes (150 on eight threads). The whole benilo_rx flow took 36.9 minutes on four threads and closed every corner: setup +0.179 ns at ss, 1.60 V, -40 C (+0.237 before) and +0.317 ns at 100 C, hold +0.171 and +0.220 ns, +1.280 and +0.123 ns at ff, 1.95 V, -40 C with clk_word at 6.0 ns, DRC and antenna clean, 276,956 um2 of cells (271,354). It was not adopted, because it buys about a third of the flow's CPU with a die 25% larger in area, and how many antenna passes a route needs changes with where the router ends (five in the CI run, two here).
   The flow keeps its settings. The aim of 30 minutes would take a benilo_rx a fraction of its present 24,142 cells (word_align and eye_search are about 7,000 and 7,800 of them in a hierarchical synthesis with the typical Liberty, each mostly 17 lanes of 16-bit words) and cheaper lane transients (15 to 20 minutes each of the six); neither is attempted here.
+
+Gear's damping read as the trapezoidal method's error
+  An earlier comparison rejected trapezoidal integration for the lane deck because it moved the lane clock by 8.8 ps against Gear at the same 20 ps step. Gear was the reference there, and Gear is the setting that is off: at 20 ps its clocks ran 10 to 15 ps late of a 2.5 ps run, because its numerical damping slows the ring's locked phase. Against Gear at 2.5 ps, trapezoidal integration put every clock edge within 1.4 ps at 10 ps and within 0.1 ps at 5 ps (convergence sweep at tt on the long route). The lane and clock-path decks now run trapezoidal integration at a 10 ps largest step, and a solver setting is judged against the finest run of either method, never against another coarse one.

@@ -633,10 +633,34 @@ five others.
 | 5 | 0.001 | +0.0, +0.0 | +0.0, +0.0 | +0.0, +0.0 | +0.0, +0.0, +0.0 | 0.646 | -0.024 | 0.626 | -0.026 | 0.00 | 0.819, -0.136 | 0 of 131 | 25.91 | 1.81 |
 
 Gear's phase error builds up on the ring and the deskew at the larger steps, and every time
-point of the 5 ps runs sits at the step, so the relative tolerance moves nothing there. The lane
-and clock-path decks therefore run at a 5 ps largest step and ngspice's default relative
-tolerance of 1e-3 (a second attempt halves the step). A run at 2.5 ps on the same codes (`doc/convergence_tt_fine.md`, made by the second step of `make convergence`) puts every clock edge of the 5 ps run within 1.2 ps of its own and the clock-path figures within 0.5 ps, at 42 CPU-minutes for the lane. The lane transient costs
-about twice the CPU of the 20 ps setting, and the budgets under Benches are restated at it.
+point of the 5 ps runs sits at the step, so the relative tolerance moves nothing there. A run at
+2.5 ps on the same codes (`doc/convergence_tt_fine.md`, made by the second step of `make
+convergence`) puts every clock edge of the 5 ps run within 1.2 ps of its own and the clock-path
+figures within 0.5 ps, at 42 CPU-minutes for the lane.
+
+A tighter truncation-error factor and trapezoidal integration were then run on the same deck
+and codes on this machine, six settings at a time, against Gear at 2.5 ps
+(`doc/convergence_tt_trap.md`, tabulated by the third step of `make convergence` from the saved
+results of two sweeps on commit deb5d9c with the sweep's method option added, on its
+`model/params_tt.txt`). A trtol of 1 to 3 brings Gear at 10 and 20 ps within 1.7 to 5.7 ps at
+75 to 99% of the 5 ps run's CPU. Trapezoidal integration has no numerical damping of the ring's
+oscillation: at 10 ps every clock edge lies within 1.4 ps of the reference and the clock-path
+figures within 0.7 ps, at 11.5 CPU-minutes for the lane against 19.9 for Gear at 5 ps, and at
+5 ps within 0.1 ps.
+
+| Largest step (ps) | Method | trtol | Lane clocks against Gear at 2.5 ps (ps) | Clock path (ps) | Lane CPU (min) |
+|---|---|---|---|---|---|
+| 20 | gear | 1 | +2.2 to +3.3 | up to 1.5 | 19.6 |
+| 10 | gear | 3 | +3.4 to +4.7 | up to 1.7 | 14.9 |
+| 5 | gear | 7 | +1.0 to +1.2 | up to 0.5 | 19.9 |
+| 20 | trap | 7 | +5.6 to +6.3 | up to 3.7 | 8.6 |
+| 10 | trap | 7 | +1.3 to +1.4 | up to 0.7 | 11.5 |
+| 5 | trap | 7 | 0.0 | up to 0.1 | 17.9 |
+
+The lane and clock-path decks therefore run trapezoidal integration at a 10 ps largest step and
+ngspice's default relative tolerance of 1e-3 (a second attempt halves the step, and the last
+attempt keeps the method under Sparse 1.3). Every other deck of the characterisation keeps Gear at
+its own step. The supply-drift sweep's clock run takes the same settings as the clock path.
 
 ### Block figures
 

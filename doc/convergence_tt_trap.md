@@ -1,4 +1,4 @@
-Made by sweeps/convergence.py (`make convergence`) on commit deb5d9c with local changes: the long-route lane deck and its clock-path deck at tt, schematic blocks with the extracted ring (parallel fingers merged, as in the sign-off), on codes given to the sweep, with the reference level and decision instant of /work/main/model/params_tt.txt, each setting read from the saved results of an earlier sweep (DAC 81, phase 3, deskew 43, SPD deskew 54, ref 382 mV). Each shift is against the run at a 2.5 ps largest step, reltol 0.001, trtol 7 and gear's integration, as the mean over the compared window and the largest single edge.
+Made by sweeps/convergence.py (`make convergence`) on commit e3b3014: the long-route lane deck and its clock-path deck at tt, schematic blocks with the extracted ring (parallel fingers merged, as in the sign-off), on codes given to the sweep, with the reference level and decision instant of model/params_tt.txt, each setting read from the saved results of an earlier sweep (DAC 81, phase 3, deskew 43, SPD deskew 54, ref 382 mV). Each shift is against the run at a 2.5 ps largest step, reltol 0.001, trtol 7 and gear's integration, as the mean over the compared window and the largest single edge.
 
 | Largest step (ps) | reltol | trtol | Method | sclk (ps) | sclkb (ps) | SPD clock (ps) | clock path: clk_rx, lane clock, tap 0 (ps) | Eye (UI) | Decision (UI) | Eye at ref (UI) | Decision at ref (UI) | SPD split | Pad high, low (V) | Errors | Lane CPU (min) | Clock path CPU (min) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
