@@ -24,10 +24,9 @@ LANES_SHARING_CLOCK = 16
 SETTLE_BITS = 20
 # The bits in flight add three (131 compared at every corner), so at least one PRBS7 period
 COMPARED_BITS = 128
-# Trapezoidal integration at ngspice's default relative tolerance, after the prologue's Gear.
-# Gear puts the ring's phase late at a 10 ps step, and reltol 2e-3 saved no CPU
-# (doc/convergence_tt.md).
-LANE_OPTION = ".option reltol=1e-3 method=trap"
+# ngspice's default relative tolerance. At the 5 ps largest step every time point sits at the
+# step, and 2e-3 moved no clock edge by 0.1 ps and saved no CPU (doc/convergence_tt.md).
+LANE_OPTION = ".option reltol=1e-3"
 # Lane 8 of the model stands for the transistor slice
 SLICE_LANE = 8
 # The SPD samplers hold their decisions through the reset half, so both are read 0.7 of a

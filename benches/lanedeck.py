@@ -25,12 +25,11 @@ EYE_THRESHOLD = 0.12
 LANE_NAMES = ("v", "n1", "n2", "cp", "cn")
 KLU_OPTION = ".option method=gear klu"
 SPARSE_OPTION = ".option method=gear"
-# Largest time step of the lane and clock-path decks, and of their second attempt. Both decks run
-# trapezoidal integration, whose clocks at 10 ps lie within 1.4 ps of Gear's at 2.5 ps at tt;
-# Gear's phase error puts them 3 to 4 ps late at 10 ps (doc/convergence_tt_trap.md). Decks that
-# keep Gear replace this step with their own.
-TRAN_STEP_TEXT = " 0 1.000e-11"
-TRAN_STEP_RETRY_TEXT = " 0 5.000e-12"
+# Largest time step of the lane and clock-path decks, and of their second attempt. Gear's phase
+# error builds up on the clocks at larger steps: at 20 ps the lane clocks ran 13 to 15 ps late
+# of the 5 ps run at tt, and at 10 ps 3 to 4 ps (doc/convergence_tt.md).
+TRAN_STEP_TEXT = " 0 5.000e-12"
+TRAN_STEP_RETRY_TEXT = " 0 2.500e-12"
 
 MODES = {
     "long": {

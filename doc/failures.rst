@@ -639,4 +639,7 @@ Flow time against the CI aim (three more attempts)
   The flow keeps its settings. The aim of 30 minutes would take a benilo_rx a fraction of its present 24,142 cells (word_align and eye_search are about 7,000 and 7,800 of them in a hierarchical synthesis with the typical Liberty, each mostly 17 lanes of 16-bit words) and cheaper lane transients (15 to 20 minutes each of the six); neither is attempted here.
 
 Gear's damping read as the trapezoidal method's error
-  An earlier comparison rejected trapezoidal integration for the lane deck because it moved the lane clock by 8.8 ps against Gear at the same 20 ps step. Gear was the reference there, and Gear is the setting that is off: at 20 ps its clocks ran 10 to 15 ps late of a 2.5 ps run, because its numerical damping slows the ring's locked phase. Against Gear at 2.5 ps, trapezoidal integration put every clock edge within 1.4 ps at 10 ps and within 0.1 ps at 5 ps (convergence sweep at tt on the long route). The lane and clock-path decks now run trapezoidal integration at a 10 ps largest step, and a solver setting is judged against the finest run of either method, never against another coarse one.
+  An earlier comparison rejected trapezoidal integration for the lane deck because it moved the lane clock by 8.8 ps against Gear at the same 20 ps step. Gear was the reference there, and Gear is the setting that is off: at 20 ps its clocks ran 10 to 15 ps late of a 2.5 ps run, because its numerical damping slows the ring's locked phase. Against Gear at 2.5 ps, trapezoidal integration put every clock edge within 1.4 ps at 10 ps and within 0.1 ps at 5 ps (convergence sweep at tt on the long route, doc/convergence_tt_trap.md). A solver setting is now judged against the finest run of either method, never against another coarse one.
+
+SPD sampler unresolved under trapezoidal integration (lane_long, ff_cold)
+  With the lane and clock-path decks under trapezoidal integration at 10 ps, the CI run of commit 2946469 took 62.8 minutes and five lane benches repeated the Gear run's figures, but lane_long at ff_cold stopped: an SPD sampler's output stood at 0.65 of vdd 0.7 of a period after the SPD clock edge at 21.2 ns, and the bench refuses an unresolved sample. At ff_cold the trained codes put the tap's crossing at the samplers' decision point (spd_split 1.00 on the short route), so a shift of about a picosecond can leave a sampler near metastability, and whether the slow resolution is the circuit's or the method's was not run apart. The decks went back to Gear at 5 ps. The cause belongs to the SPD's training on its own ring tap (spd-own-tap); the trapezoidal setting is to be tried again on that work's codes.

@@ -14,10 +14,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import crossed  # noqa: E402
 import measure  # noqa: E402
-from characterisation.clock_path import CLOCK_OPTION  # noqa: E402
 from characterisation.ring import search_dac_code  # noqa: E402
 from characterisation.slicer import bench_slicer_clocks  # noqa: E402
-from lanedeck import (EDGE, KLU_OPTION, LANE_LOAD_FARADS, PERIOD, T0, UI, circular_mean,  # noqa: E402
+from lanedeck import (EDGE, LANE_LOAD_FARADS, PERIOD, T0, UI, circular_mean,  # noqa: E402
                       deck_epilogue, deck_prologue, link_deck, measure_lines, receive_clock,
                       ring_with_mux, run_control, run_ngspice, slicers, supplies)
 
@@ -151,7 +150,6 @@ def clock_run(corner, dac_code):
     """Clock pair through the whole clock path to the slicer clocks."""
     lines = link_deck(corner, "long", "clock path under supply drift", None, (None, None),
                       driven=("cp", "cn"))
-    lines.insert(lines.index(KLU_OPTION) + 1, CLOCK_OPTION)
     lines += receive_clock(dac_code, PHASE, DESKEW_CODE, LANE_LOAD_FARADS, SPD_CODE)
     lines += slicers(REF_VOLTS)
     lines += deck_epilogue(T0 + RUN, CLOCK_SAVE, "clock.txt")

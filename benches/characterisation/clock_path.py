@@ -21,8 +21,8 @@ CLOCK_PATH_RUN = 24e-9
 CLOCK_SAVE = ["v(injp)", "v(lclk)"] + [f"v(p{k})" for k in range(8)]
 
 
-# the lane deck's solver settings, stated so that the convergence sweep can set them
-CLOCK_OPTION = ".option reltol=1e-3 method=trap"
+# ngspice's default relative tolerance, stated so that the convergence sweep can set it
+CLOCK_OPTION = ".option reltol=1e-3"
 
 
 # periods at the run's end over which each tap's duty cycle is taken

@@ -638,7 +638,7 @@ point of the 5 ps runs sits at the step, so the relative tolerance moves nothing
 convergence`) puts every clock edge of the 5 ps run within 1.2 ps of its own and the clock-path
 figures within 0.5 ps, at 42 CPU-minutes for the lane.
 
-A tighter truncation-error factor and trapezoidal integration were then run on the same deck
+A tighter truncation-error factor and trapezoidal integration were also run on the same deck
 and codes on this machine, six settings at a time, against Gear at 2.5 ps
 (`doc/convergence_tt_trap.md`, tabulated by the third step of `make convergence` from the saved
 results of two sweeps on commit deb5d9c with the sweep's method option added, on its
@@ -657,10 +657,14 @@ figures within 0.7 ps, at 11.5 CPU-minutes for the lane against 19.9 for Gear at
 | 10 | trap | 7 | +1.3 to +1.4 | up to 0.7 | 11.5 |
 | 5 | trap | 7 | 0.0 | up to 0.1 | 17.9 |
 
-The lane and clock-path decks therefore run trapezoidal integration at a 10 ps largest step and
-ngspice's default relative tolerance of 1e-3 (a second attempt halves the step, and the last
-attempt keeps the method under Sparse 1.3). Every other deck of the characterisation keeps Gear at
-its own step. The supply-drift sweep's clock run takes the same settings as the clock path.
+Trapezoidal integration at 10 ps was then run in the whole `.ci/run` on a clean clone of commit
+2946469 (62.8 minutes on 8 cores, lane transients of 11.4 to 15.0 CPU-minutes against 21.4 to
+26.6 at Gear's 5 ps). Five lane benches repeated the Gear run's row figures to within 0.002 in
+their units, but lane_long at ff_cold stopped: an SPD sampler's output stood at 0.65 of vdd 0.7 of a
+period after its clock edge at 21.2 ns, which the bench refuses (Design failures). It was not
+adopted, so the lane and clock-path decks run Gear at a 5 ps largest step and ngspice's default
+relative tolerance of 1e-3 (a second attempt halves the step), and the budgets under Benches stand
+at those settings.
 
 ### Block figures
 
