@@ -971,7 +971,15 @@ and a nodal model of the ladders, which reproduced finding 58's figures.
        to 12.7 CPU-minutes and lane transients of 21.4 to 26.6 at the 5 ps
        step, restated in the README as budgets of 13 and 28. The 70-minute
        whole run is missed on that run's machine, where the flow alone took
-       60.8 minutes (31.5 in the run of commit f2b4cf1). Open (ci-time).
+       60.8 minutes (31.5 in the run of commit f2b4cf1). Trapezoidal
+       integration at 10 ps brought the whole run to 62.8 minutes in the CI
+       run of commit 2946469, but lane_long at ff_cold stopped on an
+       unresolved SPD sample; the same deck run apart under Gear at 5 ps
+       puts the late sampler's threshold at the same tap-to-clock spacing,
+       so the stop comes from a trained code on the sampler's decision
+       point, not from the method (Design failures). Open (ci-time), until
+       the SPD's own tap moves the trained code inside its band
+       (spd-own-tap).
    * - 68
      - The transmitter pad stress row has no design step behind it, and the
        refitted long route's stronger near end raises it there.

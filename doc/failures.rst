@@ -642,4 +642,4 @@ Gear's damping read as the trapezoidal method's error
   An earlier comparison rejected trapezoidal integration for the lane deck because it moved the lane clock by 8.8 ps against Gear at the same 20 ps step. Gear was the reference there, and Gear is the setting that is off: at 20 ps its clocks ran 10 to 15 ps late of a 2.5 ps run, because its numerical damping slows the ring's locked phase. Against Gear at 2.5 ps, trapezoidal integration put every clock edge within 1.4 ps at 10 ps and within 0.1 ps at 5 ps (convergence sweep at tt on the long route, doc/convergence_tt_trap.md). A solver setting is now judged against the finest run of either method, never against another coarse one.
 
 SPD sampler unresolved under trapezoidal integration (lane_long, ff_cold)
-  With the lane and clock-path decks under trapezoidal integration at 10 ps, the CI run of commit 2946469 took 62.8 minutes and five lane benches repeated the Gear run's figures, but lane_long at ff_cold stopped: an SPD sampler's output stood at 0.65 of vdd 0.7 of a period after the SPD clock edge at 21.2 ns, and the bench refuses an unresolved sample. At ff_cold the trained codes put the tap's crossing at the samplers' decision point (spd_split 1.00 on the short route), so a shift of about a picosecond can leave a sampler near metastability, and whether the slow resolution is the circuit's or the method's was not run apart. The decks went back to Gear at 5 ps. The cause belongs to the SPD's training on its own ring tap (spd-own-tap); the trapezoidal setting is to be tried again on that work's codes.
+  With the lane and clock-path decks under trapezoidal integration at 10 ps, the CI run of commit 2946469 took 62.8 minutes and five lane benches repeated the Gear run's figures, but lane_long at ff_cold stopped: an SPD sampler's output stood at 0.65 of vdd 0.7 of a period after the SPD clock edge at 21.2 ns, and the bench refuses an unresolved sample. The deck that stopped was then run again to 24 ns on this bench's codes at ff_cold, once as it stood and once under Gear at 5 ps, with the SPD's inner nodes saved (commit 95255a8's sources, the deck from a `signoff sim` of lane_long at ff_cold on commit 2946469). In both runs the late sampler's tail clock falls about 62 ps before the buffered tap (tp) crosses mid-rail, and that spacing grows by 0.3 to 0.5 ps a period while the ring settles. Under trapezoidal integration the late sampler read high at spacings of 61.6 to 61.9 ps, low at 62.4 ps, and at 62.2 ps its StrongARM stood with sn at 0.88 V and sp climbing from 0.07 to 0.8 V for about 700 ps, since the tap turns the input pair over while the latch is half committed; the NAND latch fell at 21.8 ns and was set again by sp crossing its inverter's trip as the next reset began, so the read at 0.7 of a period met the output at 0.65 of vdd. Under Gear the same sampler read high at 61.8 ps and low at 62.4 ps: the threshold lies at the same spacing in both methods, and Gear's run only happened to place no edge within a few tenths of a picosecond of it. The cause is the trained code, which at ff_cold puts the tap's crossing on the late sampler's decision point (the band's lower edge, spd-own-tap), with a sampler that resolves slowly when its input reverses inside its aperture; any solver setting can land an edge there. The decks went back to Gear at 5 ps. The fix belongs to the SPD's training on its own ring tap, which moves the trained code inside the band; the trapezoidal setting is to be tried again on that work's codes.

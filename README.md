@@ -661,8 +661,11 @@ Trapezoidal integration at 10 ps was then run in the whole `.ci/run` on a clean 
 2946469 (62.8 minutes on 8 cores, lane transients of 11.4 to 15.0 CPU-minutes against 21.4 to
 26.6 at Gear's 5 ps). Five lane benches repeated the Gear run's row figures to within 0.002 in
 their units, but lane_long at ff_cold stopped: an SPD sampler's output stood at 0.65 of vdd 0.7 of a
-period after its clock edge at 21.2 ns, which the bench refuses (Design failures). It was not
-adopted, so the lane and clock-path decks run Gear at a 5 ps largest step and ngspice's default
+period after its clock edge at 21.2 ns, which the bench refuses. Run apart to 24 ns under both
+methods on that bench's codes, the late sampler's threshold lies at the same spacing of about
+62.2 ps between its clock and the buffered tap; the trapezoidal run placed one edge on it, where
+the sampler took about 700 ps to resolve (Design failures). The stop comes from the SPD's trained
+code on its decision point, not from the method; the method waits for that code to move, so the lane and clock-path decks run Gear at a 5 ps largest step and ngspice's default
 relative tolerance of 1e-3 (a second attempt halves the step), and the budgets under Benches stand
 at those settings.
 
