@@ -12,8 +12,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import characterise  # noqa: E402
 import lanedeck  # noqa: E402
-from characterisation import (clock_path, common, lock, parameter_file, ring,  # noqa: E402
-                              slicer, spd, steps)
+from characterisation import (clock_path, common, lock, parameter_file, ring, spd,  # noqa: E402
+                              steps)
 from characterisation.common import CharacterisationError  # noqa: E402
 
 PERIOD = lanedeck.PERIOD
@@ -143,14 +143,14 @@ def bisection_rows(instant, clock, polarity):
 def test_decision_instant_known_answer():
     clock = 2.77e-9
     rows = bisection_rows(95e-12, clock, 1) + bisection_rows(85e-12, clock, -1)
-    instant, both = slicer.decision_instant(clock, rows, edge=50e-12)
+    instant, both = common.decision_instant(clock, rows, edge=50e-12)
     print(f"decision_instant: {instant * 1e12:.2f} ps from {both[0] * 1e12:.2f} and "
           f"{both[1] * 1e12:.2f} ps")
     assert both[0] == pytest.approx(95e-12, abs=1e-12)
     assert both[1] == pytest.approx(85e-12, abs=1e-12)
     assert instant == pytest.approx(90e-12, abs=1e-12)
     # the order of the rows does not matter
-    again, _ = slicer.decision_instant(clock, list(reversed(rows)), edge=50e-12)
+    again, _ = common.decision_instant(clock, list(reversed(rows)), edge=50e-12)
     assert again == pytest.approx(instant)
 
 
@@ -159,16 +159,16 @@ def test_decision_instant_rejects_a_non_monotonic_slicer():
     rows = bisection_rows(95e-12, clock, 1) + bisection_rows(95e-12, clock, -1)
     rows.append((1, clock + 200e-12, 1.0))
     with pytest.raises(CharacterisationError, match="monotonic"):
-        slicer.decision_instant(clock, rows)
+        common.decision_instant(clock, rows)
 
 
 def test_decision_instant_needs_a_bracket():
     clock = 2e-9
     rows = [(1, clock + k * 1e-12, 1.0) for k in range(5)] + bisection_rows(95e-12, clock, -1)
     with pytest.raises(CharacterisationError, match="bracket"):
-        slicer.decision_instant(clock, rows)
+        common.decision_instant(clock, rows)
     with pytest.raises(CharacterisationError):
-        slicer.decision_instant(clock, [])
+        common.decision_instant(clock, [])
 
 
 def test_spd_instants_known_answer_and_order():
@@ -722,7 +722,7 @@ def test_ring_periods_garbled_fails():
 def test_replay_sources_shift_the_record_and_parse(tmp_path):
     wave = {"time": np.array([0.0, 1e-9, 1.1e-9, 3e-9]),
             "v(clk)": np.array([0.0, 0.0, 1.8, 1.8])}
-    lines = slicer.replay_sources(wave, ["clk"], 0.5e-9, 2e-9)
+    lines = common.replay_sources(wave, ["clk"], 0.5e-9, 2e-9)
     print("replay_sources: " + " ".join(lines))
     points = [float(x) for line in lines[1:-1] for x in line.split()[1:]]
     assert lines[0].startswith("Vreplay_clk clk 0 PWL(") and lines[-1] == "+ )"
@@ -743,20 +743,20 @@ def test_replay_sources_outside_the_record_fail():
     wave = {"time": np.array([0.0, 1e-9, 2e-9]), "v(clk)": np.array([0.0, 1.8, 1.8])}
     for start, stop in ((-1e-10, 1e-9), (0.5e-9, 2.5e-9), (1e-9, 0.5e-9)):
         with pytest.raises(CharacterisationError, match="recorded clock"):
-            slicer.replay_sources(wave, ["clk"], start, stop)
+            common.replay_sources(wave, ["clk"], start, stop)
 
 
 def test_record_clock_finds_its_one_crossing(tmp_path):
     corner = type("RecordCorner", (), {"workdir": tmp_path, "vdd": 1.8})()
     once = ["record", "Vclk clk 0 PWL(0 0 1n 0 1.1n 1.8)", "Rclk clk 0 1k"]
-    wave, crossing = slicer.record_clock(corner, "once", once, ["clk"])
+    wave, crossing = common.record_clock(corner, "once", once, ["clk"], 6.5e-9)
     print(f"record_clock: crossing at {crossing * 1e12:.2f} ps, {len(wave['time'])} points")
     assert crossing == pytest.approx(1.05e-9, abs=1e-13)
 
     twice = ["record", "Vclk clk 0 PWL(0 0 1n 0 1.1n 1.8 2n 1.8 2.1n 0 3n 0 3.1n 1.8)",
              "Rclk clk 0 1k"]
     with pytest.raises(CharacterisationError, match="rises 2 times"):
-        slicer.record_clock(corner, "twice", twice, ["clk"])
+        common.record_clock(corner, "twice", twice, ["clk"], 6.5e-9)
 
 
 def test_read_clock_takes_its_one_positive_crossing():

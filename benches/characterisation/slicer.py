@@ -1,28 +1,17 @@
 """Slicer decision instant"""
 
-import time
-
-import numpy as np
-
-from characterisation.common import fail, read_clock, read_result
+from characterisation.common import (REPLAY_LEAD, decision_instant, fail, read_clock,
+                                     read_result, record_clock, replay_sources)
 from characterisation.deskew import DESKEW_RUN
-from lanedeck import (EDGE, IMPOSSIBLE_LEVEL, LANE_LOAD_FARADS, PERIOD, T0, TRAN_STEP_TEXT,
-                      control_bits, deck_epilogue, deck_prologue, lane_clock_load, log,
-                      measure_lines, ngspice, rising_times, run_ngspice, slicers, supplies)
+from lanedeck import (EDGE, IMPOSSIBLE_LEVEL, LANE_LOAD_FARADS, PERIOD, T0, control_bits,
+                      deck_prologue, lane_clock_load, log, measure_lines, ngspice, slicers,
+                      supplies)
 
 
 MODE_REF_VOLTS = {"long": 0.37, "short": 0.5}
 
 
 DECISION_DESKEW_CODE = 0
-
-
-# The bisections replay their clock edge, recorded once through the deskew with its load, from
-# this long before its mid-rail crossing, where it still sits at its low level.
-REPLAY_LEAD = 400e-12
-
-
-RECORD_TRAN_STEP = " 0 5.000e-12"
 
 
 DECISION_SWING = 0.2
@@ -89,63 +78,14 @@ def decision_control(low, high, clock):
     return control
 
 
-def record_clock(corner, stem, lines, nodes):
-    """Clock waveforms of one recorded edge, run to DESKEW_RUN, and the time at which the first
-    node rises through mid-rail."""
-    save = [f"v({node})" for node in nodes]
-    lines = lines + [line.replace(TRAN_STEP_TEXT, RECORD_TRAN_STEP) if line.startswith(".tran")
-                     else line for line in deck_epilogue(DESKEW_RUN, save, f"{stem}.txt")]
-    wave = run_ngspice(corner, stem, lines, f"{stem}.txt", save)
-    crossings = rising_times(wave["time"], wave[save[0]], corner.vdd / 2)
-    if len(crossings) != 1:
-        fail(f"{stem}: {nodes[0]} rises {len(crossings)} times")
-    return wave, float(crossings[0])
-
-
-def replay_sources(wave, nodes, start, stop):
-    """Ideal PWL sources that replay the recorded nodes from start to stop, shifted to begin at
-    time 0."""
-    time = np.asarray(wave["time"], dtype=float)
-    if start < time[0] or stop > time[-1] or stop <= start:
-        fail(f"the recorded clock spans {time[0] * 1e9:.2f} to {time[-1] * 1e9:.2f} ns, not "
-             f"{start * 1e9:.2f} to {stop * 1e9:.2f} ns")
-    inside = time[(time > start) & (time < stop)]
-    times = np.concatenate(([start], inside, [stop]))
-    lines = []
-    for node in nodes:
-        volts = np.interp(times, time, wave[f"v({node})"])
-        lines.append(f"Vreplay_{node} {node} 0 PWL(")
-        lines += [f"+ {t - start:.6e} {v:.6f}" for t, v in zip(times, volts)]
-        lines.append("+ )")
-    return lines
-
-
-def decision_instant(clock, rows, edge=EDGE):
-    """Decision instant after the clock crossing from bisection rows (polarity, step, outcome).
-
-    A step is taken when its outcome is positive. For each polarity every taken step must come
-    before every step that was not, and the instant lies midway between the latest taken and the
-    earliest missed step, at the source's mid-swing. The result is the mean over both polarities.
-    """
-    instants = []
-    for polarity in (1, -1):
-        taken = [step for sign, step, outcome in rows if sign == polarity and outcome > 0]
-        missed = [step for sign, step, outcome in rows if sign == polarity and outcome <= 0]
-        if not taken or not missed:
-            fail(f"decision bisection for polarity {polarity:+d} has no bracket")
-        if max(taken) >= min(missed):
-            fail(f"decision bisection for polarity {polarity:+d} is not monotonic")
-        instants.append(0.5 * (max(taken) + min(missed)) + edge / 2 - clock)
-    return float(np.mean(instants)), instants
-
-
 def slicer_decision(corner, mode):
     stem = f"slicer_decision_{mode}"
     ref = MODE_REF_VOLTS[mode]
 
     # record the loaded clock edge once, then bisect on its copy
     lines, _, _ = decision_deck(corner, mode, ref, decision_clock(corner))
-    wave, crossing = record_clock(corner, f"{stem}_clock", lines, ["sclk", "sclkb"])
+    wave, crossing = record_clock(corner, f"{stem}_clock", lines, ["sclk", "sclkb"],
+                                  DESKEW_RUN)
     replay = replay_sources(wave, ["sclk", "sclkb"], crossing - REPLAY_LEAD,
                             crossing + 700e-12)
     lines, low, high = decision_deck(corner, mode, ref, replay)

@@ -1,8 +1,9 @@
 """SPD sampling instants"""
 
 
-from characterisation.common import fail, read_clock, read_result
-from characterisation.slicer import REPLAY_LEAD, decision_instant, record_clock, replay_sources
+from characterisation.common import (REPLAY_LEAD, decision_instant, fail, read_clock,
+                                     read_result, record_clock, replay_sources)
+from characterisation.deskew import DESKEW_RUN
 from lanedeck import (IMPOSSIBLE_LEVEL, control_bits, deck_prologue, log, measure_lines,
                       ngspice, supplies)
 
@@ -95,7 +96,7 @@ def spd_sampling(corner):
 
     # record the loaded clock edge once, then bisect on its copy
     wave, crossing = record_clock(corner, f"{stem}_clock", spd_deck(corner, spd_clock(corner)),
-                                  ["spdclk"])
+                                  ["spdclk"], DESKEW_RUN)
     replay = replay_sources(wave, ["spdclk"], crossing - REPLAY_LEAD, crossing + 1.1e-9)
     stdout = ngspice(corner, stem, spd_deck(corner, replay) + spd_control(corner, REPLAY_LEAD))
     clock = read_clock(stdout, stem, "spd clk")

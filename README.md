@@ -320,7 +320,9 @@ responses of the route, the ring's frequency against code with clk_rx in its rea
 DAC's settling, the lock range and locked phase against detuning, the tap spacing, the clock-path
 latency, the deskew delay against code, the slicer's decision instant and the SPD's sampling
 instants. Each measured block has its own module in `benches/characterisation/` (steps, ring,
-lock, clock_path, deskew, slicer, spd), and `parameter_file.py` writes and reads the file. Every
+lock, clock_path, deskew, slicer, spd); `common.py` holds what the slicer and SPD modules share,
+the record of one clock edge, its replay and the bisection's instant, and `parameter_file.py`
+writes and reads the file. Every
 parameter names the run that made it. The runs that the forwarded clock's own route changes (the
 clock path, the lock sweep and the slicer's decision instant) run on each route's clock pair,
 route and pads, and their parameters carry the route's name (`long_lock_below`,
