@@ -6,7 +6,7 @@ PYTHON ?= python3
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: deps test unit signoff layout ring-merged ring-plot lane params crossed drift slicer-cm tx-duty margin convergence flow ring deskew spd slicer model logic routes clean
+.PHONY: deps test unit signoff layout ring-merged ring-plot lane params crossed drift slicer-cm tx-duty margin convergence spd-tap flow ring deskew spd slicer model logic routes clean
 
 # Project tests, then the whole sign-off run of every configuration
 test: unit signoff
@@ -71,6 +71,13 @@ slicer-cm:
 # MARGIN_ARGS="--long FOLDER --short FOLDER" reads lane runs at ss_hot made before
 margin: deps
 	$(PYTHON) sweeps/margin.py $(MARGIN_ARGS)
+
+# SPD instants on the long route's own ring tap at tt, ss_hot and ff_cold beside the parameter
+# file's tap step, each corner in its own folder under build/spd_tap (about 5 minutes a corner)
+spd-tap:
+	$(PYTHON) sweeps/spd_tap.py long --corner tt
+	$(PYTHON) sweeps/spd_tap.py long --corner ss_hot
+	$(PYTHON) sweeps/spd_tap.py long --corner ff_cold
 
 # Long-route lane at tt with the TX serialiser clock at 45/55 and 55/45 duty cycle
 tx-duty:

@@ -784,7 +784,16 @@ route and the pads at tt and ff_cold.
        bench and the characterisation replay the ring's own tap; one pair
        of instants for each tap edge in the model.
      - spd_split rows at three corners on both routes, the spd bench on
-       its replayed tap, and a unit test of a slower synthetic edge. Open
+       its replayed tap, and a unit test of a slower synthetic edge. The
+       replay and its bisection are built (tests/test_spd_tap.py holds the
+       synthetic edge) and run outside the sign-off by make spd-tap
+       (README, SPD on the ring's own tap): on the long route's recorded
+       tap the edge skew is -14.1 ps at tt, -1.6 at ss_hot and -35.9 at
+       ff_cold, and the parameter file's early instant lies 10 to 47 ps
+       after the tap's, part of it because the characterisation times the
+       SPD's first clock edge from its operating point, which the samplers
+       take 7 to 15 ps later than a running clock's. The tap buffer, the
+       parameter file and the spd bench are not changed yet. Open
        (spd_split_long, spd_split_short, spd-own-tap).
    * - 52
      - The model holds tap 0's duty cycle at the clock-path run's code,

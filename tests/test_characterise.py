@@ -757,6 +757,8 @@ def test_record_clock_finds_its_one_crossing(tmp_path):
              "Rclk clk 0 1k"]
     with pytest.raises(CharacterisationError, match="rises 2 times"):
         common.record_clock(corner, "twice", twice, ["clk"], 6.5e-9)
+    wave, crossing = common.record_clock(corner, "twice", twice, ["clk"], 6.5e-9, rises=2)
+    assert crossing == pytest.approx(3.05e-9, abs=1e-13)
 
 
 def test_read_clock_takes_its_one_positive_crossing():

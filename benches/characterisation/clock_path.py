@@ -8,9 +8,9 @@ import measure
 from characterisation.common import fail
 from characterisation.lock import lock_state
 from lanedeck import (CLOCK_RECEIVER, DESKEW_INPUT_FARADS, EDGE, LANE_LOAD_FARADS, MODES, PERIOD,
-                      T0, constant_sources, data_sources, deck_epilogue, deck_prologue, far_end,
-                      log, ring_with_mux, rising_times, route_line, run_ngspice, supplies,
-                      transmitter, tx_clock_sources)
+                      SPD_TAP, T0, constant_sources, data_sources, deck_epilogue, deck_prologue,
+                      far_end, log, ring_with_mux, rising_times, route_line, run_ngspice,
+                      supplies, transmitter, tx_clock_sources)
 
 
 # The clock pair's level at the pads follows the route's skin tail, and clk_rx's output edge
@@ -73,7 +73,8 @@ def clock_path_run(corner, mode, stem, code):
     log(f"characterise: {stem} at DAC code {code}: clk_rx output {injection * 1e12:.1f} ps, "
         f"lane clock {lane * 1e12:.1f} ps after the TX clock, taps high "
         + " ".join(f"{100 * d:.1f}" for d in duty) + " % of the period")
-    return {"code": code, "injection": injection, "lane": lane, "taps": taps, "duty": duty}
+    return {"code": code, "injection": injection, "lane": lane, "taps": taps, "duty": duty,
+            "spd_tap": (wave["time"], wave[f"v(p{SPD_TAP})"])}
 
 
 def spd_deskew_load():

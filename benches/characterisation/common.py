@@ -58,17 +58,17 @@ def read_clock(stdout, stem, name):
     return clock
 
 
-def record_clock(corner, stem, lines, nodes, stop):
-    """Clock waveforms of one recorded edge, run to stop, and the time at which the first node
-    rises through mid-rail."""
+def record_clock(corner, stem, lines, nodes, stop, rises=1):
+    """Clock waveforms of the recorded edges, run to stop, and the time at which the first node
+    rises through mid-rail for the last time; it must rise the given number of times."""
     save = [f"v({node})" for node in nodes]
     lines = lines + [line.replace(TRAN_STEP_TEXT, RECORD_TRAN_STEP) if line.startswith(".tran")
                      else line for line in deck_epilogue(stop, save, f"{stem}.txt")]
     wave = run_ngspice(corner, stem, lines, f"{stem}.txt", save)
     crossings = rising_times(wave["time"], wave[save[0]], corner.vdd / 2)
-    if len(crossings) != 1:
-        fail(f"{stem}: {nodes[0]} rises {len(crossings)} times")
-    return wave, float(crossings[0])
+    if len(crossings) != rises:
+        fail(f"{stem}: {nodes[0]} rises {len(crossings)} times, not {rises}")
+    return wave, float(crossings[-1])
 
 
 def replay_sources(wave, nodes, start, stop):

@@ -695,6 +695,34 @@ unless noted):
 | Ring free-running frequency against supply | 0.471 MHz a mV (0.494 at ss_hot, 0.572 at ff_cold) | supply-drift run, extracted ring |
 | Ring f(255) with clk_rx idle, ss, 1.71 V, -40 C | 683.4 MHz (766.6 MHz with the injection gates held low) | crossed-corner run, extracted ring |
 
+### SPD on the ring's own tap
+
+`make spd-tap` (`sweeps/spd_tap.py`, schematic blocks and the extracted ring, no sign-off row)
+records tap 0 in the long route's clock-path deck at the code nearest 600 MHz on the free-running
+ring, as the parameter file's clock-path run does, and replays one rising and one falling edge of
+that recorded tap into the SPD; each sampler's instant is found by bisecting the tap's crossing
+against the spd clk's edge from the SPD deskew at code 0 (1.6 ps resolution). Beside it the sweep
+bisects the parameter file's tap step (100 ps through 200 ohm) on the SPD's first clock edge from
+its operating point, as the characterisation times it, and on its second edge, with the samplers
+decided once before it; the ring tap is timed on the second edge too. Instants are after the spd
+clk's mid-rail crossing, from the run of 23 December at tt, ss_hot and ff_cold on the sweep as
+committed with this section:
+
+| Corner | DAC code | Step, first edge: early, late (ps) | Step, second edge: early, late (ps) | Ring tap rising: early, late (ps) | Ring tap falling: early, late (ps) | Edge skew on the ring tap (ps) |
+|---|---|---|---|---|---|---|
+| tt | 76 | 80.5, 113.3 | 71.1, 110.9 | 60.2, 99.2 | 46.1, 85.2 | -14.1 |
+| ss_hot | 141 | 107.4, 146.1 | 92.2, 136.7 | 72.7, 116.4 | 71.1, 116.4 | -1.6 |
+| ff_cold | 49 | 58.2, 93.4 | 51.6, 90.6 | 47.7, 85.2 | 11.7, 49.2 | -35.9 |
+
+Two causes put the parameter file's early instant 10 to 47 ps after the ring tap's. The first
+clock edge from the operating point is not an edge of a running clock: on the second edge the
+samplers take the same step 7 to 15 ps earlier. And the tap buffer takes the ring's slower edges
+earlier than the step, the falling one most, so that on the ring's own tap the edge skew is -14.1
+ps at tt and -35.9 ps at ff_cold against the +/-10 ps that the spd bench meets on its 1 kohm
+source: the first inverter does not trip at mid-rail on the tap's own slopes. The parameter file
+still takes the first-edge step and the spd bench its 1 kohm source; both stay open in
+`signoff/pending` (spd-own-tap).
+
 ### Crossed corners
 
 Crossed corners (`make crossed`, schematic blocks and the extracted ring). Every block works at
@@ -897,8 +925,10 @@ two tops, and draws the routed tops. The script fails on a missing report or a l
 both simulate the ring's extraction, which they take from `signoff extract`. `make convergence`
 runs the long-route lane bench at tt for its codes, then the lane deck and its clock-path deck at
 largest time steps of 20, 10 and 5 ps and relative tolerances of 2e-3 and 1e-3 on those codes,
-with the ring as the sign-off's merged extraction, and writes `doc/convergence_tt.md`. These
-recorded runs (crossed, drift, slicer-cm, margin, tx-duty and convergence) live in `sweeps/`, and
+with the ring as the sign-off's merged extraction, and writes `doc/convergence_tt.md`. `make
+spd-tap` times the SPD on the long route's own recorded ring tap at tt, ss_hot and ff_cold beside
+the parameter file's tap step (SPD on the ring's own tap, under Results in detail). These
+recorded runs (crossed, drift, slicer-cm, margin, tx-duty, convergence and spd-tap) live in `sweeps/`, and
 `benches/` holds what the sign-off runs and the modules that it shares with them. For bring-up, `BENILO_STAND_IN=cell,cell` makes the lane bench use
 behavioural stand-ins from `benches/standin/` for the named cells and prints how many it used as
 `behavioural_blocks`; sign-off runs set none.
