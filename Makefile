@@ -72,8 +72,9 @@ slicer-cm:
 margin: deps
 	$(PYTHON) sweeps/margin.py $(MARGIN_ARGS)
 
-# SPD instants on the long route's own ring tap at tt, ss_hot and ff_cold beside the parameter
-# file's tap step, each corner in its own folder under build/spd_tap (about 5 minutes a corner)
+# SPD instants on the long route's own ring tap at tt, ss_hot and ff_cold beside the tap step that
+# the parameter file took before, each corner in its own folder under build/spd_tap (about 5
+# minutes a corner)
 spd-tap:
 	$(PYTHON) sweeps/spd_tap.py long --corner tt
 	$(PYTHON) sweeps/spd_tap.py long --corner ss_hot

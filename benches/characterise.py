@@ -13,13 +13,14 @@ import measure  # noqa: E402
 from characterisation.clock_path import clock_path_run, tap_spacing  # noqa: E402
 from characterisation.common import CharacterisationError, fail, spd_present  # noqa: E402
 from characterisation.deskew import PARAM_DESKEW_CODES, deskew_runs  # noqa: E402
-from characterisation.lock import centre_latency, lock_figures, lock_sweep  # noqa: E402
+from characterisation.lock import (centre_latency, lock_figures, lock_range,  # noqa: E402
+                                   lock_sweep)
 from characterisation.parameter_file import (check_complete, commit_params,  # noqa: E402
                                              write_params)
-from characterisation.ring import (RING_CODES, RING_SESSIONS, check_ring_table,  # noqa: E402
-                                   dac_settle, nearest_code, ring_free, ring_sessions)
+from characterisation.ring import (RING_CODES, RING_SESSIONS, centre_code,  # noqa: E402
+                                   check_ring_table, dac_settle, ring_free, ring_sessions)
 from characterisation.slicer import slicer_decision  # noqa: E402
-from characterisation.spd import spd_sampling  # noqa: E402
+from characterisation.spd import spd_tap_sampling  # noqa: E402
 from characterisation.steps import (SLICER_REF_RANGE, STEP_DT, choose_ref, run_step,  # noqa: E402
                                     step_stem)
 from lanedeck import MODES, PERIOD, SPD_TAP, Corner, log, thread_cpu_seconds  # noqa: E402
@@ -94,12 +95,16 @@ def characterise(corner, modes, cpu=None):
     sessions = ring_sessions(RING_CODES, RING_SESSIONS)
     ring_stems = [f"ring_free_{k}" for k in range(len(sessions))]
 
-    # Only the lock sweeps and clock paths wait, for the ring table. The rest starts longest
-    # first, with the ring table among the first, so that the lock sweep is not left to the end.
+    # Only the lock sweeps wait, for the ring table; each clock path for its route's lock sweeps
+    # too, since it runs at the middle of the lock band, where training sets the DAC; and the SPD
+    # for the first route's clock path, whose ring tap it replays. The rest starts longest first, with the ring
+    # table among the first, so that the lock sweep is not left to the end.
     jobs = [Job(stem, ring_free, corner, first, codes, stem, priority=5.5)
             for stem, codes in zip(ring_stems, sessions)]
     if spd_present():
-        jobs.append(Job("spd_sampling", spd_sampling, corner, priority=6))
+        jobs.append(Job("spd_sampling", spd_tap_sampling, corner,
+                        lambda results: results[f"clock_path_{first}"]["spd_tap"],
+                        after=[f"clock_path_{first}"], priority=6))
     else:
         log("characterise: the bench netlist holds no spd subcircuit, so the SPD is not sampled")
     jobs.append(Job("deskew_delay", deskew_runs, corner, PARAM_DESKEW_CODES, "deskew_delay",
@@ -107,8 +112,8 @@ def characterise(corner, modes, cpu=None):
     jobs.append(Job("dac_settle", dac_settle, corner, first, priority=3.5))
     for mode in modes:
         jobs.append(Job(f"clock_path_{mode}", clock_path_run, corner, mode, f"clock_path_{mode}",
-                        lambda results: nearest_code(*ring_table(results, ring_stems), target),
-                        after=ring_stems, priority=4.5))
+                        lambda results, mode=mode: trained_code(results, ring_stems, mode, target),
+                        after=ring_stems + lock_stems(mode), priority=4.5))
         for direction, stem in zip((-1, 1), lock_stems(mode)):
             jobs.append(Job(stem, lock_sweep, corner, mode,
                             lambda results: ring_table(results, ring_stems)[0],
@@ -128,6 +133,20 @@ def characterise(corner, modes, cpu=None):
 
 def lock_stems(mode):
     return [f"lock_sweep_down_{mode}", f"lock_sweep_up_{mode}"]
+
+
+def trained_code(results, ring_stems, mode, target):
+    """The DAC code that training picks on this route, the middle of its lock band, from the
+    ring table and both lock sweeps."""
+    sweep = {}
+    for stem in lock_stems(mode):
+        sweep.update(results[stem])
+    codes, values = ring_table(results, ring_stems)
+    below, above, _, _ = lock_range(sweep, codes, values, target)
+    code = centre_code(codes, values, target, below, above)
+    log(f"characterise: {mode} lock band -{below / 1e6:.1f}/+{above / 1e6:.1f} MHz, its middle at "
+        f"DAC code {code}, where the clock path runs")
+    return code
 
 
 def ring_table(results, ring_stems):
@@ -167,10 +186,11 @@ def collect(corner, modes, results, ring_stems, target):
     params["deskew_delay"] = ("deskew_delay", delays)
     params["spd_deskew_delay"] = ("deskew_delay", spd_delays)
     if "spd_sampling" in results:
-        early, late = results["spd_sampling"]
+        instants = results["spd_sampling"]
         params["spd_tap"] = ("spd_sampling", [float(SPD_TAP)])
-        params["spd_early"] = ("spd_sampling", [early])
-        params["spd_late"] = ("spd_sampling", [late])
+        for sampler in ("early", "late"):
+            for polarity, edge in ((1, "rise"), (-1, "fall")):
+                params[f"spd_{sampler}_{edge}"] = ("spd_sampling", [instants[(sampler, polarity)]])
     params["jitter_rms"] = ("specification", [JITTER_RMS])
     return params
 

@@ -786,15 +786,18 @@ route and the pads at tt and ff_cold.
      - spd_split rows at three corners on both routes, the spd bench on
        its replayed tap, and a unit test of a slower synthetic edge. The
        replay and its bisection are built (tests/test_spd_tap.py holds the
-       synthetic edge) and run outside the sign-off by make spd-tap
-       (README, SPD on the ring's own tap): on the long route's recorded
-       tap the edge skew is -14.1 ps at tt, -1.6 at ss_hot and -35.9 at
-       ff_cold, and the parameter file's early instant lies 10 to 47 ps
-       after the tap's, part of it because the characterisation times the
-       SPD's first clock edge from its operating point, which the samplers
-       take 7 to 15 ps later than a running clock's. The tap buffer, the
-       parameter file and the spd bench are not changed yet. Open
-       (spd_split_long, spd_split_short, spd-own-tap).
+       synthetic edge), and the parameter file takes a pair of instants
+       for each edge of the tap that the first route's clock-path run
+       records, on the SPD's second clock edge; the model samples with the
+       pair of the nearer tap edge (tests/test_model.py holds the two pairs
+       unequal). make spd-tap (README, SPD on the ring's own tap) puts the
+       step's instant of before 10 to 47 ps after the tap's, part of it
+       because the step's bisection timed the SPD's first clock edge from
+       its operating point, which the samplers take 7 to 15 ps later than
+       a running clock's; on the long route's recorded tap the edge skew is
+       -14.1 ps at tt, -1.6 at ss_hot and -35.9 at ff_cold. The tap buffer
+       and the spd bench are not changed yet. Open (spd_split_long,
+       spd_split_short, spd-own-tap).
    * - 52
      - The model holds tap 0's duty cycle at the clock-path run's code,
        while the locked tap's falling edge moves 7.2 ps a DAC code and its
@@ -802,7 +805,12 @@ route and the pads at tt and ff_cold.
      - Model fidelity at the trained code
      - The clock-path run at the code that training picks, and the tap's
        edges against detuning from the lock sweep.
-     - The model bench's tap-edge figures. Open (spd-own-tap).
+     - The model bench's tap-edge figures. The clock-path run now sits at
+       the middle of its route's lock band in DAC codes, the code that
+       training picks (81 at tt on the long route in the model and lane
+       runs of this work, against 76 before), with a unit test of that
+       code; the tap's edges against detuning and the model bench's figure
+       at a code 8 from the centre are not built. Open (spd-own-tap).
    * - 53
      - The lane runs fixed codes, so nothing sees the tracking loop walk:
        at tt the samplers' agreement would step the DAC about five codes,

@@ -14,8 +14,8 @@ BER = 1e-12
 EYE_OPENING = 0.12
 GRID = 256
 
-SCALARS = ["vdd", "step_dt", "slicer_offset", "dac_settle", "spd_tap", "spd_early", "spd_late",
-           "jitter_rms"]
+SCALARS = ["vdd", "step_dt", "slicer_offset", "dac_settle", "spd_tap", "spd_early_rise",
+           "spd_late_rise", "spd_early_fall", "spd_late_fall", "jitter_rms"]
 TABLES = ["ring_codes", "ring_freq", "deskew_codes", "deskew_delay", "spd_deskew_delay"]
 ROUTE_SCALARS = ["level_low", "ref", "slicer_decision", "lock_below", "lock_above",
                  "latency_centre", "phase_sign", "mux_delay", "spd_clock_latency"]

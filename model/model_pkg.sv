@@ -165,7 +165,8 @@ package model_pkg;
 
     function void check_tables();
       string scalars[] = '{"vdd", "step_dt", "slicer_offset", "dac_settle", "spd_tap",
-                           "spd_early", "spd_late", "jitter_rms"};
+                           "spd_early_rise", "spd_late_rise", "spd_early_fall",
+                           "spd_late_fall", "jitter_rms"};
       string tables[] = '{"ring_codes", "ring_freq", "deskew_codes", "deskew_delay",
                           "spd_deskew_delay"};
       real_list_t frequencies;
@@ -492,6 +493,15 @@ package model_pkg;
     // Tap level, high for its measured share of the cycle after its rising edge
     function bit tap_level(bit [2:0] tap, real at_s);
       return wrap(phase_at(at_s) - tap_phase[tap], 1.0) < tap_high[tap];
+    endfunction
+
+    // Whether the tap's rising edge lies nearer the time than its falling edge
+    function bit rising_nearer(bit [2:0] tap, real at_s);
+      real after_rise = wrap(phase_at(at_s) - tap_phase[tap], 1.0);
+      real after_fall = wrap(after_rise - tap_high[tap], 1.0);
+      real to_rise = after_rise < 0.5 ? after_rise : 1.0 - after_rise;
+      real to_fall = after_fall < 0.5 ? after_fall : 1.0 - after_fall;
+      return to_rise < to_fall;
     endfunction
   endclass
 

@@ -18,16 +18,30 @@ module spd
   output logic       late_o
 );
 
+  // each sampler's instant after the spd clk on a rising and on a falling tap edge
+  real  early_rise_s;
+  real  late_rise_s;
+  real  early_fall_s;
+  real  late_fall_s;
+  // the later of each sampler's two, at which it is scheduled
   real  early_s;
   real  late_s;
   real  due_q[$];
   bit   late_q[$];
   event pushed;
+  bit   late;
+  bit   rising;
+  real  at_s;
+  real  back_s;
   int unsigned noise = 32'h5eed_0517;
 
   initial begin
-    early_s = value("spd_early");
-    late_s = value("spd_late");
+    early_rise_s = value("spd_early_rise");
+    late_rise_s = value("spd_late_rise");
+    early_fall_s = value("spd_early_fall");
+    late_fall_s = value("spd_late_fall");
+    early_s = early_rise_s > early_fall_s ? early_rise_s : early_fall_s;
+    late_s = late_rise_s > late_fall_s ? late_rise_s : late_fall_s;
     early_o = 1'b0;
     late_o = 1'b0;
   end
@@ -47,6 +61,8 @@ module spd
   end
 
   // Sample the tap at each instant. A crossing moved later is the tap seen that much earlier.
+  // A sampler is scheduled at the later of its two instants and takes the tap at the instant of
+  // whichever tap edge lies nearer, the earlier one as a look back by the difference.
   // Each decision holds until the same sampler's next one.
   initial begin
     forever begin
@@ -56,8 +72,13 @@ module spd
         #(until_ps(due_q[0]));
         void'(due_q.pop_front());
         if (ring_i != null && ring_i.latest > 1) begin
-          if (late_q.pop_front()) late_o = ring_i.tap_level(tap_i, now_s() - crossing_offset_s_i);
-          else early_o = ring_i.tap_level(tap_i, now_s() - crossing_offset_s_i);
+          late = late_q.pop_front();
+          at_s = now_s() - crossing_offset_s_i;
+          rising = ring_i.rising_nearer(tap_i, at_s);
+          if (late) back_s = late_s - (rising ? late_rise_s : late_fall_s);
+          else back_s = early_s - (rising ? early_rise_s : early_fall_s);
+          if (late) late_o = ring_i.tap_level(tap_i, at_s - back_s);
+          else early_o = ring_i.tap_level(tap_i, at_s - back_s);
         end else begin
           void'(late_q.pop_front());
         end

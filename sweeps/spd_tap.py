@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
-"""SPD instants on the ring's own tap against the step that the parameter file takes
+"""SPD instants on the ring's own tap, as the parameter file takes them, against the tap step
+that it took before
 
-The parameter file's step bisection times the SPD's first clock edge from its operating point; the
-steady step and the ring tap time its second, with the samplers decided once before it.
+The step's bisection times the SPD's first clock edge from its operating point and then its
+second, with the samplers decided once before it; the ring tap is timed on the second.
 """
 
 import argparse
@@ -31,7 +32,7 @@ STEADY_LEAD = 200e-12
 def run(mode, corner_name, workdir, cells):
     """The step's instants on the first and second clock edge and the ring tap's at one corner,
     the tap recorded in the clock-path run at the code nearest 600 MHz on the free-running ring,
-    as the parameter file's is."""
+    as the parameter file's is, and replayed as the parameter file's run replays it."""
     corner = corner_at(corner_name, crossed.CORNERS[corner_name]["vdd"], workdir, cells)
     merged = {}
     for k, codes in enumerate(ring_sessions(RING_CODES, RING_SESSIONS)):

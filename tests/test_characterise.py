@@ -767,3 +767,16 @@ def test_read_clock_takes_its_one_positive_crossing():
                             ("clock -1\n", "never rises"), ("clock x\n", "non-number")):
         with pytest.raises(CharacterisationError, match=message):
             common.read_clock(stdout, "run", "spd clk")
+
+
+def test_centre_code_is_the_middle_of_the_locked_codes():
+    # a ring table of 2 MHz a code from 400 MHz at code 0: 600 MHz sits at code 100
+    codes = [0, 128, 255]
+    frequencies = [400e6, 656e6, 910e6]
+    # codes 50 to 160 run within -100/+120 MHz of 600 MHz; the logic halves 210 to 105
+    assert ring.centre_code(codes, frequencies, 600e6, 100e6, 120e6) == 105
+    # an odd sum rounds down as the logic's shift does, with the ranges either way round
+    assert ring.centre_code(codes, frequencies, 600e6, 100e6, 118e6) == 104
+    assert ring.centre_code(codes, frequencies, 600e6, 118e6, 100e6) == 95
+    with pytest.raises(CharacterisationError, match="no DAC code"):
+        ring.centre_code(codes, frequencies, 1200e6, 100e6, 100e6)

@@ -338,8 +338,11 @@ def test_spd_samples_its_tap_at_its_instants(clock_run, sweep, moved, sampler):
     assert len(counts) == 31
     judged = flips = 0
     previous = None
+    # each tap edge is sampled at its own pair of instants, which the example file holds unequal
+    edge = "fall" if sweep == "spd_fall" else "rise"
+    assert params[f"spd_{sampler}_rise"][0] != params[f"spd_{sampler}_fall"][0]
     for code in sorted(counts):
-        instant = (params["long_spd_clock_latency"][0] + params[f"spd_{sampler}"][0]
+        instant = (params["long_spd_clock_latency"][0] + params[f"spd_{sampler}_{edge}"][0]
                    + np.interp(code, params["deskew_codes"], params["spd_deskew_delay"]))
         after = (instant - crossing) % period
         ones = counts[code][0 if sampler == "early" else 1]

@@ -136,3 +136,19 @@ def test_sweep_refuses_an_unknown_corner(monkeypatch):
     monkeypatch.setattr(sys, "argv", ["spd_tap.py", "long", "--corner", "nocorner"])
     with pytest.raises(SystemExit, match="unknown corner nocorner"):
         spd_tap.main()
+
+
+def test_fewest_points_stays_within_its_tolerance():
+    time = np.linspace(0, 1.4e-9, 1401)
+    levels = VDD / (1 + np.exp(-(time - 0.7e-9) / 30e-12))
+    kept = spd.fewest_points(time, levels, 1e-3)
+    copy = np.interp(time, time[kept], levels[kept])
+    print(f"fewest_points: {len(kept)} of {len(time)} points, worst "
+          f"{np.max(np.abs(copy - levels)) * 1e3:.3f} mV")
+    assert kept[0] == 0 and kept[-1] == len(time) - 1 and np.all(np.diff(kept) > 0)
+    assert np.max(np.abs(copy - levels)) <= 1e-3
+    assert len(kept) < 100
+    # a straight line needs only its ends, and a single bend its corner too
+    assert list(spd.fewest_points(time, 2 * time)) == [0, len(time) - 1]
+    bend = np.minimum(time, 0.5e-9) * 1e9
+    assert list(spd.fewest_points(time, bend)) == [0, 500, len(time) - 1]

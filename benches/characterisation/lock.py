@@ -268,6 +268,17 @@ def relative_latency(entry):
     return None if lane is None else float((lane - injection) % PERIOD)
 
 
+def lock_range(sweep, codes, values, target):
+    """The lock range below and above the target from the lock sweep alone, each the midpoint of
+    its edge's bracket, and both brackets."""
+    swept = sorted(sweep)
+    detunings = [float(np.interp(code, codes, values)) - target for code in swept]
+    locked = [relative_latency(sweep[code]) is not None for code in swept]
+    open_ends = (swept[0] - LOCK_CODE_STEP < 0, swept[-1] + LOCK_CODE_STEP > 255)
+    below, above = lock_brackets(detunings, locked, open_ends)
+    return 0.5 * sum(below), 0.5 * sum(above), below, above
+
+
 def lock_figures(sweep, codes, values, clock, target):
     """Adler fit of the lock sweep, its latency put on the real clock path at clk_rx's output."""
     detunings, locked, latencies = [], [], []
@@ -281,10 +292,7 @@ def lock_figures(sweep, codes, values, clock, target):
         detunings.append(df)
         locked.append(state)
         latencies.append(latency)
-    swept = sorted(sweep)
-    open_ends = (swept[0] - LOCK_CODE_STEP < 0, swept[-1] + LOCK_CODE_STEP > 255)
-    below, above = lock_brackets(detunings, locked, open_ends)
-    lock_below, lock_above = 0.5 * sum(below), 0.5 * sum(above)
+    lock_below, lock_above, below, above = lock_range(sweep, codes, values, target)
     chosen = np.array(locked)
     fit = adler_parameters(np.array(detunings)[chosen], np.array(latencies)[chosen], lock_below,
                            lock_above)

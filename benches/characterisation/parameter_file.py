@@ -14,8 +14,8 @@ ROUTE_PARAMS = ("level_low", "step_rise", "step_fall", "xtalk_n1", "xtalk_n2", "
 
 
 SHARED_PARAMS = ("slicer_offset", "ring_codes", "ring_freq", "dac_settle", "deskew_codes",
-                 "deskew_delay", "spd_deskew_delay", "spd_tap", "spd_early", "spd_late",
-                 "jitter_rms")
+                 "deskew_delay", "spd_deskew_delay", "spd_tap", "spd_early_rise", "spd_late_rise",
+                 "spd_early_fall", "spd_late_fall", "jitter_rms")
 
 
 def param_order(modes):

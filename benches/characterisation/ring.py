@@ -323,6 +323,19 @@ def dac_settle(corner, mode):
     return tau
 
 
+def centre_code(codes, frequencies, target, below, above):
+    """The middle of the DAC codes whose interpolated free-running frequency lies inside the
+    lock range about the target, rounded down as the logic halves the sum of its band's edges;
+    training sets the DAC there."""
+    every = np.arange(256)
+    free = np.interp(every, codes, frequencies)
+    inside = every[(free >= target - below) & (free <= target + above)]
+    if inside.size == 0:
+        fail(f"no DAC code runs the ring within -{below / 1e6:.1f}/+{above / 1e6:.1f} MHz of "
+             f"{target / 1e6:.1f} MHz")
+    return int(inside[0] + inside[-1]) // 2
+
+
 def nearest_code(codes, frequencies, target):
     """The DAC code whose interpolated free-running frequency lies nearest the target."""
     every = np.arange(256)

@@ -189,6 +189,31 @@ def tap_edges(time, volts, vdd, span=TAP_REPLAY_SPAN):
     return edges
 
 
+# The replayed tap keeps only the points that it needs to stay within this of the record, since
+# every point of a PWL source is a time step of the run.
+TAP_REPLAY_TOLERANCE = 1e-3
+
+
+def fewest_points(times, levels, tolerance=TAP_REPLAY_TOLERANCE):
+    """Indices of the points that a piecewise-linear copy needs to stay within tolerance of every
+    point, always with the first and last (the Ramer-Douglas-Peucker split)."""
+    times = np.asarray(times, dtype=float)
+    levels = np.asarray(levels, dtype=float)
+    kept = {0, len(times) - 1}
+    spans = [(0, len(times) - 1)]
+    while spans:
+        first, last = spans.pop()
+        if last - first < 2:
+            continue
+        inner = np.arange(first + 1, last)
+        line = np.interp(times[inner], [times[first], times[last]], [levels[first], levels[last]])
+        worst = int(np.argmax(np.abs(levels[inner] - line)))
+        if abs(levels[inner[worst]] - line[worst]) > tolerance:
+            kept.add(int(inner[worst]))
+            spans += [(first, int(inner[worst])), (int(inner[worst]), last)]
+    return np.array(sorted(kept))
+
+
 def tap_source(node, time, volts, crossing, at, span=TAP_REPLAY_SPAN):
     """An ideal PWL source on node that replays the recorded tap from span before to span after
     the given crossing, moved so that the crossing falls at time at; before time 0 is left out."""
@@ -202,6 +227,8 @@ def tap_source(node, time, volts, crossing, at, span=TAP_REPLAY_SPAN):
     inside = time[(time > start) & (time < stop)]
     times = np.concatenate(([start], inside, [stop]))
     levels = np.interp(times, time, volts)
+    needed = fewest_points(times, levels)
+    times, levels = times[needed], levels[needed]
     # to the femtosecond, each point after the one before it
     femtoseconds = np.round((times + shift) * 1e15)
     kept = np.concatenate(([True], np.diff(femtoseconds) > 0))
@@ -292,4 +319,17 @@ def spd_tap_instants(corner, stem, time, volts):
         f"rising, {instants[('early', -1)] * 1e12:.1f} ps falling, late "
         f"{instants[('late', 1)] * 1e12:.1f} and {instants[('late', -1)] * 1e12:.1f} ps, over "
         f"{len(runs)} runs")
+    return instants
+
+
+def spd_tap_sampling(corner, record):
+    """The parameter file's SPD instants, on the ring tap recorded in the clock-path run as
+    (time, volts); the late sampler must take each tap edge after the early one."""
+    time, volts = record
+    instants = spd_tap_instants(corner, "spd_sampling", time, volts)
+    for polarity, edge in ((1, "rising"), (-1, "falling")):
+        early, late = instants[("early", polarity)], instants[("late", polarity)]
+        if late <= early:
+            fail(f"on a {edge} tap the late sampler samples {(early - late) * 1e12:.1f} ps "
+                 f"before the early one")
     return instants

@@ -319,15 +319,25 @@ fifteen ngspice runs a route of the transistor blocks, two side by side: the ste
 responses of the route, the ring's frequency against code with clk_rx in its real idle state, the
 DAC's settling, the lock range and locked phase against detuning, the tap spacing, the clock-path
 latency, the deskew delay against code, the slicer's decision instant and the SPD's sampling
-instants. Each measured block has its own module in `benches/characterisation/` (steps, ring,
+instants. The SPD's instants are taken on ring tap 0 as the first route's clock-path run records
+it, one rising and one falling edge of it replayed into the SPD on the second edge of the SPD
+deskew's clock, so the tap buffer sees the ring's own slopes and the samplers a running clock;
+the parameter file holds a pair for each tap edge (`spd_early_rise`, `spd_late_rise`,
+`spd_early_fall`, `spd_late_fall`), and the model's SPD takes the pair of whichever tap edge lies
+nearer its instant. Each measured block has its own module in `benches/characterisation/` (steps, ring,
 lock, clock_path, deskew, slicer, spd); `common.py` holds what the slicer and SPD modules share,
 the record of one clock edge, its replay and the bisection's instant, and `parameter_file.py`
 writes and reads the file. Every
 parameter names the run that made it. The runs that the forwarded clock's own route changes (the
 clock path, the lock sweep and the slicer's decision instant) run on each route's clock pair,
 route and pads, and their parameters carry the route's name (`long_lock_below`,
-`short_mux_delay`), as the step responses do. The ring's decks carry the lane's tap loads and the
-merged extraction of the drawn ring.
+`short_mux_delay`), as the step responses do. Each route's clock-path run sits at the middle of
+that route's lock band in DAC codes, from the ring table and the lock sweep, which is the code
+that training picks, so that its latencies and tap edges hold at the trained code; it waited for
+nothing but the ring table before, at the code nearest 600 MHz on the free-running ring (76 at tt
+against the trained 81, where the tap's falling edge lies about 20 ps from the duty cycle taken
+at 76, design-review finding 52). The ring's decks carry the lane's tap loads and the merged
+extraction of the drawn ring.
 
 Each model and lane bench characterises for itself in its own run folder, and only the route that
 its figures use: lane_long and the model bench the long route, lane_short the short one. The
@@ -386,6 +396,15 @@ With all of these, a characterisation of one route cost 3.2 to 6.1 CPU-minutes i
 commit f2b4cf1 (every bench at once, two runs side by side) at the 20 ps step. With the
 clock-path run at the 5 ps step it cost 9.4 to 12.7 CPU-minutes in the CI run of commit 32fdf14
 on a slower machine, and the lane transient 21.4 to 26.6 (Benches).
+
+The SPD's instants on the replayed ring tap (eleven runs of four SPDs, one for each sampler and
+tap edge, each run 3.2 ns) cost 83.8 s of ngspice CPU at tt on the long route in a model bench
+run beside a whole CI run on the same machine, against 27.0 s for the step's bisection that they
+replace, and 150 to 152 s in the lane_long and lane_short runs at tt that checked this work (the
+two benches and the model bench side by side). They wait for the first route's clock-path run,
+which waits for the lock sweeps, so a characterisation of one route at tt took 332 to 353 s of
+wall time against 154 s before, and 7.5 to 8.0 CPU-minutes, over the 6 that the budget under
+Benches allows; the whole CI run restates it.
 
 ### Logic implementation
 
@@ -699,11 +718,12 @@ unless noted):
 
 `make spd-tap` (`sweeps/spd_tap.py`, schematic blocks and the extracted ring, no sign-off row)
 records tap 0 in the long route's clock-path deck at the code nearest 600 MHz on the free-running
-ring, as the parameter file's clock-path run does, and replays one rising and one falling edge of
+ring, as the parameter file's clock-path run did when it was made, and replays one rising and one falling edge of
 that recorded tap into the SPD; each sampler's instant is found by bisecting the tap's crossing
-against the spd clk's edge from the SPD deskew at code 0 (1.6 ps resolution). Beside it the sweep
-bisects the parameter file's tap step (100 ps through 200 ohm) on the SPD's first clock edge from
-its operating point, as the characterisation times it, and on its second edge, with the samplers
+against the spd clk's edge from the SPD deskew at code 0 (1.6 ps resolution), as the parameter
+file's run now does. Beside it the sweep bisects the tap step that the parameter file took before
+(100 ps through 200 ohm) on the SPD's first clock edge from its operating point, as the
+characterisation timed it, and on its second edge, with the samplers
 decided once before it; the ring tap is timed on the second edge too. Instants are after the spd
 clk's mid-rail crossing, from the run of 23 December at tt, ss_hot and ff_cold on the sweep as
 committed with this section:
@@ -714,13 +734,14 @@ committed with this section:
 | ss_hot | 141 | 107.4, 146.1 | 92.2, 136.7 | 72.7, 116.4 | 71.1, 116.4 | -1.6 |
 | ff_cold | 49 | 58.2, 93.4 | 51.6, 90.6 | 47.7, 85.2 | 11.7, 49.2 | -35.9 |
 
-Two causes put the parameter file's early instant 10 to 47 ps after the ring tap's. The first
-clock edge from the operating point is not an edge of a running clock: on the second edge the
-samplers take the same step 7 to 15 ps earlier. And the tap buffer takes the ring's slower edges
-earlier than the step, the falling one most, so that on the ring's own tap the edge skew is -14.1
-ps at tt and -35.9 ps at ff_cold against the +/-10 ps that the spd bench meets on its 1 kohm
-source: the first inverter does not trip at mid-rail on the tap's own slopes. The parameter file
-still takes the first-edge step and the spd bench its 1 kohm source; both stay open in
+Two causes put the step's early instant on the first edge, which the parameter file took before
+this run, 10 to 47 ps after the ring tap's. The first clock edge from the operating point is not
+an edge of a running clock: on the second edge the samplers take the same step 7 to 15 ps
+earlier. And the tap buffer takes the ring's slower edges earlier than the step, the falling one
+most, so that on the ring's own tap the edge skew is -14.1 ps at tt and -35.9 ps at ff_cold
+against the +/-10 ps that the spd bench meets on its 1 kohm source: the first inverter does not
+trip at mid-rail on the tap's own slopes. The parameter file now takes the ring tap's two pairs
+(Model and characterisation); the tap buffer and the spd bench's 1 kohm source stay open in
 `signoff/pending` (spd-own-tap).
 
 ### Crossed corners
@@ -927,7 +948,8 @@ runs the long-route lane bench at tt for its codes, then the lane deck and its c
 largest time steps of 20, 10 and 5 ps and relative tolerances of 2e-3 and 1e-3 on those codes,
 with the ring as the sign-off's merged extraction, and writes `doc/convergence_tt.md`. `make
 spd-tap` times the SPD on the long route's own recorded ring tap at tt, ss_hot and ff_cold beside
-the parameter file's tap step (SPD on the ring's own tap, under Results in detail). These
+the tap step that the parameter file took before (SPD on the ring's own tap, under Results in
+detail). These
 recorded runs (crossed, drift, slicer-cm, margin, tx-duty, convergence and spd-tap) live in `sweeps/`, and
 `benches/` holds what the sign-off runs and the modules that it shares with them. For bring-up, `BENILO_STAND_IN=cell,cell` makes the lane bench use
 behavioural stand-ins from `benches/standin/` for the named cells and prints how many it used as
