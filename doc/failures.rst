@@ -492,6 +492,9 @@ Ring table taken before the ring settled
 Model held to both routes
   The model required the long and the short route's parameters in every file, and every clock-side parameter carried no route, so a bench that characterised only its own route could not train, and the short route's model took the long route's clock. The clock-side parameters and the slicer's decision instant now carry their route's name, the model loads only the routes that +routes names, and a bench with one route runs it in either mode. Verilator 5.046 failed to compile a function call inside the arguments of a class's new() (phase_mux), so the delay is now read into a variable first.
 
+SPD timed on a tap step and on its first clock edge
+  The parameter file's SPD instants came from a 100 ps tap step through 200 ohm, bisected against the SPD's first clock edge from its operating point, and its clock-path run sat at the code nearest 600 MHz on the free-running ring (76 at tt) rather than the trained 81. At tt both transistor samplers then read the tap alike in every compared period on the trained SPD deskew code (55 on the long route, 54 on the short; spd_split 0.00). Bisected on the long route's recorded tap (make spd-tap), the early sampler takes a rising edge 20.3 ps and a falling one 34.4 ps earlier than that step at tt; 7 to 15 ps of it is the first clock edge, since the samplers' latches start from an operating point that need not be a decided state, and the rest is the tap buffer taking the ring's slower edges before their mid-rail crossing. The characterisation now replays one rising and one falling edge of the tap that the clock-path run records into the SPD on the SPD deskew's second edge, keeps a pair of instants for each tap edge, and runs each clock path at the middle of its lock band. In the lane runs at tt that checked it (lane_long and lane_short, commit dba1e02's sources) training set SPD deskew 59 on both routes and spd_split was 1.00 on both; the tap buffer is not changed yet (spd-own-tap).
+
 Benches
 -------
 
