@@ -28,6 +28,11 @@ module ring_tune (
   localparam logic [7:0] CountLow  = 8'd31;
   localparam logic [7:0] CountHigh = 8'd33;
 
+  // The reference keeps a crossing only if its middle sits this many codes above code 0, so that
+  // tracking has room on both sides; the next crossing is half a period later, at most 104 codes
+  // at ff_cold's 8 ps step, which leaves it at least 8 codes below code 127
+  localparam logic [6:0] SpdMargin = 7'd8;
+
   typedef enum logic [3:0] {
     StIdle,
     StAcquire,
@@ -154,6 +159,7 @@ module ring_tune (
   logic [6:0] late_code_q;
   logic [3:0] fine_steps_q;
   logic       late_flip, early_flip;
+  logic [6:0] spd_middle;
 
   assign centre = 8'((9'(band_low_o) + 9'(band_high_o)) >> 1);
   assign ones_early_d = ones_early_q + 4'(spd_early_i);
@@ -162,6 +168,9 @@ module ring_tune (
   // A sampler has flipped when three of its four decisions oppose the level at code 0
   assign late_flip  = level_q ? (ones_late_d <= 4'd1) : (ones_late_d >= 4'd3);
   assign early_flip = level_q ? (ones_early_d <= 4'd1) : (ones_early_d >= 4'd3);
+
+  // Middle of the late and early flip codes, where the reference sets spd_code
+  assign spd_middle = 7'((8'(late_found_q ? late_code_q : spd_code_o) + 8'(spd_code_o)) >> 1);
 
   // Round down when searching for the low edge and up for the high edge
   assign midpoint = 8'((low_q + high_q + 9'(state_q == StBandHigh)) >> 1);
@@ -402,9 +411,14 @@ module ring_tune (
             dwell_q      <= 4'd0;
             ones_late_q  <= 4'd0;
             ones_early_q <= 4'd0;
-            if ((late_found_q || late_flip) && early_flip) begin
-              spd_code_o <= 7'((8'(late_found_q ? late_code_q : spd_code_o) +
-                                8'(spd_code_o)) >> 1);
+            if ((late_found_q || late_flip) && early_flip && spd_middle < SpdMargin) begin
+              // Too near code 0: the tap now rests at the other level, so sweep on to the next
+              // crossing, whose polarity is the opposite
+              level_q    <= !level_q;
+              spd_code_o <= spd_code_o + 7'd4;
+              state_q    <= StSpdCoarse;
+            end else if ((late_found_q || late_flip) && early_flip) begin
+              spd_code_o <= spd_middle;
               armed_q    <= 1'b0;
               run_q      <= 6'd0;
               run_early_q <= 7'd0;

@@ -621,6 +621,68 @@ module benilo_tb;
                 $sformatf("sampling phase %0.3f UI after tracking", phase_error_ui()));
   endtask
 
+  // Data mode on the nominal model: tracking runs with the model's 6 ps rms and must hold the DAC
+  // at its trained code, with the tap's crossing left where the SPD reference put it
+  task automatic hold_in_data_mode(input string label);
+    logic [7:0] held_code;
+    int         bad, total_bad = 0;
+    bit         moved = 1'b0;
+    held_code = dac_code;
+    for (int block = 0; block < 50; block++) begin
+      check_data(200, bad);
+      total_bad += bad;
+      if (dac_code != held_code) moved = 1'b1;
+    end
+    $display("  %s: dac %0d held over 10000 words in data mode, spd_code %0d", label, held_code,
+             spd_code);
+    expect_that(!moved, $sformatf("%s: dac code moved from %0d to %0d", label, held_code,
+                                  dac_code));
+    expect_that(!rx_flags()[FlagLockLost] && !rx_flags()[FlagClockLost] && rx_trained(),
+                $sformatf("%s: left data mode (flags 0x%04h)", label, rx_flags()));
+    expect_that(total_bad == 0, $sformatf("%s: %0d of 10000 words wrong", label, total_bad));
+  endtask
+
+  task automatic case_spd_hold();
+    bit  trained;
+    real clocks;
+    reset_both(1'b0);
+    wait_trained(BudgetClocks, trained, clocks);
+    expect_that(trained, "not trained");
+    if (!trained) return;
+    hold_in_data_mode("nominal");
+  endtask
+
+  // The first crossing that the SPD reference meets moved to about code 3: the reference must
+  // pass it for the next crossing, whose middle sits at least 8 codes inside the range, and
+  // tracking must then hold the DAC on that crossing's opposite polarity
+  task automatic case_spd_margin();
+    bit                trained;
+    real               clocks;
+    logic [6:0]        first_code;
+    model_pkg::curve   spd_delay;
+    spd_delay = new(model_pkg::values("deskew_codes"), model_pkg::values("spd_deskew_delay"));
+    reset_both(1'b0);
+    wait_trained(BudgetClocks, trained, clocks);
+    expect_that(trained, "not trained on the nominal model");
+    if (!trained) return;
+    first_code = spd_code;
+    expect_that(first_code > 7'd12,
+                $sformatf("nominal spd_code %0d leaves no room to move its crossing", first_code));
+    if (first_code <= 7'd12) return;
+    u_model.spd_crossing_offset_s = spd_delay.at(3.0) - spd_delay.at(real'(first_code));
+    $display("  nominal spd_code %0d; crossing moved %0.1f ps, to about code 3", first_code,
+             u_model.spd_crossing_offset_s * 1e12);
+    reset_both(1'b0);
+    wait_trained(BudgetClocks, trained, clocks);
+    expect_that(trained, $sformatf("not trained with the crossing near code 3 (flags 0x%04h)",
+                                   rx_flags()));
+    if (!trained) return;
+    expect_that(spd_code >= 7'd8 && spd_code <= 7'd119,
+                $sformatf("spd_code %0d within 8 codes of the range's end", spd_code));
+    expect_that(spd_code > 7'd12, $sformatf("spd_code %0d on the crossing near code 3", spd_code));
+    hold_in_data_mode("crossing near code 3");
+  endtask
+
   // Forwarded clock gap of 1 us in data mode
   task automatic case_clock_gap();
     bit  trained;
@@ -799,6 +861,8 @@ module benilo_tb;
       "band_edge":                            case_band_edge();
       "spd_track":                            case_spd_track();
       "spd_step":                             case_spd_step();
+      "spd_hold":                             case_spd_hold();
+      "spd_margin":                           case_spd_margin();
       "clock_gap":                            case_clock_gap();
       "restart_frame":                        case_restart_frame();
       "mode_change":                          case_mode_change();
@@ -814,7 +878,8 @@ module benilo_tb;
                          "detect_540", "detect_606", "detect_660", "detect_194", "latency_low",
                          "latency_mid", "latency_high", "word_latency", "band_edge", "spd_track",
                          "spd_step", "clock_gap", "restart_frame", "mode_change", "band_cut",
-                         "sideband_reset", "train", "out_of_range", "ring_hold_spd_split"};
+                         "sideband_reset", "train", "out_of_range", "ring_hold_spd_split",
+                         "spd_hold", "spd_margin"};
 
   initial begin
     string name;
