@@ -131,6 +131,32 @@ def characterise(corner, modes, cpu=None):
     return collect(corner, modes, results, ring_stems, target)
 
 
+def centre_tap(corner, mode, cpu=None):
+    """The ring tap recorded by the clock-path run at the middle of the lock band that this
+    corner's own ring table and lock sweeps find, as (dac_code, (time, volts)), with each run's
+    ngspice CPU seconds put in cpu if given."""
+    target = 1.0 / PERIOD
+    sessions = ring_sessions(RING_CODES, RING_SESSIONS)
+    ring_stems = [f"ring_free_{k}" for k in range(len(sessions))]
+    chosen = {}
+
+    def code_at_centre(results):
+        chosen["code"] = trained_code(results, ring_stems, mode, target)
+        return chosen["code"]
+
+    jobs = [Job(stem, ring_free, corner, mode, codes, stem, priority=5)
+            for stem, codes in zip(ring_stems, sessions)]
+    for direction, stem in zip((-1, 1), lock_stems(mode)):
+        jobs.append(Job(stem, lock_sweep, corner, mode,
+                        lambda results: ring_table(results, ring_stems)[0],
+                        lambda results: ring_table(results, ring_stems)[1], target,
+                        direction, stem, after=ring_stems, priority=4))
+    jobs.append(Job(f"clock_path_{mode}", clock_path_run, corner, mode, f"clock_path_{mode}",
+                    code_at_centre, after=ring_stems + lock_stems(mode), priority=3))
+    results = run_jobs(jobs, {}, cpu=cpu)
+    return chosen["code"], results[f"clock_path_{mode}"]["spd_tap"]
+
+
 def lock_stems(mode):
     return [f"lock_sweep_down_{mode}", f"lock_sweep_up_{mode}"]
 

@@ -9,6 +9,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import lanedeck  # noqa: E402
 import training  # noqa: E402
+from characterisation.common import CharacterisationError  # noqa: E402
+from characterisation.parameter_file import read_params  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 # Slicer clock against data for a common supply step, worst direction, from the recorded
@@ -36,6 +38,19 @@ def budget(params, sampling_error, drift, plot=None):
                             "budget.py")
 
 
+def spd_dead_bands(params):
+    """The model's dead band on a rising and on a falling tap edge in ps, late sampler less early,
+    from the instants that the characterisation took on its replayed ring tap."""
+    try:
+        values, _ = read_params(params)
+        instant = {name: values[name][1][0] for name in (
+            "spd_early_rise", "spd_late_rise", "spd_early_fall", "spd_late_fall")}
+    except (CharacterisationError, KeyError) as error:
+        raise SystemExit(f"model: no SPD instants in {params}: {error}") from None
+    return ((instant["spd_late_rise"] - instant["spd_early_rise"]) * 1e12,
+            (instant["spd_late_fall"] - instant["spd_early_fall"]) * 1e12)
+
+
 def main():
     corner = lanedeck.Corner()
     if corner.name not in DRIFT_S_PER_MV:
@@ -44,6 +59,11 @@ def main():
     # Characterise the long route that the bench trains on; make params asks for both routes
     routes = tuple(os.environ.get("BENILO_MODEL_ROUTES", "long").split(","))
     params, binary, seconds, cpu = training.prepare(corner, routes)
+
+    # the SPD dead band that the model takes, to read beside the spd bench's on its own ring
+    rising, falling = spd_dead_bands(params)
+    print(f"spd_dead_band_ps = {rising:.2f}")
+    print(f"spd_dead_band_fall_ps = {falling:.2f}")
 
     # train 17 lanes with lane 3 open
     trained = training.train(binary, corner.workdir, params)

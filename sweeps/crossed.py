@@ -448,15 +448,9 @@ BENCHES = {
         "figures": {"delay_rise_ps": [], "delay_fall_ps": [], "duty_clk_pct": [],
                     "duty_clkb_pct": []},
     },
-    "spd": {
-        "deck": "benches/spd.sp",
-        "figures": {"dead_band_ps": [((35, 50), ARCH)], "dead_band_fall_ps": [((35, 50), ARCH)],
-                    "edge_skew_ps": [((-10, 10), ARCH)], "early_ps": [], "late_ps": [],
-                    "early_fall_ps": [], "late_fall_ps": []},
-    },
 }
 # longest first, so the three workers finish together
-ORDER = ("deskew", "ring", "spd", "clk_idle", "clk_rx", "slicer", "phase_mux", "tx_driver",
+ORDER = ("deskew", "ring", "clk_idle", "clk_rx", "slicer", "phase_mux", "tx_driver",
          "rx_pad")
 
 

@@ -18,7 +18,7 @@ import lanedeck  # noqa: E402
 from characterisation import deskew, ring, slicer, spd  # noqa: E402
 from characterisation.common import CharacterisationError, read_clock, read_result  # noqa: E402
 
-BLOCK_DECKS = ("ring.sp", "ring_top.sp", "deskew.sp", "spd.sp", "slicer.sp")
+BLOCK_DECKS = ("ring.sp", "ring_top.sp", "deskew.sp", "slicer.sp")
 MEAS = re.compile(r"^meas\s+tran\s+(\w+)\s", re.IGNORECASE)
 
 
