@@ -795,9 +795,18 @@ route and the pads at tt and ff_cold.
        because the step's bisection timed the SPD's first clock edge from
        its operating point, which the samplers take 7 to 15 ps later than
        a running clock's; on the long route's recorded tap the edge skew is
-       -14.1 ps at tt, -1.6 at ss_hot and -35.9 at ff_cold. The tap buffer
-       and the spd bench are not changed yet. Open (spd_split_long,
-       spd_split_short, spd-own-tap).
+       -14.1 ps at tt, -1.6 at ss_hot and -35.9 at ff_cold. The spd bench
+       now runs its own ring at the lock band's middle and replays that tap
+       (finding 64). With the clock path at the lock band's middle and the
+       SPD reference's 8-code margin (finding 53), spd_split was 1.00 at
+       tt, ss_hot and ff_cold on both routes in lane runs apart before the
+       CI run (SPD deskew 59, 67 and 32 on the long route, 59, 66 and 33
+       on the short one). The tap buffer is not mended: on the ring's own
+       tap at the lock band's middle its edge skew is -32.8 ps at tt and
+       -50.0 ps at tt, -40 C, and three recorded attempts (sizes, threshold
+       flavours, a differential front end against vdd/2; README, SPD on the
+       ring's own tap) did not hold +/-10 ps at every corner. spd_split
+       closed; the tap buffer open (spd_edge_skew, spd_edge_skew_cold).
    * - 52
      - The model holds tap 0's duty cycle at the clock-path run's code,
        while the locked tap's falling edge moves 7.2 ps a DAC code and its
@@ -819,7 +828,16 @@ route and the pads at tt and ff_cold.
      - Findings 51 and 52, and a logic-bench case in data mode on
        parameters characterised with the replayed tap that checks that the
        DAC holds its trained code.
-     - That logic-bench case. Open (spd-own-tap).
+     - The logic cases spd_hold (nominal typical parameters, made by make
+       params from the replayed tap: the DAC holds 81 through 10000 words
+       of data mode with 6 ps rms) and spd_margin (the tap's crossing moved
+       to about code 3: the reference passes it for the next crossing, at
+       code 80, and the DAC holds there). At ss_hot the trained SPD deskew
+       had been 7 on the long route and 2 on the short one, next to code 0;
+       the reference now keeps a crossing only if its middle lies at least
+       8 codes up (67 and 66 at ss_hot in the lane runs apart). The lane
+       benches do not yet print the split band in codes. Partly closed
+       (spd-own-tap).
    * - 54
      - The lane and clock-path decks cap the time step at 20 ps and the
        lane runs at reltol 2e-3; a finer replay puts the SPD clock 9.4 ps
@@ -858,7 +876,12 @@ route and the pads at tt and ff_cold.
      - One tap source, the replayed ring edge, in the bench and in the
        characterisation.
      - The dead-band rows and the model's parameter within 2 ps at each
-       corner. Open (spd-own-tap).
+       corner. Both now come from one source, the tap that a clock-path run
+       records at the lock band's middle, replayed: the spd bench's own run
+       at tt gave 39.06 ps on both edges, as the typical parameter file's
+       instants do (the model bench prints spd_dead_band_ps and
+       spd_dead_band_fall_ps). Compared at tt only before the CI run; the
+       other corners from the CI run under Results.
    * - 57
      - Documents: the merged ring's agreement given as 0.01% where ff_cold
        was not run; the DAC settling time constant given as 2 to 3 ns in
@@ -951,8 +974,14 @@ and a nodal model of the ladders, which reproduced finding 58's figures.
      - spd becomes a command bench that runs its own extracted ring, DAC,
        clk_rx and tap loads, locks at the band centre that it finds, and
        replays that tap into the SPD.
-     - The spd bench's rows and the model bench's agreement figure. Open
-       (spd-own-tap).
+     - The spd bench's rows and the model bench's agreement figure. The
+       spd bench is that command bench (benches/spd.py, with the ring,
+       lock and clock-path jobs of the characterisation): at tt it locked
+       at DAC 81 and gave dead bands of 39.06 ps and an edge skew of
+       -32.81 ps, about 5 CPU-minutes a corner and temperature; the
+       deliberate early-pfet fault gives -136 ps. The rows are judged at
+       every corner in the CI run under Results; the edge-skew rows miss
+       (finding 51). Built.
    * - 65
      - The worst-case stress bench as first written held the victim at a
        rail while both neighbours switched the other way, which pulls the

@@ -420,6 +420,16 @@ SPD split lost at ff_cold with the finer step
    split was never sound at that corner, so the row stays open at every corner until the SPD is
    characterised on its own ring tap.
 
+SPD reference set next to code 0
+   At ss_hot the SPD reference met its first tap crossing a few codes above code 0 and set SPD
+   deskew 7 on the long route and 2 on the short one, which leaves tracking almost no room below
+   it, while the crossing half a period later lay well inside the range. The reference now passes
+   a crossing whose middle lies within 8 codes of code 0 and sweeps on to the next one, of the
+   other polarity; at ff_cold's 8 ps step that crossing lies at most 112 codes up. In lane runs
+   apart at ss_hot the trained codes became 67 and 66 with spd_split 1.00 on both routes, and the
+   logic case spd_margin moves the crossing to about code 3 and fails on the reference without the
+   margin (it set code 3).
+
 Logic
 -----
 

@@ -289,7 +289,10 @@ After clock detect, a binary search of the DAC finds a locked code, two more bin
 the lowest and the highest locked code, and dac_code is set to their midpoint, which centres the
 ring in its lock range. A band whose midpoint lies within 16 codes of either end flags the
 forwarded clock as out of range. spd_code is then swept until each sampler flips, and set to the
-middle of the two flips. dac_code is frozen through the eye search and word alignment. In data
+middle of the two flips; a crossing whose middle lies within 8 codes of code 0 is passed, and the
+sweep goes on to the next crossing half a period later, of the other polarity, so that tracking
+has room on both sides (at ff_cold's 8 ps step that crossing lies at most 112 codes up, 15 below
+the end). dac_code is frozen through the eye search and word alignment. In data
 mode it steps by one only after both samplers agree on the same side through two runs of 64
 words, and the count keeps running as a watchdog that restarts training.
 
@@ -741,8 +744,33 @@ earlier. And the tap buffer takes the ring's slower edges earlier than the step,
 most, so that on the ring's own tap the edge skew is -14.1 ps at tt and -35.9 ps at ff_cold
 against the +/-10 ps that the spd bench meets on its 1 kohm source: the first inverter does not
 trip at mid-rail on the tap's own slopes. The parameter file now takes the ring tap's two pairs
-(Model and characterisation); the tap buffer and the spd bench's 1 kohm source stay open in
-`signoff/pending` (spd-own-tap).
+(Model and characterisation), and the spd bench no longer steps its tap from a 1 kohm source: it
+runs its own ring at the lock band's middle, at its corner and at -40 C, and replays that tap
+(Benches and CI). There the edge skew misses +/-10 ps (signoff/pending, spd_edge_skew): at the
+lock band's middle, DAC 81 at tt rather than the 76 above, it is -32.8 ps (-50.0 ps at tt, -40 C).
+
+The tap buffer was not mended. On the long route's taps recorded at the lock band's middle (tt
+DAC 81, ss_hot 169, ff_cold 50, tt at -40 C 97, ss, 1.71 V, -40 C 180), replayed into variants of
+the SPD by short scripts outside the repository on 24 December (schematic SPD, 1.6 ps
+resolution), the edge skew was:
+
+| SPD variant | tt | ss_hot | ff_cold | tt, -40 C | ss, 1.71 V, -40 C |
+|---|---|---|---|---|---|
+| as built (first inverter 0.42/0.42 um) | -32.8 | -32.8 | -39.1 | -50.0 | -43.8 |
+| first pfet 0.84 um | +7.8 | +25.0 | -7.8 | -6.2 | +17.2 |
+| third-stage pfet 3.6 um | -6.3 | +1.6 | -15.6 | -23.4 | -6.2 |
+| first pfet of low threshold, 0.7/0.35 um | +9.4 | +14.1 | +7.8 | +12.5 | +67.2 |
+| first nfet of low threshold | -45.3 | -45.3 | -51.6 | | |
+| nfet pair against a poly divider's vdd/2, a second nfet pair, the samplers on its outputs | -29.7 | -56.3 | -9.4 | -62.5 | no decision |
+
+Every size moves ss_hot most and ff_cold least, because a CMOS inverter's trip does not follow
+vdd/2 over process, supply and temperature (with 0.42 um nfet and 0.84 um pfet it lies -17, +40,
+-61 and -32 mV from mid-rail at tt, ss_hot, ff_cold and ss, 1.71 V, -40 C), while the tap's
+slopes are much the same at each corner, since the ring runs at 600 MHz at all of them. The
+differential front end trips at vdd/2 by construction, but its nfet pairs leave the PMOS
+samplers' inputs at 1.0 to 1.5 V, where they decide slowly and unequally. A front end whose
+output sits low enough for the samplers (a PMOS stage, or NMOS samplers with the dead band's
+clock paths redone) is the fix left open.
 
 ### Crossed corners
 
@@ -767,7 +795,9 @@ every crossing, except the ones below, and the rows that these benches carry hol
 
 The ring figures are from the run of 20 December on the extracted ring with its 3-unit bias
 diode (`make crossed` with `--benches ring,clk_idle`), the spd figures from 22 December with
-the complementary tap buffer and the dead band of matched inverter chains, the tx_driver figures from 21 December with its reweighted segments,
+the complementary tap buffer and the dead band of matched inverter chains, on the 1 kohm tap step
+that the spd bench has since left (the crossed sweep no longer runs the SPD, whose bench now needs
+its own ring's lock sweeps at each corner), the tx_driver figures from 21 December with its reweighted segments,
 and the others from earlier runs of the same circuits. With clk_rx
 in its real idle state rather than the injection gates held low, the ring runs 3 to 11% slower
 at code 255, and 683.4 MHz at ss, 1.71 V, -40 C. Of the lanes, only the short
@@ -916,12 +946,12 @@ else that CI uses and calls `make test`.
 | route_long, route_short | command, no corner | loss_db, next_db and fext_db from each neighbour, xtalk_db (the worse of the two ends a neighbour) and kl_over_kc (read back from the simulated ladder), at 600 MHz with 50 ohm ports |
 | ring | deck | fmin_mhz, fmax_mhz, step_max_pct over all 256 DAC codes |
 | deskew | deck | step_min_ps, step_max_ps, range_ps over all 128 codes |
-| spd | deck | early_ps, late_ps and dead_band_ps for a rising tap step, early_fall_ps, late_fall_ps and dead_band_fall_ps for a falling one, and edge_skew_ps (the early instant, falling against rising), each by a tap step swept in time against the SPD clock |
+| spd | command, every block, at each corner and at -40 C | its own ring table and lock sweeps on the extracted ring with the DAC, clk_rx, the long route's forwarded clock and the tap loads, the clock path at the lock band's middle (dac_code), then one rising and one falling edge of the tap recorded there replayed into the SPD on its deskew's clock: early_ps, late_ps and dead_band_ps on the rising edge, early_fall_ps, late_fall_ps and dead_band_fall_ps on the falling one, edge_skew_ps (the early instant, falling against rising) and spd_cpu_min |
 | slicer | deck, 30 mismatch samples at tt | offset_mv of one sample, by bisection of the input against ref |
-| model | command, every block | characterises the long route in its own folder, trains 17 lanes with lane 3 open, prints phase_error_ui, repair_word_clocks, margin_ui, the codes found, out_of_range_flag, characterisation_cpu_min and bench_cpu_min |
+| model | command, every block | characterises the long route in its own folder, trains 17 lanes with lane 3 open, prints phase_error_ui, repair_word_clocks, margin_ui, the codes found, out_of_range_flag, spd_dead_band_ps and spd_dead_band_fall_ps (late less early in its parameter file, to read beside the spd bench's), characterisation_cpu_min and bench_cpu_min |
 | lane_long | command, every block | its own characterisation of the long route and the model bench's training, then the whole transistor lane on its codes: bit_errors, bits_checked, aggressor_edges, eye_width_ui, energy_pj_per_bit, eye_width_error_pct, sampling_offset_ui, eye_width_ref_ui and sampling_offset_ref_ui (the eye from ref - 60 mV to ref + 60 mV and the decisions against its centre), spd_split_fraction (the share of compared SPD clock periods in which early and late differ), clock_phase_step_ps, and the CPU-minutes of the characterisation, the lane transient and the bench. Every eye, the model's included, is scanned in steps of UI/1024 |
 | lane_short | command, every block | the same on the short route, characterised on its own clock: the logic trains on the model of the short route alone (term_en 0, seg_en 0x03), then the lane runs unterminated with two segments and ref 0.55 V, and prints the same figures |
-| logic | command, no corner | the 28 cases of the self-checking bench on `model/params_tt.txt`, then the Icarus reset test: failures, cases, unknown_outputs |
+| logic | command, no corner | the 30 cases of the self-checking bench on `model/params_tt.txt`, then the Icarus reset test: failures, cases, unknown_outputs |
 | flow | command, no corner | both logic tops through ORFS on sky130hd (Logic implementation): setup_slack_slow_ns, hold_slack_slow_ns, setup_slack_fast_ns, hold_slack_fast_ns, derate_pct, period_ns, drc_violations, antenna_violations, core_area_um2 |
 | ring_top (signoff/ilo_ring.toml) | deck, -40 and 105 C at every corner | fmax_mhz, the extracted ring at DAC code 255, with the DAC, phase mux and tap loads included from their schematics as its fixture |
 
