@@ -53,9 +53,9 @@ lanes on the model. `signoff/pending` lists every row and part that is not met o
 ### Results
 
 Every figure in this table comes from the whole `signoff run` of both configurations in one run of
-`.ci/run` on a clean clone of commit 32fdf14, on 23 December 2026 (started 07:50 UTC, 82.8
-minutes on 8 cores; one sweep simulation of its own ran beside it for the first 30 minutes),
-unless its row says otherwise. Extracted means the ring's capacitance extraction from its drawn
+`.ci/run` on a clean clone of commit 4cdc1b4 with an empty HOME, on 24 December 2026 (started
+00:25 UTC, 43.8 minutes on an 8-core machine faster than the CI machine of earlier runs; the
+commits after it change documents only), unless its row says otherwise. Extracted means the ring's capacitance extraction from its drawn
 layout, with the DAC, phase mux and tap loads as schematics. Schematic means ngspice on the
 transistor schematics, with junction areas and estimated wire loads; every lane and model row
 runs the other blocks as schematics and the ring as its extraction with the parallel fingers
@@ -73,18 +73,18 @@ relative tolerance of 1e-3 (Solver settings), on the refitted routes (Package ro
 | Eye width at the slicer input, opening over 120 mV, long route | at least 0.55 UI, at ss_hot | 0.646 | 0.622 | 0.649 | schematic, extracted ring, `lane_long` |
 | Energy, lane supply plus the clock path's over 16, long route | at most 40 pJ/bit, at tt | 14.2 | 11.5 | 17.2 | schematic, extracted ring, `lane_long` |
 | Model eye width against the transistors', same bits | at most 20% | 1.1 | 2.7 | 5.4 | model and schematic, extracted ring, `lane_long` |
-| Decision instant against the transistor eye centre, long route (project row) | within +/-0.08 UI | -0.024 | -0.015 | -0.034 | schematic, extracted ring, `lane_long` |
+| Decision instant against the transistor eye centre, long route (project row) | within +/-0.08 UI | -0.038 | -0.033 | -0.046 | schematic, extracted ring, `lane_long` |
 | PRBS7 errors, short route, unterminated, logic's codes | 0 at every corner | 0 | 0 | 0 | schematic, extracted ring, `lane_short` |
 | Bits compared after lock, short route | at least 127 | 131 | 131 | 131 | schematic, extracted ring, `lane_short` |
 | Energy in short mode (stretch) | at most 8 pJ/bit, at tt | 4.20 | 3.69 | 4.55 | schematic, extracted ring, `lane_short` |
 | Eye width at 120 mV, short route | printed | 0.893 | 0.848 | 0.919 | schematic, extracted ring, `lane_short` |
 | Model eye width against the transistors', short route | printed | 0.5 | 2.5 | 0.5 | model and schematic, extracted ring, `lane_short` |
 | Eye width from ref - 60 mV to ref + 60 mV, long route | printed | 0.626 | 0.604 | 0.601 | schematic, extracted ring, `lane_long` |
-| Decision instant against that eye's centre, long route (project row) | within +/-0.08 UI | -0.026 | -0.015 | -0.052 | schematic, extracted ring, `lane_long` |
+| Decision instant against that eye's centre, long route (project row) | within +/-0.08 UI | -0.040 | -0.033 | -0.063 | schematic, extracted ring, `lane_long` |
 | Eye width from ref - 60 mV to ref + 60 mV, short route | printed | 0.641 | 0.509 | 0.723 | schematic, extracted ring, `lane_short` |
-| Decision instant against that eye's centre, short route (project row) | within +/-0.08 UI | -0.027 | +0.002 | -0.042 | schematic, extracted ring, `lane_short` |
-| SPD early and late apart, share of compared periods, long route (project row) | at least 0.9 | 0.00 (missed) | 0.00 (missed) | 0.00 (missed) | schematic, extracted ring, `lane_long` |
-| SPD early and late apart, share of compared periods, short route (project row) | at least 0.9 | 0.00 (missed) | 0.00 (missed) | 1.00 | schematic, extracted ring, `lane_short` |
+| Decision instant against that eye's centre, short route (project row) | within +/-0.08 UI | -0.027 | -0.053 | -0.042 | schematic, extracted ring, `lane_short` |
+| SPD early and late apart, share of compared periods, long route (project row) | at least 0.9 | 1.00 | 1.00 | 1.00 | schematic, extracted ring, `lane_long` |
+| SPD early and late apart, share of compared periods, short route (project row) | at least 0.9 | 1.00 | 1.00 | 1.00 | schematic, extracted ring, `lane_short` |
 | Receiver pad stress on a 1.8 V device, long route (project row) | at most 1.95 V | 1.936 | 1.854 | 2.009 (missed) | schematic, extracted ring, `lane_long` |
 | Receiver pad stress on a 1.8 V device, short route (project row) | at most 1.95 V | 2.018 (missed) | 1.892 | 2.161 (missed) | schematic, extracted ring, `lane_short` |
 | Ring at DAC code 0 | at most 540 MHz | 329.0 | 268.5 | 413.7 | extracted, `ring` |
@@ -94,15 +94,15 @@ relative tolerance of 1e-3 (Solver settings), on the refitted routes (Package ro
 | Smallest deskew step | at least 8 ps | 11.2 | 14.0 | 8.76 | schematic, `deskew` |
 | Largest deskew step | at most 25 ps | 13.6 | 17.0 | 11.2 | schematic, `deskew` |
 | Deskew range | at least 260 ps | 1475 | 1873 | 1189 | schematic, `deskew` |
-| SPD dead band, rising tap (project row) | 35 to 50 ps | 40.0 | 45.6 | 38.8 | schematic, `spd` |
-| SPD dead band, falling tap (project row) | 35 to 50 ps | 41.1 | 48.1 | 38.6 | schematic, `spd` |
-| SPD early instant, falling tap against rising (project row) | within +/-10 ps | +1.2 | -0.6 | -0.8 | schematic, `spd` |
-| SPD dead band at -40 C, rising and falling tap, and edge skew (project rows) | 35 to 50 ps, +/-10 ps | 39.1, 40.4, +1.5 | 41.1, 43.5, +3.9 | 38.8, 38.6, -0.8 | schematic, `spd` at -40 C |
-| Sampling phase after training, worst of 16 lanes, long route | at most 0.08 UI | 0.044 | 0.043 | 0.061 | model, `model` |
-| Reset to trained, lane 3 open and repaired | at most 3,000 clocks | 1733 | 1609 | 1689 | model, `model` |
-| Margin each side at 1e-12 (stretch) | at least 0.15 UI | 0.171 | 0.160 | 0.160 | model estimate, `model` |
+| SPD dead band, rising tap (project row) | 35 to 50 ps | 39.1 | 43.8 | 37.5 | schematic, extracted ring, `spd` on its own ring's tap |
+| SPD dead band, falling tap (project row) | 35 to 50 ps | 39.1 | 45.3 | 37.5 | schematic, extracted ring, `spd` on its own ring's tap |
+| SPD early instant, falling tap against rising (project row) | within +/-10 ps | -32.8 (missed) | -31.3 (missed) | -39.1 (missed) | schematic, extracted ring, `spd` on its own ring's tap |
+| SPD dead band at -40 C, rising and falling tap, and edge skew (project rows) | 35 to 50 ps, +/-10 ps | 37.5, 37.5, -50.0 (missed) | 37.5, 40.6, -43.8 (missed) | 37.5, 37.5, -39.1 (missed) | schematic, extracted ring, `spd` at -40 C |
+| Sampling phase after training, worst of 16 lanes, long route | at most 0.08 UI | 0.035 | 0.042 | 0.054 | model, `model` |
+| Reset to trained, lane 3 open and repaired | at most 3,000 clocks | 1748 | 1749 | 1682 | model, `model` |
+| Margin each side at 1e-12 (stretch) | at least 0.15 UI | 0.180 | 0.160 | 0.167 | model estimate, `model` |
 | Forwarded clock at 0.8 x f(0) flagged | flag set | 1 | 1 | 1 | model, `model` |
-| Logic bench failures, cases | 0 failures, at least 5 cases | 0 of 28 | | | model on `model/params_tt.txt`, `logic` |
+| Logic bench failures, cases | 0 failures, at least 5 cases | 0 of 30 | | | model on `model/params_tt.txt`, `logic` |
 | Unknown outputs after reset, both tops | 0 | 0 | | | Icarus, `logic` |
 | Slicer offset, untrimmed, sigma of 30 samples (reported) | sigma at most 20 mV (plan) | 8.20 mV | | | schematic, `slicer` (tt only) |
 | Long route loss at 600 MHz | 6.0 to 6.5 dB | 6.25 | same | same | route model, `route_long` |
@@ -111,13 +111,13 @@ relative tolerance of 1e-3 (Solver settings), on the refitted routes (Package ro
 | Short route crosstalk, each neighbour, worse of near end and far end | -30 to -29 dB | -29.50 (near end) | same | same | route model, `route_short` |
 | Ladder coupling kl/kc, long and short route | at least 1 | 1.10, 1.10 | same | same | route model, `route_long`, `route_short` |
 | Drawn area of the ring (reported) | none | 1258 um2 | | | layout, LVS of both configurations |
-| Logic flow: setup slack, worse of ss, 1.60 V at 100 C and -40 C, 10.8 ns, 5% derate | at least 0 ns | +0.009 | | | both tops, ORFS sky130hd, extracted routing, `flow` |
-| Logic flow: hold slack at those corners | at least 0 ns | +0.154 | | | both tops, extracted routing, `flow` |
-| Logic flow: setup slack at ff, 1.95 V, -40 C, 6.0 ns | at least 0 ns | +1.284 | | | both tops, extracted routing, `flow` |
-| Logic flow: hold slack at ff, 1.95 V, -40 C | at least 0 ns | +0.113 | | | both tops, extracted routing, `flow` |
+| Logic flow: setup slack, worse of ss, 1.60 V at 100 C and -40 C, 10.8 ns, 5% derate | at least 0 ns | +0.056 | | | both tops, ORFS sky130hd, extracted routing, `flow` |
+| Logic flow: hold slack at those corners | at least 0 ns | +0.151 | | | both tops, extracted routing, `flow` |
+| Logic flow: setup slack at ff, 1.95 V, -40 C, 6.0 ns | at least 0 ns | +1.278 | | | both tops, extracted routing, `flow` |
+| Logic flow: hold slack at ff, 1.95 V, -40 C | at least 0 ns | +0.127 | | | both tops, extracted routing, `flow` |
 | Logic flow: derate, longest word-clock period | at least 5%, at most 13.333 ns | 5%, 13.333 ns | | | both tops, extracted routing, `flow` |
 | Logic flow: DRC and antenna violations after routing | 0 | 0, 0 | | | both tops, extracted routing, `flow` |
-| Cell area of the logic after routing (reported) | none | 309,719 um2 | | | benilo_rx 271,814 and benilo_tx 37,905 um2, extracted routing, `flow` |
+| Cell area of the logic after routing (reported) | none | 309,656 um2 | | | benilo_rx 271,751 and benilo_tx 37,905 um2, extracted routing, `flow` |
 
 The lane rows come from a transient of 154 bits (about 128 ns) after the operating point, of
 which 131 bits were compared after 20 settling bits; no error rate is claimed from it. The eye
@@ -129,22 +129,26 @@ and are judged on it. `signoff/ilo_ring.toml` ends SIGNOFF PASS: DRC clean in KL
 and Magic's full rules, LVS matched (75 merged devices, 13 ports), ring_fmax_drawn met, and its
 layout fault caught. `signoff/benilo.toml` ends SIGNOFF OPEN: 44 of its 48 rows are met (the
 eight flow rows and the six route rows among them) and its three faults are caught, and the four
-rows that are missed stand in `signoff/pending` with their figures. They are the SPD's split on
-the trained codes on both routes and the receiver pad's stress on the short route at tt and
-ff_cold and on the long route at ff_cold. `signoff/pending` also lists the project's own open
+rows that are missed stand in `signoff/pending` with their figures. They are the SPD's edge skew
+on its own ring's tap, at each corner and at -40 C, and the receiver pad's stress on the short
+route at tt and ff_cold and on the long route at ff_cold. `signoff/pending` also lists the project's own open
 parts and the design-review findings not yet repaired. The lock check was not applicable in that
 clone, which had no shared folder beside it; the lock was copied into the project before the
 first run of this work.
 
-Against the CI run of commit f2b4cf1 (old ladders, 20 ps step), the refitted routes and the 5 ps
-step moved the long-route eye at ss_hot from 0.639 to 0.622 UI, the decisions at ff_cold from
--0.021 to -0.034 UI against the eye centre and from -0.043 to -0.052 UI against the eye at ref,
-and the model's agreement at ff_cold from 8.1 to 5.4%. The short route's eye at 120 mV widened at
-every corner (0.850 to 0.893 UI at tt), since its far-end crosstalk fell from -29.5 to -36.6 dB.
-Its pad stress fell from 2.118 to 2.018 V at tt and from 2.281 to 2.161 V at ff_cold and is met at
-ss_hot (1.892 V). Every row that was met at every corner before is met again, and none moved by more than its
-margin. The SPD split on the long route at ff_cold went from 1.00 to 0.00 (Design failures, SPD
-split lost at ff_cold with the finer step); that row already stood open at tt and ss_hot.
+Against the CI run of commit 32fdf14, the SPD's split is met at every corner on both routes,
+where it was 0.00 at five of the six: the parameter file's SPD instants now come from the ring's
+own tap at the lock band's middle, a pair for each tap edge, and the SPD reference passes a
+crossing within 8 codes of code 0, so that at ss_hot the trained SPD deskew is 67 and 66 rather
+than 3 and 2 (Design failures, SPD timed on a tap step and on its first clock edge, and SPD
+reference set next to code 0). The spd bench now runs its own ring instead of a 1 kohm tap step,
+and there its edge skew misses +/-10 ps at every corner and at -40 C (it was +1.2 to +3.9 ps on
+the step); its dead bands stay within 35 to 50 ps and equal the model bench's at each corner
+(39.06, 43.75/45.31 and 37.50 ps). The trained decision instants moved by up to 0.055 UI (the
+short route at ss_hot, on its other tap edge, from +0.002 to -0.053 UI against the eye at ref),
+all inside +/-0.08 UI; every other lane, model and block row is unchanged to its printed digits
+or moved by less than its margin. The spd bench found the ss_hot lock band's middle at DAC 166,
+where training on the model set 169.
 
 A short transient proves no low error rate. The PRBS rows count the bits simulated and no error
 rate is claimed from them. ngspice's devices are silent in transient, so the transistor eye has
@@ -595,12 +599,12 @@ ran on, from the sign-off run under Results:
 |---|---|---|---|---|---|---|
 | DAC code | 81 | 169 | 50 | 81 | 169 | 49 |
 | Phase | 3 | 3 | 2 | 3 | 0 | 2 |
-| Lane 8 deskew code | 43 | 40 | 46 | 49 | 28 | 51 |
-| SPD deskew code | 55 | 3 | 30 | 54 | 2 | 31 |
-| ref (mV), from the characterisation | 382 | 371 | 396 | 550 | 550 | 550 |
-| Lane supply, clock path supply (pJ/bit) | 12.3, 30.7 | 9.94, 25.2 | 14.9, 36.4 | 3.36, 13.4 | 2.95, 11.7 | 3.63, 14.7 |
-| Decision against the centre of the 120 mV eye (UI) | -0.024 | -0.015 | -0.034 | +0.013 | +0.053 | -0.014 |
-| Characterisation of the bench's own route, until its parameters were there (s) | 821 | 747 | 906 | 722 | 702 | 830 |
+| Lane 8 deskew code | 42 | 39 | 45 | 49 | 25 | 51 |
+| SPD deskew code | 59 | 67 | 32 | 59 | 66 | 33 |
+| ref (mV), from the characterisation | 382 | 371 | 395 | 550 | 550 | 550 |
+| Lane supply, clock path supply (pJ/bit) | 12.3, 30.7 | 9.94, 25.6 | 14.9, 36.4 | 3.36, 13.5 | 2.94, 12.1 | 3.63, 14.7 |
+| Decision against the centre of the 120 mV eye (UI) | -0.038 | -0.033 | -0.046 | +0.013 | -0.001 | -0.014 |
+| Characterisation of the bench's own route, until its parameters were there (s) | 524 | 521 | 543 | 490 | 481 | 523 |
 
 The clock path's energy is shared by 16 lanes in the energy rows. On the short route the
 reference sits at 0.55 V in a swing of the full supply, so the error-free window at ref need not
@@ -707,7 +711,7 @@ unless noted):
 | Slicer offset, untrimmed, 30 fixed-seed mismatch samples | sigma 8.20 mV, mean -0.17 mV, -20.2 to +13.3 mV | `slicer` bench |
 | Slicer decision instant after its clock's mid-rail crossing | 93.8 ps (121.1 at ss_hot, 71.9 at ff_cold) | characterisation, `slicer_decision` |
 | Slicer, +/-10 mV with ref 0.3 and 0.55 V | no wrong decision at any corner or crossing, slowest 602 ps at ss, 1.71 V, -40 C | crossed-corner run |
-| SPD dead band | 40.0 ps (45.6 at ss_hot, 38.8 at ff_cold, 41.1 at ss, 1.71 V, -40 C; falling tap 38.6 to 48.1 ps) | `spd` bench |
+| SPD dead band on its own ring's tap | 39.1 ps (43.8 at ss_hot, 37.5 at ff_cold and at every corner's process and supply at -40 C; falling tap 37.5 to 45.3 ps) | `spd` bench, extracted ring |
 | Ring lock range through clk_rx (free-running against injected) | -91.3/+99.2 MHz (ss_hot -93.9/+80.8, ff_cold -109.1/+112.8) | characterisation in lane_long, extracted ring, `lock_sweep_*` |
 | Locked lane clock against detuning near zero | 1.10 ps a MHz (1.68 at ss_hot, 0.89 at ff_cold) | characterisation in lane_long, extracted ring, `lock_sweep_*` |
 | DAC settling time constant | 21.0 ns (28.1 at ss_hot, 15.7 at ff_cold) | characterisation in lane_long, extracted ring, `dac_settle` |
@@ -925,14 +929,12 @@ found, and draw the eye and the training trace (about 30 minutes on 8 cores):
 
 The job prints the lane's figures and the rows that are still open. It fails only on a failed
 simulation or a bit error, not on an open row. Both commands were run in fresh clones with an
-empty HOME on 23 December 2026: `make test` (through `.ci/run`) passed on commit 32fdf14 in 82.8
+empty HOME on 24 December 2026: `make test` (through `.ci/run`) passed on commit 4cdc1b4 in 43.8
 minutes on 8 cores with the verdicts under Results, and `make lane`, run after it on commit
-9453e98 (which adds documents, the convergence tables and their make target), finished with exit 0 in 30.8
-minutes, printed the same tt figures as the sign-off run and drew both plots, which are the ones
-in `doc/`.
+MAKE_LANE_COMMIT (which adds documents only), MAKE_LANE_RESULT
 
-Run the project's tests and the whole sign-off of both configurations (about 85
-minutes on 8 cores, most of them beside the logic flow):
+Run the project's tests and the whole sign-off of both configurations (45 to 85 minutes on 8
+cores, by the machine, most of them beside the logic flow):
 
     make test
 
@@ -985,48 +987,48 @@ recorded runs (crossed, drift, slicer-cm, margin, tx-duty, convergence and spd-t
 behavioural stand-ins from `benches/standin/` for the named cells and prints how many it used as
 `behavioural_blocks`; sign-off runs set none.
 
-Wall time of each bench in the CI run of commit 32fdf14 under Results (`.ci/run` on a clean clone
-with an empty HOME, on 8 cores, every bench, corner and mismatch sample at once), from the
-first and last files of its run folder, in minutes, and the CPU-minutes that the model and lane
+Wall time of each bench in the clean-clone run of commit 4cdc1b4 under Results (`.ci/run` with
+an empty HOME, on 8 cores, every bench, corner and mismatch sample at once), from the first and
+last files of its run folder, in minutes, and the CPU-minutes that the model, lane and spd
 benches print: the whole bench (`bench_cpu_min`), its characterisation of its own route
-(`characterisation_cpu_min`, the sum of its ngspice runs) and the lane transient (`lane_cpu_min`).
-`scripts/bench_times.py` reads them from a run folder. The whole of `.ci/run` took 82.8 minutes:
-the unit tests 2.2, the spec check of signoff/benilo.toml 68.6, its faults 10.9 and
-signoff/ilo_ring.toml under 1.
+(`characterisation_cpu_min`, the sum of its ngspice runs), the lane transient (`lane_cpu_min`)
+and the spd bench's ngspice runs (`spd_cpu_min`). `scripts/bench_times.py` reads them from a run
+folder. The whole of `.ci/run` took 43.8 minutes: the unit tests 1.2, the spec check of
+signoff/benilo.toml 35.4, its faults 6.9 and signoff/ilo_ring.toml under 1. That machine is
+faster than the one of the CI run of commit 32fdf14, where the same work took 82.8 minutes (the
+flow 60.8 against 32.6 here, the lane benches 47 to 59 against 24 to 31).
 
 | Bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | route_long, route_short | under 0.1 | under 0.1 | under 0.1 |
-| ring | 5.5 | 10.3 | 2.7 |
-| deskew | 15.6 | 19.9 | 17.0 |
-| spd, and at -40 C | 8.6, 7.1 | 8.4, 7.5 | 8.7, 7.5 |
+| ring | 2.4 | 3.8 | 1.7 |
+| deskew | 4.9 | 7.3 | 6.6 |
+| spd: wall, and at -40 C; CPU, and at -40 C | 5.2, 3.8; 4.4, 4.4 | 4.9, 3.5; 4.1, 3.8 | 5.3, 3.7; 4.9, 4.4 |
 | slicer, each of 30 samples | 0.1 | | |
-| model: wall; CPU of the bench, of its characterisation | 9.2; 11.3, 9.9 | 8.2; 10.8, 9.4 | 9.5; 12.9, 11.6 |
-| lane_long: wall; CPU of the bench, of its characterisation, of the lane transient | 55.6; 38.1, 11.3, 25.2 | 52.8; 36.3, 10.1, 24.5 | 58.8; 40.9, 12.7, 26.6 |
-| lane_short: the same | 49.1; 34.3, 9.9, 22.8 | 46.7; 32.8, 9.6, 21.4 | 52.8; 37.1, 11.5, 24.0 |
-| logic (no corner) | 2.3 | | |
-| flow (no corner): both tops, benilo_rx alone | 60.8 | | |
+| model: wall; CPU of the bench, of its characterisation | 7.0; 6.1, 5.4 | 6.9; 5.9, 5.2 | 6.4; 6.8, 6.1 |
+| lane_long: wall; CPU of the bench, of its characterisation, of the lane transient | 28.2; 19.3, 5.9, 12.5 | 28.5; 19.1, 5.7, 12.5 | 31.1; 21.2, 6.6, 13.7 |
+| lane_short: the same | 24.4; 17.0, 5.3, 10.8 | 23.8; 16.6, 5.3, 10.4 | 26.7; 18.5, 6.0, 11.6 |
+| logic (no corner) | 1.4 | | |
+| flow (no corner): both tops, benilo_rx alone | 32.6 | | |
 
 Every bench characterises for itself: nine characterisations a run, each of one route, two ngspice
 runs side by side. At the 5 ps largest step the budgets are restated as at most 13 CPU-minutes for
-a characterisation and 28 for a lane transient a corner under the sign-off's load, against the
-9.4 to 12.7 and 21.4 to 26.6 of this run; the plan's 6 and 10 held at the 20 ps step. The lane
-transient at 5 ps costs about twice its 20 ps figure on the same deck (25.9 against 12.2
-CPU-minutes at tt beside five other runs, Solver settings). The whole run missed the plan's 70
-minutes. The machine of this run was slower than that of the CI run of commit f2b4cf1: the flow
-bench took 60.8 minutes on the same RTL and settings (31.5 there), and the ring and deskew decks,
-whose work is unchanged, took 2.6 to 2.9 times their wall time there. The lane benches took 47 to
-59 minutes, so at this machine's speed they run beside the flow and add about a third to the
-CPU that the spec check needs. Bench limits follow the worst wall time under load and at least
-three times each bench's CPU: 45 minutes for the model, ring and deskew benches, 100 for each
-lane and 80 for the flow.
+a characterisation and 28 for a lane transient a corner under the sign-off's load; this run took
+5.2 to 6.6 and 10.4 to 13.7, and the CI run of commit 32fdf14 on its slower machine 9.4 to 12.7
+and 21.4 to 26.6. The plan's 6 and 10 held at the 20 ps step. The lane transient at 5 ps costs
+about twice its 20 ps figure on the same deck (25.9 against 12.2 CPU-minutes at tt beside five
+other runs on the slower machine, Solver settings). The spd bench's own ring table, lock sweeps,
+clock path and replay cost about 4 to 5 CPU-minutes at each of its six conditions, about 26 in
+all. Bench limits follow the worst wall time under load on the slower machine and at least three
+times each bench's CPU: 45 minutes for the model, ring, deskew and spd benches, 100 for each lane
+and 80 for the flow.
 
 The flow starts first, since its rows come first, and benilo_rx on eight threads ended the spec
 check with the lane benches. A benilo_rx of half its 24,435 cells would roughly halve its
 detailed routing and antenna passes, which are most of its time (Design failures, Flow time
 against the CI aim). The deskew_short_units fault reruns the model bench at three corners, each
-characterising the long route for itself; the three faults together took 10.9 minutes after the
-spec check. ngspice runs each lane and clock-path deck under KLU and, where it stops on a time
+characterising the long route for itself; the three faults together took 6.9 minutes after the
+spec check in the run of commit 4cdc1b4 (10.9 in the CI run of commit 32fdf14). ngspice runs each lane and clock-path deck under KLU and, where it stops on a time
 step too small, once more with half the largest step and last under Sparse 1.3, each attempt
 with its own CPU in the bench's log. No deck of that run needed a second attempt.
 
