@@ -799,9 +799,9 @@ route and the pads at tt and ff_cold.
        now runs its own ring at the lock band's middle and replays that tap
        (finding 64). With the clock path at the lock band's middle and the
        SPD reference's 8-code margin (finding 53), spd_split was 1.00 at
-       tt, ss_hot and ff_cold on both routes in lane runs apart before the
-       CI run (SPD deskew 59, 67 and 32 on the long route, 59, 66 and 33
-       on the short one). The tap buffer is not mended: on the ring's own
+       tt, ss_hot and ff_cold on both routes in the clean-clone run of
+       commit 4cdc1b4 (SPD deskew 59, 67 and 32 on the long route, 59, 66
+       and 33 on the short one). The tap buffer is not mended: on the ring's own
        tap at the lock band's middle its edge skew is -32.8 ps at tt and
        -50.0 ps at tt, -40 C, and three recorded attempts (sizes, threshold
        flavours, a differential front end against vdd/2; README, SPD on the
@@ -880,8 +880,10 @@ route and the pads at tt and ff_cold.
        records at the lock band's middle, replayed: the spd bench's own run
        at tt gave 39.06 ps on both edges, as the typical parameter file's
        instants do (the model bench prints spd_dead_band_ps and
-       spd_dead_band_fall_ps). Compared at tt only before the CI run; the
-       other corners from the CI run under Results.
+       spd_dead_band_fall_ps). In the clean-clone run of commit 4cdc1b4
+       the two benches gave 39.06 and 39.06 ps at tt, 43.75 and 45.31 ps at
+       ss_hot and 37.50 and 37.50 ps at ff_cold, the same on each bench.
+       Closed.
    * - 57
      - Documents: the merged ring's agreement given as 0.01% where ff_cold
        was not run; the DAC settling time constant given as 2 to 3 ns in
@@ -979,9 +981,10 @@ and a nodal model of the ladders, which reproduced finding 58's figures.
        lock and clock-path jobs of the characterisation): at tt it locked
        at DAC 81 and gave dead bands of 39.06 ps and an edge skew of
        -32.81 ps, about 5 CPU-minutes a corner and temperature; the
-       deliberate early-pfet fault gives -136 ps. The rows are judged at
-       every corner in the CI run under Results; the edge-skew rows miss
-       (finding 51). Built.
+       deliberate early-pfet fault gives -136 ps. In the clean-clone run of
+       commit 4cdc1b4 its dead bands lay within 37.5 to 45.3 ps at every
+       corner and at -40 C, and its edge skew missed at all six (-31.3 to
+       -50.0 ps; finding 51). Built; the edge-skew rows open.
    * - 65
      - The worst-case stress bench as first written held the victim at a
        rail while both neighbours switched the other way, which pulls the
