@@ -630,8 +630,9 @@ clock.
 The long-route eye at tt and the training trace are from the main job (`make lane`, see Quick
 start; tt, schematic blocks with the extracted ring, on the model's codes), drawn by
 `scripts/plot_eye.py` and `scripts/plot_trace.py`. The other three eyes are drawn by the same
-script from the run folders of lane_short at tt and ss_hot and lane_long at ss_hot in the CI run
-of commit 32fdf14 under Results. The bathtub, from the model bench at ss_hot in that run, is an
+script from the run folders of lane_short at tt and ss_hot and lane_long at ss_hot in the
+clean-clone run of commit 4cdc1b4 under Results. The bathtub, from the model bench at ss_hot in
+that run, is an
 estimate by `model/budget.py` from the ss_hot parameters and trained sampling point, with 6 ps
 rms of random jitter and 25 ps of supply drift assumed.
 
@@ -923,7 +924,7 @@ stand in `signoff/pending` the verdict is `SIGNOFF OPEN`, which is not a sign-of
 ### Quick start
 
 Train the logic on the model at the typical corner, run the long-route lane on the codes it
-found, and draw the eye and the training trace (about 30 minutes on 8 cores):
+found, and draw the eye and the training trace (17 to 31 minutes on 8 cores, by the machine):
 
     make lane
 
@@ -931,7 +932,9 @@ The job prints the lane's figures and the rows that are still open. It fails onl
 simulation or a bit error, not on an open row. Both commands were run in fresh clones with an
 empty HOME on 24 December 2026: `make test` (through `.ci/run`) passed on commit 4cdc1b4 in 43.8
 minutes on 8 cores with the verdicts under Results, and `make lane`, run after it on commit
-MAKE_LANE_COMMIT (which adds documents only), MAKE_LANE_RESULT
+592c471 (which adds documents only), finished with exit 0 in 17.0
+minutes, printed the same tt figures as the sign-off run and drew both plots, which are the ones
+in `doc/`.
 
 Run the project's tests and the whole sign-off of both configurations (45 to 85 minutes on 8
 cores, by the machine, most of them beside the logic flow):
