@@ -97,10 +97,9 @@ def characterise(corner, modes, cpu=None):
 
     # Only the lock sweeps wait, for the ring table; each clock path for its route's lock sweeps
     # too, since it runs at the middle of the lock band, where training sets the DAC; and the SPD
-    # for the first route's clock path, whose ring tap it replays. The rest starts longest first, with the ring
-    # table among the first, so that the lock sweep is not left to the end.
-    jobs = [Job(stem, ring_free, corner, first, codes, stem, priority=5.5)
-            for stem, codes in zip(ring_stems, sessions)]
+    # for the first route's clock path, whose ring tap it replays. The rest starts longest first,
+    # with the ring table among the first, so that the lock sweep is not left to the end.
+    jobs = ring_jobs(corner, first, ring_stems, sessions)
     if spd_present():
         jobs.append(Job("spd_sampling", spd_tap_sampling, corner,
                         lambda results: results[f"clock_path_{first}"]["spd_tap"],
@@ -111,14 +110,7 @@ def characterise(corner, modes, cpu=None):
                     priority=4.5))
     jobs.append(Job("dac_settle", dac_settle, corner, first, priority=3.5))
     for mode in modes:
-        jobs.append(Job(f"clock_path_{mode}", clock_path_run, corner, mode, f"clock_path_{mode}",
-                        lambda results, mode=mode: trained_code(results, ring_stems, mode, target),
-                        after=ring_stems + lock_stems(mode), priority=4.5))
-        for direction, stem in zip((-1, 1), lock_stems(mode)):
-            jobs.append(Job(stem, lock_sweep, corner, mode,
-                            lambda results: ring_table(results, ring_stems)[0],
-                            lambda results: ring_table(results, ring_stems)[1], target,
-                            direction, stem, after=ring_stems, priority=4.4))
+        jobs += centre_jobs(corner, mode, ring_stems, target)
         jobs.append(Job(f"slicer_decision_{mode}", slicer_decision, corner, mode, priority=3.8))
         for kind in ("rise", "fall", "n1", "n2"):
             jobs.append(Job(step_stem(mode, kind), run_step, corner, mode, kind,
@@ -131,6 +123,26 @@ def characterise(corner, modes, cpu=None):
     return collect(corner, modes, results, ring_stems, target)
 
 
+def ring_jobs(corner, mode, ring_stems, sessions):
+    """The free-running ring table's runs, one a session of codes."""
+    return [Job(stem, ring_free, corner, mode, codes, stem, priority=5.5)
+            for stem, codes in zip(ring_stems, sessions)]
+
+
+def centre_jobs(corner, mode, ring_stems, target):
+    """Both lock sweeps of a route once the ring table is there, and its clock-path run at the
+    middle of the lock band that they find."""
+    jobs = [Job(f"clock_path_{mode}", clock_path_run, corner, mode, f"clock_path_{mode}",
+                lambda results: trained_code(results, ring_stems, mode, target),
+                after=ring_stems + lock_stems(mode), priority=4.5)]
+    for direction, stem in zip((-1, 1), lock_stems(mode)):
+        jobs.append(Job(stem, lock_sweep, corner, mode,
+                        lambda results: ring_table(results, ring_stems)[0],
+                        lambda results: ring_table(results, ring_stems)[1], target,
+                        direction, stem, after=ring_stems, priority=4.4))
+    return jobs
+
+
 def centre_tap(corner, mode, cpu=None):
     """The ring tap recorded by the clock-path run at the middle of the lock band that this
     corner's own ring table and lock sweeps find, as (dac_code, (time, volts)), with each run's
@@ -138,23 +150,11 @@ def centre_tap(corner, mode, cpu=None):
     target = 1.0 / PERIOD
     sessions = ring_sessions(RING_CODES, RING_SESSIONS)
     ring_stems = [f"ring_free_{k}" for k in range(len(sessions))]
-    chosen = {}
-
-    def code_at_centre(results):
-        chosen["code"] = trained_code(results, ring_stems, mode, target)
-        return chosen["code"]
-
-    jobs = [Job(stem, ring_free, corner, mode, codes, stem, priority=5)
-            for stem, codes in zip(ring_stems, sessions)]
-    for direction, stem in zip((-1, 1), lock_stems(mode)):
-        jobs.append(Job(stem, lock_sweep, corner, mode,
-                        lambda results: ring_table(results, ring_stems)[0],
-                        lambda results: ring_table(results, ring_stems)[1], target,
-                        direction, stem, after=ring_stems, priority=4))
-    jobs.append(Job(f"clock_path_{mode}", clock_path_run, corner, mode, f"clock_path_{mode}",
-                    code_at_centre, after=ring_stems + lock_stems(mode), priority=3))
+    jobs = ring_jobs(corner, mode, ring_stems, sessions) + centre_jobs(corner, mode, ring_stems,
+                                                                       target)
     results = run_jobs(jobs, {}, cpu=cpu)
-    return chosen["code"], results[f"clock_path_{mode}"]["spd_tap"]
+    path = results[f"clock_path_{mode}"]
+    return path["code"], path["spd_tap"]
 
 
 def lock_stems(mode):
