@@ -548,15 +548,35 @@ module benilo_tb;
     expect_that(edge_s > 0.0, "no SPD edge within 100 ps");
   endtask
 
+  // 10000 words of data mode with tracking on: the DAC must hold its code, with no lost-lock or
+  // clock-lost flag and no wrong word; worst is the largest sampling phase seen
+  task automatic hold_in_data_mode(input string label, output real worst);
+    logic [7:0] held_code;
+    int         bad, total_bad = 0;
+    bit         moved = 1'b0;
+    held_code = dac_code;
+    worst = 0.0;
+    for (int block = 0; block < 50; block++) begin
+      check_data(200, bad);
+      total_bad += bad;
+      if (dac_code != held_code) moved = 1'b1;
+      if (phase_error_ui() > worst) worst = phase_error_ui();
+    end
+    $display("  %s: dac %0d held over 10000 words in data mode, spd_code %0d", label, held_code,
+             spd_code);
+    expect_that(!moved, $sformatf("%s: dac code moved from %0d to %0d", label, held_code,
+                                  dac_code));
+    expect_that(!rx_flags()[FlagLockLost] && !rx_flags()[FlagClockLost] && rx_trained(),
+                $sformatf("%s: left data mode (flags 0x%04h)", label, rx_flags()));
+    expect_that(total_bad == 0, $sformatf("%s: %0d of 10000 words wrong", label, total_bad));
+  endtask
+
   // SPD near one edge of its dead band with 6 ps rms, tracking in data mode
   task automatic case_spd_track();
     bit          trained;
     real         clocks;
     real         edge_s;
-    logic [7:0]  held_code;
-    int          bad, total_bad = 0;
-    real         worst = 0.0;
-    bit          moved = 1'b0;
+    real         worst;
     reset_both(1'b0);
     wait_trained(BudgetClocks, trained, clocks);
     expect_that(trained, "not trained");
@@ -569,19 +589,8 @@ module benilo_tb;
     $display("  crossing moved %0.1f ps, 1 ps inside the dead band", (edge_s - 1.0e-12) * 1e12);
     rx_write(4'd1, 16'd0);
     rx_write(4'd0, 16'h0002);
-    held_code = dac_code;
-    for (int block = 0; block < 50; block++) begin
-      check_data(200, bad);
-      total_bad += bad;
-      if (dac_code != held_code) moved = 1'b1;
-      if (phase_error_ui() > worst) worst = phase_error_ui();
-    end
-    expect_that(!rx_flags()[FlagLockLost] && !rx_flags()[FlagClockLost],
-                $sformatf("lost-lock flag (flags 0x%04h)", rx_flags()));
-    expect_that(!moved, $sformatf("dac code moved from %0d to %0d", held_code, dac_code));
-    expect_that(rx_trained(), "left data mode");
+    hold_in_data_mode("crossing 1 ps inside the band", worst);
     expect_that(worst <= PhaseLimitUi, $sformatf("sampling phase %0.3f UI in data mode", worst));
-    expect_that(total_bad == 0, $sformatf("%0d of 10000 words wrong", total_bad));
   endtask
 
   // Crossing 8 ps outside the dead band in data mode: the loop must step it back inside
@@ -621,35 +630,16 @@ module benilo_tb;
                 $sformatf("sampling phase %0.3f UI after tracking", phase_error_ui()));
   endtask
 
-  // Data mode on the nominal model: tracking runs with the model's 6 ps rms and must hold the DAC
-  // at its trained code, with the tap's crossing left where the SPD reference put it
-  task automatic hold_in_data_mode(input string label);
-    logic [7:0] held_code;
-    int         bad, total_bad = 0;
-    bit         moved = 1'b0;
-    held_code = dac_code;
-    for (int block = 0; block < 50; block++) begin
-      check_data(200, bad);
-      total_bad += bad;
-      if (dac_code != held_code) moved = 1'b1;
-    end
-    $display("  %s: dac %0d held over 10000 words in data mode, spd_code %0d", label, held_code,
-             spd_code);
-    expect_that(!moved, $sformatf("%s: dac code moved from %0d to %0d", label, held_code,
-                                  dac_code));
-    expect_that(!rx_flags()[FlagLockLost] && !rx_flags()[FlagClockLost] && rx_trained(),
-                $sformatf("%s: left data mode (flags 0x%04h)", label, rx_flags()));
-    expect_that(total_bad == 0, $sformatf("%s: %0d of 10000 words wrong", label, total_bad));
-  endtask
-
+  // Data mode on the nominal model, with the tap's crossing where the SPD reference put it
   task automatic case_spd_hold();
     bit  trained;
     real clocks;
+    real worst;
     reset_both(1'b0);
     wait_trained(BudgetClocks, trained, clocks);
     expect_that(trained, "not trained");
     if (!trained) return;
-    hold_in_data_mode("nominal");
+    hold_in_data_mode("nominal", worst);
   endtask
 
   // The first crossing that the SPD reference meets moved to about code 3: the reference must
@@ -658,6 +648,7 @@ module benilo_tb;
   task automatic case_spd_margin();
     bit                trained;
     real               clocks;
+    real               worst;
     logic [6:0]        first_code;
     model_pkg::curve   spd_delay;
     spd_delay = new(model_pkg::values("deskew_codes"), model_pkg::values("spd_deskew_delay"));
@@ -680,7 +671,7 @@ module benilo_tb;
     expect_that(spd_code >= 7'd8 && spd_code <= 7'd119,
                 $sformatf("spd_code %0d within 8 codes of the range's end", spd_code));
     expect_that(spd_code > 7'd12, $sformatf("spd_code %0d on the crossing near code 3", spd_code));
-    hold_in_data_mode("crossing near code 3");
+    hold_in_data_mode("crossing near code 3", worst);
   endtask
 
   // Forwarded clock gap of 1 us in data mode
