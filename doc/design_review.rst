@@ -410,7 +410,9 @@ flow bench of the sign-off. The others wait for the repairs that follow it, and 
      - The ring's tails are in triode at the trained codes, so the DAC sets a
        gate voltage rather than a current and the ring moves 0.55 MHz a mV
        at ss_hot.
-     - Costs margin in silicon
+     - A 5% supply change after training fails the long-route lane with no
+       flag, since data-mode tracking steers only the DAC; training must be
+       restarted after the supply moves by more than 20 mV.
      - Tails that stay saturated at the top code, or a replica-biased ring
        supply, and the ring drawn again.
      - A project row on the clock path's delay against supply. Later work,
