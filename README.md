@@ -302,10 +302,11 @@ words, and the count keeps running as a watchdog that restarts training.
 
 The phase and deskew codes hold only near the supply at which training ran, because the receive
 clock path moves against the data by about 70 ps for 20 mV at tt and by up to 101 ps at ss_hot
-(Block figures), and data-mode tracking steers only the DAC. A 5% supply change after training
-fails the long-route lane with no flag, so you must restart training after the supply moves by
-more than 20 mV, the largest change of the supply-drift run, whose largest move lies inside the
-175 ps from the trained point to the nearer edge of the sampling window at ss_hot (Sampling
+(supply-drift run, schematic blocks with the extracted ring, Block figures), and data-mode
+tracking steers only the DAC. A 5% supply change after training fails the long-route lane with
+no flag, so you must restart training after the supply moves by more than 20 mV, the largest
+change of the supply-drift run, whose largest move lies inside the 175 ps from the trained point
+to the nearer edge of the sampling window at ss_hot (`make margin`, the same blocks, Sampling
 window at ss_hot; the window was not run at tt or ff_cold).
 
 Every training begins with a sideband PRBS command and a lane-map reset. The eye search scans
